@@ -1,0 +1,46 @@
+PDK ?= ihp-sg13g2
+export PDK
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+CELLS := patra_core patra_buffer patra_bias
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists stimulus signoff test check clean
+
+all: netlists stimulus signoff
+
+netlists: $(NETLISTS)
+
+# xschem refuses to start without its user folder, and an empty HOME has none
+$(HOME)/.xschem:
+	mkdir -p $@
+
+build/xschem/%.spice: xschem/%.sch xschem/%.sym | $(HOME)/.xschem
+	mkdir -p build/xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+		-o $(CURDIR)/build/xschem -N $*.spice $<
+	test -s $@
+
+stimulus: build/bench/prbs7.inc
+
+build/bench/prbs7.inc: measure/prbs.py
+	mkdir -p build/bench
+	$(PYTHON) -m measure.prbs --out $@
+
+signoff: netlists stimulus
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: netlists stimulus test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,71 @@
+"""PRBS7 photocurrent stimulus and the pattern that the eye is judged against."""
+
+import argparse
+import sys
+
+import numpy as np
+
+BIT_RATE = 1.25e9
+UNIT_INTERVAL = 1.0 / BIT_RATE
+PERIOD_BITS = 127
+SETTLE = 20e-9
+EDGE = 100e-12
+LOW = 5e-6
+HIGH = 45e-6
+
+
+def prbs7(count, seed=0x7F):
+    """Bits of x^7 + x^6 + 1, starting from a non-zero seed."""
+    if not 0 < seed < 128:
+        raise ValueError(f"PRBS7 seed must be 1 to 127, got {seed}")
+    state = seed
+    bits = np.empty(count, dtype=np.int8)
+    for index in range(count):
+        new = ((state >> 6) ^ (state >> 5)) & 1
+        bits[index] = state & 1
+        state = ((state << 1) | new) & 0x7F
+    return bits
+
+
+def bit_count(settle=SETTLE, periods=2):
+    """Bits that fill the settling time and the measured PRBS7 periods."""
+    return int(np.ceil(settle / UNIT_INTERVAL)) + periods * PERIOD_BITS
+
+
+def pwl_points(bits, low=LOW, high=HIGH, edge=EDGE):
+    """Corner points of the current, each edge a ramp starting at the bit boundary."""
+    times = [0.0]
+    values = [high if bits[0] else low]
+    for index in range(1, len(bits)):
+        if bits[index] == bits[index - 1]:
+            continue
+        start = index * UNIT_INTERVAL
+        times += [start, start + edge]
+        values += [values[-1], high if bits[index] else low]
+    times.append(len(bits) * UNIT_INTERVAL)
+    values.append(values[-1])
+    return np.array(times), np.array(values)
+
+
+def write_source(path, name="iph", plus="in", minus="0"):
+    # the photocurrent leaves IN through the photodiode, so the source runs from IN to VSS
+    bits = prbs7(bit_count())
+    times, values = pwl_points(bits)
+    with open(path, "w") as out:
+        out.write("* PRBS7 photocurrent, written by python3 -m measure.prbs\n")
+        out.write(f"{name} {plus} {minus} pwl(\n")
+        for time, value in zip(times, values):
+            out.write(f"+ {time:.6e} {value:.6e}\n")
+        out.write("+ )\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", required=True, help="SPICE include file to write")
+    args = parser.parse_args(argv)
+    write_source(args.out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,27 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -60 60 -60 {}
+L 4 -60 60 60 60 {}
+L 4 -60 -60 -60 60 {}
+L 4 60 -60 60 60 {}
+B 5 77.5 -42.5 82.5 -37.5 {name=VBN dir=out}
+L 4 60 -40 80 -40 {}
+T {VBN} 55 -46 0 1 0.2 0.2 {}
+B 5 77.5 -22.5 82.5 -17.5 {name=VBL dir=out}
+L 4 60 -20 80 -20 {}
+T {VBL} 55 -26 0 1 0.2 0.2 {}
+B 5 -2.5 -82.5 2.5 -77.5 {name=VDD dir=inout}
+L 4 0 -80 0 -60 {}
+T {VDD} 5 -58 0 0 0.2 0.2 {}
+B 5 -2.5 77.5 2.5 82.5 {name=VSS dir=inout}
+L 4 0 60 0 80 {}
+T {VSS} 5 44 0 0 0.2 0.2 {}
+T {@symname} -30 65 0 0 0.2 0.2 {}
+T {@name} -30 -80 0 0 0.2 0.2 {}

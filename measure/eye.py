@@ -1,0 +1,93 @@
+"""Eye opening, device headroom and supply ripple of the PRBS7 eye run."""
+
+import argparse
+import sys
+
+import numpy as np
+
+from measure import prbs
+from measure.raw import MeasureError, RawError, default_path, read
+
+PHASE_STEPS = 64
+PHASE_SPAN = 4
+
+
+def settled(time, path):
+    mask = time >= prbs.SETTLE
+    if not mask.any():
+        raise MeasureError(f"{path}: the run ends at {time[-1] * 1e9:.3f} ns, inside the settling time")
+    return mask
+
+
+def eye_opening(time, differential, bits, path="waveform"):
+    """Largest over the sampling phase of the lowest one less the highest zero, in volts."""
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time is not monotonic")
+    end = len(bits) * prbs.UNIT_INTERVAL
+    if time[-1] < end * (1 - 1e-9):
+        raise MeasureError(
+            f"{path}: the run ends at {time[-1] * 1e9:.3f} ns, before the end of the PRBS7 pattern at {end * 1e9:.3f} ns"
+        )
+
+    delays = np.arange(PHASE_SPAN * PHASE_STEPS + 1) * prbs.UNIT_INTERVAL / PHASE_STEPS
+    starts = np.arange(len(bits)) * prbs.UNIT_INTERVAL
+    instants = starts[None, :] + delays[:, None]
+    samples = np.interp(instants, time, differential)
+
+    # only samples inside the settled and simulated part count
+    tolerance = 1e-6 * prbs.UNIT_INTERVAL
+    valid = (instants >= prbs.SETTLE - tolerance) & (instants <= time[-1] + tolerance)
+    ones = valid & (bits[None, :] == 1)
+    zeros = valid & (bits[None, :] == 0)
+    lowest_one = np.where(ones, samples, np.inf).min(axis=1)
+    highest_zero = np.where(zeros, samples, -np.inf).max(axis=1)
+    return float(np.max(lowest_one - highest_zero))
+
+
+def headroom(time, margins, path="waveform"):
+    """Least of the hr_ vectors after settling, in volts."""
+    if not margins:
+        raise MeasureError(f"{path}: no hr_ vector, so the headroom can't be taken")
+    mask = settled(time, path)
+    return float(min(values[mask].min() for values in margins))
+
+
+def ripple(time, supply, path="waveform"):
+    """Peak-to-peak of the supply after settling, in volts."""
+    mask = settled(time, path)
+    return float(np.ptp(supply[mask]))
+
+
+def measure(path):
+    plot = read(path)
+    if plot.is_complex:
+        raise MeasureError(f"{path}: plot '{plot.name}' is complex, the eye needs a transient")
+    time = plot.vector("time")
+    differential = plot.vector("v(outp)") - plot.vector("v(outn)")
+    supply = plot.vector("v(vdd)")
+    margins = [plot.vector(name) for name in plot.starting_with("hr_")]
+
+    bits = prbs.prbs7(prbs.bit_count())
+    return {
+        "eye_mv": 1e3 * eye_opening(time, differential, bits, path),
+        "headroom_mv": 1e3 * headroom(time, margins, path),
+        "ripple_mv": 1e3 * ripple(time, supply, path),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("raw", nargs="?", help="raw file of the eye run (default: $SIGNOFF_DIR/eye.raw)")
+    args = parser.parse_args(argv)
+    try:
+        figures = measure(args.raw or default_path("eye.raw"))
+    except (RawError, MeasureError) as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

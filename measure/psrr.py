@@ -1,0 +1,60 @@
+"""Supply rejection: the largest gain from VDD to the differential output over the band."""
+
+import argparse
+import sys
+
+import numpy as np
+
+from measure.raw import MeasureError, RawError, default_path, read
+
+BAND = (1e6, 1e9)
+
+
+def largest_gain(frequency, gain, band=BAND, path="sweep"):
+    """Largest of the gain in dB over the band, with the band ends interpolated on a log axis."""
+    low, high = band
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError(f"{path}: the frequency sweep is not ascending")
+    if frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
+        raise MeasureError(
+            f"{path}: the sweep spans {frequency[0]:.4g} to {frequency[-1]:.4g} Hz "
+            f"and does not cover {low:.4g} to {high:.4g} Hz"
+        )
+    inside = (frequency >= low) & (frequency <= high)
+    ends = np.interp(np.log10(band), np.log10(frequency), gain)
+    return float(max(gain[inside].max(initial=-np.inf), ends.max()))
+
+
+def measure(path):
+    plot = read(path)
+    if not plot.is_complex:
+        raise MeasureError(f"{path}: plot '{plot.name}' is real, the supply rejection needs an AC sweep")
+    frequency = plot.vector("frequency").real
+    output = plot.vector("v(outp)") - plot.vector("v(outn)")
+    supply = np.abs(plot.vector("v(vdd)"))
+    if np.any(supply == 0):
+        raise MeasureError(f"{path}: v(vdd) is zero at some frequency, so the gain is undefined")
+    with np.errstate(divide="ignore"):
+        gain = 20 * np.log10(np.abs(output) / supply)
+    largest = largest_gain(frequency, gain, path=path)
+    if not np.isfinite(largest):
+        raise MeasureError(f"{path}: the differential output is zero, so the gain in dB is not finite")
+    return {"psrr_db": largest}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("raw", nargs="?", help="raw file of the AC run (default: $SIGNOFF_DIR/psrr.raw)")
+    args = parser.parse_args(argv)
+    try:
+        figures = measure(args.raw or default_path("psrr.raw"))
+    except (RawError, MeasureError) as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,12 +1,11 @@
 """Eye opening, device headroom and supply ripple of the PRBS7 eye run."""
 
-import argparse
 import sys
 
 import numpy as np
 
 from measure import prbs
-from measure.raw import MeasureError, RawError, default_path, read
+from measure.raw import MeasureError, read, run_post
 
 PHASE_STEPS = 64
 PHASE_SPAN = 4
@@ -76,17 +75,7 @@ def measure(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("raw", nargs="?", help="raw file of the eye run (default: $SIGNOFF_DIR/eye.raw)")
-    args = parser.parse_args(argv)
-    try:
-        figures = measure(args.raw or default_path("eye.raw"))
-    except (RawError, MeasureError) as error:
-        print(f"Error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return run_post(measure, "eye.raw", __doc__, argv)
 
 
 if __name__ == "__main__":

@@ -1,11 +1,10 @@
 """Supply rejection: the largest gain from VDD to the differential output over the band."""
 
-import argparse
 import sys
 
 import numpy as np
 
-from measure.raw import MeasureError, RawError, default_path, read
+from measure.raw import MeasureError, read, run_post
 
 BAND = (1e6, 1e9)
 
@@ -43,17 +42,7 @@ def measure(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("raw", nargs="?", help="raw file of the AC run (default: $SIGNOFF_DIR/psrr.raw)")
-    args = parser.parse_args(argv)
-    try:
-        figures = measure(args.raw or default_path("psrr.raw"))
-    except (RawError, MeasureError) as error:
-        print(f"Error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return run_post(measure, "psrr.raw", __doc__, argv)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,9 @@
 """Reader for the raw files that ngspice's write command produces, binary and ascii."""
 
+import argparse
 import os
 import re
+import sys
 
 import numpy as np
 
@@ -272,3 +274,18 @@ def default_path(name):
     if not folder:
         raise MeasureError(f"no raw file given and SIGNOFF_DIR is not set, so {name} can't be found")
     return os.path.join(folder, name)
+
+
+def run_post(measure, name, description, argv=None):
+    """Command line of a post: read one raw file and print its figures."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("raw", nargs="?", help=f"raw file of the run (default: $SIGNOFF_DIR/{name})")
+    args = parser.parse_args(argv)
+    try:
+        figures = measure(args.raw or default_path(name))
+    except (RawError, MeasureError) as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.4f}")
+    return 0

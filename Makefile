@@ -1,4 +1,5 @@
-PDK ?= ihp-sg13g2
+# the environment may name another kit, so the kit is set here
+override PDK := ihp-sg13g2
 export PDK
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
@@ -9,6 +10,8 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.DELETE_ON_ERROR:
 
 .PHONY: all netlists stimulus signoff test check clean
 
@@ -25,6 +28,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym | $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 		-o $(CURDIR)/build/xschem -N $*.spice $<
 	test -s $@
+	! grep -n "IS MISSING" $@
 
 stimulus: build/bench/prbs7.inc
 

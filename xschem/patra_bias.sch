@@ -1,0 +1,100 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -600 -560 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -600 -530 0 0 {name=p2 lab=VSS}
+C {devices/opin.sym} -600 -500 0 0 {name=p3 lab=VBN}
+C {devices/opin.sym} -600 -470 0 0 {name=p4 lab=VBL}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=M4 l=2u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -370 0 1 {name=l1 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 20 -430 0 1 {name=l2 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -20 -400 0 0 {name=l3 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 20 -400 0 1 {name=l4 sig_type=std_logic lab=VDD}
+T {diode, wide for headroom at 1.08 v} -60 -355 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 -400 0 0 {name=M3 l=2u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 240 -370 0 1 {name=l5 sig_type=std_logic lab=vc}
+C {devices/lab_pin.sym} 240 -430 0 1 {name=l6 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 200 -400 0 0 {name=l7 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 240 -400 0 1 {name=l8 sig_type=std_logic lab=VDD}
+T {equal to m4, long l for the ratio} 160 -355 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 -400 0 0 {name=M5 l=2u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 460 -370 0 1 {name=l9 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 460 -430 0 1 {name=l10 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 420 -400 0 0 {name=l11 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 460 -400 0 1 {name=l12 sig_type=std_logic lab=VDD}
+T {1.5 x m4, 30 ua to vbn} 380 -355 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 -400 0 0 {name=M6 l=2u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 680 -370 0 1 {name=l13 sig_type=std_logic lab=VBL}
+C {devices/lab_pin.sym} 680 -430 0 1 {name=l14 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 640 -400 0 0 {name=l15 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 680 -400 0 1 {name=l16 sig_type=std_logic lab=VDD}
+T {1.5 x m4, 30 ua to vbl} 600 -355 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -250 0 0 {name=M10 l=0.5u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -280 0 1 {name=l17 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 20 -220 0 1 {name=l18 sig_type=std_logic lab=d2}
+C {devices/lab_pin.sym} -20 -250 0 0 {name=l19 sig_type=std_logic lab=vc}
+C {devices/lab_pin.sym} 20 -250 0 1 {name=l20 sig_type=std_logic lab=VSS}
+T {8 x m9, holds vds of m2 at that of m1} -60 -205 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 -250 0 0 {name=M9 l=0.5u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 240 -280 0 1 {name=l21 sig_type=std_logic lab=vc}
+C {devices/lab_pin.sym} 240 -220 0 1 {name=l22 sig_type=std_logic lab=ng}
+C {devices/lab_pin.sym} 200 -250 0 0 {name=l23 sig_type=std_logic lab=vc}
+C {devices/lab_pin.sym} 240 -250 0 1 {name=l24 sig_type=std_logic lab=VSS}
+T {cascode diode, sets the gate of m10} 160 -205 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=M2 l=0.5u w=640u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -130 0 1 {name=l25 sig_type=std_logic lab=d2}
+C {devices/lab_pin.sym} 20 -70 0 1 {name=l26 sig_type=std_logic lab=rs}
+C {devices/lab_pin.sym} -20 -100 0 0 {name=l27 sig_type=std_logic lab=ng}
+C {devices/lab_pin.sym} 20 -100 0 1 {name=l28 sig_type=std_logic lab=VSS}
+T {8 x m1, weak inversion} -60 -55 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 -100 0 0 {name=M1 l=0.5u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 240 -130 0 1 {name=l29 sig_type=std_logic lab=ng}
+C {devices/lab_pin.sym} 240 -70 0 1 {name=l30 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 200 -100 0 0 {name=l31 sig_type=std_logic lab=ng}
+C {devices/lab_pin.sym} 240 -100 0 1 {name=l32 sig_type=std_logic lab=VSS}
+T {unit, gm/id near 30 /v at tt} 160 -55 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 20 60 0 0 {name=RB w=0.5e-6 l=236e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l33 sig_type=std_logic lab=rs}
+C {devices/lab_pin.sym} 20 90 0 1 {name=l34 sig_type=std_logic lab=VSS}
+T {3.2 k, 20 ua at tt, rsil like the loads} -40 105 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 -100 0 0 {name=M7 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 460 -130 0 1 {name=l35 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 460 -70 0 1 {name=l36 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 -100 0 0 {name=l37 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 460 -100 0 1 {name=l38 sig_type=std_logic lab=VSS}
+T {3.75 ua/um, l of the sinks} 380 -55 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 -100 0 0 {name=M8 l=0.3u w=4.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 680 -130 0 1 {name=l39 sig_type=std_logic lab=VBL}
+C {devices/lab_pin.sym} 680 -70 0 1 {name=l40 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 640 -100 0 0 {name=l41 sig_type=std_logic lab=VBL}
+C {devices/lab_pin.sym} 680 -100 0 1 {name=l42 sig_type=std_logic lab=VSS}
+T {6.5 ua/um, l of boosters and followers} 600 -55 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 460 60 0 0 {name=C1 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 460 30 0 1 {name=l43 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 460 90 0 1 {name=l44 sig_type=std_logic lab=VSS}
+T {0.6 pf decoupling} 400 105 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 680 60 0 0 {name=C2 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 680 30 0 1 {name=l45 sig_type=std_logic lab=VBL}
+C {devices/lab_pin.sym} 680 90 0 1 {name=l46 sig_type=std_logic lab=VSS}
+T {0.6 pf decoupling} 620 105 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 -400 0 0 {name=M11 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 900 -370 0 1 {name=l47 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 900 -430 0 1 {name=l48 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 860 -400 0 0 {name=l49 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 900 -400 0 1 {name=l50 sig_type=std_logic lab=VDD}
+T {weak pull-up, 0.3 ua} 820 -355 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 -100 0 0 {name=M12 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 900 -130 0 1 {name=l51 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 900 -70 0 1 {name=l52 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 860 -100 0 0 {name=l53 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 900 -100 0 1 {name=l54 sig_type=std_logic lab=VSS}
+T {pulls x down once vbn is up} 820 -55 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 -250 0 0 {name=M13 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 900 -280 0 1 {name=l55 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 900 -220 0 1 {name=l56 sig_type=std_logic lab=vc}
+C {devices/lab_pin.sym} 860 -250 0 0 {name=l57 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 900 -250 0 1 {name=l58 sig_type=std_logic lab=VSS}
+T {feeds m9 and m1 while the bias is dead} 820 -205 0 0 0.2 0.2 {}

@@ -1,0 +1,159 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {signal rgc} -420 -560 0 0 0.4 0.4 {}
+T {dummy rgc} 380 -560 0 0 0.4 0.4 {}
+T {degenerated pair} 1180 -560 0 0 0.4 0.4 {}
+T {wire loads} 1980 -560 0 0 0.4 0.4 {}
+C {ipin.sym} -600 -500 0 0 {name=p1 lab=IN}
+C {opin.sym} -560 -480 0 0 {name=p2 lab=DP}
+C {opin.sym} -560 -460 0 0 {name=p3 lab=DN}
+C {ipin.sym} -600 -440 0 0 {name=p4 lab=VBN}
+C {ipin.sym} -600 -420 0 0 {name=p5 lab=VBL}
+C {iopin.sym} -600 -400 0 0 {name=p6 lab=VDD}
+C {iopin.sym} -600 -380 0 0 {name=p7 lab=VSS}
+C {sg13g2_pr/rsil.sym} 0 -400 0 0 {name=R2A w=1e-6 l=150e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+T {1.05 kohm, booster gain gm2 R2 near 2.7} 20 -420 0 0 0.15 0.15 {}
+C {lab_pin.sym} 0 -430 0 0 {name=l1 lab=VDD}
+C {lab_pin.sym} 0 -370 0 0 {name=l2 lab=bo_s}
+C {sg13g2_pr/rsil.sym} 0 -250 0 0 {name=RGA w=2e-6 l=7.3e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+T {30 ohm, loop injection point} 20 -270 0 0 0.15 0.15 {}
+C {lab_pin.sym} 0 -280 0 0 {name=l3 lab=bo_s}
+C {lab_pin.sym} 0 -220 0 0 {name=l4 lab=cg_s}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=M2A l=0.3u w=24u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.2 mA from VBL, same L and finger as its diode} 40 -80 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 -130 0 0 {name=l5 lab=bo_s}
+C {lab_pin.sym} -20 -100 0 0 {name=l6 lab=bg_s}
+C {lab_pin.sym} 20 -70 0 0 {name=l7 lab=VSS}
+C {lab_pin.sym} 20 -100 0 0 {name=l8 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} -200 -100 0 0 {name=CCA model=cap_cmim w=22e-6 l=22e-6 m=1 spiceprefix=X}
+T {0.73 pF, over ten times cgg of M2A} -320 -40 0 0 0.15 0.15 {}
+C {lab_pin.sym} -200 -130 0 0 {name=l9 lab=IN}
+C {lab_pin.sym} -200 -70 0 0 {name=l10 lab=bg_s}
+C {sg13g2_pr/rhigh.sym} -400 -100 0 0 {name=RBA w=0.5e-6 l=68e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {200 kohm, corner near 1 MHz} -520 -40 0 0 0.15 0.15 {}
+C {lab_pin.sym} -400 -130 0 0 {name=l11 lab=VBL}
+C {lab_pin.sym} -400 -70 0 0 {name=l12 lab=bg_s}
+C {sg13g2_pr/rsil.sym} 200 -400 0 0 {name=R1A w=1e-6 l=99e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+T {700 ohm, equal to R3A} 220 -420 0 0 0.15 0.15 {}
+C {lab_pin.sym} 200 -430 0 0 {name=l13 lab=VDD}
+C {lab_pin.sym} 200 -370 0 0 {name=l14 lab=ro_s}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -100 0 0 {name=M1A l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {wide for low vgs at the slow cold trough} 240 -80 0 0 0.15 0.15 {}
+C {lab_pin.sym} 220 -130 0 0 {name=l15 lab=ro_s}
+C {lab_pin.sym} 180 -100 0 0 {name=l16 lab=cg_s}
+C {lab_pin.sym} 220 -70 0 0 {name=l17 lab=IN}
+C {lab_pin.sym} 220 -100 0 0 {name=l18 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=M5A l=0.5u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {40 um2 for offset, vdsat near 0.14 V} 240 120 0 0 0.15 0.15 {}
+C {lab_pin.sym} 220 70 0 0 {name=l19 lab=IN}
+C {lab_pin.sym} 180 100 0 0 {name=l20 lab=VBN}
+C {lab_pin.sym} 220 130 0 0 {name=l21 lab=VSS}
+C {lab_pin.sym} 220 100 0 0 {name=l22 lab=VSS}
+C {sg13g2_pr/rsil.sym} 800 -400 0 0 {name=R2B w=1e-6 l=150e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 -430 0 0 {name=l23 lab=VDD}
+C {lab_pin.sym} 800 -370 0 0 {name=l24 lab=bo_d}
+C {sg13g2_pr/rsil.sym} 800 -250 0 0 {name=RGB w=2e-6 l=7.3e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 -280 0 0 {name=l25 lab=bo_d}
+C {lab_pin.sym} 800 -220 0 0 {name=l26 lab=cg_d}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -100 0 0 {name=M2B l=0.3u w=24u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -130 0 0 {name=l27 lab=bo_d}
+C {lab_pin.sym} 780 -100 0 0 {name=l28 lab=bg_d}
+C {lab_pin.sym} 820 -70 0 0 {name=l29 lab=VSS}
+C {lab_pin.sym} 820 -100 0 0 {name=l30 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 600 -100 0 0 {name=CCB model=cap_cmim w=22e-6 l=22e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 -130 0 0 {name=l31 lab=in_d}
+C {lab_pin.sym} 600 -70 0 0 {name=l32 lab=bg_d}
+C {sg13g2_pr/rhigh.sym} 400 -100 0 0 {name=RBB w=0.5e-6 l=68e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 -130 0 0 {name=l33 lab=VBL}
+C {lab_pin.sym} 400 -70 0 0 {name=l34 lab=bg_d}
+C {sg13g2_pr/rsil.sym} 1000 -400 0 0 {name=R1B w=1e-6 l=99e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 -430 0 0 {name=l35 lab=VDD}
+C {lab_pin.sym} 1000 -370 0 0 {name=l36 lab=ro_d}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -100 0 0 {name=M1B l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -130 0 0 {name=l37 lab=ro_d}
+C {lab_pin.sym} 980 -100 0 0 {name=l38 lab=cg_d}
+C {lab_pin.sym} 1020 -70 0 0 {name=l39 lab=in_d}
+C {lab_pin.sym} 1020 -100 0 0 {name=l40 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=M5B l=0.5u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 70 0 0 {name=l41 lab=in_d}
+C {lab_pin.sym} 980 100 0 0 {name=l42 lab=VBN}
+C {lab_pin.sym} 1020 130 0 0 {name=l43 lab=VSS}
+C {lab_pin.sym} 1020 100 0 0 {name=l44 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 800 100 0 0 {name=CD model=cap_cmim w=12.6e-6 l=12.6e-6 m=1 spiceprefix=X}
+T {0.24 pF, equal to the photodiode} 680 160 0 0 0.15 0.15 {}
+C {lab_pin.sym} 800 70 0 0 {name=l45 lab=in_d}
+C {lab_pin.sym} 800 130 0 0 {name=l46 lab=VSS}
+C {sg13g2_pr/rsil.sym} 1200 -400 0 0 {name=R3A w=1e-6 l=99e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+T {700 ohm, I4 R3 near I1 R1} 1220 -420 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1200 -430 0 0 {name=l47 lab=VDD}
+C {lab_pin.sym} 1200 -370 0 0 {name=l48 lab=DP}
+C {sg13g2_pr/rsil.sym} 1600 -400 0 0 {name=R3B w=1e-6 l=99e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 -430 0 0 {name=l49 lab=VDD}
+C {lab_pin.sym} 1600 -370 0 0 {name=l50 lab=DN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -100 0 0 {name=M3A l=0.2u w=50u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {10 um2 for offset, gm near 4.7 mS} 1240 -80 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1220 -130 0 0 {name=l51 lab=DP}
+C {lab_pin.sym} 1180 -100 0 0 {name=l52 lab=ro_s}
+C {lab_pin.sym} 1220 -70 0 0 {name=l53 lab=sp}
+C {lab_pin.sym} 1220 -100 0 0 {name=l54 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -100 0 0 {name=M3B l=0.2u w=50u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -130 0 0 {name=l55 lab=DN}
+C {lab_pin.sym} 1580 -100 0 0 {name=l56 lab=ro_d}
+C {lab_pin.sym} 1620 -70 0 0 {name=l57 lab=sn}
+C {lab_pin.sym} 1620 -100 0 0 {name=l58 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=M4A l=0.5u w=75u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.33 mA tail, 37 um2} 1240 120 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1220 70 0 0 {name=l59 lab=sp}
+C {lab_pin.sym} 1180 100 0 0 {name=l60 lab=VBN}
+C {lab_pin.sym} 1220 130 0 0 {name=l61 lab=VSS}
+C {lab_pin.sym} 1220 100 0 0 {name=l62 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 100 0 0 {name=M4B l=0.5u w=75u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 70 0 0 {name=l63 lab=sn}
+C {lab_pin.sym} 1580 100 0 0 {name=l64 lab=VBN}
+C {lab_pin.sym} 1620 130 0 0 {name=l65 lab=VSS}
+C {lab_pin.sym} 1620 100 0 0 {name=l66 lab=VSS}
+C {sg13g2_pr/rsil.sym} 1400 -100 1 0 {name=RS w=1e-6 l=46e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+T {330 ohm, pair gain near 1.9} 1340 -160 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1430 -100 0 0 {name=l67 lab=sp}
+C {lab_pin.sym} 1370 -100 0 0 {name=l68 lab=sn}
+C {sg13g2_pr/cap_cmim.sym} 1400 40 0 0 {name=CS1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+T {two mirrored halves, 0.3 pF, zero on the ro pole} 1300 100 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1400 10 0 0 {name=l69 lab=sp}
+C {lab_pin.sym} 1400 70 0 0 {name=l70 lab=sn}
+C {sg13g2_pr/cap_cmim.sym} 1480 40 0 0 {name=CS2 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1480 10 0 0 {name=l71 lab=sn}
+C {lab_pin.sym} 1480 70 0 0 {name=l72 lab=sp}
+C {sg13g2_pr/cap_cpara.sym} 2000 -400 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2000 -430 0 0 {name=l73 lab=IN}
+C {lab_pin.sym} 2000 -370 0 0 {name=l74 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2100 -400 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2100 -430 0 0 {name=l75 lab=in_d}
+C {lab_pin.sym} 2100 -370 0 0 {name=l76 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2000 -300 0 0 {name=CW3 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 2000 -330 0 0 {name=l77 lab=bo_s}
+C {lab_pin.sym} 2000 -270 0 0 {name=l78 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2100 -300 0 0 {name=CW4 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 2100 -330 0 0 {name=l79 lab=bo_d}
+C {lab_pin.sym} 2100 -270 0 0 {name=l80 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2000 -200 0 0 {name=CW5 model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 2000 -230 0 0 {name=l81 lab=ro_s}
+C {lab_pin.sym} 2000 -170 0 0 {name=l82 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2100 -200 0 0 {name=CW6 model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 2100 -230 0 0 {name=l83 lab=ro_d}
+C {lab_pin.sym} 2100 -170 0 0 {name=l84 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2000 -100 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2000 -130 0 0 {name=l85 lab=sp}
+C {lab_pin.sym} 2000 -70 0 0 {name=l86 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2100 -100 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2100 -130 0 0 {name=l87 lab=sn}
+C {lab_pin.sym} 2100 -70 0 0 {name=l88 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2000 0 0 0 {name=CW9 model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 2000 -30 0 0 {name=l89 lab=DP}
+C {lab_pin.sym} 2000 30 0 0 {name=l90 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2100 0 0 0 {name=CW10 model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 2100 -30 0 0 {name=l91 lab=DN}
+C {lab_pin.sym} 2100 30 0 0 {name=l92 lab=VSS}

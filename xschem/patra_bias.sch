@@ -60,12 +60,12 @@ C {sg13g2_pr/rsil.sym} 20 60 0 0 {name=RB w=0.5e-6 l=236e-6 model=rsil body=VSS 
 C {devices/lab_pin.sym} 20 30 0 1 {name=l33 sig_type=std_logic lab=rs}
 C {devices/lab_pin.sym} 20 90 0 1 {name=l34 sig_type=std_logic lab=VSS}
 T {3.2 k, 20 ua at tt, rsil like the loads} -40 105 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 -100 0 0 {name=M7 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 -100 0 0 {name=M7 l=1.0u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 460 -130 0 1 {name=l35 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 460 -70 0 1 {name=l36 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 420 -100 0 0 {name=l37 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 460 -100 0 1 {name=l38 sig_type=std_logic lab=VSS}
-T {3.75 ua/um, l of the sinks} 380 -55 0 0 0.2 0.2 {}
+T {30 ua diode, l of the sinks} 380 -55 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 -100 0 0 {name=M8 l=0.3u w=4.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 680 -130 0 1 {name=l39 sig_type=std_logic lab=VBL}
 C {devices/lab_pin.sym} 680 -70 0 1 {name=l40 sig_type=std_logic lab=VSS}

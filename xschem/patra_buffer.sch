@@ -13,8 +13,8 @@ C {opin.sym} -260 -140 0 0 {name=p4 lab=OUTN}
 C {ipin.sym} -300 -120 0 0 {name=p5 lab=VBL}
 C {iopin.sym} -300 -100 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -300 -80 0 0 {name=p7 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=M6A l=0.3u w=60u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {long and wide for vgs under 0.5 V at slow cold} 40 -80 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=M6A l=0.3u w=90u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {wide for vgs under 0.5 V and a small offset} 40 -80 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -130 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=DP}
 C {lab_pin.sym} 20 -70 0 0 {name=l3 lab=OUTP}
@@ -25,7 +25,7 @@ C {lab_pin.sym} 20 70 0 0 {name=l5 lab=OUTP}
 C {lab_pin.sym} -20 100 0 0 {name=l6 lab=VBL}
 C {lab_pin.sym} 20 130 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 100 0 0 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=M6B l=0.3u w=60u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=M6B l=0.3u w=90u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -130 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} 280 -100 0 0 {name=l10 lab=DN}
 C {lab_pin.sym} 320 -70 0 0 {name=l11 lab=OUTN}

@@ -47,8 +47,8 @@ C {lab_pin.sym} 220 -130 0 0 {name=l15 lab=ro_s}
 C {lab_pin.sym} 180 -100 0 0 {name=l16 lab=cg_s}
 C {lab_pin.sym} 220 -70 0 0 {name=l17 lab=IN}
 C {lab_pin.sym} 220 -100 0 0 {name=l18 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=M5A l=0.5u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {40 um2 for offset, vdsat near 0.14 V} 240 120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=M5A l=1.0u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {160 um2 and long, its mismatch dominates the offset} 240 120 0 0 0.15 0.15 {}
 C {lab_pin.sym} 220 70 0 0 {name=l19 lab=IN}
 C {lab_pin.sym} 180 100 0 0 {name=l20 lab=VBN}
 C {lab_pin.sym} 220 130 0 0 {name=l21 lab=VSS}
@@ -78,7 +78,7 @@ C {lab_pin.sym} 1020 -130 0 0 {name=l37 lab=ro_d}
 C {lab_pin.sym} 980 -100 0 0 {name=l38 lab=cg_d}
 C {lab_pin.sym} 1020 -70 0 0 {name=l39 lab=in_d}
 C {lab_pin.sym} 1020 -100 0 0 {name=l40 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=M5B l=0.5u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=M5B l=1.0u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 70 0 0 {name=l41 lab=in_d}
 C {lab_pin.sym} 980 100 0 0 {name=l42 lab=VBN}
 C {lab_pin.sym} 1020 130 0 0 {name=l43 lab=VSS}
@@ -94,24 +94,24 @@ C {lab_pin.sym} 1200 -370 0 0 {name=l48 lab=DP}
 C {sg13g2_pr/rsil.sym} 1600 -400 0 0 {name=R3B w=1e-6 l=99e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 -430 0 0 {name=l49 lab=VDD}
 C {lab_pin.sym} 1600 -370 0 0 {name=l50 lab=DN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -100 0 0 {name=M3A l=0.2u w=50u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {10 um2 for offset, gm near 4.7 mS} 1240 -80 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -100 0 0 {name=M3A l=0.4u w=60u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {l 0.4 um, since the 2 nm length mismatch is not area scaled} 1240 -80 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 -130 0 0 {name=l51 lab=DP}
 C {lab_pin.sym} 1180 -100 0 0 {name=l52 lab=ro_s}
 C {lab_pin.sym} 1220 -70 0 0 {name=l53 lab=sp}
 C {lab_pin.sym} 1220 -100 0 0 {name=l54 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -100 0 0 {name=M3B l=0.2u w=50u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -100 0 0 {name=M3B l=0.4u w=60u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -130 0 0 {name=l55 lab=DN}
 C {lab_pin.sym} 1580 -100 0 0 {name=l56 lab=ro_d}
 C {lab_pin.sym} 1620 -70 0 0 {name=l57 lab=sn}
 C {lab_pin.sym} 1620 -100 0 0 {name=l58 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=M4A l=0.5u w=75u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {0.33 mA tail, 37 um2} 1240 120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=M4A l=1.0u w=150u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.33 mA tail, l of the vbn diode} 1240 120 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 70 0 0 {name=l59 lab=sp}
 C {lab_pin.sym} 1180 100 0 0 {name=l60 lab=VBN}
 C {lab_pin.sym} 1220 130 0 0 {name=l61 lab=VSS}
 C {lab_pin.sym} 1220 100 0 0 {name=l62 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 100 0 0 {name=M4B l=0.5u w=75u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 100 0 0 {name=M4B l=1.0u w=150u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 70 0 0 {name=l63 lab=sn}
 C {lab_pin.sym} 1580 100 0 0 {name=l64 lab=VBN}
 C {lab_pin.sym} 1620 130 0 0 {name=l65 lab=VSS}
@@ -120,11 +120,11 @@ C {sg13g2_pr/rsil.sym} 1400 -100 1 0 {name=RS w=1e-6 l=46e-6 model=rsil body=VSS
 T {330 ohm, pair gain near 1.9} 1340 -160 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1430 -100 0 0 {name=l67 lab=sp}
 C {lab_pin.sym} 1370 -100 0 0 {name=l68 lab=sn}
-C {sg13g2_pr/cap_cmim.sym} 1400 40 0 0 {name=CS1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-T {two mirrored halves, 0.3 pF, zero on the ro pole} 1300 100 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 40 0 0 {name=CS1 model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
+T {two mirrored halves, 0.68 pF, zero on the ro pole} 1300 100 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1400 10 0 0 {name=l69 lab=sp}
 C {lab_pin.sym} 1400 70 0 0 {name=l70 lab=sn}
-C {sg13g2_pr/cap_cmim.sym} 1480 40 0 0 {name=CS2 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1480 40 0 0 {name=CS2 model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1480 10 0 0 {name=l71 lab=sn}
 C {lab_pin.sym} 1480 70 0 0 {name=l72 lab=sp}
 C {sg13g2_pr/cap_cpara.sym} 2000 -400 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}

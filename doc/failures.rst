@@ -1,4 +1,24 @@
 Design failures
 ===============
 
-No circuit has been simulated on its benches yet, so no design failure is recorded. Each failure met from now on gets a short note here with its cause and fix, and each attempt at a row that stays unmet is recorded here too.
+Each failure met on the benches is kept here with its cause and fix, and every attempt at a row that stays unmet is recorded too. A figure names the run that made it. Runs named ``signoff sim`` were made with ``signoff sim signoff/patra.toml BENCH --corner CORNER`` on the schematic with wire loads, at the commit given.
+
+Offset over the mismatch samples
+--------------------------------
+
+The first cut (input sinks M5 80/0.5 um, pair M3 50/0.2 um, tails M4 75/0.5 um, followers M6 60/0.3 um) missed row offset at every corner, with 17.2 to 17.9 mV on sample 20 against the 15 mV limit (dc bench, 30 samples, commit 2053d76). In that sample the RGC outputs differed by 6.7 mV, because M5A carried 2.4 % more current than M5B, and the pair added its own threshold difference of 3.6 mV.
+
+The cause was found by running the dc bench at tt with 300 samples, leaving the kit's mismatch on one group of devices at a time (instance parameter mm_ok=0 on the rest, in a scratch copy of the netlists). With M5 at 120/0.75 um and M3 at 75/0.2 um the signed offset had 4.66 mV sigma in total, of which the input sinks gave 2.82 mV, the pair 2.94 mV, the followers and their sinks 1.2 mV each, the resistors 0.88 mV and every other group less than 0.9 mV. The kit draws a length mismatch of 2 nm sigma that does not scale with area, so a pair at L = 0.2 um carries about 1 % of current mismatch however wide it is. The input sinks' share is their gm/ID times the drop across R1, which the transimpedance fixes, so only area lowers it.
+
+Attempts, each at tt unless named:
+
+1. M5 120/0.75 um, M4 112.5/0.75 um (the VBN diode at the same length), M3 100/0.2 um. The worst sample fell to 10.2 mV, but the bandwidth fell from 1.81 to 1.04 GHz, and to 0.82 GHz at slow_hot, because M3's gate capacitance loads the RGC output. Rejected.
+2. M3 75/0.2 um with each half of CS at 13 x 13 um. The worst sample stayed at 16.0 mV, because the pair's length mismatch was untouched (2.94 mV sigma alone).
+3. M5 160/1.0 um, M4 150/1.0 um, the VBN diode 16/1.0 um, M3 60/0.4 um, M6 90/0.3 um, and each half of CS at 15 x 15 um to put the degeneration zero back on the slower RGC output pole. The signed offset has 2.97 mV sigma over 300 samples, the worst of the 30 locked samples is 6.2 to 6.8 mV over the five corners, and the bandwidth is 1.37 GHz at tt and 1.08 GHz at slow_hot with 0.32 dB of peaking (commit 00e9018). This is the design.
+
+Booster loop gain
+-----------------
+
+The loop bench gives a booster loop gain of 1.76 to 1.81 over the five corners (commit 20839e6), under the 2.1 to 2.5 that the budget sets. R2 drops 0.22 V as planned, but M2 (24/0.3 um at about 9 uA/um) runs at a gm/ID of 12 instead of 16. The phase margin is 92 to 97 degrees at every corner, so the low gain costs only about 10 % of input impedance and no row.
+
+One attempt was made: M2 at 48/0.3 um with CC at 30 x 30 um gave a loop gain of 2.9 to 3.1 and 74 degrees, but M2 takes its gate bias from VBL at the density of the VBL diode, so its current doubled, the supply current rose by 0.31 mA at tt and the least saturation margin of the dc bench fell from 258 to 101 mV. It was reverted. Reaching the planned gain needs a third bias line at a lower density for the boosters, which adds a port to patra_core and patra_bias, and is left open.

@@ -56,7 +56,7 @@ C {devices/lab_pin.sym} 240 -70 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 200 -100 0 0 {name=l31 sig_type=std_logic lab=ng}
 C {devices/lab_pin.sym} 240 -100 0 1 {name=l32 sig_type=std_logic lab=VSS}
 T {unit, gm/id near 30 /v at tt} 160 -55 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 20 60 0 0 {name=RB w=0.5e-6 l=236e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 20 60 0 0 {name=RREF w=0.5e-6 l=236e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l33 sig_type=std_logic lab=rs}
 C {devices/lab_pin.sym} 20 90 0 1 {name=l34 sig_type=std_logic lab=VSS}
 T {3.2 k, 20 ua at tt, rsil like the loads} -40 105 0 0 0.2 0.2 {}

@@ -1,14 +1,7 @@
 PATRA booster loop stability, Middlebrook double injection at RGA and RGB
-* Break point: the cg end of each gate resistor RG (between RG and the gate of M1).
-* RG is an rsil inside patra_core and can't be split from outside, so the series
-* voltage injection vz is applied as its exact Norton equivalent, a floating current
-* vz/RG from bo to cg attached by hierarchical name. The shunt current injection goes
-* into cg. RG's small-signal value comes from a 1 Hz run of the same floating source:
-* cg carries only M1's gate, so the whole current returns through RG. Only the
-* injection sources are added, and they are zero at DC; the circuit is unchanged.
-* One source is live in each run. T = (Tv Ti - 1) / (Tv + Ti + 2) (Middlebrook).
-* Checked once at tt against a copy of the core with RGA split by a real source:
-* same gain to 1e-4 and phase margin to 0.2 deg; 200 points a decade moved it 0.01 deg.
+* RG sits inside patra_core, so the series injection is its Norton equivalent, a floating
+* current from bo into cg, and RG's value is read back from a 1 Hz run of that source.
+* T = (Tv Ti - 1) / (Tv + Ti + 2) combines the voltage and current injections.
 .include spice/patra.spice
 .include benches/photodiode.sp
 .include benches/loads.sp

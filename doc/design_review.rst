@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan, and who worked concrete cases through it. The table keeps each finding, its failing case, severity and fix, and what covers it. No bench has run yet, so no finding is covered by a run so far. Each row names the row, bench or run that will cover it, and that coverage stands open in signoff/pending until it exists.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan, and who worked concrete cases through it. A second reading added findings 10 to 12. The table keeps each finding, its failing case, severity and fix, and what covers it now. Rows named there are rows of signoff/patra.toml, or of signoff/crossings.toml where that file is named, and CI runs both whole on every landing. Figures are on the schematic with wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -13,47 +13,62 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Fix
      - Coverage
    * - 1
-     - The RGC stack does not fit at slow_cold at the ripple trough (1.08 V): two stacked gate-source voltages leave nothing across R2.
+     - The RGC stack does not fit at slow_cold at the ripple trough (1.08 V), because two stacked gate-source voltages leave nothing across R2.
      - serious
-     - Booster gate AC-coupled to IN (CC, RB from VBL, corner 2 MHz or less), so V(IN) rests on the input sink's saturation.
-     - Row headroom at every corner and the slow, cold crossing run. Not covered yet: the eye bench is not built.
+     - The booster gate is AC-coupled to IN (CC, RB from VBL, corner near 1 MHz), so V(IN) rests on the input sink's saturation.
+     - Row headroom at the five corners, and rows headroom and ripple of signoff/crossings.toml at slow_cold_lowres.
    * - 2
      - The booster loop has about 40 degrees of phase margin with a booster gain near 6.
      - serious
-     - Booster gain 2 to 3 as a resistor ratio, input pair at 4 GHz with damping of 0.5 or more.
-     - Rows pm_signal and pm_dummy at every corner. Not covered yet: the loop bench is not built.
+     - Booster gain of 2 to 3, input pair budgeted at 4 GHz with damping of 0.5 or more.
+     - Rows pm_signal and pm_dummy at the five corners (92 to 97 degrees). The loop gain is 1.8, under the plan's 2.1 to 2.5 (doc/failures.rst).
    * - 3
      - The pair leaves saturation at fast_hot with a strong-inversion bias.
      - serious
-     - I4 R3 no greater than I1 R1 (both 700 ohm) and a weak-inversion beta multiplier, so every drop is PTAT only.
-     - Row zt at fast_hot, sat_margin_mv of the dc bench and the fast, hot, low-supply crossing run. Not covered yet.
+     - I4 R3 no greater than I1 R1 (both 700 ohm), and a weak-inversion beta multiplier, so every drop is PTAT only.
+     - Row zt at fast_hot and sat_margin_mv of the dc bench at every corner. The fast, hot, low-supply crossing has not been run yet.
    * - 4
      - One bias line cannot serve the input sinks and the buffer sinks, and the outputs fall below their range.
      - serious
-     - A second low-overdrive line VBL, M6 at a longer L and low density, vocm_v printed at every corner.
-     - dc bench at every corner and the crossing run. Not covered yet.
+     - A second low-overdrive line VBL for the buffer sinks and booster gates, M6 wide at L = 0.3 um, vocm_v printed.
+     - vocm_v and sat_margin_mv of the dc bench at every corner. The fast, hot, low-supply crossing has not been run yet.
    * - 5
      - A dead bias passes rows idd, offset and psrr.
      - serious
-     - Start-up that acts in DC, and every deck that starts from an operating point voids the run below half the nominal reference current.
-     - Fault no_startup and the bias check in every deck. Not covered yet: no deck and no fault exist.
+     - A start-up that acts in DC, and every deck that starts from an operating point voids the run below half the nominal reference current (10 uA).
+     - The bias check in every deck. Fault no_startup is not built yet and stands in signoff/pending.
    * - 6
      - The 50 mV of ripple is printed but not held, and falls to about 27 mV at slow_hot.
      - serious
-     - Row ripple holds 50 mV at every corner, and the rail capacitance makes the ripple follow the charge of each edge.
-     - Row ripple. Not covered yet: the supply network and the eye bench are not built.
+     - Row ripple holds 50 mV at every corner, and the 90 pF rail capacitance makes the ripple follow the charge of each logic edge.
+     - Row ripple at the five corners, and row ripple of signoff/crossings.toml.
    * - 7
      - The start-up rows accept a stuck or partial bias and refuse a good slow ramp.
      - serious
-     - Each ramp's final reference current and VBN compared with the operating point and nominal values, settle_ns zero when already in band.
-     - Rows startup and startup_idd and fault no_startup. Not covered yet.
+     - Each ramp's final reference current and VBN are compared with the operating point (5 %) and the nominal values (50 %), and settle_ns is zero when the current is already in band.
+     - Rows startup and startup_idd at the five corners. Fault no_startup is not built yet.
    * - 8
      - The offset budget left out the tails and under-counted the pair and followers.
      - minor
-     - Areas set per device, 4.0 mV sigma in total.
-     - Row offset with 30 samples. Not covered yet.
+     - Areas set per device. The kit's length mismatch, which does not scale with area, made the pair's length the larger lever (doc/failures.rst).
+     - Row offset with 30 samples at the five corners.
    * - 9
      - The eye run and the sign-off may not fit their CPU budgets.
      - minor
-     - Coarse steps in the dc and start-up transients.
-     - The CPU time of the first full CI run. Not covered yet.
+     - Coarse steps in the dc and start-up transients, and a 20 ps step limit in the eye run.
+     - The CPU time of the CI run, given in the README.
+   * - 10
+     - Headroom is worst with slow transistors and low resistors (ss, 0 C, 1.14 V, bcs rsil), which no budget or row covered.
+     - serious
+     - Headroom is budgeted at slow_cold_lowres with 65 mV or more.
+     - Rows headroom and ripple of signoff/crossings.toml at slow_cold_lowres, on the eye run.
+   * - 11
+     - Headroom is worse at the hot end of the slow corner than at the cold end, because the drop across R2 is PTAT and M5's saturation voltage grows when hot.
+     - serious
+     - The stack is budgeted at 65 mV or more at slow_hot_lowres too, with the photocurrent flowing.
+     - Row headroom at slow_hot, and rows headroom and ripple of signoff/crossings.toml at slow_hot_lowres.
+   * - 12
+     - The booster's operating point was over-determined, because a weak-inversion M2 with a 0.2 V drop gives a loop gain of 6 to 7.
+     - serious
+     - M2 in moderate inversion, its gain set by gm/ID and drop together, CC sized against Cgs2 + (1 + A) Cgd2.
+     - The loop bench prints booster_gain at every corner (1.76 to 1.81), and rows pm_signal and pm_dummy hold the margin.

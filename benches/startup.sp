@@ -19,7 +19,7 @@ coutn outn 0 50f
 .control
 set num_threads=1
 set iref_nom = 20e-6
-set vbn_nom = 0.352
+set vbn_nom = 0.318
 save v(vdd) i(vdd) v(xdut.vbn) @n.xdut.xbias.xm1.nsg13_lv_nmos[ids]
 
 * operating point and bias check

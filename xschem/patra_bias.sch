@@ -8,6 +8,7 @@ C {devices/iopin.sym} -600 -560 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -600 -530 0 0 {name=p2 lab=VSS}
 C {devices/opin.sym} -600 -500 0 0 {name=p3 lab=VBN}
 C {devices/opin.sym} -600 -470 0 0 {name=p4 lab=VBL}
+C {devices/opin.sym} -600 -440 0 0 {name=p5 lab=VBB}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=M4 l=2u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=l1 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 20 -430 0 1 {name=l2 sig_type=std_logic lab=VDD}
@@ -98,3 +99,19 @@ C {devices/lab_pin.sym} 900 -220 0 1 {name=l56 sig_type=std_logic lab=vc}
 C {devices/lab_pin.sym} 860 -250 0 0 {name=l57 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 900 -250 0 1 {name=l58 sig_type=std_logic lab=VSS}
 T {feeds m9 and m1 while the bias is dead} 820 -205 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -400 0 0 {name=M14 l=2u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 -370 0 1 {name=l59 sig_type=std_logic lab=VBB}
+C {devices/lab_pin.sym} 1120 -430 0 1 {name=l60 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1080 -400 0 0 {name=l61 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 1120 -400 0 1 {name=l62 sig_type=std_logic lab=VDD}
+T {equal to m4, 20 ua to vbb} 1040 -355 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -100 0 0 {name=M15 l=0.3u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 -130 0 1 {name=l63 sig_type=std_logic lab=VBB}
+C {devices/lab_pin.sym} 1120 -70 0 1 {name=l64 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1080 -100 0 0 {name=l65 sig_type=std_logic lab=VBB}
+C {devices/lab_pin.sym} 1120 -100 0 1 {name=l66 sig_type=std_logic lab=VSS}
+T {2 ua/um, l and finger of the boosters} 1040 -55 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1120 60 0 0 {name=C3 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 30 0 1 {name=l67 sig_type=std_logic lab=VBB}
+C {devices/lab_pin.sym} 1120 90 0 1 {name=l68 sig_type=std_logic lab=VSS}
+T {0.6 pf decoupling} 1060 105 0 0 0.2 0.2 {}

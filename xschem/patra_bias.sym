@@ -17,6 +17,9 @@ T {VBN} 55 -46 0 1 0.2 0.2 {}
 B 5 77.5 -22.5 82.5 -17.5 {name=VBL dir=out}
 L 4 60 -20 80 -20 {}
 T {VBL} 55 -26 0 1 0.2 0.2 {}
+B 5 77.5 -2.5 82.5 2.5 {name=VBB dir=out}
+L 4 60 0 80 0 {}
+T {VBB} 55 -6 0 1 0.2 0.2 {}
 B 5 -2.5 -82.5 2.5 -77.5 {name=VDD dir=inout}
 L 4 0 -80 0 -60 {}
 T {VDD} 5 -58 0 0 0.2 0.2 {}

@@ -12,30 +12,30 @@ C {ipin.sym} -600 -500 0 0 {name=p1 lab=IN}
 C {opin.sym} -560 -480 0 0 {name=p2 lab=DP}
 C {opin.sym} -560 -460 0 0 {name=p3 lab=DN}
 C {ipin.sym} -600 -440 0 0 {name=p4 lab=VBN}
-C {ipin.sym} -600 -420 0 0 {name=p5 lab=VBL}
 C {iopin.sym} -600 -400 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -600 -380 0 0 {name=p7 lab=VSS}
+C {ipin.sym} -600 -360 0 0 {name=p8 lab=VBB}
 C {sg13g2_pr/rsil.sym} 0 -400 0 0 {name=R2A w=1e-6 l=150e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
-T {1.05 kohm, booster gain gm2 R2 near 2.7} 20 -420 0 0 0.15 0.15 {}
+T {1.05 kohm, 0.21 v drop, loop gain near 2.4} 20 -420 0 0 0.15 0.15 {}
 C {lab_pin.sym} 0 -430 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 0 -370 0 0 {name=l2 lab=bo_s}
 C {sg13g2_pr/rsil.sym} 0 -250 0 0 {name=RGA w=2e-6 l=7.3e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 T {30 ohm, loop injection point} 20 -270 0 0 0.15 0.15 {}
 C {lab_pin.sym} 0 -280 0 0 {name=l3 lab=bo_s}
 C {lab_pin.sym} 0 -220 0 0 {name=l4 lab=cg_s}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=M2A l=0.3u w=24u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {0.2 mA from VBL, same L and finger as its diode} 40 -80 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=M2A l=0.3u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.2 ma from vbb, gm/id near 17, l and finger of its diode} 40 -80 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -130 0 0 {name=l5 lab=bo_s}
 C {lab_pin.sym} -20 -100 0 0 {name=l6 lab=bg_s}
 C {lab_pin.sym} 20 -70 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 -100 0 0 {name=l8 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} -200 -100 0 0 {name=CCA model=cap_cmim w=22e-6 l=22e-6 m=1 spiceprefix=X}
-T {0.73 pF, over ten times cgg of M2A} -320 -40 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} -200 -100 0 0 {name=CCA model=cap_cmim w=38e-6 l=38e-6 m=1 spiceprefix=X}
+T {2.2 pf, ten times the 0.19 pf gate load of m2a with miller} -320 -40 0 0 0.15 0.15 {}
 C {lab_pin.sym} -200 -130 0 0 {name=l9 lab=IN}
 C {lab_pin.sym} -200 -70 0 0 {name=l10 lab=bg_s}
 C {sg13g2_pr/rhigh.sym} -400 -100 0 0 {name=RBA w=0.5e-6 l=68e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-T {200 kohm, corner near 1 MHz} -520 -40 0 0 0.15 0.15 {}
-C {lab_pin.sym} -400 -130 0 0 {name=l11 lab=VBL}
+T {200 kohm, corner near 0.3 mhz} -520 -40 0 0 0.15 0.15 {}
+C {lab_pin.sym} -400 -130 0 0 {name=l11 lab=VBB}
 C {lab_pin.sym} -400 -70 0 0 {name=l12 lab=bg_s}
 C {sg13g2_pr/rsil.sym} 200 -400 0 0 {name=R1A w=1e-6 l=99e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 T {700 ohm, equal to R3A} 220 -420 0 0 0.15 0.15 {}
@@ -59,16 +59,16 @@ C {lab_pin.sym} 800 -370 0 0 {name=l24 lab=bo_d}
 C {sg13g2_pr/rsil.sym} 800 -250 0 0 {name=RGB w=2e-6 l=7.3e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -280 0 0 {name=l25 lab=bo_d}
 C {lab_pin.sym} 800 -220 0 0 {name=l26 lab=cg_d}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -100 0 0 {name=M2B l=0.3u w=24u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -100 0 0 {name=M2B l=0.3u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -130 0 0 {name=l27 lab=bo_d}
 C {lab_pin.sym} 780 -100 0 0 {name=l28 lab=bg_d}
 C {lab_pin.sym} 820 -70 0 0 {name=l29 lab=VSS}
 C {lab_pin.sym} 820 -100 0 0 {name=l30 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 600 -100 0 0 {name=CCB model=cap_cmim w=22e-6 l=22e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 -100 0 0 {name=CCB model=cap_cmim w=38e-6 l=38e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -130 0 0 {name=l31 lab=in_d}
 C {lab_pin.sym} 600 -70 0 0 {name=l32 lab=bg_d}
 C {sg13g2_pr/rhigh.sym} 400 -100 0 0 {name=RBB w=0.5e-6 l=68e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 -130 0 0 {name=l33 lab=VBL}
+C {lab_pin.sym} 400 -130 0 0 {name=l33 lab=VBB}
 C {lab_pin.sym} 400 -70 0 0 {name=l34 lab=bg_d}
 C {sg13g2_pr/rsil.sym} 1000 -400 0 0 {name=R1B w=1e-6 l=99e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -430 0 0 {name=l35 lab=VDD}

@@ -23,9 +23,9 @@ T {DN} 55 -46 0 1 0.2 0.2 {}
 B 5 -82.5 -42.5 -77.5 -37.5 {name=VBN dir=in}
 L 4 -80 -40 -60 -40 {}
 T {VBN} -55 -46 0 0 0.2 0.2 {}
-B 5 -82.5 -22.5 -77.5 -17.5 {name=VBL dir=in}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=VBB dir=in}
 L 4 -80 -20 -60 -20 {}
-T {VBL} -55 -26 0 0 0.2 0.2 {}
+T {VBB} -55 -26 0 0 0.2 0.2 {}
 B 5 -2.5 -102.5 2.5 -97.5 {name=VDD dir=inout}
 L 4 0 -100 0 -80 {}
 T {VDD} 5 -78 0 0 0.2 0.2 {}

@@ -15,13 +15,13 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - 1
      - The RGC stack does not fit at slow_cold at the ripple trough (1.08 V), because two stacked gate-source voltages leave nothing across R2.
      - serious
-     - The booster gate is AC-coupled to IN (CC, RB from VBL, corner near 1 MHz), so V(IN) rests on the input sink's saturation.
+     - The booster gate is AC-coupled to IN (CC, RB from VBB, corner near 0.3 MHz), so V(IN) rests on the input sink's saturation.
      - Row headroom at the five corners, and rows headroom and ripple of signoff/crossings.toml at slow_cold_lowres.
    * - 2
      - The booster loop has about 40 degrees of phase margin with a booster gain near 6.
      - serious
      - Booster gain of 2 to 3, input pair budgeted at 4 GHz with damping of 0.5 or more.
-     - Rows pm_signal and pm_dummy at the five corners (92 to 97 degrees). The loop gain is 1.8, under the plan's 2.1 to 2.5 (doc/failures.rst).
+     - Rows pm_signal and pm_dummy at the five corners (80 to 83 degrees, booster gain 2.37 to 2.40).
    * - 3
      - The pair leaves saturation at fast_hot with a strong-inversion bias.
      - serious
@@ -30,7 +30,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - 4
      - One bias line cannot serve the input sinks and the buffer sinks, and the outputs fall below their range.
      - serious
-     - A second low-overdrive line VBL for the buffer sinks and booster gates, M6 wide at L = 0.3 um, vocm_v printed.
+     - A second low-overdrive line VBL for the buffer sinks (the boosters now have their own line VBB), M6 wide at L = 0.3 um, vocm_v printed.
      - vocm_v and sat_margin_mv of the dc bench at every corner. The fast, hot, low-supply crossing has not been run yet.
    * - 5
      - A dead bias passes rows idd, offset and psrr.
@@ -70,5 +70,5 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - 12
      - The booster's operating point was over-determined, because a weak-inversion M2 with a 0.2 V drop gives a loop gain of 6 to 7.
      - serious
-     - M2 in moderate inversion, its gain set by gm/ID and drop together, CC sized against Cgs2 + (1 + A) Cgd2.
-     - The loop bench prints booster_gain at every corner (1.76 to 1.81), and rows pm_signal and pm_dummy hold the margin.
+     - M2 in moderate inversion on its own bias line VBB, its gain set by gm/ID and drop together, CC sized against Cgs2 + (1 + A) Cgd2.
+     - The loop bench prints booster_gain at every corner (2.37 to 2.40, gm/ID of M2 near 17 at tt), and rows pm_signal and pm_dummy hold the margin. At the unlocked crossings the gain spreads from 2.12 to 2.69 (doc/failures.rst).

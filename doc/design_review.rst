@@ -56,7 +56,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The eye run and the sign-off may not fit their CPU budgets.
      - minor
      - Coarse steps in the dc and start-up transients, and a 20 ps step limit in the eye run.
-     - The CPU time of the CI run, given in the README.
+     - The eye run takes 25 s of CPU a corner at a 20 ps step limit (README), far inside its 8 minute budget.
    * - 10
      - Headroom is worst with slow transistors and low resistors (ss, 0 C, 1.14 V, bcs rsil), which no budget or row covered.
      - serious

@@ -11,20 +11,10 @@ xloads outp outn 0 loads
 .control
 set num_threads=1
 save v(outp) v(outn) i(vsupply) @n.xdut.xbias.xm1.nsg13_lv_nmos[ids]
-save @n.xdut.xcore.xm1a.nsg13_lv_nmos[vds] @n.xdut.xcore.xm1a.nsg13_lv_nmos[vdss]
-save @n.xdut.xcore.xm1b.nsg13_lv_nmos[vds] @n.xdut.xcore.xm1b.nsg13_lv_nmos[vdss]
-save @n.xdut.xcore.xm2a.nsg13_lv_nmos[vds] @n.xdut.xcore.xm2a.nsg13_lv_nmos[vdss]
-save @n.xdut.xcore.xm2b.nsg13_lv_nmos[vds] @n.xdut.xcore.xm2b.nsg13_lv_nmos[vdss]
-save @n.xdut.xcore.xm5a.nsg13_lv_nmos[vds] @n.xdut.xcore.xm5a.nsg13_lv_nmos[vdss]
-save @n.xdut.xcore.xm5b.nsg13_lv_nmos[vds] @n.xdut.xcore.xm5b.nsg13_lv_nmos[vdss]
-save @n.xdut.xcore.xm3a.nsg13_lv_nmos[vds] @n.xdut.xcore.xm3a.nsg13_lv_nmos[vdss]
-save @n.xdut.xcore.xm3b.nsg13_lv_nmos[vds] @n.xdut.xcore.xm3b.nsg13_lv_nmos[vdss]
-save @n.xdut.xcore.xm4a.nsg13_lv_nmos[vds] @n.xdut.xcore.xm4a.nsg13_lv_nmos[vdss]
-save @n.xdut.xcore.xm4b.nsg13_lv_nmos[vds] @n.xdut.xcore.xm4b.nsg13_lv_nmos[vdss]
-save @n.xdut.xbuffer.xm6a.nsg13_lv_nmos[vds] @n.xdut.xbuffer.xm6a.nsg13_lv_nmos[vdss]
-save @n.xdut.xbuffer.xm6b.nsg13_lv_nmos[vds] @n.xdut.xbuffer.xm6b.nsg13_lv_nmos[vdss]
-save @n.xdut.xbuffer.xm7a.nsg13_lv_nmos[vds] @n.xdut.xbuffer.xm7a.nsg13_lv_nmos[vdss]
-save @n.xdut.xbuffer.xm7b.nsg13_lv_nmos[vds] @n.xdut.xbuffer.xm7b.nsg13_lv_nmos[vdss]
+set signal_devices = ( xcore.xm1a xcore.xm1b xcore.xm2a xcore.xm2b xcore.xm5a xcore.xm5b xcore.xm3a xcore.xm3b xcore.xm4a xcore.xm4b xbuffer.xm6a xbuffer.xm6b xbuffer.xm7a xbuffer.xm7b )
+foreach device $signal_devices
+  save @n.xdut.{$device}.nsg13_lv_nmos[vds] @n.xdut.{$device}.nsg13_lv_nmos[vdss]
+end
 
 * bias check
 op
@@ -43,34 +33,10 @@ meas tran vocm avg vcm from=200n to=300n
 meas tran isupply avg i(vsupply) from=200n to=300n
 * least saturation margin over the signal devices
 let least = 1
-let margin = vecmin(@n.xdut.xcore.xm1a.nsg13_lv_nmos[vds] - @n.xdut.xcore.xm1a.nsg13_lv_nmos[vdss])
-let least = (least + margin - abs(least - margin)) / 2
-let margin = vecmin(@n.xdut.xcore.xm1b.nsg13_lv_nmos[vds] - @n.xdut.xcore.xm1b.nsg13_lv_nmos[vdss])
-let least = (least + margin - abs(least - margin)) / 2
-let margin = vecmin(@n.xdut.xcore.xm2a.nsg13_lv_nmos[vds] - @n.xdut.xcore.xm2a.nsg13_lv_nmos[vdss])
-let least = (least + margin - abs(least - margin)) / 2
-let margin = vecmin(@n.xdut.xcore.xm2b.nsg13_lv_nmos[vds] - @n.xdut.xcore.xm2b.nsg13_lv_nmos[vdss])
-let least = (least + margin - abs(least - margin)) / 2
-let margin = vecmin(@n.xdut.xcore.xm5a.nsg13_lv_nmos[vds] - @n.xdut.xcore.xm5a.nsg13_lv_nmos[vdss])
-let least = (least + margin - abs(least - margin)) / 2
-let margin = vecmin(@n.xdut.xcore.xm5b.nsg13_lv_nmos[vds] - @n.xdut.xcore.xm5b.nsg13_lv_nmos[vdss])
-let least = (least + margin - abs(least - margin)) / 2
-let margin = vecmin(@n.xdut.xcore.xm3a.nsg13_lv_nmos[vds] - @n.xdut.xcore.xm3a.nsg13_lv_nmos[vdss])
-let least = (least + margin - abs(least - margin)) / 2
-let margin = vecmin(@n.xdut.xcore.xm3b.nsg13_lv_nmos[vds] - @n.xdut.xcore.xm3b.nsg13_lv_nmos[vdss])
-let least = (least + margin - abs(least - margin)) / 2
-let margin = vecmin(@n.xdut.xcore.xm4a.nsg13_lv_nmos[vds] - @n.xdut.xcore.xm4a.nsg13_lv_nmos[vdss])
-let least = (least + margin - abs(least - margin)) / 2
-let margin = vecmin(@n.xdut.xcore.xm4b.nsg13_lv_nmos[vds] - @n.xdut.xcore.xm4b.nsg13_lv_nmos[vdss])
-let least = (least + margin - abs(least - margin)) / 2
-let margin = vecmin(@n.xdut.xbuffer.xm6a.nsg13_lv_nmos[vds] - @n.xdut.xbuffer.xm6a.nsg13_lv_nmos[vdss])
-let least = (least + margin - abs(least - margin)) / 2
-let margin = vecmin(@n.xdut.xbuffer.xm6b.nsg13_lv_nmos[vds] - @n.xdut.xbuffer.xm6b.nsg13_lv_nmos[vdss])
-let least = (least + margin - abs(least - margin)) / 2
-let margin = vecmin(@n.xdut.xbuffer.xm7a.nsg13_lv_nmos[vds] - @n.xdut.xbuffer.xm7a.nsg13_lv_nmos[vdss])
-let least = (least + margin - abs(least - margin)) / 2
-let margin = vecmin(@n.xdut.xbuffer.xm7b.nsg13_lv_nmos[vds] - @n.xdut.xbuffer.xm7b.nsg13_lv_nmos[vdss])
-let least = (least + margin - abs(least - margin)) / 2
+foreach device $signal_devices
+  let margin = vecmin(@n.xdut.{$device}.nsg13_lv_nmos[vds] - @n.xdut.{$device}.nsg13_lv_nmos[vdss])
+  let least = (least + margin - abs(least - margin)) / 2
+end
 
 let vos_mv = abs(vos) * 1e3
 let idd_ma = -isupply * 1e3

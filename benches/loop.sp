@@ -91,7 +91,7 @@ let phusn = -1e9
 let phud1 = -1e9
 let phudn = -1e9
 
-* loop gain taken at 30 MHz: 15 times the CC/RB corner (about 1 to 2 MHz), where the
+* loop gain taken at 30 MHz: 60 times the CC/RB corner (0.2 to 0.5 MHz), where the
 * coupling costs under 1 % in magnitude, and a decade and more below the loop's own poles
 meas ac booster_gain_s find mags at=30meg
 meas ac booster_gain_d find magd at=30meg

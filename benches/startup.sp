@@ -1,20 +1,17 @@
 PATRA start-up from a dead supply, fast and slow ramps
 
 .include spice/patra.spice
+.include benches/photodiode.sp
+.include benches/loads.sp
 
 .param ramp=10n
 
 * the dc value sets the operating point, the ramp drives the transients
 vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
-xdut in outp outn vdd 0 patra
-
-* dark photodiode
-cpd in 0 0.24p
 iph in 0 0
-
-* next stage
-coutp outp 0 50f
-coutn outn 0 50f
+xphotodiode in 0 photodiode
+xdut in outp outn vdd 0 patra
+xloads outp outn 0 loads
 
 .control
 set num_threads=1

@@ -3,6 +3,7 @@ override PDK := ihp-sg13g2
 export PDK
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PYTHON ?= python3
 
 # cells whose schematic is not drawn yet stand in signoff/pending
@@ -13,9 +14,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists stimulus signoff test check clean
+.PHONY: all netlists stimulus layout signoff test check crossings clean FORCE
 
-all: netlists stimulus signoff
+all: netlists stimulus layout signoff
 
 netlists: $(NETLISTS)
 
@@ -30,13 +31,26 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym | $(HOME)/.xschem
 	test -s $@
 	! grep -n "IS MISSING" $@
 
+# the drawn core; its picture in doc/ is committed
+layout: build/layout/patra_core.gds doc/patra_core_layout.png
+
+build/layout/patra_core.gds: layout/patra_core.tcl layout/rhigh_layers.py
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/patra_core.tcl > magic.log 2>&1 \
+		|| { cat build/layout/magic.log; exit 1; }
+	test -s $@
+	$(PYTHON) layout/rhigh_layers.py $@
+
+doc/patra_core_layout.png: build/layout/patra_core.gds layout/plot.py
+	$(PYTHON) layout/plot.py $< $@
+
 stimulus: build/bench/prbs7.inc
 
 build/bench/prbs7.inc: measure/prbs.py
 	mkdir -p build/bench
 	$(PYTHON) -m measure.prbs --out $@
 
-signoff: netlists stimulus
+signoff: netlists stimulus layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -44,6 +58,32 @@ signoff: netlists stimulus
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# crossing runs, outside CI
+CROSSING_CORNERS := slow_cold_lowres slow_hot_lowres fast_hot_lowsupply fast_cold_highres fast_hot_highres
+CROSSING_BENCHES := ac dc loop startup eye
+CROSSING_LOGS := $(foreach corner,$(CROSSING_CORNERS),$(CROSSING_BENCHES:%=build/crossings/$(corner)/%.log))
+
+crossings: netlists stimulus layout build/crossings/summary.txt
+
+build/crossings/summary.txt: $(CROSSING_LOGS)
+	@for corner in $(CROSSING_CORNERS); do \
+		echo "$$corner"; \
+		for bench in $(CROSSING_BENCHES); do \
+			grep -e "^$$bench $$corner: " -e "^row " build/crossings/$$corner/$$bench.log | sed 's/^/  /'; \
+		done; \
+	done > $@
+	cat $@
+
+# signoff sim exits 0 on a deck that prints nothing, so each log must hold a figure
+build/crossings/%.log: $(NETLISTS) build/bench/prbs7.inc build/layout/patra_core.gds FORCE
+	mkdir -p $(@D)
+	signoff sim signoff/crossings.toml $(notdir $*) --corner $(notdir $(@D)) --out build/crossings/$* > $@.part 2>&1 \
+		|| { cat $@.part; exit 1; }
+	grep -Eq "^$(notdir $*) $(notdir $(@D)): [A-Za-z_][A-Za-z0-9_]*=" $@.part || { cat $@.part; exit 1; }
+	mv $@.part $@
+
+FORCE:
 
 check: netlists stimulus test signoff
 

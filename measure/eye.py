@@ -8,7 +8,9 @@ from measure import prbs
 from measure.raw import MeasureError, read, run_post
 
 PHASE_STEPS = 64
-PHASE_SPAN = 4
+
+# delays up to the settling time, so every phase is sampled over the same settled window of two periods
+PHASE_SPAN = prbs.SETTLE / prbs.UNIT_INTERVAL
 
 
 def settled(time, path):
@@ -18,8 +20,8 @@ def settled(time, path):
     return mask
 
 
-def eye_opening(time, differential, bits, path="waveform"):
-    """Largest over the sampling phase of the lowest one less the highest zero, in volts."""
+def eye_opening(time, differential, bits, path="waveform", span=PHASE_SPAN):
+    """Largest over the sampling delay (0 to span UI) of the lowest one less the highest zero, in volts."""
     if np.any(np.diff(time) < 0):
         raise MeasureError(f"{path}: time is not monotonic")
     end = len(bits) * prbs.UNIT_INTERVAL
@@ -28,7 +30,7 @@ def eye_opening(time, differential, bits, path="waveform"):
             f"{path}: the run ends at {time[-1] * 1e9:.3f} ns, before the end of the PRBS7 pattern at {end * 1e9:.3f} ns"
         )
 
-    delays = np.arange(PHASE_SPAN * PHASE_STEPS + 1) * prbs.UNIT_INTERVAL / PHASE_STEPS
+    delays = np.arange(int(round(span * PHASE_STEPS)) + 1) * prbs.UNIT_INTERVAL / PHASE_STEPS
     starts = np.arange(len(bits)) * prbs.UNIT_INTERVAL
     instants = starts[None, :] + delays[:, None]
     samples = np.interp(instants, time, differential)
@@ -40,7 +42,17 @@ def eye_opening(time, differential, bits, path="waveform"):
     zeros = valid & (bits[None, :] == 0)
     lowest_one = np.where(ones, samples, np.inf).min(axis=1)
     highest_zero = np.where(zeros, samples, -np.inf).max(axis=1)
-    return float(np.max(lowest_one - highest_zero))
+    opening = lowest_one - highest_zero
+
+    # a best phase reached only at an edge may be cut off by the span
+    best = opening.max()
+    if best > opening[1:-1].max(initial=-np.inf):
+        phase = delays[np.argmax(opening)] / prbs.UNIT_INTERVAL
+        raise MeasureError(
+            f"{path}: the best sampling phase, {phase:.3f} UI, is at the edge of the searched span "
+            f"of 0 to {delays[-1] / prbs.UNIT_INTERVAL:.3f} UI, so the opening may lie beyond it"
+        )
+    return float(best)
 
 
 def headroom(time, margins, path="waveform"):

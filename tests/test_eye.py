@@ -31,13 +31,31 @@ def test_swapped_outputs_close_the_eye(tmp_path):
     assert values["eye_mv"] == pytest.approx(SWAPPED, abs=1e-6)
 
 
-def test_latency_beyond_the_phase_span_closes_the_eye():
-    time, differential = rawfiles.eye_waveform()
+def delayed(delay):
+    """The known eye arriving delay UI later, with wrong levels during settling."""
+    time, differential = rawfiles.eye_waveform(garbage=False)
+    shift = delay * prbs.UNIT_INTERVAL
+    late = np.concatenate([[0.0], time[time < time[-1] - shift] + shift, [time[-1]]])
+    values = np.interp(late - shift, time, differential)
+    return late, np.where(late < prbs.SETTLE - prbs.UNIT_INTERVAL, -0.5 * values, values)
+
+
+@pytest.mark.parametrize("delay", [3, 10, 20])
+def test_latency_beyond_four_unit_intervals(tmp_path, delay):
+    time, differential = delayed(delay)
+    vectors = {"time": time, "v(outp)": 0.45 + differential / 2, "v(outn)": 0.45 - differential / 2}
+    vectors.update({"v(vdd)": np.full_like(time, 1.2), "hr_m1a": np.full_like(time, 0.08)})
+    path = rawfiles.write_raw(tmp_path / "eye.raw", vectors)
+    assert eye.measure(path)["eye_mv"] == pytest.approx(OPEN, abs=1e-6)
+
+
+def test_best_phase_at_the_edge_of_the_span_fails():
+    # the opening rises from 3.9 to 4.15 UI, so a span of 4 UI ends while it still rises
+    time, differential = delayed(2.6)
     bits = prbs.prbs7(prbs.bit_count())
-    late = time + 3 * prbs.UNIT_INTERVAL
-    late = np.concatenate([[0.0], late[late < time[-1]], [time[-1]]])
-    shifted = np.interp(late - 3 * prbs.UNIT_INTERVAL, time, differential)
-    assert eye.eye_opening(late, shifted, bits) < 0
+    assert eye.eye_opening(time, differential, bits, span=8) == pytest.approx(OPEN / 1e3, abs=1e-9)
+    with pytest.raises(eye.MeasureError, match="best sampling phase, 4.000 UI, is at the edge of the searched span"):
+        eye.eye_opening(time, differential, bits, span=4)
 
 
 def margin(value, early=-0.3):

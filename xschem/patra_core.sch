@@ -7,7 +7,6 @@ E {}
 T {signal rgc} -420 -560 0 0 0.4 0.4 {}
 T {dummy rgc} 380 -560 0 0 0.4 0.4 {}
 T {degenerated pair} 1180 -560 0 0 0.4 0.4 {}
-T {wire loads} 1980 -560 0 0 0.4 0.4 {}
 C {ipin.sym} -600 -500 0 0 {name=p1 lab=IN}
 C {opin.sym} -560 -480 0 0 {name=p2 lab=DP}
 C {opin.sym} -560 -460 0 0 {name=p3 lab=DN}
@@ -29,8 +28,8 @@ C {lab_pin.sym} 20 -130 0 0 {name=l5 lab=bo_s}
 C {lab_pin.sym} -20 -100 0 0 {name=l6 lab=bg_s}
 C {lab_pin.sym} 20 -70 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 -100 0 0 {name=l8 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} -200 -100 0 0 {name=CCA model=cap_cmim w=38e-6 l=38e-6 m=1 spiceprefix=X}
-T {2.2 pf, ten times the 0.19 pf gate load of m2a with miller} -320 -40 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} -200 -100 0 0 {name=CCA1 model=cap_cmim w=27e-6 l=27e-6 m=1 spiceprefix=X}
+T {2.2 pf in two 27 um units, ten times the 0.19 pf gate load of m2a with miller} -320 -40 0 0 0.15 0.15 {}
 C {lab_pin.sym} -200 -130 0 0 {name=l9 lab=IN}
 C {lab_pin.sym} -200 -70 0 0 {name=l10 lab=bg_s}
 C {sg13g2_pr/rhigh.sym} -400 -100 0 0 {name=RBA w=0.5e-6 l=68e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
@@ -64,7 +63,7 @@ C {lab_pin.sym} 820 -130 0 0 {name=l27 lab=bo_d}
 C {lab_pin.sym} 780 -100 0 0 {name=l28 lab=bg_d}
 C {lab_pin.sym} 820 -70 0 0 {name=l29 lab=VSS}
 C {lab_pin.sym} 820 -100 0 0 {name=l30 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 600 -100 0 0 {name=CCB model=cap_cmim w=38e-6 l=38e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 -100 0 0 {name=CCB1 model=cap_cmim w=27e-6 l=27e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -130 0 0 {name=l31 lab=in_d}
 C {lab_pin.sym} 600 -70 0 0 {name=l32 lab=bg_d}
 C {sg13g2_pr/rhigh.sym} 400 -100 0 0 {name=RBB w=0.5e-6 l=68e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
@@ -105,13 +104,13 @@ C {lab_pin.sym} 1620 -130 0 0 {name=l55 lab=DN}
 C {lab_pin.sym} 1580 -100 0 0 {name=l56 lab=ro_d}
 C {lab_pin.sym} 1620 -70 0 0 {name=l57 lab=sn}
 C {lab_pin.sym} 1620 -100 0 0 {name=l58 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=M4A l=1.0u w=150u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=M4A l=1.0u w=150u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {0.33 mA tail, l of the vbn diode} 1240 120 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 70 0 0 {name=l59 lab=sp}
 C {lab_pin.sym} 1180 100 0 0 {name=l60 lab=VBN}
 C {lab_pin.sym} 1220 130 0 0 {name=l61 lab=VSS}
 C {lab_pin.sym} 1220 100 0 0 {name=l62 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 100 0 0 {name=M4B l=1.0u w=150u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 100 0 0 {name=M4B l=1.0u w=150u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 70 0 0 {name=l63 lab=sn}
 C {lab_pin.sym} 1580 100 0 0 {name=l64 lab=VBN}
 C {lab_pin.sym} 1620 130 0 0 {name=l65 lab=VSS}
@@ -127,33 +126,9 @@ C {lab_pin.sym} 1400 70 0 0 {name=l70 lab=sn}
 C {sg13g2_pr/cap_cmim.sym} 1480 40 0 0 {name=CS2 model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1480 10 0 0 {name=l71 lab=sn}
 C {lab_pin.sym} 1480 70 0 0 {name=l72 lab=sp}
-C {sg13g2_pr/cap_cpara.sym} 2000 -400 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2000 -430 0 0 {name=l73 lab=IN}
-C {lab_pin.sym} 2000 -370 0 0 {name=l74 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2100 -400 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2100 -430 0 0 {name=l75 lab=in_d}
-C {lab_pin.sym} 2100 -370 0 0 {name=l76 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2000 -300 0 0 {name=CW3 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 2000 -330 0 0 {name=l77 lab=bo_s}
-C {lab_pin.sym} 2000 -270 0 0 {name=l78 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2100 -300 0 0 {name=CW4 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 2100 -330 0 0 {name=l79 lab=bo_d}
-C {lab_pin.sym} 2100 -270 0 0 {name=l80 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2000 -200 0 0 {name=CW5 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 2000 -230 0 0 {name=l81 lab=ro_s}
-C {lab_pin.sym} 2000 -170 0 0 {name=l82 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2100 -200 0 0 {name=CW6 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 2100 -230 0 0 {name=l83 lab=ro_d}
-C {lab_pin.sym} 2100 -170 0 0 {name=l84 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2000 -100 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2000 -130 0 0 {name=l85 lab=sp}
-C {lab_pin.sym} 2000 -70 0 0 {name=l86 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2100 -100 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2100 -130 0 0 {name=l87 lab=sn}
-C {lab_pin.sym} 2100 -70 0 0 {name=l88 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2000 0 0 0 {name=CW9 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 2000 -30 0 0 {name=l89 lab=DP}
-C {lab_pin.sym} 2000 30 0 0 {name=l90 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2100 0 0 0 {name=CW10 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 2100 -30 0 0 {name=l91 lab=DN}
-C {lab_pin.sym} 2100 30 0 0 {name=l92 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} -120 -100 0 0 {name=CCA2 model=cap_cmim w=27e-6 l=27e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -120 -130 0 0 {name=l73 lab=IN}
+C {lab_pin.sym} -120 -70 0 0 {name=l74 lab=bg_s}
+C {sg13g2_pr/cap_cmim.sym} 680 -100 0 0 {name=CCB2 model=cap_cmim w=27e-6 l=27e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 680 -130 0 0 {name=l75 lab=in_d}
+C {lab_pin.sym} 680 -70 0 0 {name=l76 lab=bg_d}

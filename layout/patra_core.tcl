@@ -1,0 +1,549 @@
+# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc patra_core.tcl
+# coordinates in um; metal3 runs across, metal4 up, the caps sit above metal4
+
+random seed 1
+load patra_core -force
+box 0 0 0 0
+
+proc rect {layer x1 y1 x2 y2} {
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    paint $layer
+}
+
+# via between metal n and n+1 on a square pad
+set cutname {1 via1 2 via2 3 via3 4 via4 5 via5}
+proc cut {n x y {half 0.15}} {
+    global cutname
+    set pad [expr {$half + 0.06}]
+    rect metal$n [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    rect metal[expr {$n + 1}] [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    rect [dict get $cutname $n] [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+proc stack {from to x y} {
+    for {set n $from} {$n < $to} {incr n} { cut $n $x $y }
+}
+
+proc hwire {layer y x1 x2 {w 0.5}} {
+    rect $layer [expr {min($x1, $x2) - $w / 2}] [expr {$y - $w / 2}] [expr {max($x1, $x2) + $w / 2}] [expr {$y + $w / 2}]
+}
+proc vwire {layer x y1 y2 {w 0.5}} {
+    rect $layer [expr {$x - $w / 2}] [expr {min($y1, $y2) - $w / 2}] [expr {$x + $w / 2}] [expr {max($y1, $y2) + $w / 2}]
+}
+
+# transistors
+# a finger pitch is l + 0.38 um and the contact strips carry metal2 from y + 0.505 to y + h - 0.505
+proc mos {name w l nf x y} {
+    global dev
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    magic::gencell sg13g2::sg13_lv_nmos $name w $w l $l nf $nf guard 0 topc 1 botc 1 viagate 0 conn_gates 1
+    set dev($name) [list $x $y $w $l $nf]
+}
+proc strip {name i} {
+    global dev
+    lassign $dev($name) x y w l nf
+    return [expr {$x + 0.15 + $i * ($l + 0.38)}]
+}
+proc right {name} {
+    global dev
+    lassign $dev($name) x y w l nf
+    return [expr {$x + 0.3 + $nf * ($l + 0.38)}]
+}
+proc top {name} {
+    global dev
+    lassign $dev($name) x y w l nf
+    return [expr {$y + $w + 0.74}]
+}
+
+# via2 from strips (drains even, sources odd) onto a metal3 track
+proc taps {name parity ytrack} {
+    global dev
+    lassign $dev($name) x y w l nf
+    for {set i $parity} {$i <= $nf} {incr i 2} {
+        set sx [strip $name $i]
+        rect via2 [expr {$sx - 0.1}] [expr {$ytrack - 0.1}] [expr {$sx + 0.1}] [expr {$ytrack + 0.1}]
+    }
+}
+proc alltaps {name ytrack} {
+    taps $name 0 $ytrack
+    taps $name 1 $ytrack
+}
+
+# gate bar, top or bottom: metal1 over the poly contacts, vias up to a metal3 track just outside the device
+proc gateside {name side} {
+    global dev
+    lassign $dev($name) x y w l nf
+    if {$side eq "top"} {return [expr {$y + $w + 0.74 + 0.15}]}
+    return [expr {$y - 0.15}]
+}
+proc gates {name side} {
+    global dev
+    lassign $dev($name) x y w l nf
+    set yc [gateside $name $side]
+    set x1 [expr {[strip $name 0] + 0.1}]
+    set x2 [expr {[strip $name $nf] - 0.1}]
+    if {$side eq "top"} {
+        rect metal1 $x1 [expr {$y + $w + 0.74 - 0.23}] $x2 [expr {$yc + 0.21}]
+    } else {
+        rect metal1 $x1 [expr {$yc - 0.21}] $x2 [expr {$y + 0.23}]
+    }
+    rect metal2 $x1 [expr {$yc - 0.21}] $x2 [expr {$yc + 0.21}]
+    set n [expr {max(1, int(($x2 - $x1) / 0.8))}]
+    for {set i 0} {$i < $n} {incr i} {
+        set vx [expr {$x1 + ($x2 - $x1) * ($i + 0.5) / $n}]
+        rect via1 [expr {$vx - 0.1}] [expr {$yc - 0.1}] [expr {$vx + 0.1}] [expr {$yc + 0.1}]
+        rect via2 [expr {$vx - 0.1}] [expr {$yc - 0.1}] [expr {$vx + 0.1}] [expr {$yc + 0.1}]
+    }
+}
+proc gatetrack {first last side} {
+    set yc [gateside $first $side]
+    rect metal3 [expr {[strip $first 0]}] [expr {$yc - 0.21}] [right $last] [expr {$yc + 0.21}]
+}
+
+# a matched row: dummy, halves, dummy; the top metal3 track of the strips is VSS
+proc row {prefix w l nfd nf x y names} {
+    set pitch [expr {$l + 0.38}]
+    set dl [expr {0.3 + $nfd * $pitch}]
+    set hw [expr {0.3 + $nf * $pitch}]
+    mos ${prefix}DL $w $l $nfd $x $y
+    set cx [expr {$x + $dl + 0.6}]
+    foreach n $names {
+        mos $n $w $l $nf $cx $y
+        set cx [expr {$cx + $hw + 0.6}]
+    }
+    mos ${prefix}DR $w $l $nfd $cx $y
+    set h [expr {$w + 0.74}]
+    set yvss [expr {$y + $h - 1.0}]
+    hwire metal3 $yvss [expr {$x + 0.15}] [expr {$cx + $dl - 0.15}]
+    foreach d [list ${prefix}DL ${prefix}DR] {
+        alltaps $d $yvss
+        gates $d top
+        rect metal3 [expr {[strip $d 0] - 0.1}] [expr {$yvss}] [expr {[strip $d $nfd] + 0.1}] [expr {[gateside $d top] + 0.21}]
+    }
+    return $yvss
+}
+
+# rsil and rhigh segments: pads of metal2 at both ends, bottom at y
+proc seg {name type w l x y} {
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    magic::gencell sg13g2::$type $name w $w l $l guard 0 bar 0
+}
+
+# ring
+set W 79.9
+set H 66.5
+rect psubdiff 0 0 $W 0.8
+rect psubdiff 0 [expr {$H - 0.8}] $W $H
+rect psubdiff 0 0 0.8 $H
+rect psubdiff [expr {$W - 0.8}] 0 $W $H
+rect psc 0.2 0.2 [expr {$W - 0.2}] 0.6
+rect psc 0.2 [expr {$H - 0.6}] [expr {$W - 0.2}] [expr {$H - 0.2}]
+rect psc 0.2 0.2 0.6 [expr {$H - 0.2}]
+rect psc [expr {$W - 0.6}] 0.2 [expr {$W - 0.2}] [expr {$H - 0.2}]
+rect metal1 0 0 $W 0.8
+rect metal1 0 [expr {$H - 0.8}] $W $H
+rect metal1 0 0 0.8 $H
+rect metal1 [expr {$W - 0.8}] 0 $W $H
+
+# input sinks M5, one row in common centroid
+set vss5 [row D5 10 1.0 2 8 2.5 2.5 {M5A1 M5B1 M5B2 M5A2}]
+set in5 [expr {$vss5 - 1.2}]
+set ind5 [expr {$vss5 - 2.4}]
+hwire metal3 $in5 [strip M5A1 0] [strip M5A2 8]
+hwire metal3 $ind5 [strip M5B1 0] [strip M5B2 8]
+foreach n {M5A1 M5B1 M5B2 M5A2} { taps $n 1 $vss5 }
+foreach n {M5A1 M5A2} { taps $n 0 $in5 }
+foreach n {M5B1 M5B2} { taps $n 0 $ind5 }
+gatetrack M5A1 M5A2 top
+foreach n {M5A1 M5B1 M5B2 M5A2} { gates $n top }
+
+# tails M4
+set vss4 [row D4 9.375 1.0 2 8 2.5 16.0 {M4A1 M4B1 M4B2 M4A2}]
+set sp4 [expr {$vss4 - 1.2}]
+set sn4 [expr {$vss4 - 2.4}]
+hwire metal3 $sp4 [strip M4A1 0] [strip M4A2 8]
+hwire metal3 $sn4 [strip M4B1 0] [strip M4B2 8]
+foreach n {M4A1 M4B1 M4B2 M4A2} { taps $n 1 $vss4 }
+foreach n {M4A1 M4A2} { taps $n 0 $sp4 }
+foreach n {M4B1 M4B2} { taps $n 0 $sn4 }
+gatetrack M4A1 M4A2 top
+foreach n {M4A1 M4B1 M4B2 M4A2} { gates $n top }
+
+# pair M3; each side's tracks lie together, so the two sides meet only at the sources
+set vss3 [row D3 10 0.4 2 3 61.0 2.5 {M3A1 M3B1 M3B2 M3A2}]
+set dp3 [expr {$vss3 - 1.2}]
+set sp3 [expr {$vss3 - 2.4}]
+set sn3 [expr {$vss3 - 3.6}]
+set dn3 [expr {$vss3 - 4.8}]
+hwire metal3 $dp3 [strip M3A1 0] [strip M3A2 3]
+hwire metal3 $dn3 [strip M3A1 0] [strip M3A2 3]
+hwire metal3 $sp3 [strip M3A1 0] [strip M3A2 3]
+hwire metal3 $sn3 [strip M3A1 0] [strip M3A2 3]
+foreach n {M3A1 M3A2} { taps $n 0 $dp3; taps $n 1 $sp3 }
+foreach n {M3B1 M3B2} { taps $n 0 $dn3; taps $n 1 $sn3 }
+gatetrack M3A1 M3A2 top
+gatetrack M3A1 M3A2 bottom
+foreach n {M3A1 M3A2} { gates $n top }
+foreach n {M3B1 M3B2} { gates $n bottom }
+
+# common-gate devices M1
+set vss1 [row D1 5 0.13 2 3 61.0 16.0 {M1A1 M1B1 M1B2 M1A2}]
+set ros1 [expr {$vss1 - 0.9}]
+set in1 [expr {$vss1 - 1.8}]
+set ind1 [expr {$vss1 - 2.7}]
+set rod1 [expr {$vss1 - 3.6}]
+foreach y [list $ros1 $rod1 $in1 $ind1] { hwire metal3 $y [strip M1A1 0] [strip M1A2 3] 0.4 }
+foreach n {M1A1 M1A2} { taps $n 0 $ros1; taps $n 1 $in1 }
+foreach n {M1B1 M1B2} { taps $n 0 $rod1; taps $n 1 $ind1 }
+gatetrack M1A1 M1A2 top
+gatetrack M1A1 M1A2 bottom
+foreach n {M1A1 M1A2} { gates $n top }
+foreach n {M1B1 M1B2} { gates $n bottom }
+
+# boosters M2
+set vss2 [row D2 5 0.3 2 6 2.5 29.0 {M2A1 M2B1 M2B2 M2A2}]
+set bos2 [expr {$vss2 - 1.0}]
+set bod2 [expr {$vss2 - 2.0}]
+hwire metal3 $bos2 [strip M2A1 0] [strip M2A2 6] 0.4
+hwire metal3 $bod2 [strip M2A1 0] [strip M2A2 6] 0.4
+foreach n {M2A1 M2B1 M2B2 M2A2} { taps $n 1 $vss2 }
+foreach n {M2A1 M2A2} { taps $n 0 $bos2 }
+foreach n {M2B1 M2B2} { taps $n 0 $bod2 }
+gatetrack M2A1 M2A2 top
+gatetrack M2A1 M2A2 bottom
+foreach n {M2A1 M2A2} { gates $n top }
+foreach n {M2B1 M2B2} { gates $n bottom }
+
+# resistors: vertical segments at a 1.6 um pitch, joined by metal2 at alternate ends
+# a metal2 stub runs up a terminal segment's body to its metal3 track
+proc segpad {x y h end} {
+    if {$end eq "b"} {return [list $x $y]}
+    return [list $x [expr {$y + $h - 0.3}]]
+}
+proc link {x1 x2 y} {
+    rect metal2 [expr {$x1 + 0.07}] [expr {$y + 0.005}] [expr {$x2 + 0.93}] [expr {$y + 0.295}]
+}
+proc stub {x y ytrack {w 1.0}} {
+    set c [expr {$x + $w / 2}]
+    rect metal2 [expr {$c - 0.2}] [expr {$y + 0.005}] [expr {$c + 0.2}] [expr {$ytrack + 0.2}]
+    rect via2 [expr {$c - 0.1}] [expr {$ytrack - 0.1}] [expr {$c + 0.1}] [expr {$ytrack + 0.1}]
+}
+# a half of a resistor: n segments from x, entered at the bottom pad or, with from t, at the top pad
+# returns the x of its first and last segment
+proc half {name type w l n x y pitch {from b}} {
+    set h [expr {$l + ($type eq "rsil" ? 0.7 : 0.86)}]
+    for {set i 0} {$i < $n} {incr i} {
+        seg ${name}_$i $type $w $l [expr {$x + $i * $pitch}] $y
+    }
+    for {set i 0} {$i < $n - 1} {incr i} {
+        set xa [expr {$x + $i * $pitch}]
+        set xb [expr {$xa + $pitch}]
+        set attop [expr {($i % 2 == 0) == ($from eq "b")}]
+        set yy [expr {$attop ? $y + $h - 0.3 : $y}]
+        if {$type eq "rsil"} {link $xa $xb $yy} else {
+            rect metal2 [expr {$xa + 0.07}] [expr {$yy + 0.005}] [expr {$xb + 0.43}] [expr {$yy + 0.375}]
+        }
+    }
+    set last [expr {$x + ($n - 1) * $pitch}]
+    return [list $x $last]
+}
+
+set yd 38.0
+set pd 1.6
+# tracks 1.5 um apart, with a quiet track between the two sides of each signal
+set slots {vdd ja1 ros jb1 rod ja3 dp jb3 dn bos vss bod sp sn}
+proc trk {name} {
+    global yd slots
+    return [expr {$yd + 0.9 + 1.5 * [lsearch -exact $slots $name]}]
+}
+set xr 2.5
+
+# dummies tie both ends to VSS through a stub on track 14
+proc dummyres {name x l} {
+    global yd
+    seg $name rsil 1 $l $x $yd
+    stub $x $yd [trk vss]
+    set top [expr {$yd + $l + 0.7 - 0.3}]
+    rect metal2 [expr {$x + 0.3}] [expr {[trk vss] - 0.2}] [expr {$x + 0.7}] [expr {$top + 0.295}]
+}
+
+# the two RGCs: R1 as 4 x 24.75 um and R2 as 6 x 25 um, mirrored halves about the centre
+dummyres RDL1 $xr 24.75
+set x [expr {$xr + $pd}]
+set r1a1 [half R1A1 rsil 1 24.75 2 $x $yd $pd]; set x [expr {$x + 2 * $pd}]
+set r2a1 [half R2A1 rsil 1 25 3 $x $yd $pd];    set x [expr {$x + 3 * $pd}]
+set r1b1 [half R1B1 rsil 1 24.75 2 $x $yd $pd]; set x [expr {$x + 2 * $pd}]
+set r2b1 [half R2B1 rsil 1 25 3 $x $yd $pd];    set x [expr {$x + 3 * $pd}]
+set r2b2 [half R2B2 rsil 1 25 3 $x $yd $pd t];    set x [expr {$x + 3 * $pd}]
+set r1b2 [half R1B2 rsil 1 24.75 2 $x $yd $pd]; set x [expr {$x + 2 * $pd}]
+set r2a2 [half R2A2 rsil 1 25 3 $x $yd $pd t];    set x [expr {$x + 3 * $pd}]
+set r1a2 [half R1A2 rsil 1 24.75 2 $x $yd $pd]; set x [expr {$x + 2 * $pd}]
+dummyres RDL2 $x 24.75
+set x [expr {$x + 2 * $pd}]
+
+# the pair's loads R3 as 4 x 24.75 um and RS as 2 x 23 um in the centre
+dummyres RDP1 $x 24.75
+set x [expr {$x + $pd}]
+set r3a1 [half R3A1 rsil 1 24.75 2 $x $yd $pd]; set x [expr {$x + 2 * $pd}]
+set r3b1 [half R3B1 rsil 1 24.75 2 $x $yd $pd]; set x [expr {$x + 2 * $pd}]
+set rs [half RS rsil 1 23 2 $x $yd $pd];        set x [expr {$x + 2 * $pd}]
+set r3b2 [half R3B2 rsil 1 24.75 2 $x $yd $pd]; set x [expr {$x + 2 * $pd}]
+set r3a2 [half R3A2 rsil 1 24.75 2 $x $yd $pd]; set x [expr {$x + 2 * $pd}]
+dummyres RDP2 $x 24.75
+set xrend [expr {$x + 1.0}]
+
+# resistor tracks, and the R2 joints near the top
+proc first {r} {return [lindex $r 0]}
+proc last {r} {return [lindex $r 1]}
+set ytop2a [expr {$yd + 25.7 - 1.2}]
+set ytop2b [expr {$yd + 25.7 - 2.1}]
+foreach r [list $r1a1 $r2a1 $r1b1 $r2b1 $r3a1 $r3b1] { stub [first $r] $yd [trk vdd] }
+stub [last $r1a1] $yd [trk ja1]; stub [first $r1a2] $yd [trk ja1]
+stub [last $r1b1] $yd [trk jb1]; stub [first $r1b2] $yd [trk jb1]
+stub [last $r3a1] $yd [trk ja3]; stub [first $r3a2] $yd [trk ja3]
+stub [last $r3b1] $yd [trk jb3]; stub [first $r3b2] $yd [trk jb3]
+stub [last $r1a2] $yd [trk ros]
+stub [last $r1b2] $yd [trk rod]
+stub [last $r2a2] $yd [trk bos]
+stub [last $r2b2] $yd [trk bod]
+stub [last $r3a2] $yd [trk dp]
+stub [last $r3b2] $yd [trk dn]
+stub [first $rs] $yd [trk sp]
+stub [last $rs] $yd [trk sn]
+
+# R2 joints: a metal2 stub down from the top pad
+proc topstub {x y h ytrack} {
+    set c [expr {$x + 0.5}]
+    rect metal2 [expr {$c - 0.2}] [expr {$ytrack - 0.2}] [expr {$c + 0.2}] [expr {$y + $h - 0.005}]
+    rect via2 [expr {$c - 0.1}] [expr {$ytrack - 0.1}] [expr {$c + 0.1}] [expr {$ytrack + 0.1}]
+}
+topstub [last $r2a1] $yd 25.7 $ytop2a; topstub [first $r2a2] $yd 25.7 $ytop2a
+topstub [last $r2b1] $yd 25.7 $ytop2b; topstub [first $r2b2] $yd 25.7 $ytop2b
+hwire metal3 $ytop2a [expr {[last $r2a1] + 0.5}] [expr {[first $r2a2] + 0.5}] 0.4
+hwire metal3 $ytop2b [expr {[last $r2b1] + 0.5}] [expr {[first $r2b2] + 0.5}] 0.4
+
+hwire metal3 [trk vdd] [expr {[first $r1a1] + 0.5}] [expr {[first $r3b1] + 0.5}] 0.4
+hwire metal3 [trk ja1] [expr {[last $r1a1] + 0.5}] [expr {[first $r1a2] + 0.5}] 0.4
+hwire metal3 [trk jb1] [expr {[last $r1b1] + 0.5}] [expr {[first $r1b2] + 0.5}] 0.4
+hwire metal3 [trk ja3] [expr {[last $r3a1] + 0.5}] [expr {[first $r3a2] + 0.5}] 0.4
+hwire metal3 [trk jb3] [expr {[last $r3b1] + 0.5}] [expr {[first $r3b2] + 0.5}] 0.4
+hwire metal3 [trk vss] 0.4 [expr {$xrend - 0.5}] 0.4
+stack 1 3 0.4 [trk vss]
+
+# booster boosting resistors RB, rhigh 4 x 17 um, mirrored halves
+set yb 24.0
+set pb 1.4
+proc rbtrk {name} {
+    return [dict get {vbb 25.0 ja 25.9 jb 26.8 vss 27.7 bgd 31.5 bgs 36.4} $name]
+}
+proc dummyrb {name x} {
+    global yb
+    seg $name rhigh 0.5 17 $x $yb
+    set c [expr {$x + 0.25}]
+    rect metal2 [expr {$c - 0.2}] [expr {$yb + 0.005}] [expr {$c + 0.2}] [expr {$yb + 17.86 - 0.005}]
+    rect via2 [expr {$c - 0.1}] [expr {[rbtrk vss] - 0.1}] [expr {$c + 0.1}] [expr {[rbtrk vss] + 0.1}]
+}
+proc rbstub {x ytrack} {
+    global yb
+    set c [expr {$x + 0.25}]
+    rect metal2 [expr {$c - 0.2}] [expr {$yb + 0.005}] [expr {$c + 0.2}] [expr {$ytrack + 0.2}]
+    rect via2 [expr {$c - 0.1}] [expr {$ytrack - 0.1}] [expr {$c + 0.1}] [expr {$ytrack + 0.1}]
+}
+set x 61.0
+dummyrb RBD1 $x; set x [expr {$x + $pb}]
+set rba1 [half RBA1 rhigh 0.5 17 2 $x $yb $pb]; set x [expr {$x + 2 * $pb}]
+set rbb1 [half RBB1 rhigh 0.5 17 2 $x $yb $pb]; set x [expr {$x + 2 * $pb}]
+set rbb2 [half RBB2 rhigh 0.5 17 2 $x $yb $pb]; set x [expr {$x + 2 * $pb}]
+set rba2 [half RBA2 rhigh 0.5 17 2 $x $yb $pb]; set x [expr {$x + 2 * $pb}]
+dummyrb RBD2 $x
+rbstub [first $rba1] [rbtrk vbb]; rbstub [first $rbb1] [rbtrk vbb]
+rbstub [last $rba1] [rbtrk ja]; rbstub [first $rba2] [rbtrk ja]
+rbstub [last $rbb1] [rbtrk jb]; rbstub [first $rbb2] [rbtrk jb]
+rbstub [last $rba2] [rbtrk bgs]
+rbstub [last $rbb2] [rbtrk bgd]
+hwire metal3 [rbtrk vbb] [expr {[first $rba1] + 0.25}] [expr {[first $rbb1] + 0.25}] 0.4
+hwire metal3 [rbtrk ja] [expr {[last $rba1] + 0.25}] [expr {[first $rba2] + 0.25}] 0.4
+hwire metal3 [rbtrk jb] [expr {[last $rbb1] + 0.25}] [expr {[first $rbb2] + 0.25}] 0.4
+hwire metal3 [rbtrk vss] 61.25 [expr {$W - 0.4}] 0.4
+stack 1 3 [expr {$W - 0.4}] [rbtrk vss]
+
+# gate resistors RG, 2 x 7.3 um rsil
+seg RGA rsil 2 7.3 28.0 29.0
+seg RGB rsil 2 7.3 30.6 29.0
+proc rgstub {x y1 y2} {
+    rect metal2 [expr {$x + 0.8}] [expr {min($y1, $y2) - 0.2}] [expr {$x + 1.2}] [expr {max($y1, $y2) + 0.2}]
+    rect via2 [expr {$x + 0.9}] [expr {$y2 - 0.1}] [expr {$x + 1.1}] [expr {$y2 + 0.1}]
+}
+rgstub 28.0 29.2 $bos2
+rgstub 30.6 29.2 $bod2
+rgstub 28.0 36.8 35.5
+rgstub 30.6 36.8 34.6
+hwire metal3 $bos2 [strip M2A2 6] 29.0 0.4
+hwire metal3 $bod2 [strip M2A2 6] 31.6 0.4
+
+# substrate ties between the rows
+foreach {ya xa xb} [list 14.5 0.8 [expr {$W - 0.8}] 27.3 0.8 60.0 36.2 0.8 27.0] {
+    rect psubdiff $xa $ya $xb [expr {$ya + 0.6}]
+    rect psc [expr {$xa + 0.2}] [expr {$ya + 0.2}] [expr {$xb - 0.2}] [expr {$ya + 0.4}]
+    rect metal1 $xa $ya $xb [expr {$ya + 0.6}]
+}
+
+# VSS tracks of the rows to the ring
+foreach {y side} [list $vss5 l $vss4 l $vss2 l $vss3 r $vss1 r] {
+    if {$side eq "l"} {
+        hwire metal3 $y 0.4 6.0
+        stack 1 3 0.4 $y
+    } else {
+        hwire metal3 $y 70.0 [expr {$W - 0.4}]
+        stack 1 3 [expr {$W - 0.4}] $y
+    }
+}
+
+# metal4 columns: each joins the metal3 tracks it crosses at the given heights
+proc column {x ys {ends {}}} {
+    set all [concat $ys $ends]
+    vwire metal4 $x [tcl::mathfunc::min {*}$all] [tcl::mathfunc::max {*}$all] 0.4
+    foreach y $ys { cut 3 $x $y 0.1 }
+}
+
+# VBN
+column 29.74 [list [gateside M5A1 top] [gateside M4A1 top]]
+
+# IN and in_d between the sink row and the common-gate row
+hwire metal3 $in5 [strip M5A2 8] 57.8
+hwire metal3 $ind5 [strip M5B2 8] 58.6
+hwire metal3 $in1 57.8 [strip M1A1 0] 0.4
+hwire metal3 $ind1 58.6 [strip M1B2 3] 0.4
+column 57.8 [list $in5 $in1]
+
+# pair nodes, loads and common-gate outputs
+# columns over the right zone, kept 2 um apart where the two sides meet
+set col {cgs 63.4 ros 65.6 cgd 67.8 rod 70.0 dp 72.2 dn 74.4 sp 76.1 sn 77.3}
+proc col {name} { global col; return [dict get $col $name] }
+hwire metal3 $sp4 [strip M4A2 8] [col sp]
+hwire metal3 $sn4 [strip M4B2 8] [col sn]
+hwire metal3 $sp3 [strip M3A2 3] [col sp]
+hwire metal3 $sn3 [strip M3A2 3] [col sn]
+hwire metal3 [trk ros] [expr {[last $r1a2] + 0.5}] [col ros] 0.4
+hwire metal3 [trk rod] [expr {[last $r1b2] + 0.5}] [col rod] 0.4
+hwire metal3 [trk bos] 27.0 [expr {[last $r2a2] + 0.5}] 0.4
+hwire metal3 [trk bod] 27.8 [expr {[last $r2b2] + 0.5}] 0.4
+hwire metal3 [trk dp] [expr {[last $r3a2] + 0.5}] [col dp] 0.4
+hwire metal3 [trk dn] [expr {[last $r3b2] + 0.5}] [col dn] 0.4
+hwire metal3 [trk sp] [expr {[first $rs] + 0.5}] [col sp] 0.4
+hwire metal3 [trk sn] [expr {[last $rs] + 0.5}] [col sn] 0.4
+column [col ros] [list [gateside M3A1 top] $ros1 [trk ros]]
+column [col rod] [list [gateside M3A1 bottom] $rod1 [trk rod]]
+column [col dp] [list $dp3 [trk dp]]
+column [col dn] [list $dn3 [trk dn]]
+column [col sp] [list $sp3 $sp4 [trk sp]] 19.75
+column [col sn] [list $sn3 $sn4 [trk sn]] {18.6 39.6}
+column 27.0 [list $bos2 [trk bos]]
+column 27.8 [list $bod2 [trk bod]]
+
+# common-gate gates through RG
+hwire metal3 35.5 29.0 [col cgs] 0.4
+hwire metal3 34.6 31.6 [col cgd] 0.4
+column [col cgs] [list 35.5 [gateside M1A1 top]]
+column [col cgd] [list 34.6 [gateside M1A1 bottom]]
+
+# booster gates
+hwire metal3 [rbtrk bgs] 23.0 [expr {[last $rba2] + 0.25}] 0.4
+hwire metal3 [rbtrk bgd] 45.0 [expr {[last $rbb2] + 0.25}] 0.4
+column 23.0 [list [gateside M2A1 top] [rbtrk bgs]]
+column 20.0 [list [gateside M2A1 bottom]] 30.6
+hwire metal4 30.6 20.0 45.0 0.4
+column 45.0 [list [rbtrk bgd]] {30.6 32.8}
+
+# capacitors: CC in four 27 um units, A and B on the diagonals
+proc cap {name w x y} {
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    magic::gencell sg13g2::cap_cmim $name w $w l $w
+}
+cap CCA1 27 1.5 33.4
+cap CCB1 27 33.1 33.4
+cap CCB2 27 1.5 1.8
+cap CCA2 27 33.1 1.8
+cap CS1 15 62.8 1.8
+cap CS2 15 62.8 21.5
+cap CD 12.6 64.0 41.5
+
+# top plate of TopMetal1 down to metal4 through a TopVia1 landing
+proc landing {x y} {
+    rect metal6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
+    rect metal5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+    rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+    cut 4 $x $y
+}
+
+# IN: TopMetal1 strap in the vertical gap joins CCA1 and CCA2
+rect metal6 30.58 4.0 32.22 50.0
+rect metal6 28.0 40.0 31.4 46.0
+rect metal6 31.4 12.0 34.5 18.0
+landing 31.4 5.0
+column 31.4 [list $in5] 5.0
+
+# in_d: TopMetal2 joins CCB1, CCB2 and CD, which lands beside its top edge
+rect metal7 14.1 14.4 17.1 49.0
+rect metal7 14.1 46.0 73.1 49.0
+foreach {x y} {15.6 15.9  47.2 47.5  71.0 47.5} {
+    rect via6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+}
+rect metal6 62.18 53.0 65.6 60.02
+landing 63.0 59.2
+cut 3 63.0 59.2 0.1
+hwire metal3 59.2 58.6 63.0 0.4
+column 58.6 [list $ind5 $ind1 59.2]
+
+# bg_s: metal5 strap in the vertical gap joins the bottom plates of CCA1 and CCA2
+rect metal5 30.2 25.0 32.6 38.0
+rect metal5 29.5 34.0 30.4 38.0
+rect metal5 32.4 25.0 33.3 29.0
+cut 4 31.4 36.4
+cut 3 31.4 36.4 0.1
+
+# bg_d: metal5 tabs of CCB2 and CCB1 down to metal4
+rect metal5 19.6 29.9 20.4 31.0
+cut 4 20.0 30.6
+rect metal5 44.6 32.4 45.4 33.5
+cut 4 45.0 32.8
+
+# CS halves: sp on CS1's top and CS2's bottom plate, sn the other way
+rect metal6 75.28 17.0 76.92 20.57
+landing 76.1 19.75
+rect metal5 75.6 19.25 76.6 21.6
+rect metal5 77.0 17.9 77.6 18.9
+cut 4 77.3 18.6
+rect metal6 76.48 36.5 78.12 40.42
+landing 77.3 39.6
+
+# CD's bottom plate to VSS at the ring
+rect metal5 69.6 55.2 70.4 56.6
+cut 4 70.0 56.2
+cut 3 70.0 56.2 0.1
+hwire metal3 56.2 70.0 [expr {$W - 0.4}] 0.4
+stack 1 3 [expr {$W - 0.4}] 56.2
+
+# ports
+proc pin {name layer x y} {
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    label $name c $layer
+}
+pin IN metal3 20.0 $in5
+pin VBN metal4 29.74 20.0
+pin VBB metal3 [expr {[first $rba1] + 1.0}] [rbtrk vbb]
+pin VDD metal3 20.0 [trk vdd]
+pin VSS metal1 0.4 30.0
+pin DP metal3 68.0 $dp3
+pin DN metal3 68.0 $dn3
+
+# inner nets that the benches probe
+foreach {name layer x y} [list \
+    in_d metal3 20.0 $ind5  sp metal3 40.0 $sp4  sn metal3 40.0 $sn4 \
+    ro_s metal3 50.0 [trk ros]  ro_d metal3 50.0 [trk rod]  bo_s metal3 30.0 [trk bos]  bo_d metal3 30.0 [trk bod] \
+    cg_s metal3 50.0 35.5  cg_d metal3 50.0 34.6  bg_s metal3 50.0 [rbtrk bgs]  bg_d metal3 50.0 [rbtrk bgd]] {
+    pin $name $layer $x $y
+}
+
+select top cell
+gds write patra_core.gds
+quit -noprompt

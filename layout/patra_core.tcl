@@ -130,7 +130,7 @@ proc seg {name type w l x y} {
 
 # ring
 set W 79.9
-set H 66.5
+set H 72.0
 rect psubdiff 0 0 $W 0.8
 rect psubdiff 0 [expr {$H - 0.8}] $W $H
 rect psubdiff 0 0 0.8 $H
@@ -435,8 +435,8 @@ column [col ros] [list [gateside M3A1 top] $ros1 [trk ros]]
 column [col rod] [list [gateside M3A1 bottom] $rod1 [trk rod]]
 column [col dp] [list $dp3 [trk dp]]
 column [col dn] [list $dn3 [trk dn]]
-column [col sp] [list $sp3 $sp4 [trk sp]] 19.75
-column [col sn] [list $sn3 $sn4 [trk sn]] {18.6 39.6}
+column [col sp] [list $sp3 $sp4 [trk sp]] 24.05
+column [col sn] [list $sn3 $sn4 [trk sn]] {22.9 48.3}
 column 27.0 [list $bos2 [trk bos]]
 column 27.8 [list $bod2 [trk bod]]
 
@@ -455,17 +455,17 @@ hwire metal4 30.6 20.0 45.0 0.4
 column 45.0 [list [rbtrk bgd]] {30.6 32.8}
 
 # capacitors: CC in four 27 um units, A and B on the diagonals
-proc cap {name w x y} {
+proc cap {name w l x y} {
     box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    magic::gencell sg13g2::cap_cmim $name w $w l $w
+    magic::gencell sg13g2::cap_cmim $name w $w l $l
 }
-cap CCA1 27 1.5 33.4
-cap CCB1 27 33.1 33.4
-cap CCB2 27 1.5 1.8
-cap CCA2 27 33.1 1.8
-cap CS1 15 62.8 1.8
-cap CS2 15 62.8 21.5
-cap CD 12.6 64.0 41.5
+cap CCA1 27 27 1.5 33.4
+cap CCB1 27 27 33.1 33.4
+cap CCB2 27 27 1.5 1.8
+cap CCA2 27 27 33.1 1.8
+cap CS1 15 19.3 62.8 1.8
+cap CS2 15 19.3 62.8 25.8
+cap CD 12.6 12.6 64.0 50.3
 
 # top plate of TopMetal1 down to metal4 through a TopVia1 landing
 proc landing {x y} {
@@ -483,16 +483,16 @@ landing 31.4 5.0
 column 31.4 [list $in5] 5.0
 
 # in_d: TopMetal2 joins CCB1, CCB2 and CD, which lands beside its top edge
-rect metal7 14.1 14.4 17.1 49.0
-rect metal7 14.1 46.0 73.1 49.0
-foreach {x y} {15.6 15.9  47.2 47.5  71.0 47.5} {
+rect metal7 14.1 14.4 17.1 55.0
+rect metal7 14.1 52.0 73.1 55.0
+foreach {x y} {15.6 15.9  47.2 53.5  71.0 53.5} {
     rect via6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
 }
-rect metal6 62.18 53.0 65.6 60.02
-landing 63.0 59.2
-cut 3 63.0 59.2 0.1
-hwire metal3 59.2 58.6 63.0 0.4
-column 58.6 [list $ind5 $ind1 59.2]
+rect metal6 62.18 58.0 65.6 66.82
+landing 63.0 66.0
+cut 3 63.0 66.0 0.1
+hwire metal3 66.0 58.6 63.0 0.4
+column 58.6 [list $ind5 $ind1 66.0]
 
 # bg_s: metal5 strap in the vertical gap joins the bottom plates of CCA1 and CCA2
 rect metal5 30.2 25.0 32.6 38.0
@@ -508,20 +508,20 @@ rect metal5 44.6 32.4 45.4 33.5
 cut 4 45.0 32.8
 
 # CS halves: sp on CS1's top and CS2's bottom plate, sn the other way
-rect metal6 75.28 17.0 76.92 20.57
-landing 76.1 19.75
-rect metal5 75.6 19.25 76.6 21.6
-rect metal5 77.0 17.9 77.6 18.9
-cut 4 77.3 18.6
-rect metal6 76.48 36.5 78.12 40.42
-landing 77.3 39.6
+rect metal6 75.28 21.3 76.92 24.87
+landing 76.1 24.05
+rect metal5 75.6 23.55 76.6 25.9
+rect metal5 77.0 22.2 77.6 23.2
+cut 4 77.3 22.9
+rect metal6 76.48 45.3 78.12 49.12
+landing 77.3 48.3
 
 # CD's bottom plate to VSS at the ring
-rect metal5 69.6 55.2 70.4 56.6
-cut 4 70.0 56.2
-cut 3 70.0 56.2 0.1
-hwire metal3 56.2 70.0 [expr {$W - 0.4}] 0.4
-stack 1 3 [expr {$W - 0.4}] 56.2
+rect metal5 69.6 64.0 70.4 65.4
+cut 4 70.0 65.0
+cut 3 70.0 65.0 0.1
+hwire metal3 65.0 70.0 [expr {$W - 0.4}] 0.4
+stack 1 3 [expr {$W - 0.4}] 65.0
 
 # ports
 proc pin {name layer x y} {

@@ -119,11 +119,11 @@ C {sg13g2_pr/rsil.sym} 1400 -100 1 0 {name=RS w=1e-6 l=46e-6 model=rsil body=VSS
 T {330 ohm, pair gain near 1.9} 1340 -160 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1430 -100 0 0 {name=l67 lab=sp}
 C {lab_pin.sym} 1370 -100 0 0 {name=l68 lab=sn}
-C {sg13g2_pr/cap_cmim.sym} 1400 40 0 0 {name=CS1 model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
-T {two mirrored halves, 0.68 pF, zero on the ro pole} 1300 100 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 40 0 0 {name=CS1 model=cap_cmim w=15e-6 l=19.3e-6 m=1 spiceprefix=X}
+T {two mirrored halves, 0.87 pF, zero just under the extracted ro pole} 1300 100 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1400 10 0 0 {name=l69 lab=sp}
 C {lab_pin.sym} 1400 70 0 0 {name=l70 lab=sn}
-C {sg13g2_pr/cap_cmim.sym} 1480 40 0 0 {name=CS2 model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1480 40 0 0 {name=CS2 model=cap_cmim w=15e-6 l=19.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1480 10 0 0 {name=l71 lab=sn}
 C {lab_pin.sym} 1480 70 0 0 {name=l72 lab=sp}
 C {sg13g2_pr/cap_cmim.sym} -120 -100 0 0 {name=CCA2 model=cap_cmim w=27e-6 l=27e-6 m=1 spiceprefix=X}

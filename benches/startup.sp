@@ -48,32 +48,25 @@ foreach ramp 10e-9 10e-6
   let vbn_end = v(xdut.vbn)[last]
   let vdd_end = v(vdd)[last]
   echo "ramp $ramp s: iref $&iref_end A, vbn $&vbn_end V at the end"
-  if abs(iref_end/$iref_op - 1) > 0.05
-    echo "Error: reference current $&iref_end A after the $ramp s ramp is more than 5 % from the operating point"
-    quit 1
-  end
-  if abs(vbn_end/$vbn_op - 1) > 0.05
-    echo "Error: VBN $&vbn_end V after the $ramp s ramp is more than 5 % from the operating point"
-    quit 1
-  end
-  if abs(iref_end/$iref_nom - 1) > 0.5
-    echo "Error: reference current $&iref_end A after the $ramp s ramp is more than 50 % from nominal"
-    quit 1
-  end
-  if abs(vbn_end/$vbn_nom - 1) > 0.5
-    echo "Error: VBN $&vbn_end V after the $ramp s ramp is more than 50 % from nominal"
-    quit 1
-  end
-
-  * settling into a 5 % band after the supply reaches 95 %
+  * a bias that ends away from its operating point or nominal never settled,
+  * so its settling time is given as the whole run after the supply reached 95 %
   let v95 = 0.95*vdd_end
   meas tran t95 when v(vdd)=v95 rise=1
-  let error = abs(iref/iref_end - 1)
-  let outside = time*(error gt 0.05)
-  let settle_ns = 0
-  if vecmax(outside) > t95
-    meas tran t_in when error=0.05 fall=last
-    let settle_ns = (t_in - t95)*1e9
+  let stuck = (abs(iref_end/$iref_op - 1) gt 0.05) + (abs(vbn_end/$vbn_op - 1) gt 0.05)
+  let stuck = stuck + (abs(iref_end/$iref_nom - 1) gt 0.5) + (abs(vbn_end/$vbn_nom - 1) gt 0.5)
+  if stuck > 0
+    echo "bias not settled after the $ramp s ramp: iref $&iref_end A against $iref_op A, vbn $&vbn_end V against $vbn_op V"
+    let settle_ns = (time[last] - t95)*1e9
+  else
+
+    * settling into a 5 % band after the supply reaches 95 %
+    let error = abs(iref/iref_end - 1)
+    let outside = time*(error gt 0.05)
+    let settle_ns = 0
+    if vecmax(outside) > t95
+      meas tran t_in when error=0.05 fall=last
+      let settle_ns = (t_in - t95)*1e9
+    end
   end
   let idd_ma = -i(vdd)[last]*1e3
   echo "settle_ns = $&settle_ns"

@@ -27,3 +27,31 @@ Attempts:
 2. A third bias line VBB for the boosters, from its own PMOS leg (20 uA) and a diode of 10/0.3 um at 2 uA/um, with M2 at 60/0.3 um and CC at 38 x 38 um (ten times the 0.19 pF gate load of M2 with its Miller capacitance, measured in AC because the kit's cgg leaves out the overlap). M2 carries 0.2 mA at a gm/ID of 17, and its drain sits 0.65 V above the diode's, which the diode's width allows for. The loop gain is 2.37 to 2.40 with 80 to 83 degrees at the five corners, the bandwidth at slow_hot rose from 1.08 to 1.10 GHz, and the headroom at slow_hot_lowres from 96 to 115 mV (commit 7836b43). This is the design. VBL now feeds only the buffer sinks.
 
 Outside the locked corners the gain follows the density of M2, which goes as 1/RREF: the loop bench, run outside CI at the ss crossings with bcs rsil gave 2.12, and at ff with wcs passives 2.66 to 2.69, with 77 to 86 degrees. The spread between those crossings is wider than the 2.1 to 2.5 window, so no centre holds both inside it. Damping holds there, and the case stays open with the other crossings.
+
+Drawn core connectivity
+-----------------------
+
+The first drawings of patra_core failed LVS until five slips were found from the nets that netgen could not match, and mended in layout/patra_core.tcl:
+
+1. The second halves of R2, which are entered at their top pads, were joined at the ends meant for a run entered at the bottom, so two of their segments were in parallel. The half procedure now takes the end at which a run is entered.
+2. The metal4 column of bg_s landed on the VSS patch of the booster row's right dummy, which shorted the booster gate to ground. It now lands on the gate track inside the row.
+3. The columns of DN and sp were 0.4 um apart with 0.4 um widths, so they touched. Columns are now listed in one table and kept 2 um apart.
+4. The tails' sn track covered the B halves only, so the column that met it beyond the A half landed on nothing.
+5. The tab that joins CS2's top plate to its landing ran upward into CD's top plate, which shorted in_d to sn.
+
+Magic also writes the rhigh resistors without their nSD and EXTBlock layers, so the kit's extraction saw no device (a known trap of the kit). layout/rhigh_layers.py copies each rhigh cell's pSD onto both layers after Magic writes the GDS.
+
+Extracted bandwidth
+-------------------
+
+The first LVS-clean drawing, which was not committed, gave 0.898 GHz at slow_hot against the 0.9 GHz limit (``signoff sim signoff/patra.toml ac --corner slow_hot`` on the extracted core, with each half of CS at 15 x 15 um). The schematic with wire-load estimates had given 1.10 GHz there. Magic put 39 to 43 fF on the RGC outputs ro_s and ro_d, 31 fF on DP and DN and 76 to 84 fF on sp and sn, against the 5 to 8 fF that the estimates held. Removing the extracted capacitors of one net pair at a time from the netlist of the core bench raised the bandwidth by 14 % for ro_s and ro_d, 10 % for DP and DN, 4 % for sp and sn and under 1 % for any other pair. Much of the RGC output load was coupling between the two sides (7.6 fF from ro_s to ro_d and 6.6 fF from DP to DN), which counts twice for a differential signal, because the two sides ran on neighbouring tracks and columns 0.8 um apart.
+
+Attempts:
+
+1. The resistor row's tracks were set 1.5 um apart with a joint or supply track between the two sides of each signal, the right-hand columns 2 um apart, and each row's tracks ordered so that the two sides meet only at the pair's sources and the RGC inputs. The bandwidth at slow_hot rose to 0.946 GHz with 0.25 dB of peaking, and at tt to 1.21 GHz (commit 19b36ff).
+2. Each half of CS was enlarged from 15 x 15 um to 15 x 19.3 um (0.87 pF in all), to put the degeneration zero back under the heavier RGC output pole. The bandwidth at slow_hot is 0.974 GHz with 0.65 dB of peaking, at tt 1.26 GHz with 0.47 dB, and at the fast, hot, high-resistor crossing 0.944 GHz (commit 8ca148e). This is the design. CS was drawn as a rectangle so that the core stays within 80 um in both directions.
+
+The start-up fault that the bench did not catch
+------------------------------------------------
+
+With the start-up device M13 left out (tests/faults/no_startup.patch), the bias still started at four of the five corners, because the supply ramp itself pulls the beta multiplier out of its zero-current state. At slow_cold it stayed dead after both ramps (4.2 nA of reference current), and the start-up bench stopped with an error, which voids the run instead of failing a row, so ``signoff run signoff/patra.toml --only faults`` reported the fault as not caught (commit 8ca148e with the fault entries). The bench now reports a bias that ends more than 5 % from its operating point, or 50 % from nominal, as not settled, with settle_ns over the whole run after the supply reached 95 %. With the fault, slow_cold then gives 2000 to 2500 ns and 0.013 mA, against 1000 ns and 1 mA (commit 54670ec).

@@ -48,11 +48,6 @@ proc right {name} {
     lassign $dev($name) x y w l nf
     return [expr {$x + 0.3 + $nf * ($l + 0.38)}]
 }
-proc top {name} {
-    global dev
-    lassign $dev($name) x y w l nf
-    return [expr {$y + $w + 0.74}]
-}
 
 # via2 from strips (drains even, sources odd) onto a metal3 track
 proc taps {name parity ytrack} {
@@ -144,29 +139,30 @@ rect metal1 0 [expr {$H - 0.8}] $W $H
 rect metal1 0 0 0.8 $H
 rect metal1 [expr {$W - 0.8}] 0 $W $H
 
-# input sinks M5, one row in common centroid
-set vss5 [row D5 10 1.0 2 8 2.5 2.5 {M5A1 M5B1 M5B2 M5A2}]
-set in5 [expr {$vss5 - 1.2}]
-set ind5 [expr {$vss5 - 2.4}]
-hwire metal3 $in5 [strip M5A1 0] [strip M5A2 8]
-hwire metal3 $ind5 [strip M5B1 0] [strip M5B2 8]
-foreach n {M5A1 M5B1 M5B2 M5A2} { taps $n 1 $vss5 }
-foreach n {M5A1 M5A2} { taps $n 0 $in5 }
-foreach n {M5B1 M5B2} { taps $n 0 $ind5 }
-gatetrack M5A1 M5A2 top
-foreach n {M5A1 M5B1 M5B2 M5A2} { gates $n top }
+# input sinks M5 and tails M4: sources on VSS, A drains on the first track below it, B drains on the second
+proc sinkrow {dev w x y} {
+    set names [list ${dev}A1 ${dev}B1 ${dev}B2 ${dev}A2]
+    set vss [row D[string index $dev 1] $w 1.0 2 8 $x $y $names]
+    set ya [expr {$vss - 1.2}]
+    set yb [expr {$vss - 2.4}]
+    hwire metal3 $ya [strip ${dev}A1 0] [strip ${dev}A2 8]
+    hwire metal3 $yb [strip ${dev}B1 0] [strip ${dev}B2 8]
+    foreach n $names { taps $n 1 $vss; gates $n top }
+    foreach n [list ${dev}A1 ${dev}A2] { taps $n 0 $ya }
+    foreach n [list ${dev}B1 ${dev}B2] { taps $n 0 $yb }
+    gatetrack ${dev}A1 ${dev}A2 top
+    return [list $vss $ya $yb]
+}
+lassign [sinkrow M5 10 2.5 2.5] vss5 in5 ind5
+lassign [sinkrow M4 9.375 2.5 16.0] vss4 sp4 sn4
 
-# tails M4
-set vss4 [row D4 9.375 1.0 2 8 2.5 16.0 {M4A1 M4B1 M4B2 M4A2}]
-set sp4 [expr {$vss4 - 1.2}]
-set sn4 [expr {$vss4 - 2.4}]
-hwire metal3 $sp4 [strip M4A1 0] [strip M4A2 8]
-hwire metal3 $sn4 [strip M4B1 0] [strip M4B2 8]
-foreach n {M4A1 M4B1 M4B2 M4A2} { taps $n 1 $vss4 }
-foreach n {M4A1 M4A2} { taps $n 0 $sp4 }
-foreach n {M4B1 M4B2} { taps $n 0 $sn4 }
-gatetrack M4A1 M4A2 top
-foreach n {M4A1 M4B1 M4B2 M4A2} { gates $n top }
+# A gates on the top track, B gates on the bottom one
+proc splitgates {dev} {
+    gatetrack ${dev}A1 ${dev}A2 top
+    gatetrack ${dev}A1 ${dev}A2 bottom
+    foreach n [list ${dev}A1 ${dev}A2] { gates $n top }
+    foreach n [list ${dev}B1 ${dev}B2] { gates $n bottom }
+}
 
 # pair M3; each side's tracks lie together, so the two sides meet only at the sources
 set vss3 [row D3 10 0.4 2 3 61.0 2.5 {M3A1 M3B1 M3B2 M3A2}]
@@ -180,10 +176,7 @@ hwire metal3 $sp3 [strip M3A1 0] [strip M3A2 3]
 hwire metal3 $sn3 [strip M3A1 0] [strip M3A2 3]
 foreach n {M3A1 M3A2} { taps $n 0 $dp3; taps $n 1 $sp3 }
 foreach n {M3B1 M3B2} { taps $n 0 $dn3; taps $n 1 $sn3 }
-gatetrack M3A1 M3A2 top
-gatetrack M3A1 M3A2 bottom
-foreach n {M3A1 M3A2} { gates $n top }
-foreach n {M3B1 M3B2} { gates $n bottom }
+splitgates M3
 
 # common-gate devices M1
 set vss1 [row D1 5 0.13 2 3 61.0 16.0 {M1A1 M1B1 M1B2 M1A2}]
@@ -194,10 +187,7 @@ set rod1 [expr {$vss1 - 3.6}]
 foreach y [list $ros1 $rod1 $in1 $ind1] { hwire metal3 $y [strip M1A1 0] [strip M1A2 3] 0.4 }
 foreach n {M1A1 M1A2} { taps $n 0 $ros1; taps $n 1 $in1 }
 foreach n {M1B1 M1B2} { taps $n 0 $rod1; taps $n 1 $ind1 }
-gatetrack M1A1 M1A2 top
-gatetrack M1A1 M1A2 bottom
-foreach n {M1A1 M1A2} { gates $n top }
-foreach n {M1B1 M1B2} { gates $n bottom }
+splitgates M1
 
 # boosters M2
 set vss2 [row D2 5 0.3 2 6 2.5 29.0 {M2A1 M2B1 M2B2 M2A2}]
@@ -208,17 +198,10 @@ hwire metal3 $bod2 [strip M2A1 0] [strip M2A2 6] 0.4
 foreach n {M2A1 M2B1 M2B2 M2A2} { taps $n 1 $vss2 }
 foreach n {M2A1 M2A2} { taps $n 0 $bos2 }
 foreach n {M2B1 M2B2} { taps $n 0 $bod2 }
-gatetrack M2A1 M2A2 top
-gatetrack M2A1 M2A2 bottom
-foreach n {M2A1 M2A2} { gates $n top }
-foreach n {M2B1 M2B2} { gates $n bottom }
+splitgates M2
 
 # resistors: vertical segments at a 1.6 um pitch, joined by metal2 at alternate ends
 # a metal2 stub runs up a terminal segment's body to its metal3 track
-proc segpad {x y h end} {
-    if {$end eq "b"} {return [list $x $y]}
-    return [list $x [expr {$y + $h - 0.3}]]
-}
 proc link {x1 x2 y} {
     rect metal2 [expr {$x1 + 0.07}] [expr {$y + 0.005}] [expr {$x2 + 0.93}] [expr {$y + 0.295}]
 }

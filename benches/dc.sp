@@ -2,18 +2,21 @@ PATRA offset, supply current and saturation margins at zero photocurrent
 .include spice/patra.spice
 .include benches/photodiode.sp
 .include benches/loads.sp
+.include benches/replicas.sp
 
 vsupply vdd 0 {vdd}
 xphotodiode in 0 photodiode
 xdut in outp outn vdd 0 patra
 xloads outp outn 0 loads
+xprobe in xdut.xcore.in_d xdut.vbn xdut.dp xdut.dn xdut.xcore.ro_s xdut.xcore.ro_d xdut.xcore.cg_s xdut.xcore.cg_d
++ xdut.xcore.bo_s xdut.xcore.bo_d xdut.xcore.bg_s xdut.xcore.bg_d xdut.xcore.sp xdut.xcore.sn core_replicas
 
 .control
 set num_threads=1
 save v(outp) v(outn) i(vsupply) @n.xdut.xbias.xm1.nsg13_lv_nmos[ids]
-set signal_devices = ( xcore.xm1a xcore.xm1b xcore.xm2a xcore.xm2b xcore.xm5a xcore.xm5b xcore.xm3a xcore.xm3b xcore.xm4a xcore.xm4b xbuffer.xm6a xbuffer.xm6b xbuffer.xm7a xbuffer.xm7b )
+set signal_devices = ( xprobe.xm1a.xm xprobe.xm1b.xm xprobe.xm2a.xm xprobe.xm2b.xm xprobe.xm5a.xm xprobe.xm5b.xm xprobe.xm3a.xm xprobe.xm3b.xm xprobe.xm4a.xm xprobe.xm4b.xm xdut.xbuffer.xm6a xdut.xbuffer.xm6b xdut.xbuffer.xm7a xdut.xbuffer.xm7b )
 foreach device $signal_devices
-  save @n.xdut.{$device}.nsg13_lv_nmos[vds] @n.xdut.{$device}.nsg13_lv_nmos[vdss]
+  save @n.{$device}.nsg13_lv_nmos[vds] @n.{$device}.nsg13_lv_nmos[vdss]
 end
 
 * bias check
@@ -34,7 +37,7 @@ meas tran isupply avg i(vsupply) from=200n to=300n
 * least saturation margin over the signal devices
 let least = 1
 foreach device $signal_devices
-  let margin = vecmin(@n.xdut.{$device}.nsg13_lv_nmos[vds] - @n.xdut.{$device}.nsg13_lv_nmos[vdss])
+  let margin = vecmin(@n.{$device}.nsg13_lv_nmos[vds] - @n.{$device}.nsg13_lv_nmos[vdss])
   let least = (least + margin - abs(least - margin)) / 2
 end
 

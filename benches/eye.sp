@@ -5,6 +5,7 @@ PATRA eye, PRBS7 photocurrent beside switching logic on the shared rail
 .include benches/logic.sp
 .include benches/loads.sp
 .include build/bench/prbs7.inc
+.include benches/replicas.sp
 
 vsupply source 0 {vdd}
 xsupply source vdd 0 supply
@@ -13,16 +14,18 @@ xlogic vdd 0 logic
 xphotodiode in 0 photodiode
 xdut in outp outn vdd 0 patra
 xloads outp outn 0 loads
+xprobe in xdut.xcore.in_d xdut.vbn xdut.dp xdut.dn xdut.xcore.ro_s xdut.xcore.ro_d xdut.xcore.cg_s xdut.xcore.cg_d
++ xdut.xcore.bo_s xdut.xcore.bo_d xdut.xcore.bg_s xdut.xcore.bg_d xdut.xcore.sp xdut.xcore.sn core_replicas
 
 .control
 set num_threads=1
 save v(outp) v(outn) v(vdd) @n.xdut.xbias.xm1.nsg13_lv_nmos[ids]
-+ @n.xdut.xcore.xm1a.nsg13_lv_nmos[vds] @n.xdut.xcore.xm1a.nsg13_lv_nmos[vdss]
-+ @n.xdut.xcore.xm1b.nsg13_lv_nmos[vds] @n.xdut.xcore.xm1b.nsg13_lv_nmos[vdss]
-+ @n.xdut.xcore.xm2a.nsg13_lv_nmos[vds] @n.xdut.xcore.xm2a.nsg13_lv_nmos[vdss]
-+ @n.xdut.xcore.xm2b.nsg13_lv_nmos[vds] @n.xdut.xcore.xm2b.nsg13_lv_nmos[vdss]
-+ @n.xdut.xcore.xm5a.nsg13_lv_nmos[vds] @n.xdut.xcore.xm5a.nsg13_lv_nmos[vdss]
-+ @n.xdut.xcore.xm5b.nsg13_lv_nmos[vds] @n.xdut.xcore.xm5b.nsg13_lv_nmos[vdss]
++ @n.xprobe.xm1a.xm.nsg13_lv_nmos[vds] @n.xprobe.xm1a.xm.nsg13_lv_nmos[vdss]
++ @n.xprobe.xm1b.xm.nsg13_lv_nmos[vds] @n.xprobe.xm1b.xm.nsg13_lv_nmos[vdss]
++ @n.xprobe.xm2a.xm.nsg13_lv_nmos[vds] @n.xprobe.xm2a.xm.nsg13_lv_nmos[vdss]
++ @n.xprobe.xm2b.xm.nsg13_lv_nmos[vds] @n.xprobe.xm2b.xm.nsg13_lv_nmos[vdss]
++ @n.xprobe.xm5a.xm.nsg13_lv_nmos[vds] @n.xprobe.xm5a.xm.nsg13_lv_nmos[vdss]
++ @n.xprobe.xm5b.xm.nsg13_lv_nmos[vds] @n.xprobe.xm5b.xm.nsg13_lv_nmos[vdss]
 
 * bias check
 op
@@ -35,12 +38,12 @@ end
 * 20 ns of settling and two PRBS7 periods
 tran 20p 223.2n 0 20p
 
-let hr_m1a = @n.xdut.xcore.xm1a.nsg13_lv_nmos[vds] - @n.xdut.xcore.xm1a.nsg13_lv_nmos[vdss]
-let hr_m1b = @n.xdut.xcore.xm1b.nsg13_lv_nmos[vds] - @n.xdut.xcore.xm1b.nsg13_lv_nmos[vdss]
-let hr_m2a = @n.xdut.xcore.xm2a.nsg13_lv_nmos[vds] - @n.xdut.xcore.xm2a.nsg13_lv_nmos[vdss]
-let hr_m2b = @n.xdut.xcore.xm2b.nsg13_lv_nmos[vds] - @n.xdut.xcore.xm2b.nsg13_lv_nmos[vdss]
-let hr_m5a = @n.xdut.xcore.xm5a.nsg13_lv_nmos[vds] - @n.xdut.xcore.xm5a.nsg13_lv_nmos[vdss]
-let hr_m5b = @n.xdut.xcore.xm5b.nsg13_lv_nmos[vds] - @n.xdut.xcore.xm5b.nsg13_lv_nmos[vdss]
+let hr_m1a = @n.xprobe.xm1a.xm.nsg13_lv_nmos[vds] - @n.xprobe.xm1a.xm.nsg13_lv_nmos[vdss]
+let hr_m1b = @n.xprobe.xm1b.xm.nsg13_lv_nmos[vds] - @n.xprobe.xm1b.xm.nsg13_lv_nmos[vdss]
+let hr_m2a = @n.xprobe.xm2a.xm.nsg13_lv_nmos[vds] - @n.xprobe.xm2a.xm.nsg13_lv_nmos[vdss]
+let hr_m2b = @n.xprobe.xm2b.xm.nsg13_lv_nmos[vds] - @n.xprobe.xm2b.xm.nsg13_lv_nmos[vdss]
+let hr_m5a = @n.xprobe.xm5a.xm.nsg13_lv_nmos[vds] - @n.xprobe.xm5a.xm.nsg13_lv_nmos[vdss]
+let hr_m5b = @n.xprobe.xm5b.xm.nsg13_lv_nmos[vds] - @n.xprobe.xm5b.xm.nsg13_lv_nmos[vdss]
 write eye.raw time v(outp) v(outn) v(vdd) hr_m1a hr_m1b hr_m2a hr_m2b hr_m5a hr_m5b
 .endc
 .end

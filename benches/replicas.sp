@@ -1,0 +1,21 @@
+* an extracted core renumbers its devices by finger, so their operating points can't be read by name
+* each replica copies one signal device and sees exactly its terminal voltages, with no mismatch of its own
+.subckt replica drain gate source w=1u l=1u ng=1
+edrain d 0 drain 0 1
+egate g 0 gate 0 1
+esource s 0 source 0 1
+xm d g s 0 sg13_lv_nmos w={w} l={l} ng={ng} mm_ok=0
+.ends replica
+
+.subckt core_replicas in in_d vbn dp dn ro_s ro_d cg_s cg_d bo_s bo_d bg_s bg_d sp sn
+xm1a ro_s cg_s in replica w=30u l=0.13u ng=6
+xm1b ro_d cg_d in_d replica w=30u l=0.13u ng=6
+xm2a bo_s bg_s 0 replica w=60u l=0.3u ng=12
+xm2b bo_d bg_d 0 replica w=60u l=0.3u ng=12
+xm5a in vbn 0 replica w=160u l=1.0u ng=16
+xm5b in_d vbn 0 replica w=160u l=1.0u ng=16
+xm3a dp ro_s sp replica w=60u l=0.4u ng=6
+xm3b dn ro_d sn replica w=60u l=0.4u ng=6
+xm4a sp vbn 0 replica w=150u l=1.0u ng=16
+xm4b sn vbn 0 replica w=150u l=1.0u ng=16
+.ends core_replicas

@@ -39,7 +39,7 @@ Each of these crossings is a corner of signoff/crossings.toml, which CI runs who
      - 85 C
      - wcs
 
-The two highres crossings sit at 1.14 V because the supply cancels in the pair's own VDS but not in the tails' (VDD - I1 R1 - VGS3) or in the RGC stack. Runs of the dc and loop benches at both supplies (``signoff sim signoff/crossings.toml dc loop --corner fast_cold_highres,fast_hot_highres --at vdd=1.14,1.26``) gave a least saturation margin of 262 mV at 0 C and 192 mV at 85 C at 1.26 V, against 251 mV and 180 mV at 1.14 V. The booster loop is the exception, because its gain rises with the supply (2.66 to 2.69 at 1.26 V, 2.52 to 2.54 at 1.14 V) and its phase margin falls to 76.9 degrees at fast_cold_highres, still far above 45 degrees.
+The two highres crossings sit at 1.14 V because the supply cancels in the pair's own VDS but not in the tails' (VDD - I1 R1 - VGS3) or in the RGC stack. On the schematic with wire loads (commit 54095cf), runs of the dc bench at both supplies gave a least saturation margin of 262 mV at 0 C and 192 mV at 85 C at 1.26 V, against 251 mV and 180 mV at 1.14 V. The booster loop is the exception, because its gain rises with the supply. On the extracted core (``signoff sim signoff/crossings.toml loop --corner fast_cold_highres,fast_hot_highres --at vdd=1.14,1.26``) the gain is 2.63 to 2.68 at 1.26 V and 2.49 to 2.53 at 1.14 V, and the phase margin falls to 76.4 degrees at fast_cold_highres and 1.26 V, still far above 45 degrees.
 
 Benches
 -------
@@ -70,7 +70,7 @@ The rows headroom and ripple of signoff/crossings.toml hold the eye run at all f
 Results
 -------
 
-The figures below were made by ``make crossings`` at commit 54095cf, on the schematic with wire loads. Every figure met its limit at every crossing, and no row was added. The runs took 3 minutes 29 seconds of CPU, most of it in the five eye runs.
+The figures below were made by ``make -j3 crossings`` at commit be3eb3b, on the extracted core with the buffer and the bias as schematics. Every bench ran at every crossing and every figure met its limit. The runs took 8 minutes 38 seconds of CPU, most of it in the five eye runs.
 
 .. list-table::
    :header-rows: 1
@@ -79,7 +79,6 @@ The figures below were made by ``make crossings`` at commit 54095cf, on the sche
      - zt (dBOhm)
      - bw (GHz)
      - peaking (dB)
-     - vos (mV)
      - idd (mA)
      - vocm (V)
      - sat_margin (mV)
@@ -90,80 +89,74 @@ The figures below were made by ``make crossings`` at commit 54095cf, on the sche
      - headroom (mV)
      - ripple (mV)
    * - slow_cold_lowres
-     - 56.6
-     - 1.75
-     - 0.07
-     - 0.00
-     - 2.82
-     - 0.47
-     - 197
-     - 2.13
-     - 85.2
+     - 57.1
+     - 1.52
+     - 0.30
+     - 2.80
+     - 0.470
+     - 190
+     - 2.12
+     - 84.4
      - 166
-     - 26.7
-     - 164
+     - 28.5
+     - 158
      - 55.1
    * - slow_hot_lowres
-     - 58.6
-     - 1.36
-     - 0.06
-     - 0.00
-     - 2.82
-     - 0.47
-     - 148
-     - 2.12
-     - 86.1
+     - 59.2
+     - 1.19
+     - 0.27
+     - 2.79
+     - 0.462
      - 139
-     - 33.9
-     - 115
-     - 54.5
+     - 2.11
+     - 85.8
+     - 140
+     - 36.0
+     - 107
+     - 54.4
    * - fast_hot_lowsupply
-     - 59.0
-     - 1.29
-     - 0.02
-     - 0.00
-     - 3.12
-     - 0.53
-     - 191
-     - 2.25
-     - 84.4
-     - 106
-     - 35.3
-     - 178
+     - 59.5
+     - 1.16
+     - 0.22
+     - 3.09
+     - 0.520
+     - 194
+     - 2.23
+     - 84.3
+     - 109
+     - 37.7
+     - 169
      - 62.2
    * - fast_cold_highres
-     - 59.9
-     - 1.34
-     - 0.28
-     - 0.00
-     - 2.44
-     - 0.54
-     - 251
-     - 2.54
-     - 79.0
+     - 60.3
+     - 1.22
+     - 0.64
+     - 2.42
+     - 0.543
+     - 254
+     - 2.52
+     - 78.5
      - 104
-     - 39.1
-     - 250
+     - 41.0
+     - 245
      - 62.9
    * - fast_hot_highres
-     - 61.8
-     - 1.04
-     - 0.25
-     - 0.00
-     - 2.42
-     - 0.54
-     - 180
-     - 2.52
-     - 80.7
-     - 83
-     - 49.2
-     - 194
+     - 62.3
+     - 0.944
+     - 0.59
+     - 2.40
+     - 0.534
+     - 184
+     - 2.49
+     - 80.6
+     - 92
+     - 51.6
+     - 195
      - 62.4
    * - limit
      - 56 or more
      - 0.9 or more
      - 1.5 or less
-     - 15 or less
      - 3.3 or less at tt
      -
      -
@@ -174,14 +167,14 @@ The figures below were made by ``make crossings`` at commit 54095cf, on the sche
      - 50 or more
      - 50 or more
 
-idd is the dc bench's mean supply current, and settle the slower of the two start-up ramps. pm is the smaller of the signal and dummy loops, whose booster gains agree within 0.001. The crossings are run without a mismatch draw, so vos only shows that the two halves balance. The offset row with its 30 samples stays at the locked corners. The supply current after both start-up ramps was 2.48 mA or more (limit 1.0 mA).
+idd is the dc bench's mean supply current, and settle the slower of the two start-up ramps. pm is the smaller of the signal and dummy loops, whose booster gains agree within 0.007. sat_margin is the least saturation margin of M1 to M7 of both sides at zero photocurrent, where the core's devices are read from replicas that see their terminal voltages. The crossings are run without a mismatch draw, and the offset row with its 30 samples stays at the locked corners. The supply current after both start-up ramps was 2.46 mA or more (limit 1.0 mA).
 
-slow_cold_lowres gives the lowest transimpedance of any run, 56.6 dBOhm against 57.1 dBOhm at fast_cold, because cold bcs rsil makes R1 and R3 smallest and the slow pair has less gain than the fast one. Its 0.6 dB (7 %) above the limit is the smallest margin in these runs. The headroom is 164 mV, and the booster gain of 2.13 is at the low end of the 2.1 to 2.5 window.
+slow_cold_lowres gives the lowest transimpedance of any run, 57.1 dBOhm against 57.7 dBOhm at fast_cold, because cold bcs rsil makes R1 and R3 smallest and the slow pair has less gain than the fast one. It is 1.1 dB above the limit. Its eye of 28.5 mV is also the smallest of any run, with the least transimpedance and the widest bandwidth. The booster gain of 2.12 is at the low end of the 2.1 to 2.5 window.
 
-slow_hot_lowres is the headroom case of the review. The eye run leaves 115 mV at the ripple trough, and the dc bench's least saturation margin is 148 mV, the lowest of the crossings. Its closest figure is the ripple, 54.5 mV against 50 mV, which is the bench's own condition for the headroom to count. Of the circuit's own figures the transimpedance is closest, 2.6 dB above its limit.
+slow_hot_lowres is the headroom case of the review. Its headroom of 107 mV over the eye run, set by the input sink M5, is the least of any run and 57 mV above the row, and its dc saturation margin of 139 mV (also M5) is the least as well. The booster gain of 2.11 is the lowest of any run, just inside the window.
 
-fast_hot_lowsupply keeps every device that the dc bench watches, the pair, the tails and the buffer sinks among them, in saturation with 191 mV of margin, and the outputs sit at 0.53 V, inside 0.3 to 0.6 V. The supply current is 3.12 mA at 1.14 V. The specification states its limit only at tt and 1.2 V, where it is 2.68 mA. The closest figure is the ripple, 62.2 mV, and of the circuit's own figures the transimpedance, 3.0 dB above its limit.
+fast_hot_lowsupply is the case in which the pair and the buffer sinks left saturation in the first plan. The least saturation margin is 194 mV and the output common mode 0.52 V, and the supply current is 3.09 mA at 1.14 V. The specification states the supply current limit only at tt and 1.2 V.
 
-fast_cold_highres has the highest booster gain, 2.54, just above the 2.1 to 2.5 window. The phase margin is 79.0 degrees and the peaking 0.28 dB, so the loop stays well damped. The closest figure is the ripple, 62.9 mV, and of the circuit's own figures the bandwidth, 1.34 GHz.
+fast_cold_highres has the highest booster gain, 2.52, just above the 2.1 to 2.5 window. Its phase margin of 78.5 degrees is the lowest and its peaking of 0.64 dB the highest of the crossings, and the loop still stays well damped.
 
-fast_hot_highres gives the lowest bandwidth of any run, 1.04 GHz against 1.10 GHz at slow_hot, which has the same supply, temperature and passives with slow transistors. It is the closest figure at this crossing. The bw row is judged on the extracted core, and the extraction can take 13.6 % off the schematic's 1.04 GHz before the row fails, against the 12.5 % that the bandwidth budget expects from the schematic to the extracted core at typical.
+fast_hot_highres gives the lowest bandwidth of any run, 0.944 GHz against 0.974 GHz at slow_hot, which has the same supply, temperature and passives with slow transistors. It is 4.9 % above the limit, the smallest margin of any figure at the crossings.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan, and who worked concrete cases through it. A second reading added findings 10 to 12. The table keeps each finding, its failing case, severity and fix, and what covers it now. Rows named there are rows of signoff/patra.toml, or of signoff/crossings.toml where that file is named, and CI runs both whole on every landing. Figures are on the schematic with wire loads.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan, and who worked concrete cases through it. A second reading added findings 10 to 12. The table keeps each finding, its failing case, severity and fix, and what covers it now. Rows named there are rows of signoff/patra.toml, or of signoff/crossings.toml where that file is named, and CI runs both whole on every landing. Since the core was drawn, both simulate its extracted netlist. Figures are on the extracted core, from the runs that the README's results name, and the crossing figures from doc/crossings.rst.
 
 .. list-table::
    :header-rows: 1
@@ -16,27 +16,27 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The RGC stack does not fit at slow_cold at the ripple trough (1.08 V), because two stacked gate-source voltages leave nothing across R2.
      - serious
      - The booster gate is AC-coupled to IN (CC, RB from VBB, corner near 0.3 MHz), so V(IN) rests on the input sink's saturation.
-     - Row headroom at the five corners, and rows headroom and ripple of signoff/crossings.toml at slow_cold_lowres.
+     - Row headroom at the five corners (134 mV or more), and rows headroom and ripple of signoff/crossings.toml at the five crossings.
    * - 2
      - The booster loop has about 40 degrees of phase margin with a booster gain near 6.
      - serious
      - Booster gain of 2 to 3, input pair budgeted at 4 GHz with damping of 0.5 or more.
-     - Rows pm_signal and pm_dummy at the five corners (80 to 83 degrees, booster gain 2.37 to 2.40).
+     - Rows pm_signal and pm_dummy at the five corners (79.9 to 82.3 degrees, booster gain 2.35 to 2.38).
    * - 3
      - The pair leaves saturation at fast_hot with a strong-inversion bias.
      - serious
      - I4 R3 no greater than I1 R1 (both 700 ohm), and a weak-inversion beta multiplier, so every drop is PTAT only.
-     - Row zt at fast_hot and sat_margin_mv of the dc bench at every corner. The fast, hot, low-supply crossing has not been run yet.
+     - Row zt at fast_hot and sat_margin_mv of the dc bench at every corner (165 mV or more), and the fast, hot, low-supply crossing of ``make crossings`` (194 mV).
    * - 4
      - One bias line cannot serve the input sinks and the buffer sinks, and the outputs fall below their range.
      - serious
      - A second low-overdrive line VBL for the buffer sinks (the boosters now have their own line VBB), M6 wide at L = 0.3 um, vocm_v printed.
-     - vocm_v and sat_margin_mv of the dc bench at every corner. The fast, hot, low-supply crossing has not been run yet.
+     - vocm_v and sat_margin_mv of the dc bench at every corner (0.48 to 0.63 V), and the fast, hot, low-supply crossing of ``make crossings`` (0.52 V, 194 mV).
    * - 5
      - A dead bias passes rows idd, offset and psrr.
      - serious
      - A start-up that acts in DC, and every deck that starts from an operating point voids the run below half the nominal reference current (10 uA).
-     - The bias check in every deck. Fault no_startup is not built yet and stands in signoff/pending.
+     - The bias check in every deck, and fault no_startup, which row startup catches at slow_cold.
    * - 6
      - The 50 mV of ripple is printed but not held, and falls to about 27 mV at slow_hot.
      - serious
@@ -46,7 +46,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The start-up rows accept a stuck or partial bias and refuse a good slow ramp.
      - serious
      - Each ramp's final reference current and VBN are compared with the operating point (5 %) and the nominal values (50 %), and settle_ns is zero when the current is already in band.
-     - Rows startup and startup_idd at the five corners. Fault no_startup is not built yet.
+     - Rows startup and startup_idd at the five corners, and fault no_startup. A bias that ends away from its operating point is now reported as not settled over the whole run rather than voiding the run (doc/failures.rst).
    * - 8
      - The offset budget left out the tails and under-counted the pair and followers.
      - minor
@@ -56,19 +56,19 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The eye run and the sign-off may not fit their CPU budgets.
      - minor
      - Coarse steps in the dc and start-up transients, and a 20 ps step limit in the eye run.
-     - The eye run takes 25 s of CPU a corner at a 20 ps step limit (README), far inside its 8 minute budget.
+     - The eye run takes about 2 minutes of CPU a corner on the extracted core at a 20 ps step limit, inside its 8 minute budget. The CPU time of the whole CI is given with each release.
    * - 10
      - Headroom is worst with slow transistors and low resistors (ss, 0 C, 1.14 V, bcs rsil), which no budget or row covered.
      - serious
      - Headroom is budgeted at slow_cold_lowres with 65 mV or more.
-     - Rows headroom and ripple of signoff/crossings.toml at slow_cold_lowres, on the eye run.
+     - Rows headroom and ripple of signoff/crossings.toml at slow_cold_lowres, on the eye run (158 mV and 55.1 mV).
    * - 11
      - Headroom is worse at the hot end of the slow corner than at the cold end, because the drop across R2 is PTAT and M5's saturation voltage grows when hot.
      - serious
      - The stack is budgeted at 65 mV or more at slow_hot_lowres too, with the photocurrent flowing.
-     - Row headroom at slow_hot, and rows headroom and ripple of signoff/crossings.toml at slow_hot_lowres.
+     - Row headroom at slow_hot (134 mV), and rows headroom and ripple of signoff/crossings.toml at slow_hot_lowres (107 mV and 54.4 mV, the least headroom of any run).
    * - 12
      - The booster's operating point was over-determined, because a weak-inversion M2 with a 0.2 V drop gives a loop gain of 6 to 7.
      - serious
      - M2 in moderate inversion on its own bias line VBB, its gain set by gm/ID and drop together, CC sized against Cgs2 + (1 + A) Cgd2.
-     - The loop bench prints booster_gain at every corner (2.37 to 2.40, gm/ID of M2 near 17 at tt), and rows pm_signal and pm_dummy hold the margin. At the unlocked crossings the gain spreads from 2.12 to 2.69 (doc/failures.rst).
+     - The loop bench prints booster_gain at every corner (2.35 to 2.38, gm/ID of M2 near 17 at tt), and rows pm_signal and pm_dummy hold the margin. At the crossings the gain spreads from 2.11 to 2.52 at 1.14 V and reaches 2.68 at 1.26 V with high passives (doc/crossings.rst).

@@ -11,57 +11,86 @@ PATRA is a pseudo-differential regulated-cascode (RGC) transimpedance amplifier 
         patra_bias (weak-inversion beta multiplier, start-up)
 ```
 
-The three leaf cells are xschem schematics, and spice/patra.spice joins them.
+The three leaf cells are xschem schematics, and spice/patra.spice joins them. The core is also drawn, by layout/patra_core.tcl in Magic, and every bench simulates its extracted netlist with the buffer and the bias as schematics.
 
 | Cell | Contents | Ports |
 |---|---|---|
-| patra_core | both RGCs with AC-coupled boosters (M1, M2, R1, R2, RG, M5, CC, RB), CD, the pair M3A/B with tails M4A/B, loads R3A/B, RS and CS | IN DP DN VBN VBB VDD VSS |
+| patra_core | both RGCs with AC-coupled boosters (M1, M2, R1, R2, RG, M5, CC, RB), CD, the pair M3A/B with tails M4A/B, loads R3A/B, RS and CS, drawn and extracted | IN DP DN VBN VBB VDD VSS |
 | patra_buffer | source followers M6A/B with sinks M7A/B | DP DN OUTP OUTN VBL VDD VSS |
 | patra_bias | beta multiplier on rsil (RREF) in weak inversion, start-up, VBN, VBL and VBB with decoupling | VBN VBL VBB VDD VSS |
 
 ## Results
 
-Every figure below is the worst over the five corners of signoff/patra.limits.toml (tt, slow_cold, slow_hot, fast_cold, fast_hot), and over the mismatch samples where a row has them. All come from the schematic with the kit's wire-load estimates, made by `signoff sim signoff/patra.toml BENCH --corner CORNER` on each bench and corner at commit 7836b43. The core is not drawn yet, so the rows that the specification states on the extracted core (bandwidth, peaking, supply gain) have only schematic figures, and the behavioural model does not exist yet. Both stand in signoff/pending.
+Every figure below is the worst over the five corners of signoff/patra.limits.toml (tt, slow_cold, slow_hot, fast_cold, fast_hot), and over the mismatch samples where a row has them. All come from the extracted core with the buffer and the bias as schematics, made by `signoff sim signoff/patra.toml BENCH --corner CORNER` on each bench and corner, at commit 8ca148e for ac, noise, psrr, loop and startup and at commit be3eb3b for dc and eye (the same circuit, with the dc and eye benches reading the core's saturation margins from replicas). The specification states the transimpedance, the noise and the offset on the schematic, and they are judged here on the extracted core, which is the stricter case. The behavioural model does not exist yet, and its row stands in signoff/pending.
 
 | Figure | Limit | Value | Corner | Source |
 |---|---|---|---|---|
-| Differential transimpedance at 10 MHz | 56 dBOhm or more | 57.1 dBOhm | fast_cold | schematic |
-| -3 dB bandwidth | 0.9 GHz or more | 1.10 GHz | slow_hot | schematic, extraction pending |
-| Peaking | 1.5 dB or less | 0.35 dB | slow_cold | schematic, extraction pending |
-| Input-referred noise, 1 MHz to 1 GHz | 1.2 uA rms or less | 0.55 uA | fast_hot | schematic .noise |
-| VDD to differential output gain, 1 MHz to 1 GHz | -20 dB or less | -26.5 dB | slow_hot, sample 4 of 10 | schematic, extraction pending |
-| Output offset at zero photocurrent | 15 mV or less | 6.8 mV | fast_hot, sample 27 of 30 | schematic |
-| Supply current at 1.2 V | 3.3 mA or less | 2.68 mA | tt | schematic |
-| Vertical eye opening | 15 mV or more | 36.0 mV at tt, 28.6 mV worst | fast_cold | schematic |
-| Booster headroom over the eye run | 50 mV or more | 140 mV | slow_hot | schematic |
-| Supply ripple during the eye run | 50 mV or more | 54.7 mV | slow_hot | schematic |
-| Booster phase margin, signal and dummy | 45 degrees or more | 80.7 degrees | slow_cold | schematic |
-| Start-up settling after the supply reaches 95 % | 1000 ns or less | 166 ns | slow_cold | schematic |
-| Supply current after start-up | 1.0 mA or more | 2.12 mA | slow_cold | schematic |
+| Differential transimpedance at 10 MHz | 56 dBOhm or more | 57.7 dBOhm | fast_cold | extracted core |
+| -3 dB bandwidth | 0.9 GHz or more | 0.974 GHz | slow_hot | extracted core |
+| Peaking | 1.5 dB or less | 0.68 dB | slow_cold | extracted core |
+| Input-referred noise, 1 MHz to 1 GHz | 1.2 uA rms or less | 0.55 uA | fast_hot | extracted core, .noise |
+| VDD to differential output gain, 1 MHz to 1 GHz | -20 dB or less | -24.1 dB | slow_hot, sample 2 of 10 | extracted core |
+| Output offset at zero photocurrent | 15 mV or less | 8.6 mV | fast_cold, sample 2 of 30 | extracted core |
+| Supply current at 1.2 V | 3.3 mA or less | 2.66 mA | tt | extracted core |
+| Vertical eye opening | 15 mV or more | 37.9 mV at tt, 30.5 mV worst | fast_cold | extracted core |
+| Booster headroom over the eye run | 50 mV or more | 134 mV | slow_hot | extracted core |
+| Supply ripple during the eye run | 50 mV or more | 54.7 mV | slow_hot | extracted core |
+| Booster phase margin, signal and dummy | 45 degrees or more | 79.9 degrees | slow_cold | extracted core |
+| Start-up settling after the supply reaches 95 % | 1000 ns or less | 166 ns | slow_cold | extracted core |
+| Supply current after start-up | 1.0 mA or more | 2.09 mA | slow_cold | extracted core |
 | Model bandwidth error | 10 % or less | not built | | model |
 
-The stretch goals are printed and gate nothing: the supply gain at tt is -74.6 dB (goal -34 dB), and the bandwidth at tt is 1.41 GHz (goal 1.5 GHz, missed).
+The stretch goals are printed and gate nothing: the supply gain at tt is -35.4 dB (goal -34 dB, met), and the bandwidth at tt is 1.26 GHz (goal 1.5 GHz, missed). The supply gain at tt without mismatch rose from -74.6 dB on the schematic to -35.4 dB on the extracted core, where the two sides are no longer mirror images in their wiring. The cause has not been traced further.
 
-Two crossings beyond the locked corners are held by signoff/crossings.toml on the eye run, with slow transistors, 1.14 V and low (bcs) rsil and cmim. At 0 C (slow_cold_lowres) the headroom is 164 mV and the ripple 55.1 mV, and at 85 C (slow_hot_lowres) they are 115 mV and 54.5 mV.
+The supply gain is the largest sampled value from 1 MHz to 1 GHz at 10 points a decade. For the worst sample at tt and at slow_hot on the extracted core, hand runs of the same deck at 20 points a decade gave the same figure to 0.001 dB, because the largest value lies at the 1 GHz end of the band, where the gain is still rising. On the schematic, densities from 10 to 320 points a decade moved no sample by more than 0.03 dB at tt, slow_hot and fast_cold.
+
+The crossings beyond the locked corners are in doc/crossings.rst. signoff/crossings.toml holds headroom and ripple on the eye run at all five of them, and the least headroom is 107 mV at slow_hot_lowres.
 
 Other figures of the same runs:
 
 | Figure | Value |
 |---|---|
-| Booster loop gain at 30 MHz | 2.37 to 2.40 |
+| Booster loop gain at 30 MHz | 2.35 to 2.38 at the five corners, 2.11 to 2.52 at the crossings at 1.14 V |
 | Output common mode | 0.48 V (slow_hot) to 0.63 V (fast_cold) |
-| Least saturation margin of M1 to M7 at zero photocurrent | 172 mV (slow_hot) |
-| Supply current at fast_cold, 1.26 V | 3.33 mA |
-| Eye run, one corner | 25 s of CPU, 18,000 time points at a 20 ps step limit |
+| Least saturation margin of M1 to M7 at zero photocurrent | 165 mV (slow_hot) |
+| Supply current at fast_cold, 1.26 V | 3.30 mA |
+| Eye run, one corner | about 2 minutes of CPU on the extracted core |
 
-A 5 ps step limit moved the eye, headroom and ripple by 0.06 mV at most, at tt and at slow_hot_lowres.
+## Layout
+
+layout/patra_core.tcl draws patra_core with the kit's device generators in Magic. The core measures 79.9 x 72.0 um (5,762 um2 by signoff's figure), inside its 80 x 80 um budget, and doc/patra_core_layout.png, which `make layout` writes with layout/plot.py, shows it.
+
+| Group | Arrangement |
+|---|---|
+| M5, M4 | one row each, halves A B B A with dummies at both ends |
+| M3, M1, M2 | one row each, halves A B B A with dummies, A gates on the top track and B gates on the bottom one |
+| R1, R2, RS, R3 | one row of rsil segments, each resistor in two halves mirrored about the row's centre, RS in the middle of the pair's group |
+| RB | rhigh segments, halves mirrored about the group's centre |
+| CC | four 27 um units on metal5 and TopMetal1, A and B on the diagonals, with the IN strap in the gap between them and in_d on TopMetal2 |
+| CS, CD | CS in two mirrored halves and CD above them, over the pair and the common-gate row |
+
+Metal3 runs across and metal4 up, under the capacitors. A substrate ring and three rows of ties hold every transistor within 20 um of a tie. Every port and the inner nets that the benches probe are labelled in the top cell. Magic leaves out the nSD and EXTBlock layers of rhigh resistors, so layout/rhigh_layers.py adds them to the GDS.
+
+signoff/patra_core.toml judges the drawn core alone: DRC in the kit's KLayout deck, LVS by Magic and netgen, extraction, and one row, the bandwidth from IN to DP and DN with the buffer as load. That bandwidth is 1.28 GHz at tt and 0.996 GHz at slow_hot, its worst corner, against 0.9 GHz (`signoff sim signoff/patra_core.toml core_ac` at commit 7a14bea).
+
+## Faults
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| dummy_cap_to_vdd | CD's bottom plate on VDD, in the schematic and the layout | row psrr, +1.7 dB at tt |
+| no_startup | the start-up device M13 left out | row startup at slow_cold, where the bias stays dead after both ramps |
+| halved_cd_layout | CD drawn at half its area in the layout only | row psrr on the extracted core, -13.9 dB at slow_hot |
+
+Each fault is a patch in tests/faults/ that `signoff run` applies to a copy of the project. The figures in the table come from `signoff sim signoff/patra.toml BENCH --corner CORNER` on a patched copy, at commit 8ca148e for the two supply faults and at commit 54670ec for no_startup.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make` | builds every view from source (xschem netlists into build/, the PRBS7 stimulus) and runs `signoff run` on every configuration in signoff/ |
+| `make` | builds every view from source (xschem netlists, the core's GDS and its picture, the PRBS7 stimulus) and runs `signoff run` on every configuration in signoff/ |
 | `make check` | runs the tests (pytest) and the whole sign-off |
+| `make layout` | draws the core into build/layout/patra_core.gds and doc/patra_core_layout.png |
+| `make crossings` | runs the ac, dc, loop, startup and eye benches once at each crossing of signoff/crossings.toml, outside CI |
 
 ## Ports
 
@@ -74,4 +103,4 @@ A 5 ps step limit moved the eye, headroom and ripple by 0.06 mV at most, at tt a
 
 ## Tools
 
-PATRA needs the IHP SG13G2 kit under $PDK_ROOT, xschem, ngspice 45, OpenVAF, Magic, netgen, KLayout, GNU make, and Python 3 with numpy, scipy and pytest. It also needs `signoff`, the sign-off tool that judges every configuration in signoff/. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+PATRA needs the IHP SG13G2 kit under $PDK_ROOT, xschem, ngspice 45, OpenVAF, Magic, netgen, KLayout, GNU make, and Python 3 with numpy, scipy, pytest and the klayout module. It also needs `signoff`, the sign-off tool that judges every configuration in signoff/. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.

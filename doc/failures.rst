@@ -26,7 +26,7 @@ Attempts:
 1. M2 at 48/0.3 um with CC at 30 x 30 um, still on VBL. The loop gain rose to 2.9 to 3.1 with 74 degrees, but M2's current doubled with its width, the supply current rose by 0.31 mA at tt and the least saturation margin of the dc bench fell from 258 to 101 mV. Reverted.
 2. A third bias line VBB for the boosters, from its own PMOS leg (20 uA) and a diode of 10/0.3 um at 2 uA/um, with M2 at 60/0.3 um and CC at 38 x 38 um (ten times the 0.19 pF gate load of M2 with its Miller capacitance, measured in AC because the kit's cgg leaves out the overlap). M2 carries 0.2 mA at a gm/ID of 17, and its drain sits 0.65 V above the diode's, which the diode's width allows for. The loop gain is 2.37 to 2.40 with 80 to 83 degrees at the five corners, the bandwidth at slow_hot rose from 1.08 to 1.10 GHz, and the headroom at slow_hot_lowres from 96 to 115 mV (commit 7836b43). This is the design. VBL now feeds only the buffer sinks.
 
-Outside the locked corners the gain follows the density of M2, which goes as 1/RREF. On the extracted core, ``make crossings`` (commit be3eb3b) gave 2.11 to 2.12 at the ss crossings with bcs rsil and 2.49 to 2.52 at the ff crossings with wcs passives, all at 1.14 V, and the loop bench at 1.26 V gave 2.63 to 2.68 at the ff crossings with wcs passives, with 76 to 86 degrees throughout (doc/crossings.rst). The spread is wider than the 2.1 to 2.5 window, so no centre holds every crossing inside it. Damping holds everywhere, and no row gates the gain itself.
+Outside the locked corners the gain follows the density of M2, which goes as 1/RREF. On the extracted core, ``make crossings`` (commit be3eb3b) gave 2.11 to 2.12 at the ss crossings with bcs rsil and 2.49 to 2.52 at the ff crossings with wcs passives, all at 1.14 V, and ``signoff sim signoff/crossings.toml loop --at vdd=1.26`` at commit 8ca148e gave 2.63 to 2.68 at the ff crossings with wcs passives, with 76 to 86 degrees throughout (doc/crossings.rst). The spread is wider than the 2.1 to 2.5 window, so no centre holds every crossing inside it. Damping holds everywhere, and no row gates the gain itself.
 
 Drawn core connectivity
 -----------------------

@@ -164,30 +164,22 @@ proc splitgates {dev} {
     foreach n [list ${dev}B1 ${dev}B2] { gates $n bottom }
 }
 
-# pair M3; each side's tracks lie together, so the two sides meet only at the sources
-set vss3 [row D3 10 0.4 2 3 61.0 2.5 {M3A1 M3B1 M3B2 M3A2}]
-set dp3 [expr {$vss3 - 1.2}]
-set sp3 [expr {$vss3 - 2.4}]
-set sn3 [expr {$vss3 - 3.6}]
-set dn3 [expr {$vss3 - 4.8}]
-hwire metal3 $dp3 [strip M3A1 0] [strip M3A2 3]
-hwire metal3 $dn3 [strip M3A1 0] [strip M3A2 3]
-hwire metal3 $sp3 [strip M3A1 0] [strip M3A2 3]
-hwire metal3 $sn3 [strip M3A1 0] [strip M3A2 3]
-foreach n {M3A1 M3A2} { taps $n 0 $dp3; taps $n 1 $sp3 }
-foreach n {M3B1 M3B2} { taps $n 0 $dn3; taps $n 1 $sn3 }
-splitgates M3
-
-# common-gate devices M1
-set vss1 [row D1 5 0.13 2 3 61.0 16.0 {M1A1 M1B1 M1B2 M1A2}]
-set ros1 [expr {$vss1 - 0.9}]
-set in1 [expr {$vss1 - 1.8}]
-set ind1 [expr {$vss1 - 2.7}]
-set rod1 [expr {$vss1 - 3.6}]
-foreach y [list $ros1 $rod1 $in1 $ind1] { hwire metal3 $y [strip M1A1 0] [strip M1A2 3] 0.4 }
-foreach n {M1A1 M1A2} { taps $n 0 $ros1; taps $n 1 $in1 }
-foreach n {M1B1 M1B2} { taps $n 0 $rod1; taps $n 1 $ind1 }
-splitgates M1
+# pair M3 and common-gate devices M1: below VSS lie the A drains, A sources, B sources and B drains,
+# so the two sides' tracks meet only at the pair's sources and the RGC inputs
+proc siderow {dev w l nf x y pitch width} {
+    set names [list ${dev}A1 ${dev}B1 ${dev}B2 ${dev}A2]
+    set vss [row D[string index $dev 1] $w $l 2 $nf $x $y $names]
+    set tracks {}
+    for {set k 1} {$k <= 4} {incr k} { lappend tracks [expr {$vss - $k * $pitch}] }
+    lassign $tracks ad as bs bd
+    foreach yt $tracks { hwire metal3 $yt [strip ${dev}A1 0] [strip ${dev}A2 $nf] $width }
+    foreach n [list ${dev}A1 ${dev}A2] { taps $n 0 $ad; taps $n 1 $as }
+    foreach n [list ${dev}B1 ${dev}B2] { taps $n 0 $bd; taps $n 1 $bs }
+    splitgates $dev
+    return [concat $vss $tracks]
+}
+lassign [siderow M3 10 0.4 3 61.0 2.5 1.2 0.5] vss3 dp3 sp3 sn3 dn3
+lassign [siderow M1 5 0.13 3 61.0 16.0 0.9 0.4] vss1 ros1 in1 ind1 rod1
 
 # boosters M2
 set vss2 [row D2 5 0.3 2 6 2.5 29.0 {M2A1 M2B1 M2B2 M2A2}]
@@ -249,28 +241,28 @@ proc dummyres {name x l} {
     rect metal2 [expr {$x + 0.3}] [expr {[trk vss] - 0.2}] [expr {$x + 0.7}] [expr {$top + 0.295}]
 }
 
+# a run of halves placed from x, each given as variable, name, segment length, segments and entry end
+proc halves {list} {
+    global x yd pd
+    foreach {var name l n from} $list {
+        upvar #0 $var r
+        set r [half $name rsil 1 $l $n $x $yd $pd $from]
+        set x [expr {$x + $n * $pd}]
+    }
+}
+
 # the two RGCs: R1 as 4 x 24.75 um and R2 as 6 x 25 um, mirrored halves about the centre
 dummyres RDL1 $xr 24.75
 set x [expr {$xr + $pd}]
-set r1a1 [half R1A1 rsil 1 24.75 2 $x $yd $pd]; set x [expr {$x + 2 * $pd}]
-set r2a1 [half R2A1 rsil 1 25 3 $x $yd $pd];    set x [expr {$x + 3 * $pd}]
-set r1b1 [half R1B1 rsil 1 24.75 2 $x $yd $pd]; set x [expr {$x + 2 * $pd}]
-set r2b1 [half R2B1 rsil 1 25 3 $x $yd $pd];    set x [expr {$x + 3 * $pd}]
-set r2b2 [half R2B2 rsil 1 25 3 $x $yd $pd t];    set x [expr {$x + 3 * $pd}]
-set r1b2 [half R1B2 rsil 1 24.75 2 $x $yd $pd]; set x [expr {$x + 2 * $pd}]
-set r2a2 [half R2A2 rsil 1 25 3 $x $yd $pd t];    set x [expr {$x + 3 * $pd}]
-set r1a2 [half R1A2 rsil 1 24.75 2 $x $yd $pd]; set x [expr {$x + 2 * $pd}]
+halves {r1a1 R1A1 24.75 2 b  r2a1 R2A1 25 3 b  r1b1 R1B1 24.75 2 b  r2b1 R2B1 25 3 b
+        r2b2 R2B2 25 3 t  r1b2 R1B2 24.75 2 b  r2a2 R2A2 25 3 t  r1a2 R1A2 24.75 2 b}
 dummyres RDL2 $x 24.75
 set x [expr {$x + 2 * $pd}]
 
 # the pair's loads R3 as 4 x 24.75 um and RS as 2 x 23 um in the centre
 dummyres RDP1 $x 24.75
 set x [expr {$x + $pd}]
-set r3a1 [half R3A1 rsil 1 24.75 2 $x $yd $pd]; set x [expr {$x + 2 * $pd}]
-set r3b1 [half R3B1 rsil 1 24.75 2 $x $yd $pd]; set x [expr {$x + 2 * $pd}]
-set rs [half RS rsil 1 23 2 $x $yd $pd];        set x [expr {$x + 2 * $pd}]
-set r3b2 [half R3B2 rsil 1 24.75 2 $x $yd $pd]; set x [expr {$x + 2 * $pd}]
-set r3a2 [half R3A2 rsil 1 24.75 2 $x $yd $pd]; set x [expr {$x + 2 * $pd}]
+halves {r3a1 R3A1 24.75 2 b  r3b1 R3B1 24.75 2 b  rs RS 23 2 b  r3b2 R3B2 24.75 2 b  r3a2 R3A2 24.75 2 b}
 dummyres RDP2 $x 24.75
 set xrend [expr {$x + 1.0}]
 

@@ -30,7 +30,7 @@ Every figure below is the worst over the five corners of signoff/patra.limits.to
 | Peaking | 1.5 dB or less | 0.68 dB | slow_cold | extracted core |
 | Input-referred noise, 1 MHz to 1 GHz | 1.2 uA rms or less | 0.55 uA | fast_hot | extracted core, .noise |
 | VDD to differential output gain, 1 MHz to 1 GHz | -20 dB or less | -24.1 dB | slow_hot, sample 2 of 10 | extracted core |
-| Output offset at zero photocurrent | 15 mV or less | 8.6 mV | fast_cold, sample 2 of 30 | extracted core |
+| Output offset at zero photocurrent | 15 mV or less | 8.6 mV (8.3 mV at tt, where the sign-off draws its 30 samples) | fast_cold, sample 2 of 30 | extracted core |
 | Supply current at 1.2 V | 3.3 mA or less | 2.66 mA | tt | extracted core |
 | Vertical eye opening | 15 mV or more | 37.9 mV at tt, 30.5 mV worst | fast_cold | extracted core |
 | Booster headroom over the eye run | 50 mV or more | 134 mV | slow_hot | extracted core |

@@ -58,7 +58,6 @@ foreach ramp 10e-9 10e-6
     echo "bias not settled after the $ramp s ramp: iref $&iref_end A against $iref_op A, vbn $&vbn_end V against $vbn_op V"
     let settle_ns = (time[last] - t95)*1e9
   else
-
     * settling into a 5 % band after the supply reaches 95 %
     let error = abs(iref/iref_end - 1)
     let outside = time*(error gt 0.05)

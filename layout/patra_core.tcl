@@ -232,7 +232,7 @@ proc trk {name} {
 }
 set xr 2.5
 
-# dummies tie both ends to VSS through a stub on track 14
+# dummies tie both ends to VSS through a stub on the VSS track
 proc dummyres {name x l} {
     global yd
     seg $name rsil 1 $l $x $yd
@@ -304,7 +304,7 @@ hwire metal3 [trk jb3] [expr {[last $r3b1] + 0.5}] [expr {[first $r3b2] + 0.5}] 
 hwire metal3 [trk vss] 0.4 [expr {$xrend - 0.5}] 0.4
 stack 1 3 0.4 [trk vss]
 
-# booster boosting resistors RB, rhigh 4 x 17 um, mirrored halves
+# booster gate resistors RB, rhigh 4 x 17 um, mirrored halves
 set yb 24.0
 set pb 1.4
 proc rbtrk {name} {
@@ -317,12 +317,6 @@ proc dummyrb {name x} {
     rect metal2 [expr {$c - 0.2}] [expr {$yb + 0.005}] [expr {$c + 0.2}] [expr {$yb + 17.86 - 0.005}]
     rect via2 [expr {$c - 0.1}] [expr {[rbtrk vss] - 0.1}] [expr {$c + 0.1}] [expr {[rbtrk vss] + 0.1}]
 }
-proc rbstub {x ytrack} {
-    global yb
-    set c [expr {$x + 0.25}]
-    rect metal2 [expr {$c - 0.2}] [expr {$yb + 0.005}] [expr {$c + 0.2}] [expr {$ytrack + 0.2}]
-    rect via2 [expr {$c - 0.1}] [expr {$ytrack - 0.1}] [expr {$c + 0.1}] [expr {$ytrack + 0.1}]
-}
 set x 61.0
 dummyrb RBD1 $x; set x [expr {$x + $pb}]
 set rba1 [half RBA1 rhigh 0.5 17 2 $x $yb $pb]; set x [expr {$x + 2 * $pb}]
@@ -330,11 +324,11 @@ set rbb1 [half RBB1 rhigh 0.5 17 2 $x $yb $pb]; set x [expr {$x + 2 * $pb}]
 set rbb2 [half RBB2 rhigh 0.5 17 2 $x $yb $pb]; set x [expr {$x + 2 * $pb}]
 set rba2 [half RBA2 rhigh 0.5 17 2 $x $yb $pb]; set x [expr {$x + 2 * $pb}]
 dummyrb RBD2 $x
-rbstub [first $rba1] [rbtrk vbb]; rbstub [first $rbb1] [rbtrk vbb]
-rbstub [last $rba1] [rbtrk ja]; rbstub [first $rba2] [rbtrk ja]
-rbstub [last $rbb1] [rbtrk jb]; rbstub [first $rbb2] [rbtrk jb]
-rbstub [last $rba2] [rbtrk bgs]
-rbstub [last $rbb2] [rbtrk bgd]
+stub [first $rba1] $yb [rbtrk vbb] 0.5; stub [first $rbb1] $yb [rbtrk vbb] 0.5
+stub [last $rba1] $yb [rbtrk ja] 0.5; stub [first $rba2] $yb [rbtrk ja] 0.5
+stub [last $rbb1] $yb [rbtrk jb] 0.5; stub [first $rbb2] $yb [rbtrk jb] 0.5
+stub [last $rba2] $yb [rbtrk bgs] 0.5
+stub [last $rbb2] $yb [rbtrk bgd] 0.5
 hwire metal3 [rbtrk vbb] [expr {[first $rba1] + 0.25}] [expr {[first $rbb1] + 0.25}] 0.4
 hwire metal3 [rbtrk ja] [expr {[last $rba1] + 0.25}] [expr {[first $rba2] + 0.25}] 0.4
 hwire metal3 [rbtrk jb] [expr {[last $rbb1] + 0.25}] [expr {[first $rbb2] + 0.25}] 0.4

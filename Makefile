@@ -14,9 +14,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists stimulus layout signoff test check crossings clean FORCE
+.PHONY: all netlists stimulus model layout signoff test check crossings clean FORCE
 
-all: netlists stimulus layout signoff
+all: netlists stimulus model layout signoff
 
 netlists: $(NETLISTS)
 
@@ -30,6 +30,13 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym | $(HOME)/.xschem
 		-o $(CURDIR)/build/xschem -N $*.spice $<
 	test -s $@
 	! grep -n "IS MISSING" $@
+
+model: build/model/patra.osdi
+
+build/model/patra.osdi: model/patra.va
+	mkdir -p build/model
+	openvaf-r $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
+	test -s $@
 
 # the drawn core; its picture in doc/ is committed
 layout: build/layout/patra_core.gds doc/patra_core_layout.png
@@ -50,7 +57,7 @@ build/bench/prbs7.inc: measure/prbs.py
 	mkdir -p build/bench
 	$(PYTHON) -m measure.prbs --out $@
 
-signoff: netlists stimulus layout
+signoff: netlists stimulus model layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

@@ -92,7 +92,7 @@ build/crossings/%.log: $(NETLISTS) build/bench/prbs7.inc build/layout/patra_core
 
 FORCE:
 
-check: netlists stimulus test signoff
+check: netlists stimulus model test signoff
 
 clean:
 	rm -rf build

@@ -1,0 +1,200 @@
+"""Model bench: fits the behavioural model to the block responses of one corner and compares its bandwidth."""
+
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure.raw import RawError, read
+from model import fit
+
+ROOT = Path(__file__).resolve().parent.parent
+OSDI = ROOT / "build" / "model" / "patra.osdi"
+KIT_SPICEINIT = "libs.tech/ngspice/.spiceinit"
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
+TIMEOUT = 600
+
+# the specification states the supply gain from 1 MHz to 1 GHz, and the residue falls again above it
+SUPPLY_BAND_HIGH = 1e9
+
+
+class BenchError(Exception):
+    """A run that failed or left out what the fit needs."""
+
+
+def environment():
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+    values = {name: os.environ[name] for name in names}
+    for name in ["SIGNOFF_HEADER", "SIGNOFF_NETLIST"]:
+        if not Path(values[name]).is_file():
+            raise BenchError(f"{name} names {values[name]}, which does not exist")
+    if not OSDI.is_file():
+        raise BenchError(f"{OSDI} is missing; run make model first")
+    try:
+        values["SIGNOFF_VDD"] = float(values["SIGNOFF_VDD"])
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD is not a number: {values['SIGNOFF_VDD']}") from None
+    return values
+
+
+def prepare(folder, header, netlist, vdd):
+    """The kit's ngspice start-up with the model added, and the includes that the decks name."""
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / KIT_SPICEINIT
+    if not kit.is_file():
+        raise BenchError(f"the kit's ngspice start-up file {kit} is missing")
+    (folder / ".spiceinit").write_text(kit.read_text() + f"\nosdi '{OSDI}'\n")
+    benches = ROOT / "benches"
+    (folder / "design.inc").write_text(
+        f".include {header}\n.include {netlist}\n.include {ROOT / 'spice' / 'patra.spice'}\n"
+        f".include {benches / 'photodiode.sp'}\n.include {benches / 'loads.sp'}\n"
+    )
+    (folder / "model.inc").write_text(
+        f".param vdd={vdd}\n.include {benches / 'photodiode.sp'}\n.include {benches / 'loads.sp'}\n"
+        f".include patra_fitted.inc\n"
+    )
+
+
+def simulate(folder, deck):
+    """Runs one deck in the folder and returns the figures that it echoed."""
+    shutil.copy(ROOT / "benches" / "model" / deck, folder / deck)
+    log = folder / (Path(deck).stem + ".log")
+    environment_vars = dict(os.environ, PDK="ihp-sg13g2")
+    try:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
+                                timeout=TIMEOUT, env=environment_vars)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{deck} did not finish within {TIMEOUT} s") from None
+    log.write_text(result.stdout + result.stderr)
+    errors = [line for line in (result.stdout + result.stderr).splitlines() if line.lstrip().lower().startswith("error")]
+    if result.returncode != 0 or errors:
+        detail = errors[0] if errors else f"exit status {result.returncode}"
+        raise BenchError(f"{deck} failed ({detail}); see {log}")
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"{deck}: can't read {line.strip()!r}") from None
+    return figures
+
+
+def differential(plot, plus, minus):
+    return plot.vector(plus) - plot.vector(minus)
+
+
+def block_responses(folder):
+    """Frequency and each block's response from the raw files of the block deck."""
+    rgc = read(folder / "rgc.raw")
+    frequency = np.real(rgc.vector("frequency"))
+    current = rgc.vector("i(vsense)")
+    responses = {
+        "impedance": rgc.vector("v(in)") / current,
+        "rgc": differential(rgc, "v(xdut.xcore.ro_s)", "v(xdut.xcore.ro_d)") / current,
+        "whole": differential(rgc, "v(outp)", "v(outn)"),
+        "photodiode": (-1 - current) / (2j * np.pi * frequency * rgc.vector("v(in)")),
+    }
+    pair = read(folder / "pair.raw")
+    responses["pair"] = differential(pair, "v(xdut.dp)", "v(xdut.dn)") / differential(
+        pair, "v(xdut.xcore.ro_s)", "v(xdut.xcore.ro_d)")
+    buffer = read(folder / "buffer.raw")
+    responses["buffer"] = differential(buffer, "v(outp)", "v(outn)") / differential(buffer, "v(xdut.dp)", "v(xdut.dn)")
+    supply = read(folder / "supply.raw")
+    responses["supply"] = differential(supply, "v(outp)", "v(outn)")
+    responses["common"] = (supply.vector("v(outp)") + supply.vector("v(outn)")) / 2
+    for name, plot in [("pair", pair), ("buffer", buffer), ("supply", supply)]:
+        other = np.real(plot.vector("frequency"))
+        if other.shape != frequency.shape or not np.allclose(other, frequency):
+            raise BenchError(f"{name}.raw is not swept over the same frequencies as rgc.raw")
+    noise = read(folder / "noise.raw")
+    return frequency, responses, np.real(noise.vector("frequency")), np.real(noise.vector("inoise_spectrum"))
+
+
+def photodiode_capacitance(frequency, admittance):
+    """The photodiode's capacitance, read back from the current that bypasses the core below 1 GHz."""
+    band = frequency <= 1e9
+    capacitance = float(np.median(admittance[band].real))
+    if not capacitance > 0 or np.ptp(admittance[band].real) > 0.01 * capacitance:
+        raise BenchError("the current that bypasses the core is not that of a fixed photodiode capacitance")
+    return capacitance
+
+
+def fit_all(frequency, responses, noise_frequency, noise_density, operating, vdd):
+    parameters = {"input_voltage": operating["input_voltage"], "common_mode": operating["common_mode"],
+                  "supply_nominal": vdd}
+    parameters.update(fit.fit_input(frequency, responses["impedance"], responses["rgc"]))
+    parameters.update(fit.fit_pair(frequency, responses["pair"]))
+    parameters.update(fit.fit_buffer(frequency, responses["buffer"]))
+    parameters.update(fit.fit_supply(frequency, responses["supply"], high=SUPPLY_BAND_HIGH))
+
+    # the output common mode follows the supply with the gain at the low end of the sweep
+    parameters["common_mode_supply_gain"] = float(responses["common"][0].real)
+
+    capacitance = photodiode_capacitance(frequency, responses["photodiode"]) + parameters["input_capacitance"]
+    parameters.update(fit.fit_noise(noise_frequency, noise_density, capacitance))
+    return parameters
+
+
+def model_card(parameters):
+    fitted = {name: value for name, value in parameters.items() if not name.endswith("_fit_error_db")}
+    lines = [".model patra_fitted patra"] + [f"+ {name}={value:.6e}" for name, value in fitted.items()]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    try:
+        env = environment()
+        folder = Path(env["SIGNOFF_DIR"])
+        folder.mkdir(parents=True, exist_ok=True)
+        prepare(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_VDD"])
+
+        operating = simulate(folder, "blocks.sp")
+        for name in ["input_voltage", "common_mode", "in_rms_ua"]:
+            if name not in operating:
+                raise BenchError(f"blocks.sp printed no {name}")
+        frequency, responses, noise_frequency, noise_density = block_responses(folder)
+        parameters = fit_all(frequency, responses, noise_frequency, noise_density, operating, env["SIGNOFF_VDD"])
+        (folder / "patra_fitted.inc").write_text(model_card(parameters))
+
+        behaviour = simulate(folder, "behaviour.sp")
+        if "model_in_rms_ua" not in behaviour:
+            raise BenchError("behaviour.sp printed no model_in_rms_ua")
+        model = read(folder / "behaviour.raw")
+        model_frequency = np.real(model.vector("frequency"))
+        zt_dbohm, bw_hz, peaking_db = fit.bandwidth(model_frequency, differential(model, "v(outp)", "v(outn)"))
+        _, transistor_bw_hz, transistor_peaking_db = fit.bandwidth(frequency, responses["whole"])
+    except (BenchError, RawError, fit.FitError, OSError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+
+    figures = {
+        "bw_error_pct": abs(bw_hz - transistor_bw_hz) / transistor_bw_hz * 100,
+        "bw_ghz": bw_hz / 1e9,
+        "zero_ghz": parameters["degeneration_zero_hz"] / 1e9,
+        "zt_dbohm": zt_dbohm,
+        "peaking_db": peaking_db,
+        "transistor_bw_ghz": transistor_bw_hz / 1e9,
+        "transistor_peaking_db": transistor_peaking_db,
+        "in_rms_ua": operating["in_rms_ua"],
+        "model_in_rms_ua": behaviour["model_in_rms_ua"],
+    }
+    record = {"corner": env["SIGNOFF_CORNER"], "parameters": parameters, "figures": figures}
+    (folder / "fit.json").write_text(json.dumps(record, indent=2) + "\n")
+    for name, value in parameters.items():
+        print(f"{name}: {value:.6g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

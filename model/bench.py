@@ -19,9 +19,6 @@ KIT_SPICEINIT = "libs.tech/ngspice/.spiceinit"
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 TIMEOUT = 600
 
-# the specification states the supply gain from 1 MHz to 1 GHz, and the residue falls again above it
-SUPPLY_BAND_HIGH = 1e9
-
 
 class BenchError(Exception):
     """A run that failed or left out what the fit needs."""
@@ -134,7 +131,7 @@ def fit_all(frequency, responses, noise_frequency, noise_density, operating, vdd
     parameters.update(fit.fit_input(frequency, responses["impedance"], responses["rgc"]))
     parameters.update(fit.fit_pair(frequency, responses["pair"]))
     parameters.update(fit.fit_buffer(frequency, responses["buffer"]))
-    parameters.update(fit.fit_supply(frequency, responses["supply"], high=SUPPLY_BAND_HIGH))
+    parameters.update(fit.fit_supply(frequency, responses["supply"]))
 
     # the output common mode follows the supply with the gain at the low end of the sweep
     parameters["common_mode_supply_gain"] = float(responses["common"][0].real)

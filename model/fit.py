@@ -169,22 +169,25 @@ def supply_response(frequency, gain, zero_hz, pole_hz):
 
 
 def fit_supply(frequency, response, low=1e6, high=FIT_HIGH):
-    """Gain with one zero and one pole, fitted to the magnitude alone.
+    """Gain with one zero and one pole, the pole at the peak of the magnitude and the rest fitted below it.
 
-    Without mismatch the differential supply gain is the small residue of two nearly equal paths, and its
-    phase turns over within a decade, so only its magnitude is matched.
+    Without mismatch the differential supply gain is the small residue of two nearly equal paths. It falls
+    again above its peak and its phase turns over within a decade, so only the magnitude is matched.
     """
     frequency, (response,) = _checked(frequency, response, name="supply")
     mask = _band(frequency, low, high, name="supply")
+    pole_hz = float(frequency[mask][np.argmax(np.abs(response[mask]))])
+    mask = _band(frequency, low, pole_hz, name="supply")
     f, h = frequency[mask], np.abs(response[mask])
-    start = np.array([h[0], f[0] * 10, 1e9])
+    start = np.array([h[0], f[0] * 10])
 
     def residual(x):
-        return np.log(np.abs(supply_response(f, *np.exp(x))) / h)
+        gain, zero_hz = np.exp(x)
+        return np.log(np.abs(supply_response(f, gain, zero_hz, pole_hz)) / h)
 
-    values = _solve(residual, start, "supply")
-    parameters = dict(zip(["supply_gain", "supply_zero_hz", "supply_pole_hz"], map(float, values)))
-    parameters["supply_fit_error_db"] = worst_error_db(np.abs(supply_response(f, *values)), h)
+    gain, zero_hz = _solve(residual, start, "supply")
+    parameters = {"supply_gain": float(gain), "supply_zero_hz": float(zero_hz), "supply_pole_hz": pole_hz}
+    parameters["supply_fit_error_db"] = worst_error_db(np.abs(supply_response(f, gain, zero_hz, pole_hz)), h)
     return parameters
 
 

@@ -46,12 +46,22 @@ def test_buffer_pole_is_recovered():
     assert relative(found["buffer_pole_hz"], 14e9) < 0.02
 
 
-def test_supply_zero_and_pole_are_recovered_from_the_magnitude():
-    response = fit.supply_response(FREQUENCY, 2.5e-5, 3.5e6, 0.9e9)
-    found = fit.fit_supply(FREQUENCY, response, high=1e9)
-    assert relative(found["supply_gain"], 2.5e-5) < 0.02
-    assert relative(found["supply_zero_hz"], 3.5e6) < 0.02
-    assert relative(found["supply_pole_hz"], 0.9e9) < 0.02
+def test_supply_pole_sits_at_the_peak_and_the_zero_is_recovered():
+    # k (1 + s/z) / (1 + s/p)^2 peaks at p when z is far below it; the second pole is outside the
+    # model's form, so the zero and gain come back within 10 %
+    s = 1j * FREQUENCY
+    response = 3e-5 * (1 + s / 4e6) / (1 + s / 1.5e9) ** 2
+    found = fit.fit_supply(FREQUENCY, response)
+    assert relative(found["supply_pole_hz"], 1.5e9) < 0.06
+    assert relative(found["supply_zero_hz"], 4e6) < 0.1
+    assert relative(found["supply_gain"], 3e-5) < 0.1
+
+
+def test_supply_that_only_rises_puts_the_pole_at_the_top():
+    response = fit.supply_response(FREQUENCY, 2.5e-5, 3.5e6, 30e9)
+    found = fit.fit_supply(FREQUENCY, response)
+    assert found["supply_pole_hz"] == pytest.approx(FREQUENCY[FREQUENCY <= fit.FIT_HIGH][-1])
+    assert relative(found["supply_zero_hz"], 3.5e6) < 0.05
 
 
 def test_noise_current_and_voltage_are_recovered():

@@ -59,6 +59,6 @@ With the start-up device M13 left out (tests/faults/no_startup.patch), the bias 
 Behavioural model fit
 ---------------------
 
-The first fit modelled the input as Rin + sLin shunted by Cin and the pair as a zero over two poles. On the tt block responses of the extracted core it left 3.1 dB of error on the input and RGC and 1.7 dB on the pair, and the model's bandwidth was 1.128 GHz against 1.256 GHz on the transistors, an error of 10.2 % (fit run by hand from the model bench's block deck at commit 5d68a70). The RGC's input resistance rises from 1/(gm1 (1 + A0)) to 1/gm1 above the booster's pole, so its impedance turns resistive where an inductor keeps rising. The input was rewritten as the common gate driven by the booster's gain A0 with one pole, which fits within 0.45 dB, and the pair got a third pole. The error is now 1.7 to 4.0 % at the five corners (doc/model.rst).
+The first fit modelled the input as Rin + sLin shunted by Cin and the pair as a zero over two poles. On the tt block responses of the extracted core it left 3.1 dB of error on the input and RGC and 1.7 dB on the pair, and the model's bandwidth was 1.128 GHz against 1.256 GHz on the transistors, an error of 10.2 % (fitted from a scratch deck with the same analyses as benches/model/blocks.sp, at commit 5d68a70). The RGC's input resistance rises from 1/(gm1 (1 + A0)) to 1/gm1 above the booster's pole, so its impedance turns resistive where an inductor keeps rising. The input was rewritten as the common gate driven by the booster's gain A0 with one pole, which fits within 0.45 dB, and the pair got a third pole. The error is now 1.7 to 4.0 % at the five corners (doc/model.rst).
 
 The supply coupling was first fitted with a signed gain, one zero and one pole over 1 MHz to 6 GHz, and left 12 to 20 dB of error, with the zero driven to its bound at the slow corners. Without mismatch the differential supply gain rises faster than 20 dB a decade up to its peak near 1.5 GHz and falls above it, which one zero and one pole can't follow. The pole is now placed at the peak and the gain and zero are fitted to the magnitude below it, which leaves 1.3 to 9.6 dB of error. No row uses this coupling.

@@ -14,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists stimulus model layout signoff test check crossings clean FORCE
+.PHONY: all netlists stimulus model layout signoff test check crossings plots plot-figures clean FORCE
 
 all: netlists stimulus model layout signoff
 
@@ -88,6 +88,56 @@ build/crossings/%.log: $(NETLISTS) build/bench/prbs7.inc build/layout/patra_core
 	signoff sim signoff/crossings.toml $(notdir $*) --corner $(notdir $(@D)) --out build/crossings/$* > $@.part 2>&1 \
 		|| { cat $@.part; exit 1; }
 	grep -Eq "^$(notdir $*) $(notdir $(@D)): [A-Za-z_][A-Za-z0-9_]*=" $@.part || { cat $@.part; exit 1; }
+	mv $@.part $@
+
+# datasheet curves, outside CI
+PLOT_CORNERS := tt slow_cold slow_hot fast_cold fast_hot
+PLOT_RUNS := $(PLOT_CORNERS:%=ac/%) $(PLOT_CORNERS:%=noise/%) eye/tt eye/fast_cold startup/slow_cold supply_compare/tt
+PLOT_LOGS := $(PLOT_RUNS:%=build/plots/runs/%.log)
+FIGURES := zt_corners eye_tt eye_fast_cold supply_gain noise_density startup
+FIGURE_FILES := $(FIGURES:%=doc/figures/%.png) doc/figures/runs.txt
+
+RAW_ac := ac.raw
+RAW_noise := noise.raw
+RAW_eye := eye.raw
+RAW_startup := startup_fast.raw startup_slow.raw
+RAW_supply_compare := supply_compare.raw
+
+# the supply comparison is no sign-off row, so it runs from a configuration of its own
+CONFIG_supply_compare := build/plots/patra_plots.toml
+plot_config = $(or $(CONFIG_$(1)),signoff/patra.toml)
+
+# the sub-make holds the runs to three cores whatever -j the caller gives
+plots:
+	$(MAKE) -j3 plot-figures
+
+plot-figures: $(FIGURE_FILES)
+
+$(FIGURE_FILES) &: $(PLOT_LOGS) doc/figures/figures.py
+	MPLCONFIGDIR=$(CURDIR)/build/matplotlib $(PYTHON) doc/figures/figures.py --runs build/plots/runs --out doc/figures
+
+build/plots/patra_plots.toml: signoff/patra.toml Makefile
+	mkdir -p $(@D)
+	printf '%s\n' 'include = "signoff/patra.toml"' '' '[[bench]]' 'name = "supply_compare"' \
+		'deck = "benches/supply_compare.sp"' 'post = "python3 doc/figures/figures.py supply"' > $@
+	signoff validate $@
+
+# each log starts with its command, which runs.txt quotes
+plot_bench = $(notdir $(@D))
+plot_corner = $(notdir $*)
+plot_command = signoff sim $(call plot_config,$(plot_bench)) $(plot_bench) --corner $(plot_corner) -j 1 --out build/plots/runs/$*
+plot_folder = build/plots/runs/$*/spec/$(plot_bench)/$(plot_corner)
+
+build/plots/runs/%.log: $(NETLISTS) build/bench/prbs7.inc build/layout/patra_core.gds build/plots/patra_plots.toml FORCE
+	rm -f $@
+	mkdir -p $(@D)
+	echo "$(plot_command)" > $@.part
+	$(plot_command) >> $@.part 2>&1 || { cat $@.part; exit 1; }
+	grep -Eq "^$(plot_bench) $(plot_corner): [A-Za-z_][A-Za-z0-9_]*=" $@.part || { cat $@.part; exit 1; }
+	test -n "$(RAW_$(plot_bench))" || { echo "no raw file is named for bench $(plot_bench)"; exit 1; }
+	for raw in $(RAW_$(plot_bench)); do \
+		test -s $(plot_folder)/$$raw || { echo "$(plot_bench) at $(plot_corner) wrote no $$raw"; exit 1; }; \
+	done
 	mv $@.part $@
 
 FORCE:

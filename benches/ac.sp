@@ -22,6 +22,7 @@ if iref < 10e-6
 end
 
 ac dec 40 1meg 20g
+write ac.raw frequency v(outp) v(outn)
 let zt = vdb(outp, outn)
 meas ac zt10 find zt at=10meg
 let edge = zt10 - 3

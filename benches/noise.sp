@@ -24,6 +24,8 @@ end
 * the saves above would drop the noise totals
 save all
 noise v(outp, outn) iph dec 20 1meg 1g
+setplot noise1
+write noise.raw frequency inoise_spectrum onoise_spectrum
 setplot noise2
 let in_rms_ua = inoise_total * 1e6
 let out_rms_mv = onoise_total * 1e3

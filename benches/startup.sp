@@ -41,8 +41,15 @@ foreach ramp 10e-9 10e-6
   let stop = $ramp + 2e-6
   tran $&step $&stop uic
 
-  * end of the ramp against the operating point and nominal
+  * waveforms of the ramp
   let iref = @n.xdut.xbias.xm1.nsg13_lv_nmos[ids]
+  set rawfile = startup_fast.raw
+  if $ramp gt 1e-6
+    set rawfile = startup_slow.raw
+  end
+  write $rawfile time v(vdd) v(xdut.vbn) iref
+
+  * end of the ramp against the operating point and nominal
   let last = length(time) - 1
   let iref_end = iref[last]
   let vbn_end = v(xdut.vbn)[last]

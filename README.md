@@ -80,8 +80,9 @@ signoff/patra_core.toml judges the drawn core alone: DRC in the kit's KLayout de
 | dummy_cap_to_vdd | CD's bottom plate on VDD, in the schematic and the layout | row psrr, +1.7 dB at tt |
 | no_startup | the start-up device M13 left out | row startup at slow_cold, where the bias stays dead after both ramps |
 | halved_cd_layout | CD drawn at half its area in the layout only | row psrr on the extracted core, -13.9 dB at slow_hot |
+| no_degeneration_cap | CS left out of the schematic and the layout | row bw, 0.650 GHz at slow_hot, and the project's row model_bandwidth, where the model fitted to the faulty circuit gives 0.699 GHz at slow_hot and its fitted zero moves from 0.30 to 1.53 GHz |
 
-Each fault is a patch in tests/faults/ that `signoff run` applies to a copy of the project. The figures in the table come from `signoff sim signoff/patra.toml BENCH --corner CORNER` on a patched copy, at commit 8ca148e for the two supply faults and at commit 54670ec for no_startup.
+Each fault is a patch in tests/faults/ that `signoff run` applies to a copy of the project, and no_degeneration_cap has two entries, one for each row. The figures in the table come from `signoff sim signoff/patra.toml BENCH --corner CORNER` on a patched copy, at commit 8ca148e for the two supply faults, at commit 54670ec for no_startup and at commit 10840c9 for no_degeneration_cap.
 
 ## Use
 
@@ -90,7 +91,10 @@ Each fault is a patch in tests/faults/ that `signoff run` applies to a copy of t
 | `make` | builds every view from source (xschem netlists, the core's GDS and its picture, the PRBS7 stimulus) and runs `signoff run` on every configuration in signoff/ |
 | `make check` | runs the tests (pytest) and the whole sign-off |
 | `make layout` | draws the core into build/layout/patra_core.gds and doc/patra_core_layout.png |
+| `make model` | compiles the behavioural model model/patra.va with OpenVAF into build/model/patra.osdi |
 | `make crossings` | runs the ac, dc, loop, startup and eye benches once at each crossing of signoff/crossings.toml, outside CI |
+| `make plots` | runs the benches behind the datasheet's curves and draws them into doc/figures/ with doc/figures/figures.py, outside CI |
+| `make long-prbs` | fits the model at each corner and runs it for at least 2,000 PRBS7 periods with the input noise estimated from .noise, outside CI (doc/long_prbs.rst) |
 
 ## Ports
 
@@ -103,4 +107,4 @@ Each fault is a patch in tests/faults/ that `signoff run` applies to a copy of t
 
 ## Tools
 
-PATRA needs the IHP SG13G2 kit under $PDK_ROOT, xschem, ngspice 45, OpenVAF, Magic, netgen, KLayout, GNU make, and Python 3 with numpy, scipy, pytest and the klayout module. It also needs `signoff`, the sign-off tool that judges every configuration in signoff/. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+PATRA needs the IHP SG13G2 kit under $PDK_ROOT, xschem, ngspice 45, OpenVAF (openvaf-r), Magic, netgen, KLayout, GNU make, and Python 3 with numpy, scipy, pytest and the klayout module. `make plots` also needs matplotlib. It also needs `signoff`, the sign-off tool that judges every configuration in signoff/. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.

@@ -80,7 +80,7 @@ fast_cold   1.513 GHz     1.539 GHz 1.7 %     0.610 GHz 0.530 uA       0.542 uA
 fast_hot    1.170 GHz     1.193 GHz 1.9 %     0.445 GHz 0.550 uA       0.559 uA
 =========== ============= ========= ========= ========= ============== ===========
 
-The row model_bw holds the error to 10 % at every corner, and the project's row model_bandwidth holds the model's own bandwidth to the specification's 0.9 GHz, so that a slip in the circuit moves a figure of the model. The fitted booster gain (2.34 to 2.58) agrees with the loop bench's 2.35 to 2.38 at 30 MHz.
+The row model_bw holds the error to 10 % at every corner, and the project's row model_bandwidth holds the model's own bandwidth to the specification's 0.9 GHz, so that a slip in the circuit moves a figure of the model. The fitted booster gain (2.34 to 2.58) agrees with the loop bench's 2.35 to 2.39 at 30 MHz.
 
 Limits of the model
 -------------------

@@ -1,0 +1,233 @@
+PATRA datasheet
+===============
+
+PATRA is a pseudo-differential regulated-cascode (RGC) transimpedance amplifier on IHP SG13G2 for the optical receiver of a 1.25 Gb/s chip-to-chip link. It turns the current of an 850 nm photodiode (0.24 pF) into a differential voltage of at least 56 dBOhm for the limiting stage that follows, from a 1.14 to 1.26 V rail shared with serializer logic, at 0 to 85 C. The photodiode drives the common-gate input of a signal RGC whose booster gate is AC-coupled to the input. A dummy RGC, loaded by a cap_cmim equal to the photodiode, sees the same supply ripple through matched loads and boosters, so the ripple leaves both RGC outputs as common mode. A differential common-source pair with capacitive source degeneration places a zero on the dominant pole at the RGC outputs, source followers drive the outputs, and a weak-inversion beta multiplier with a start-up biases the whole. The mean photocurrent appears as a differential offset, which the limiting stage's loop removes.
+
+Block diagram
+-------------
+
+::
+
+    IN --> signal RGC (M1A, M2A, R1A, CCA, RBA) --+
+                                                   +--> pair M3A/B, RS || CS --> DP, DN --> followers M6A/B --> OUTP, OUTN
+           dummy RGC (M1B, M2B, R1B, CCB, RBB) ---+
+           CD = 0.24 pF to VSS
+                    ^ VBN (input sinks, tails), VBB (boosters)             ^ VBL (follower sinks)
+           patra_bias (weak-inversion beta multiplier on rsil, start-up)
+
+=============== ==================================================================================== =========================
+Cell            Contents                                                                             View
+=============== ==================================================================================== =========================
+patra_core      both RGCs, CD, the degenerated pair M3A/B with tails M4A/B, loads R3A/B, RS and CS   xschem, drawn and extracted
+patra_buffer    source followers M6A/B with sinks M7A/B                                              xschem
+patra_bias      beta multiplier, start-up, VBN, VBL and VBB with decoupling                          xschem
+=============== ==================================================================================== =========================
+
+Pins
+----
+
+======= ========= ====================================================================
+Pin     Direction Function
+======= ========= ====================================================================
+IN      input     photodiode cathode, 0 to 100 uA flowing out of the pin
+OUTP    output    positive output, rises with photocurrent, 50 fF load
+OUTN    output    negative output, 50 fF load
+VDD     supply    1.14 to 1.26 V, shared with logic
+VSS     ground    photodiode anode and bottom plate of CD
+======= ========= ====================================================================
+
+Operating conditions
+--------------------
+
+=============================== ======================================================
+Condition                       Range
+=============================== ======================================================
+Supply                          1.14 to 1.26 V, with up to 50 mV peak-to-peak of logic ripple
+Temperature                     0 to 85 C
+Photodiode                      0.24 pF from IN to VSS
+Photocurrent                    0 to 100 uA, signal 5 to 45 uA at 1.25 Gb/s
+Output load                     50 fF on each output
+Process                         tt, ss and ff MOS with typical, wcs and bcs rsil and cmim
+=============================== ======================================================
+
+The five sign-off corners are tt (1.2 V, 27 C), slow_cold and slow_hot (ss, wcs passives, 1.14 V, 0 and 85 C) and fast_cold and fast_hot (ff, bcs passives, 1.26 V, 0 and 85 C). The crossings of signoff/crossings.toml add ss with bcs passives and ff with wcs passives and ff at 1.14 V (doc/crossings.rst).
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from ``signoff run signoff/patra.toml --release`` at commit 7e9e5f7, which gave SIGNOFF PASS. Each bench simulates the extracted core with the buffer and the bias as schematics, which signoff's table labels "on the schematic" because two of the three cells are schematics. The specification states the transimpedance, the noise and the offset on the schematic, so the extracted core is the stricter case for them. The worst value is taken over the five corners, and over the mismatch samples where a row has them (10 samples a corner for the supply gain, 30 at tt for the offset).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Typical (tt)
+     - Worst
+     - Corner
+     - Source
+   * - Differential transimpedance at 10 MHz
+     - 56 dBOhm or more
+     - 59.6 dBOhm
+     - 57.7 dBOhm
+     - fast_cold
+     - extracted core, ac bench
+   * - -3 dB bandwidth
+     - 0.9 GHz or more
+     - 1.26 GHz
+     - 0.974 GHz
+     - slow_hot
+     - extracted core, ac bench
+   * - Peaking
+     - 1.5 dB or less
+     - 0.47 dB
+     - 0.68 dB
+     - slow_cold
+     - extracted core, ac bench
+   * - Input-referred noise, 1 MHz to 1 GHz
+     - 1.2 uA rms or less
+     - 0.504 uA
+     - 0.550 uA
+     - fast_hot
+     - extracted core, .noise
+   * - VDD to differential output gain, 1 MHz to 1 GHz
+     - -20 dB or less
+     - -31.6 dB (worst sample)
+     - -24.1 dB
+     - slow_hot, sample 2
+     - extracted core, psrr bench
+   * - Output offset at zero photocurrent, untrimmed
+     - 15 mV or less
+     - 8.34 mV (worst sample)
+     - 8.34 mV
+     - tt, sample 2 of 30
+     - extracted core, dc bench
+   * - Supply current at 1.2 V
+     - 3.3 mA or less
+     - 2.66 mA
+     - 2.66 mA
+     - tt
+     - extracted core, dc bench
+   * - Vertical eye opening, PRBS7 at 1.25 Gb/s beside switching logic
+     - 15 mV or more
+     - 37.9 mV
+     - 30.5 mV
+     - fast_cold
+     - extracted core, eye bench
+   * - Saturation margin of M1, M2 and M5 over the eye run
+     - 50 mV or more
+     - 231 mV
+     - 134 mV
+     - slow_hot
+     - extracted core, eye bench
+   * - Supply ripple at the VDD pin during the eye run
+     - 50 mV or more
+     - 63.3 mV
+     - 54.7 mV
+     - slow_hot
+     - extracted core, eye bench
+   * - Phase margin of the signal booster loop
+     - 45 degrees or more
+     - 80.8 degrees
+     - 80.0 degrees
+     - slow_cold
+     - extracted core, loop bench
+   * - Phase margin of the dummy booster loop
+     - 45 degrees or more
+     - 80.7 degrees
+     - 79.9 degrees
+     - slow_cold
+     - extracted core, loop bench
+   * - Start-up settling after the supply reaches 95 %
+     - 1000 ns or less
+     - 87 ns
+     - 166 ns
+     - slow_cold
+     - extracted core, startup bench
+   * - Supply current after start-up
+     - 1.0 mA or more
+     - 2.68 mA
+     - 2.09 mA
+     - slow_cold
+     - extracted core, startup bench
+   * - Model bandwidth error against the transistors
+     - 10 % or less
+     - 2.5 %
+     - 4.0 %
+     - slow_hot
+     - model against the extracted core, model bench
+   * - Model bandwidth (project row)
+     - 0.9 GHz or more
+     - 1.29 GHz
+     - 1.01 GHz
+     - slow_hot
+     - model, model bench
+   * - Core bandwidth from IN to DP and DN, buffer as load
+     - 0.9 GHz or more
+     - 1.28 GHz
+     - 0.996 GHz
+     - slow_hot
+     - extracted core alone, ``signoff run signoff/patra_core.toml --release``
+
+The stretch goals gate nothing. The supply gain at tt without mismatch is -35.4 dB against a goal of -34 dB, which is met, and the bandwidth at tt is 1.26 GHz against a goal of 1.5 GHz, which is missed.
+
+The drawn core passes DRC, LVS and extraction in the same release run of signoff/patra_core.toml. The crossings of signoff/crossings.toml (``signoff run signoff/crossings.toml --release`` at commit 7e9e5f7, SIGNOFF PASS) hold the saturation margin at 107 mV or more, least at slow_hot_lowres, and the ripple at 54.4 mV or more. Their other benches are in doc/crossings.rst.
+
+Other figures of the same runs:
+
+=================================== ======================================================
+Figure                              Value
+=================================== ======================================================
+Output common mode                  0.48 V (slow_hot) to 0.63 V (fast_cold), model bench's operating point
+Booster loop gain at 30 MHz         2.35 to 2.39 over the five corners, signal and dummy
+Input resistance, model fit         55 ohm (fast_cold) to 84 ohm (slow_hot)
+Supply current at fast_cold         3.37 mA at 1.26 V after start-up
+=================================== ======================================================
+
+Typical curves
+--------------
+
+``make plots`` runs the benches behind these curves with ``signoff sim`` and draws them with doc/figures/figures.py. doc/figures/runs.txt lists the command and commit of every run. Each curve is of the extracted core with the buffer and the bias as schematics.
+
+.. figure:: figures/zt_corners.png
+   :width: 80%
+
+   Differential transimpedance against frequency at the five corners (ac bench).
+
+.. figure:: figures/eye_tt.png
+   :width: 80%
+
+   Eye at tt, PRBS7 at 1.25 Gb/s with 50 mV of logic ripple on the shared rail (eye bench).
+
+.. figure:: figures/eye_fast_cold.png
+   :width: 80%
+
+   Eye at fast_cold, the corner of the smallest opening.
+
+.. figure:: figures/supply_gain.png
+   :width: 80%
+
+   Supply gain of PATRA beside that of a single-ended RGC built from the same signal-side devices (benches/rgc_single.sp), simulated in the same run at tt (benches/supply_compare.sp). Referred to the input, PATRA's supply gain is 68.3 dB under the single RGC's at 100 MHz and at least 37.4 dB under it from 1 MHz to 1 GHz.
+
+.. figure:: figures/noise_density.png
+   :width: 80%
+
+   Input-referred noise current density at the five corners (noise bench).
+
+.. figure:: figures/startup.png
+   :width: 80%
+
+   Start-up at slow_cold from a dead supply, with 10 ns and 10 us ramps (startup bench).
+
+Behavioural model
+-----------------
+
+model/patra.va carries the transimpedance with its poles and the degeneration zero, the input impedance, the supply coupling, the input-referred noise and the output common mode. It is fitted at each corner from block responses of the transistor circuit with the core extracted, and its bandwidth agrees with the transistors' within 1.7 to 4.0 %. doc/model.rst gives its equations, parameters and fit, and doc/long_prbs.rst its long PRBS7 records with the input noise estimated from .noise.
+
+Layout
+------
+
+The core is drawn by layout/patra_core.tcl in Magic and measures 79.9 x 72.0 um. The two RGCs, the pair, its tails and R3 are in common-centroid rows with dummies, CS is split into two halves mirrored about the axis, and CC is four units with A and B on the diagonals. Every row of the sign-off simulates the extracted core, with the buffer and the bias as schematics.
+
+.. image:: patra_core_layout.png
+   :width: 60%

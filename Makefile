@@ -14,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists stimulus model layout signoff test check crossings plots plot-figures clean FORCE
+.PHONY: all netlists stimulus model layout signoff test check crossings plots plot-figures long-prbs clean FORCE
 
 all: netlists stimulus model layout signoff
 
@@ -139,6 +139,34 @@ build/plots/runs/%.log: $(NETLISTS) build/bench/prbs7.inc build/layout/patra_cor
 		test -s $(plot_folder)/$$raw || { echo "$(plot_bench) at $(plot_corner) wrote no $$raw"; exit 1; }; \
 	done
 	mv $@.part $@
+
+# long PRBS7 records on the behavioural model, outside CI
+LONG_PRBS_CORNERS := tt slow_cold slow_hot fast_cold fast_hot
+LONG_PRBS_PERIODS := 2000
+LONG_PRBS_FITS := $(LONG_PRBS_CORNERS:%=build/long_prbs/%/fit.log)
+LONG_PRBS_REPORTS := $(LONG_PRBS_CORNERS:%=build/long_prbs/%/report.txt)
+
+# the fits run one at a time and the records three at a time, so no more than three cores are busy
+long-prbs: netlists model layout
+	rm -f $(LONG_PRBS_REPORTS) build/long_prbs/summary.txt
+	status=0; \
+		$(MAKE) -k -j1 $(LONG_PRBS_FITS) || status=1; \
+		$(MAKE) -k -j3 $(LONG_PRBS_REPORTS) || status=1; \
+		$(PYTHON) -m measure.long_prbs summary --root build/long_prbs --out build/long_prbs/summary.txt || status=1; \
+		exit $$status
+
+build/long_prbs/%/fit.log: $(NETLISTS) build/layout/patra_core.gds build/model/patra.osdi FORCE
+	rm -rf build/long_prbs/$*/fit $@
+	mkdir -p $(@D)
+	signoff sim signoff/patra.toml model --corner $* --out build/long_prbs/$*/fit > $@.part 2>&1 \
+		|| { cat $@.part; exit 1; }
+	mv $@.part $@
+
+# the record reads the card that the fit left, and fails without one
+build/long_prbs/%/report.txt: FORCE
+	$(PYTHON) -m measure.long_prbs run --corner $* --fit build/long_prbs/$*/fit/spec/model/$* \
+		--folder build/long_prbs/$* --periods $(LONG_PRBS_PERIODS) > $@.log 2>&1 || { cat $@.log; exit 1; }
+	test -s $@
 
 FORCE:
 

@@ -1,0 +1,89 @@
+Long PRBS7 records
+==================
+
+The eye bench runs two PRBS7 periods on the transistor circuit, which is all that CI can afford. Long records run on the behavioural model instead (doc/model.rst), fitted at the same corner, with the input noise of the transistor circuit added as a seeded random current. ``make long-prbs`` makes one record at each of the five corners and reports its eye opening and a Q-factor estimate of the bit error ratio. It is not part of CI.
+
+Records
+-------
+
+For each corner the flow runs the model bench (``signoff sim signoff/patra.toml model --corner CORNER --out build/long_prbs/CORNER/fit``) and reads the fitted card patra_fitted.inc and the transistor circuit's input-referred noise (in_rms_ua of fit.json) from its run folder. measure/long_prbs.py then writes the deck build/long_prbs/CORNER/long_prbs.sp, in which the model drives the 50 fF loads from the corner's supply (1.2 V at tt, 1.14 V at the slow corners, 1.26 V at the fast ones) with the photodiode (0.24 pF) on IN.
+
+The photocurrent is the PRBS7 pattern of the eye bench (5 to 45 uA at 1.25 Gb/s with 100 ps edges). Its PWL holds the 25 settling bits (20 ns) and one period, and ngspice repeats the period with ``r=``, so every record is 2,000 periods (254,000 measured bits) from a deck of a few kilobytes. ngspice 45 accepts ``r=`` only on a voltage source, so the PWL is a voltage that drives a 1 S transconductance from IN to ground. A test runs the repeated source over three periods and finds it within 1 pA of the PWL of the whole pattern at every point, the period boundaries included.
+
+The transient uses ``method=gear`` and ``reltol=1e-4`` on one thread, runs 4 unit intervals past the last bit and saves v(outp) and v(outn) alone, interpolated onto a 25 ps grid (1/32 UI).
+
+Noise
+-----
+
+ngspice's devices, the model's white_noise sources included, are silent in a transient. The input noise in the records is therefore an estimate from .noise. The model bench integrates the transistor circuit's input-referred noise from 1 MHz to 1 GHz, and the records carry a white current of the same total over that band, whose one-sided density is in_rms / sqrt(1 GHz - 1 MHz) (15.95 pA/sqrt(Hz) at tt for 0.504 uA). Above 1 GHz the density stays white, where the transistor circuit's input-referred density rises with its voltage noise across the input capacitance, so the estimate is low there.
+
+The current is a trrandom source across the photodiode: Gaussian values, each held for 25 ps, with seed 1 set by ``setseed`` before the transient. A value of standard deviation sigma held for a step T has the one-sided density 2 sigma^2 T sinc^2(f T), so sigma is the density divided by sqrt(2 T), and the density is 0.2 % low at 1 GHz. As with the photocurrent, the trrandom voltage drives a 1 S transconductance, because ngspice 45's current source never starts a delayed trrandom and steps only on exact breakpoints. The steps are delayed by half a step, which keeps their breakpoints clear of the PWL's.
+
+Before each record the flow runs the noise source alone into 1 ohm for 8 us and fails unless its density over 1 MHz to 1 GHz lies within 5 % of the target. The tests run the same source and find the density within 0.1 % and the integral over the band at 0.551 uA for 0.55 uA. The same seed gives identical records, and another seed gives different ones.
+
+Measurement
+-----------
+
+measure/long_eye.py samples the differential output of every bit after the settling bits at delays of 0 to 4 UI from the bit's start, in steps of 1/64 UI. The eye opening is the largest, over the delays, of the lowest one less the highest zero, so it is taken at the best phase and threshold. A best delay at either end of the span fails the measurement. At that delay the means (mu1, mu0) and standard deviations (sigma1, sigma0) of the ones and zeros give::
+
+    Q = (mu1 - mu0) / (sigma1 + sigma0),    BER = 0.5 erfc(Q / sqrt(2))
+
+The standard deviations hold the intersymbol interference as well as the noise, and both are taken as Gaussian. The estimate is printed from its logarithm, because it falls far below what a double can hold. Below about 1e-12 it only says that the eye has margin, since neither the Gaussian tails nor the white estimate of the noise is known that far out.
+
+Results
+-------
+
+All figures come from the behavioural model with the input noise estimated from .noise, made by ``make long-prbs`` on commit 8db860b with the files of this flow added. The specification's 15 mV eye limit binds the transistor circuit, not these records.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Periods
+     - Eye opening
+     - Q
+     - BER estimate
+     - Noise density
+     - CPU time
+   * - tt
+     - 2000
+     - 33.73 mV
+     - 23.56
+     - 5.0e-123
+     - 15.95 pA/sqrt(Hz)
+     - 328 s
+   * - slow_cold
+     - 2000
+     - 35.08 mV
+     - 18.94
+     - 2.5e-80
+     - 14.87 pA/sqrt(Hz)
+     - 334 s
+   * - slow_hot
+     - 2000
+     - 44.34 mV
+     - 24.00
+     - 1.3e-127
+     - 15.85 pA/sqrt(Hz)
+     - 331 s
+   * - fast_cold
+     - 2000
+     - 26.70 mV
+     - 26.50
+     - 4.7e-155
+     - 16.76 pA/sqrt(Hz)
+     - 345 s
+   * - fast_hot
+     - 2000
+     - 33.88 mV
+     - 28.88
+     - 9.4e-184
+     - 17.41 pA/sqrt(Hz)
+     - 343 s
+
+Each corner's build/long_prbs/CORNER/report.txt also holds the sampling phase, the threshold, the level statistics and the noise check, and build/long_prbs/summary.txt collects the table. The noise check gave 1.0009 times the target at every corner, the same figure because only the scale of the seeded sequence changes. The records run three at a time, and the whole target took 12.5 minutes.
+
+Failed runs
+-----------
+
+The first run, with the noise as an undelayed trrandom current source, stopped at every corner between 15.4 and 22.4 us with a timestep too small. The noise breakpoints fell on the PWL's edges, and over the run the two drifted apart by rounding. The second run delayed the current source by half a step and reached the end, but that source never stepped, so its records carried no noise (Q of 40 to 138, and at tt the eye of the noise-free model, 38.20 mV). The noise tests caught it, and the source was moved to a voltage source driving a transconductance, with the noise check added before each record. Both runs were made by ``make long-prbs`` on commit 8db860b.

@@ -1,0 +1,359 @@
+"""Long PRBS7 records on the behavioural model, with the input noise sized from .noise."""
+
+import argparse
+import json
+import math
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+from scipy import signal
+
+from measure import long_eye, prbs
+from measure.raw import MeasureError, RawError, read
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "patra.limits.toml"
+OSDI = ROOT / "build" / "model" / "patra.osdi"
+SPICEINIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+
+NOISE_BAND = (1e6, 1e9)
+NOISE_STEP = prbs.UNIT_INTERVAL / 32
+OUTPUT_STEP = prbs.UNIT_INTERVAL / 32
+SEED = 1
+NOISE_TOLERANCE = 0.05
+CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
+
+DECK = """PATRA long PRBS7 record on the behavioural model, corner {corner}
+.include {card}
+.include {photodiode}
+.include {loads}
+.include stimulus.inc
+
+vsupply vdd 0 {vdd}
+xphotodiode in 0 photodiode
+ndut in outp outn vdd 0 patra_fitted
+xloads outp outn 0 loads
+
+* input-referred noise of the transistor circuit
+{noise}
+
+.options method=gear reltol=1e-4 interp
+
+.control
+pre_osdi {osdi}
+set num_threads=1
+setseed {seed}
+save v(outp) v(outn)
+tran {output_step:.6e} {stop:.6e} 0 {output_step:.6e}
+write long_prbs.raw v(outp) v(outn)
+.endc
+.end
+"""
+
+
+class FlowError(Exception):
+    """A long record that can't be made or reported."""
+
+
+def noise_density(in_rms, band=NOISE_BAND):
+    """One-sided density of a white current carrying in_rms over the band, in A/sqrt(Hz)."""
+    return in_rms / math.sqrt(band[1] - band[0])
+
+
+def noise_sigma(density, step=NOISE_STEP):
+    """Standard deviation of trrandom's held values that gives the density at low frequency.
+
+    A value held for step has the one-sided density 2 sigma^2 step sinc^2(f step), so the
+    density falls by 0.2 % at 1 GHz with the 25 ps step.
+    """
+    return density / math.sqrt(2 * step)
+
+
+def noise_source(sigma, node="in", step=NOISE_STEP):
+    """trrandom held for one step, driving a 1 S transconductance from node to ground."""
+    # ngspice 45's current source never starts a delayed trrandom and steps it only on exact
+    # breakpoints, so the voltage source, which steps on any time past its breakpoint, is used.
+    # The half-step delay keeps its breakpoints clear of the PWL's, because over a long run the
+    # two drift apart by rounding and a near coincidence stops ngspice with a timestep too small.
+    return (
+        f"vnoise noise 0 trrandom(2 {step:.6e} {step / 2:.6e} {sigma:.6e} 0)\n"
+        f"gnoise {node} 0 noise 0 1"
+    )
+
+
+NOISE_CHECK = """trrandom input noise alone into 1 ohm
+{noise}
+rload current 0 1
+.options interp
+.control
+set num_threads=1
+setseed {seed}
+save v(current)
+tran {step:.6e} {stop:.6e} 0 {step:.6e}
+write noise_check.raw v(current)
+.endc
+.end
+"""
+
+
+def band_density(time, current, band=NOISE_BAND):
+    """Root of the mean one-sided density over the band, from Welch periodograms of 1 us."""
+    step = time[1] - time[0]
+    if not np.allclose(np.diff(time), step, rtol=1e-6):
+        raise MeasureError("the noise record is not on an even time grid")
+    if time[-1] < 4 / band[0]:
+        raise MeasureError(f"the noise record is {time[-1] * 1e6:.3f} us long, too short for a density from {band[0]:.3g} Hz")
+    frequency, density = signal.welch(current, fs=1 / step, nperseg=int(round(1 / (band[0] * step))))
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    return float(np.sqrt(density[inside].mean()))
+
+
+def check_noise(folder, sigma, target, seed=SEED, stop=8e-6):
+    """Density of the deck's own noise source, run alone, over its target."""
+    folder = Path(folder)
+    text = NOISE_CHECK.format(noise=noise_source(sigma, node="current"), seed=seed, step=NOISE_STEP / 4, stop=stop)
+    (folder / "noise_check.sp").write_text(text)
+    simulate(folder / "noise_check.sp", "noise_check")
+    plot = read(folder / "noise_check.raw")
+    return band_density(plot.vector("time"), plot.vector("v(current)")) / target
+
+
+def period_pwl():
+    """Points of the settling bits and one PRBS7 period, and the time from which ngspice repeats them."""
+    bits = prbs.prbs7(long_eye.SETTLE_BITS + prbs.PERIOD_BITS)
+    times, values = prbs.pwl_points(bits)
+
+    # the repeat must start on a point, so one is added where no edge starts
+    repeat = long_eye.SETTLE_BITS * prbs.UNIT_INTERVAL
+    if not np.isclose(times, repeat, rtol=0, atol=1e-15).any():
+        position = np.searchsorted(times, repeat)
+        times = np.insert(times, position, repeat)
+        values = np.insert(values, position, values[position - 1])
+    return times, values, repeat
+
+
+def repeated(times, values, repeat, instants):
+    """Current of the repeated PWL at the instants, as ngspice plays it."""
+    length = times[-1] - repeat
+    folded = np.where(instants > times[-1], repeat + np.mod(instants - repeat, length), instants)
+    return np.interp(folded, times, values)
+
+
+def write_stimulus(path):
+    # ngspice 45 takes r= on a voltage source only, so the PWL drives a 1 S transconductance
+    times, values, repeat = period_pwl()
+    with open(path, "w") as out:
+        out.write("vstimulus stimulus 0 pwl(\n")
+        for time, value in zip(times, values):
+            out.write(f"+ {time:.6e} {value:.6e}\n")
+        out.write(f"+ ) r={repeat:.6e}\n")
+        out.write("giph in 0 stimulus 0 1\n")
+
+
+def corner_supply(corner, limits=LIMITS):
+    with open(limits, "rb") as source:
+        corners = {entry["name"]: entry for entry in tomllib.load(source).get("corner", [])}
+    if corner not in corners:
+        raise FlowError(f"{limits}: no corner {corner}")
+    return float(corners[corner]["vdd"])
+
+
+def read_fit(folder, corner):
+    """The model card and the input-referred noise that the model bench left for the corner."""
+    folder = Path(folder)
+    card = folder / "patra_fitted.inc"
+    summary = folder / "fit.json"
+    for path in (card, summary):
+        if not path.is_file() or path.stat().st_size == 0:
+            raise FlowError(f"{path}: missing or empty, so the corner has no fitted model")
+    if not re.search(r"^\s*\.model\s+patra_fitted\s+patra\b", card.read_text(), re.IGNORECASE | re.MULTILINE):
+        raise FlowError(f"{card}: holds no '.model patra_fitted patra' card")
+    try:
+        fit = json.loads(summary.read_text())
+        fitted_corner = fit["corner"]
+        in_rms = float(fit["figures"]["in_rms_ua"]) * 1e-6
+    except (ValueError, KeyError, TypeError) as error:
+        raise FlowError(f"{summary}: no corner or figures.in_rms_ua can be read ({error})") from None
+    if fitted_corner != corner:
+        raise FlowError(f"{summary}: fitted at corner {fitted_corner}, not {corner}")
+    if not math.isfinite(in_rms) or in_rms <= 0:
+        raise FlowError(f"{summary}: in_rms_ua is {in_rms * 1e6}, not a positive noise")
+    return card.resolve(), in_rms
+
+
+def write_deck(folder, corner, card, vdd, sigma, periods, seed=SEED):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_stimulus(folder / "stimulus.inc")
+    text = DECK.format(
+        corner=corner,
+        card=card,
+        photodiode=ROOT / "benches" / "photodiode.sp",
+        loads=ROOT / "benches" / "loads.sp",
+        vdd=vdd,
+        noise=noise_source(sigma),
+        osdi=OSDI,
+        seed=seed,
+        output_step=OUTPUT_STEP,
+        stop=long_eye.record_end(periods),
+    )
+    (folder / "long_prbs.sp").write_text(text)
+    shutil.copy(SPICEINIT, folder / ".spiceinit")
+    return folder / "long_prbs.sp"
+
+
+def simulate(deck, name="long_prbs"):
+    """Run ngspice on the deck in its own folder and return the CPU time it took, in seconds."""
+    folder = deck.parent
+    raw = folder / f"{name}.raw"
+    log_path = folder / f"{name}.log"
+    raw.unlink(missing_ok=True)
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, stdout=log, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if result.returncode != 0:
+        raise FlowError(f"{deck}: ngspice exited with {result.returncode}, see {log_path}")
+    for line in log_path.read_text(errors="replace").splitlines():
+        if re.match(r"\s*(Error|Fatal)\b", line, re.IGNORECASE) or "simulation(s) aborted" in line:
+            raise FlowError(f"{deck}: ngspice reported '{line.strip()}', see {log_path}")
+    if not raw.is_file():
+        raise FlowError(f"{deck}: ngspice wrote no {raw.name}")
+    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+def report_lines(corner, periods, in_rms, vdd, sigma, seed, figures, cpu, ratio):
+    density = noise_density(in_rms)
+    values = [
+        ("corner", corner),
+        ("source", "behavioural model with input noise estimated from .noise"),
+        ("periods", periods),
+        ("bits", figures["bits"]),
+        ("vdd_v", f"{vdd:.3f}"),
+        ("in_rms_ua", f"{in_rms * 1e6:.4g}"),
+        ("noise_density_pa", f"{density * 1e12:.4g}"),
+        ("noise_step_ps", f"{NOISE_STEP * 1e12:g}"),
+        ("noise_sigma_ua", f"{sigma * 1e6:.4g}"),
+        ("seed", seed),
+        ("noise_check_ratio", f"{ratio:.4f}"),
+        ("eye_mv", f"{figures['eye_mv']:.3f}"),
+        ("phase_ui", f"{figures['phase_ui']:.4f}"),
+        ("threshold_mv", f"{figures['threshold_mv']:.3f}"),
+        ("mean_one_mv", f"{figures['mean_one_mv']:.3f}"),
+        ("mean_zero_mv", f"{figures['mean_zero_mv']:.3f}"),
+        ("sigma_one_mv", f"{figures['sigma_one_mv']:.4f}"),
+        ("sigma_zero_mv", f"{figures['sigma_zero_mv']:.4f}"),
+        ("q", f"{figures['q']:.3f}"),
+        ("log10_ber", f"{figures['log10_ber']:.2f}"),
+        ("ber", long_eye.format_ber(figures["log10_ber"])),
+        ("cpu_s", f"{cpu:.1f}"),
+    ]
+    return [f"{name} = {value}" for name, value in values]
+
+
+def run(corner, fit, folder, periods, seed=SEED):
+    card, in_rms = read_fit(fit, corner)
+    vdd = corner_supply(corner)
+    if not OSDI.is_file():
+        raise FlowError(f"{OSDI}: the model is not compiled")
+    density = noise_density(in_rms)
+    sigma = noise_sigma(density)
+    deck = write_deck(folder, corner, card, vdd, sigma, periods, seed)
+
+    # the source alone must give its density, because a trrandom that never steps is silent
+    ratio = check_noise(folder, sigma, density, seed)
+    if abs(ratio - 1) > NOISE_TOLERANCE:
+        raise FlowError(
+            f"{folder}: the noise source alone gives {ratio:.3f} times its density over the band, "
+            f"more than {NOISE_TOLERANCE:.0%} off"
+        )
+
+    cpu = simulate(deck)
+    figures = long_eye.measure(deck.parent / "long_prbs.raw", periods)
+    lines = report_lines(corner, periods, in_rms, vdd, sigma, seed, figures, cpu, ratio)
+    (Path(folder) / "report.txt").write_text("\n".join(lines) + "\n")
+    return lines
+
+
+SUMMARY_FIELDS = ["periods", "eye_mv", "q", "ber", "noise_density_pa", "cpu_s"]
+
+
+def read_report(path):
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        name, separator, value = line.partition(" = ")
+        if separator:
+            values[name.strip()] = value.strip()
+    missing = [name for name in SUMMARY_FIELDS if name not in values]
+    if missing:
+        raise FlowError(f"{path}: no {', '.join(missing)}")
+    for name in SUMMARY_FIELDS:
+        try:
+            number = float(values[name])
+        except ValueError:
+            number = math.nan
+        if not math.isfinite(number):
+            raise FlowError(f"{path}: {name} = {values[name]} is not a number")
+    return values
+
+
+def summary(root, corners):
+    """Table of every corner's report; a corner without one is listed as failed."""
+    header = ["corner"] + SUMMARY_FIELDS
+    rows = [header]
+    failed = []
+    for corner in corners:
+        path = Path(root) / corner / "report.txt"
+        try:
+            values = read_report(path)
+        except (OSError, FlowError) as error:
+            failed.append(corner)
+            rows.append([corner, "failed:", str(error)])
+            continue
+        rows.append([corner] + [values[name] for name in SUMMARY_FIELDS])
+    widths = [max(len(row[index]) for row in rows if index < len(row)) for index in range(len(header))]
+    lines = ["  ".join(cell.ljust(widths[index]) for index, cell in enumerate(row[: len(header)])).rstrip() for row in rows]
+    return lines, failed
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+    record = commands.add_parser("run", help="one corner's long record and its report")
+    record.add_argument("--corner", required=True, choices=CORNERS)
+    record.add_argument("--fit", required=True, help="run folder of the model bench at the corner")
+    record.add_argument("--folder", required=True, help="folder for the deck, the raw file and report.txt")
+    record.add_argument("--periods", type=int, required=True)
+    record.add_argument("--seed", type=int, default=SEED)
+    table = commands.add_parser("summary", help="table of the corners' reports")
+    table.add_argument("--root", required=True)
+    table.add_argument("--out", required=True)
+    args = parser.parse_args(argv)
+
+    try:
+        if args.command == "run":
+            lines = run(args.corner, args.fit, args.folder, args.periods, args.seed)
+            print("\n".join(lines))
+            return 0
+        lines, failed = summary(args.root, CORNERS)
+    except (FlowError, RawError, MeasureError, OSError) as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+    Path(args.out).write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    if failed:
+        print(f"Error: no report at {', '.join(failed)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

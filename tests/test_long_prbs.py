@@ -12,20 +12,6 @@ from measure.raw import read
 IN_RMS = 0.55e-6
 NOISE_RUN = 8e-6
 
-NOISE_DECK = """trrandom current into 1 ohm
-{source}
-rload current 0 1
-.options interp
-.control
-set num_threads=1
-setseed {seed}
-save v(current)
-tran {step:.6e} {stop:.6e} 0 {step:.6e}
-write noise.raw v(current)
-.endc
-.end
-"""
-
 STIMULUS_DECK = """repeated PRBS7 period into 1 ohm
 .include stimulus.inc
 rload in 0 -1
@@ -53,8 +39,8 @@ def noise_record(folder, seed, stop=NOISE_RUN):
     sigma = long_prbs.noise_sigma(long_prbs.noise_density(IN_RMS))
     step = long_prbs.NOISE_STEP / 4
     source = long_prbs.noise_source(sigma, node="current")
-    ngspice(folder, "noise.sp", NOISE_DECK.format(source=source, seed=seed, step=step, stop=stop))
-    plot = read(folder / "noise.raw")
+    ngspice(folder, "noise.sp", long_prbs.NOISE_CHECK.format(noise=source, seed=seed, step=step, stop=stop))
+    plot = read(folder / "noise_check.raw")
     return plot.vector("time"), plot.vector("v(current)")
 
 

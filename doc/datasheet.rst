@@ -222,7 +222,21 @@ Typical curves
 Behavioural model
 -----------------
 
-model/patra.va carries the transimpedance with its poles and the degeneration zero, the input impedance, the supply coupling, the input-referred noise and the output common mode. It is fitted at each corner from block responses of the transistor circuit with the core extracted, and its bandwidth agrees with the transistors' within 1.7 to 4.0 %. doc/model.rst gives its equations, parameters and fit, and doc/long_prbs.rst its long PRBS7 records with the input noise estimated from .noise.
+model/patra.va carries the transimpedance with its poles and the degeneration zero, the input impedance, the supply coupling, the input-referred noise and the output common mode. It is fitted at each corner from block responses of the transistor circuit with the core extracted, and its bandwidth agrees with the transistors' within 1.7 to 4.0 %. doc/model.rst gives its equations, parameters and fit.
+
+Long PRBS7 records run on the model fitted at each corner, for 2,000 periods (254,000 bits) with the input noise added as a seeded random current whose density is an estimate from .noise (``make long-prbs`` on a clean clone of commit 8d1176b, doc/long_prbs.rst). These figures come from the model, not from the transistors.
+
+=========== ============ ======= ======================
+Corner      Eye opening  Q       BER estimate
+=========== ============ ======= ======================
+tt          33.7 mV      23.6    5e-123
+slow_cold   35.1 mV      18.9    3e-80
+slow_hot    44.3 mV      24.0    1e-127
+fast_cold   26.7 mV      26.5    5e-155
+fast_hot    33.9 mV      28.9    9e-184
+=========== ============ ======= ======================
+
+The Q-factor estimates are far beyond what 254,000 bits can show, and below about 1e-12 they say only that the eye has margin, because neither the Gaussian tails nor the white estimate of the noise is known that far out.
 
 Layout
 ------

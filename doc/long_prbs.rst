@@ -33,7 +33,7 @@ The standard deviations hold the intersymbol interference as well as the noise, 
 Results
 -------
 
-All figures come from the behavioural model with the input noise estimated from .noise, made by ``make long-prbs`` on commit 8db860b with the files of this flow added. The specification's 15 mV eye limit binds the transistor circuit, not these records.
+All figures come from the behavioural model with the input noise estimated from .noise, made by ``make long-prbs`` on a clean clone of commit 8d1176b. The specification's 15 mV eye limit binds the transistor circuit, not these records.
 
 .. list-table::
    :header-rows: 1
@@ -51,39 +51,39 @@ All figures come from the behavioural model with the input noise estimated from 
      - 23.56
      - 5.0e-123
      - 15.95 pA/sqrt(Hz)
-     - 328 s
+     - 320 s
    * - slow_cold
      - 2000
      - 35.08 mV
      - 18.94
      - 2.5e-80
      - 14.87 pA/sqrt(Hz)
-     - 334 s
+     - 323 s
    * - slow_hot
      - 2000
      - 44.34 mV
      - 24.00
      - 1.3e-127
      - 15.85 pA/sqrt(Hz)
-     - 331 s
+     - 323 s
    * - fast_cold
      - 2000
      - 26.70 mV
      - 26.50
      - 4.7e-155
      - 16.76 pA/sqrt(Hz)
-     - 345 s
+     - 335 s
    * - fast_hot
      - 2000
      - 33.88 mV
      - 28.88
      - 9.4e-184
      - 17.41 pA/sqrt(Hz)
-     - 343 s
+     - 335 s
 
-Each corner's build/long_prbs/CORNER/report.txt also holds the sampling phase, the threshold, the level statistics and the noise check, and build/long_prbs/summary.txt collects the table. The noise check gave 1.0009 times the target at every corner, the same figure because only the scale of the seeded sequence changes. The records run three at a time, and the whole target took 12.5 minutes.
+Each corner's build/long_prbs/CORNER/report.txt also holds the sampling phase, the threshold, the level statistics and the noise check, and build/long_prbs/summary.txt collects the table. The noise check gave 1.0009 times the target at every corner, the same figure because only the scale of the seeded sequence changes. The records run three at a time, and the whole target took 12 minutes (1,375 s of user and 385 s of system CPU time).
 
 Failed runs
 -----------
 
-The first run, with the noise as an undelayed trrandom current source, stopped at every corner between 15.4 and 22.4 us with a timestep too small. The noise breakpoints fell on the PWL's edges, and over the run the two drifted apart by rounding. The second run delayed the current source by half a step and reached the end, but that source never stepped, so its records carried no noise (Q of 40 to 138, and at tt the eye of the noise-free model, 38.20 mV). The noise tests caught it, and the source was moved to a voltage source driving a transconductance, with the noise check added before each record. Both runs were made by ``make long-prbs`` on commit 8db860b.
+The first run, with the noise as an undelayed trrandom current source, stopped at every corner between 15.4 and 22.4 us with a timestep too small. The noise breakpoints fell on the PWL's edges, and over the run the two drifted apart by rounding. The second run delayed the current source by half a step and reached the end, but that source never stepped, so its records carried no noise (Q of 40 to 138, and at tt the eye of the noise-free model, 38.20 mV). The noise tests caught it, and the source was moved to a voltage source driving a transconductance, with the noise check added before each record. Both runs were made by ``make long-prbs`` on commit 8db860b, with the flow's first files added.

@@ -21,7 +21,7 @@ The three leaf cells are xschem schematics, and spice/patra.spice joins them. Th
 
 ## Results
 
-Every figure below is the worst over the five corners of signoff/patra.limits.toml (tt, slow_cold, slow_hot, fast_cold, fast_hot), and over the mismatch samples where a row has them. All come from `signoff run signoff/patra.toml --release` at commit 7e9e5f7, which gave SIGNOFF PASS, with the extracted core and the buffer and the bias as schematics. The specification states the transimpedance, the noise and the offset on the schematic, and they are judged here on the extracted core, which is the stricter case. doc/datasheet.rst holds the same table with the typical values, and the curves.
+Every figure below is the worst over the five corners of signoff/patra.limits.toml (tt, slow_cold, slow_hot, fast_cold, fast_hot), and over the mismatch samples where a row has them. All come from `signoff run signoff/patra.toml --release` at commit 7e9e5f7, which gave SIGNOFF PASS, with the extracted core and the buffer and the bias as schematics. The specification states the transimpedance, the noise and the offset on the schematic, and they are judged here on the extracted core, which is the stricter case. doc/datasheet.rst holds the same table with the typical values, and the curves. The behavioural model and its fit are in doc/model.rst, and its long PRBS7 records, with the input noise estimated from .noise, in doc/long_prbs.rst.
 
 | Figure | Limit | Value | Corner | Source |
 |---|---|---|---|---|

@@ -27,7 +27,7 @@ The values are those fitted at tt by ``signoff sim signoff/patra.toml model --co
 Parameter                   Meaning                                                  tt
 =========================== ======================================================== ==========
 input_voltage               DC voltage of IN                                         0.412 V
-input_resistance            input resistance below the booster's pole, 1/(gm1 (1+A0)) 67.0 ohm
+input_resistance            input resistance below the booster pole, 1/(gm1 (1+A0))  67.0 ohm
 booster_gain                booster loop gain A0                                     2.48
 booster_pole_hz             booster pole wb                                          1.07 GHz
 input_capacitance           input capacitance beside the photodiode                  0.336 pF

@@ -42,8 +42,9 @@ def _band(frequency, low=FIT_LOW, high=FIT_HIGH, name="response"):
 
 
 def _log_error(model, measured):
+    """Log of the magnitude ratio and the phase difference, the two parts of the complex log."""
     ratio = np.log(model / measured)
-    return np.concatenate([ratio.real, np.angle(model / measured)])
+    return np.concatenate([ratio.real, ratio.imag])
 
 
 def _solve(residual, start, name):
@@ -223,15 +224,6 @@ def fit_noise(frequency, density, capacitance, low=1e6, high=1e9):
         "noise_voltage": float(values[1]),
         "noise_fit_error_db": worst_error_db(model, d),
     }
-
-
-def integrated_rms(frequency, density, low=1e6, high=1e9):
-    """Rms of a density over a band, by the trapezoidal rule on its square."""
-    frequency = np.asarray(frequency, dtype=float)
-    mask = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
-    if mask.sum() < 2:
-        raise FitError(f"noise: fewer than 2 points between {low:.3g} and {high:.3g} Hz")
-    return float(np.sqrt(np.trapezoid(np.asarray(density)[mask] ** 2, frequency[mask])))
 
 
 # bandwidth

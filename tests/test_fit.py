@@ -72,12 +72,6 @@ def test_noise_current_and_voltage_are_recovered():
     assert relative(found["noise_voltage"], 1.6e-9) < 0.02
 
 
-def test_integrated_rms_of_a_white_density():
-    frequency = np.linspace(1e6, 1e9, 1001)
-    rms = fit.integrated_rms(frequency, np.full_like(frequency, 20e-12))
-    assert rms == pytest.approx(20e-12 * np.sqrt(1e9 - 1e6), rel=1e-9)
-
-
 def test_bandwidth_of_a_single_pole():
     response = 1000 / (1 + 1j * FREQUENCY / 1.2e9)
     gain, corner, peaking = fit.bandwidth(FREQUENCY, response)

@@ -4,7 +4,16 @@ export PDK
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-PYTHON ?= python3
+
+# every command runs with the project's own Python environment first on PATH,
+# because signoff runs posts and command benches with the first python3 it finds
+VENV := $(CURDIR)/build/venv
+VENV_STAMP := build/venv/requirements.txt
+PYTHON := $(VENV)/bin/python3
+ifeq ($(filter $(VENV)/bin,$(subst :, ,$(PATH))),)
+export PATH := $(VENV)/bin:$(PATH)
+endif
+export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
 # cells whose schematic is not drawn yet stand in signoff/pending
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
@@ -13,6 +22,12 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .DELETE_ON_ERROR:
+
+# the stamp is a copy of the requirements that were installed
+$(VENV_STAMP): requirements.txt
+	test -x $(PYTHON) || python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	cp requirements.txt $@
 
 .PHONY: all netlists stimulus model layout signoff test check crossings plots plot-figures long-prbs clean FORCE
 
@@ -41,29 +56,29 @@ build/model/patra.osdi: model/patra.va
 # the drawn core; its picture in doc/ is committed
 layout: build/layout/patra_core.gds doc/patra_core_layout.png
 
-build/layout/patra_core.gds: layout/patra_core.tcl layout/rhigh_layers.py
+build/layout/patra_core.gds: layout/patra_core.tcl layout/rhigh_layers.py | $(VENV_STAMP)
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/patra_core.tcl > magic.log 2>&1 \
 		|| { cat build/layout/magic.log; exit 1; }
 	test -s $@
 	$(PYTHON) layout/rhigh_layers.py $@
 
-doc/patra_core_layout.png: build/layout/patra_core.gds layout/plot.py
+doc/patra_core_layout.png: build/layout/patra_core.gds layout/plot.py | $(VENV_STAMP)
 	$(PYTHON) layout/plot.py $< $@
 
 stimulus: build/bench/prbs7.inc
 
-build/bench/prbs7.inc: measure/prbs.py
+build/bench/prbs7.inc: measure/prbs.py | $(VENV_STAMP)
 	mkdir -p build/bench
 	$(PYTHON) -m measure.prbs --out $@
 
-signoff: netlists stimulus model layout
+signoff: netlists stimulus model layout $(VENV_STAMP)
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
 
-test:
+test: $(VENV_STAMP)
 	$(PYTHON) -m pytest -q tests
 
 # crossing runs, outside CI
@@ -83,7 +98,7 @@ build/crossings/summary.txt: $(CROSSING_LOGS)
 	cat $@
 
 # signoff sim exits 0 on a deck that prints nothing, so each log must hold a figure
-build/crossings/%.log: $(NETLISTS) build/bench/prbs7.inc build/layout/patra_core.gds FORCE
+build/crossings/%.log: $(NETLISTS) build/bench/prbs7.inc build/layout/patra_core.gds FORCE | $(VENV_STAMP)
 	mkdir -p $(@D)
 	signoff sim signoff/crossings.toml $(notdir $*) --corner $(notdir $(@D)) --out build/crossings/$* > $@.part 2>&1 \
 		|| { cat $@.part; exit 1; }
@@ -113,8 +128,8 @@ plots:
 
 plot-figures: $(FIGURE_FILES)
 
-$(FIGURE_FILES) &: $(PLOT_LOGS) doc/figures/figures.py
-	MPLCONFIGDIR=$(CURDIR)/build/matplotlib $(PYTHON) doc/figures/figures.py --runs build/plots/runs --out doc/figures
+$(FIGURE_FILES) &: $(PLOT_LOGS) doc/figures/figures.py | $(VENV_STAMP)
+	$(PYTHON) doc/figures/figures.py --runs build/plots/runs --out doc/figures
 
 build/plots/patra_plots.toml: signoff/patra.toml Makefile
 	mkdir -p $(@D)
@@ -128,7 +143,7 @@ plot_corner = $(notdir $*)
 plot_command = signoff sim $(call plot_config,$(plot_bench)) $(plot_bench) --corner $(plot_corner) -j 1 --out build/plots/runs/$*
 plot_folder = build/plots/runs/$*/spec/$(plot_bench)/$(plot_corner)
 
-build/plots/runs/%.log: $(NETLISTS) build/bench/prbs7.inc build/layout/patra_core.gds build/plots/patra_plots.toml FORCE
+build/plots/runs/%.log: $(NETLISTS) build/bench/prbs7.inc build/layout/patra_core.gds build/plots/patra_plots.toml FORCE | $(VENV_STAMP)
 	rm -f $@
 	mkdir -p $(@D)
 	echo "$(plot_command)" > $@.part
@@ -147,7 +162,7 @@ LONG_PRBS_FITS := $(LONG_PRBS_CORNERS:%=build/long_prbs/%/fit.log)
 LONG_PRBS_REPORTS := $(LONG_PRBS_CORNERS:%=build/long_prbs/%/report.txt)
 
 # the fits run one at a time and the records three at a time, so no more than three cores are busy
-long-prbs: netlists model layout
+long-prbs: netlists model layout $(VENV_STAMP)
 	rm -f $(LONG_PRBS_REPORTS) build/long_prbs/summary.txt
 	status=0; \
 		$(MAKE) -k -j1 $(LONG_PRBS_FITS) || status=1; \
@@ -155,7 +170,7 @@ long-prbs: netlists model layout
 		$(PYTHON) -m measure.long_prbs summary --root build/long_prbs --out build/long_prbs/summary.txt || status=1; \
 		exit $$status
 
-build/long_prbs/%/fit.log: $(NETLISTS) build/layout/patra_core.gds build/model/patra.osdi FORCE
+build/long_prbs/%/fit.log: $(NETLISTS) build/layout/patra_core.gds build/model/patra.osdi FORCE | $(VENV_STAMP)
 	rm -rf build/long_prbs/$*/fit $@
 	mkdir -p $(@D)
 	signoff sim signoff/patra.toml model --corner $* --out build/long_prbs/$*/fit > $@.part 2>&1 \
@@ -163,7 +178,7 @@ build/long_prbs/%/fit.log: $(NETLISTS) build/layout/patra_core.gds build/model/p
 	mv $@.part $@
 
 # the record reads the card that the fit left, and fails without one
-build/long_prbs/%/report.txt: FORCE
+build/long_prbs/%/report.txt: FORCE | $(VENV_STAMP)
 	$(PYTHON) -m measure.long_prbs run --corner $* --fit build/long_prbs/$*/fit/spec/model/$* \
 		--folder build/long_prbs/$* --periods $(LONG_PRBS_PERIODS) > $@.log 2>&1 || { cat $@.log; exit 1; }
 	test -s $@

@@ -98,6 +98,8 @@ Each fault is a patch in tests/faults/ that `signoff run` applies to a copy of t
 | `make plots` | runs the benches behind the datasheet's curves and draws them into doc/figures/ with doc/figures/figures.py, outside CI |
 | `make long-prbs` | fits the model at each corner and runs it for at least 2,000 PRBS7 periods with the input noise estimated from .noise, outside CI (doc/long_prbs.rst) |
 
+Every target runs its Python scripts, and signoff's posts and command benches, in the virtual environment build/venv. make creates it with the first python3 on PATH and installs the packages pinned in requirements.txt the first time a target needs it, and again whenever requirements.txt is newer than the installed copy build/venv/requirements.txt. Nothing has to be installed with pip by hand. matplotlib keeps its settings in build/matplotlib.
+
 ## Ports
 
 | Port | Direction | Function |
@@ -109,4 +111,4 @@ Each fault is a patch in tests/faults/ that `signoff run` applies to a copy of t
 
 ## Tools
 
-PATRA needs the IHP SG13G2 kit under $PDK_ROOT, xschem, ngspice 45, OpenVAF (openvaf-r), Magic, netgen, KLayout, GNU make, and Python 3 with numpy, scipy, pytest and the klayout module. `make plots` also needs matplotlib. It also needs `signoff`, the sign-off tool that judges every configuration in signoff/. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+PATRA needs the IHP SG13G2 kit under $PDK_ROOT, xschem, ngspice 45, OpenVAF (openvaf-r), Magic, netgen, KLayout, GNU make, and Python 3.11 or later with its venv module (the package python3-venv on Debian). The Python packages (numpy, scipy, pytest, matplotlib, pillow and the klayout module) are pinned in requirements.txt, and make installs them into build/venv itself. It also needs `signoff`, the sign-off tool that judges every configuration in signoff/. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.

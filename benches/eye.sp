@@ -14,8 +14,8 @@ xlogic vdd 0 logic
 xphotodiode in 0 photodiode
 xdut in outp outn vdd 0 patra
 xloads outp outn 0 loads
-xprobe in xdut.xcore.in_d xdut.vbn xdut.dp xdut.dn xdut.xcore.ro_s xdut.xcore.ro_d xdut.xcore.cg_s xdut.xcore.cg_d
-+ xdut.xcore.bo_s xdut.xcore.bo_d xdut.xcore.bg_s xdut.xcore.bg_d xdut.xcore.sp xdut.xcore.sn core_replicas
+xprobe in xdut.xcore.in_d xdut.vbn xdut.vbt xdut.vbc xdut.dp xdut.dn xdut.xcore.ro_s xdut.xcore.ro_d xdut.xcore.cg_s xdut.xcore.cg_d
++ xdut.xcore.bo_s xdut.xcore.bo_d xdut.xcore.bc_s xdut.xcore.bc_d xdut.xcore.bg_s xdut.xcore.bg_d xdut.xcore.sp xdut.xcore.sn core_replicas
 
 .control
 set num_threads=1
@@ -24,6 +24,8 @@ save v(outp) v(outn) v(vdd) @n.xdut.xbias.xm1.nsg13_lv_nmos[ids]
 + @n.xprobe.xm1b.xm.nsg13_lv_nmos[vds] @n.xprobe.xm1b.xm.nsg13_lv_nmos[vdss]
 + @n.xprobe.xm2a.xm.nsg13_lv_nmos[vds] @n.xprobe.xm2a.xm.nsg13_lv_nmos[vdss]
 + @n.xprobe.xm2b.xm.nsg13_lv_nmos[vds] @n.xprobe.xm2b.xm.nsg13_lv_nmos[vdss]
++ @n.xprobe.xm8a.xm.nsg13_lv_nmos[vds] @n.xprobe.xm8a.xm.nsg13_lv_nmos[vdss]
++ @n.xprobe.xm8b.xm.nsg13_lv_nmos[vds] @n.xprobe.xm8b.xm.nsg13_lv_nmos[vdss]
 + @n.xprobe.xm5a.xm.nsg13_lv_nmos[vds] @n.xprobe.xm5a.xm.nsg13_lv_nmos[vdss]
 + @n.xprobe.xm5b.xm.nsg13_lv_nmos[vds] @n.xprobe.xm5b.xm.nsg13_lv_nmos[vdss]
 
@@ -42,8 +44,10 @@ let hr_m1a = @n.xprobe.xm1a.xm.nsg13_lv_nmos[vds] - @n.xprobe.xm1a.xm.nsg13_lv_n
 let hr_m1b = @n.xprobe.xm1b.xm.nsg13_lv_nmos[vds] - @n.xprobe.xm1b.xm.nsg13_lv_nmos[vdss]
 let hr_m2a = @n.xprobe.xm2a.xm.nsg13_lv_nmos[vds] - @n.xprobe.xm2a.xm.nsg13_lv_nmos[vdss]
 let hr_m2b = @n.xprobe.xm2b.xm.nsg13_lv_nmos[vds] - @n.xprobe.xm2b.xm.nsg13_lv_nmos[vdss]
+let hr_m8a = @n.xprobe.xm8a.xm.nsg13_lv_nmos[vds] - @n.xprobe.xm8a.xm.nsg13_lv_nmos[vdss]
+let hr_m8b = @n.xprobe.xm8b.xm.nsg13_lv_nmos[vds] - @n.xprobe.xm8b.xm.nsg13_lv_nmos[vdss]
 let hr_m5a = @n.xprobe.xm5a.xm.nsg13_lv_nmos[vds] - @n.xprobe.xm5a.xm.nsg13_lv_nmos[vdss]
 let hr_m5b = @n.xprobe.xm5b.xm.nsg13_lv_nmos[vds] - @n.xprobe.xm5b.xm.nsg13_lv_nmos[vdss]
-write eye.raw time v(outp) v(outn) v(vdd) hr_m1a hr_m1b hr_m2a hr_m2b hr_m5a hr_m5b
+write eye.raw time v(outp) v(outn) v(vdd) hr_m1a hr_m1b hr_m2a hr_m2b hr_m8a hr_m8b hr_m5a hr_m5b
 .endc
 .end

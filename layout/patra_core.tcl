@@ -181,16 +181,30 @@ proc siderow {dev w l nf x y pitch width} {
 lassign [siderow M3 10 0.4 3 61.0 2.5 1.2 0.5] vss3 dp3 sp3 sn3 dn3
 lassign [siderow M1 5 0.13 3 61.0 16.0 0.9 0.4] vss1 ros1 in1 ind1 rod1
 
-# boosters M2
+# boosters M2, and their cascodes M8 beyond RG with the gates below on VBC
+# the M8 drains take the two upper tracks and the cascode nodes the two lower ones, which run on into the M2 row
 set vss2 [row D2 5 0.3 2 6 2.5 29.0 {M2A1 M2B1 M2B2 M2A2}]
-set bos2 [expr {$vss2 - 1.0}]
-set bod2 [expr {$vss2 - 2.0}]
-hwire metal3 $bos2 [strip M2A1 0] [strip M2A2 6] 0.4
-hwire metal3 $bod2 [strip M2A1 0] [strip M2A2 6] 0.4
+set bos8 [expr {$vss2 - 1.0}]
+set bod8 [expr {$vss2 - 1.9}]
+set bcs2 [expr {$vss2 - 2.8}]
+set bcd2 [expr {$vss2 - 3.7}]
+set x 33.6
+foreach n {M8A1 M8B1 M8B2 M8A2} {
+    mos $n 5 0.13 3 $x 29.0
+    set x [expr {[right $n] + 0.6}]
+}
+hwire metal3 $bcs2 [strip M2A1 0] [strip M8A2 3] 0.4
+hwire metal3 $bcd2 [strip M2A1 0] [strip M8A2 3] 0.4
+hwire metal3 $bos8 27.0 [strip M8A2 3] 0.4
+hwire metal3 $bod8 31.6 [strip M8A2 3] 0.4
 foreach n {M2A1 M2B1 M2B2 M2A2} { taps $n 1 $vss2 }
-foreach n {M2A1 M2A2} { taps $n 0 $bos2 }
-foreach n {M2B1 M2B2} { taps $n 0 $bod2 }
+foreach n {M2A1 M2A2} { taps $n 0 $bcs2 }
+foreach n {M2B1 M2B2} { taps $n 0 $bcd2 }
+foreach n {M8A1 M8A2} { taps $n 0 $bos8; taps $n 1 $bcs2 }
+foreach n {M8B1 M8B2} { taps $n 0 $bod8; taps $n 1 $bcd2 }
 splitgates M2
+foreach n {M8A1 M8B1 M8B2 M8A2} { gates $n bottom }
+gatetrack M8A1 M8A2 bottom
 
 # resistors: vertical segments at a 1.6 um pitch, joined by metal2 at alternate ends
 # a metal2 stub runs up a terminal segment's body to its metal3 track
@@ -342,12 +356,10 @@ proc rgstub {x y1 y2} {
     rect metal2 [expr {$x + 0.8}] [expr {min($y1, $y2) - 0.2}] [expr {$x + 1.2}] [expr {max($y1, $y2) + 0.2}]
     rect via2 [expr {$x + 0.9}] [expr {$y2 - 0.1}] [expr {$x + 1.1}] [expr {$y2 + 0.1}]
 }
-rgstub 28.0 29.2 $bos2
-rgstub 30.6 29.2 $bod2
+rgstub 28.0 29.2 $bos8
+rgstub 30.6 29.2 $bod8
 rgstub 28.0 36.8 35.5
 rgstub 30.6 36.8 34.6
-hwire metal3 $bos2 [strip M2A2 6] 29.0 0.4
-hwire metal3 $bod2 [strip M2A2 6] 31.6 0.4
 
 # substrate ties between the rows
 foreach {ya xa xb} [list 14.5 0.8 [expr {$W - 0.8}] 27.3 0.8 60.0 36.2 0.8 27.0] {
@@ -375,7 +387,10 @@ proc column {x ys {ends {}}} {
 }
 
 # VBN
-column 29.74 [list [gateside M5A1 top] [gateside M4A1 top]]
+column 29.74 [list [gateside M5A1 top]] 20.0
+
+# VBT
+column 29.74 [list [gateside M4A1 top]] 21.0
 
 # IN and in_d between the sink row and the common-gate row
 hwire metal3 $in5 [strip M5A2 8] 57.8
@@ -395,7 +410,7 @@ hwire metal3 $sn3 [strip M3A2 3] [col sn]
 hwire metal3 [trk ros] [expr {[last $r1a2] + 0.5}] [col ros] 0.4
 hwire metal3 [trk rod] [expr {[last $r1b2] + 0.5}] [col rod] 0.4
 hwire metal3 [trk bos] 27.0 [expr {[last $r2a2] + 0.5}] 0.4
-hwire metal3 [trk bod] 27.8 [expr {[last $r2b2] + 0.5}] 0.4
+hwire metal3 [trk bod] 34.6 [expr {[last $r2b2] + 0.5}] 0.4
 hwire metal3 [trk dp] [expr {[last $r3a2] + 0.5}] [col dp] 0.4
 hwire metal3 [trk dn] [expr {[last $r3b2] + 0.5}] [col dn] 0.4
 hwire metal3 [trk sp] [expr {[first $rs] + 0.5}] [col sp] 0.4
@@ -406,8 +421,9 @@ column [col dp] [list $dp3 [trk dp]]
 column [col dn] [list $dn3 [trk dn]]
 column [col sp] [list $sp3 $sp4 [trk sp]] 24.05
 column [col sn] [list $sn3 $sn4 [trk sn]] {22.9 48.3}
-column 27.0 [list $bos2 [trk bos]]
-column 27.8 [list $bod2 [trk bod]]
+# bo_s rises under CCA1 and bo_d as far inside CCB1, so each booster gate sees its own side's drain
+column 27.0 [list $bos8 [trk bos]]
+column 34.6 [list $bod8 [trk bod]]
 
 # common-gate gates through RG
 hwire metal3 35.5 29.0 [col cgs] 0.4
@@ -434,7 +450,7 @@ cap CCB2 27 27 1.5 1.8
 cap CCA2 27 27 33.1 1.8
 cap CS1 15 19.3 62.8 1.8
 cap CS2 15 19.3 62.8 25.8
-cap CD 12.6 12.6 64.0 50.3
+cap CD 12.25 12.25 64.0 50.65
 
 # top plate of TopMetal1 down to metal4 through a TopVia1 landing
 proc landing {x y} {
@@ -498,7 +514,9 @@ proc pin {name layer x y} {
     label $name c $layer
 }
 pin IN metal3 20.0 $in5
-pin VBN metal4 29.74 20.0
+pin VBN metal4 29.74 17.0
+pin VBT metal4 29.74 24.0
+pin VBC metal3 36.0 [gateside M8A1 bottom]
 pin VBB metal3 [expr {[first $rba1] + 1.0}] [rbtrk vbb]
 pin VDD metal3 20.0 [trk vdd]
 pin VSS metal1 0.4 30.0
@@ -508,7 +526,7 @@ pin DN metal3 68.0 $dn3
 # inner nets that the benches probe
 foreach {name layer x y} [list \
     in_d metal3 20.0 $ind5  sp metal3 40.0 $sp4  sn metal3 40.0 $sn4 \
-    ro_s metal3 50.0 [trk ros]  ro_d metal3 50.0 [trk rod]  bo_s metal3 30.0 [trk bos]  bo_d metal3 30.0 [trk bod] \
+    ro_s metal3 50.0 [trk ros]  ro_d metal3 50.0 [trk rod]  bo_s metal3 30.0 [trk bos]  bo_d metal3 30.0 [trk bod]  bc_s metal3 27.0 $bcs2  bc_d metal3 27.0 $bcd2 \
     cg_s metal3 50.0 35.5  cg_d metal3 50.0 34.6  bg_s metal3 50.0 [rbtrk bgs]  bg_d metal3 50.0 [rbtrk bgd]] {
     pin $name $layer $x $y
 }

@@ -1,7 +1,7 @@
 * patra top level
 
 .subckt patra IN OUTP OUTN VDD VSS
-xcore IN DP DN VBN VBB VDD VSS patra_core
+xcore IN DP DN VBN VBB VBT VBC VDD VSS patra_core
 xbuffer DP DN OUTP OUTN VBL VDD VSS patra_buffer
-xbias VBN VBL VBB VDD VSS patra_bias
+xbias VBN VBL VBB VBT VBC VDD VSS patra_bias
 .ends patra

@@ -9,6 +9,8 @@ C {devices/iopin.sym} -600 -530 0 0 {name=p2 lab=VSS}
 C {devices/opin.sym} -600 -500 0 0 {name=p3 lab=VBN}
 C {devices/opin.sym} -600 -470 0 0 {name=p4 lab=VBL}
 C {devices/opin.sym} -600 -440 0 0 {name=p5 lab=VBB}
+C {devices/opin.sym} -600 -410 0 0 {name=p6 lab=VBT}
+C {devices/opin.sym} -600 -380 0 0 {name=p7 lab=VBC}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=M4 l=2u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=l1 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 20 -430 0 1 {name=l2 sig_type=std_logic lab=VDD}
@@ -21,18 +23,18 @@ C {devices/lab_pin.sym} 240 -430 0 1 {name=l6 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 200 -400 0 0 {name=l7 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 240 -400 0 1 {name=l8 sig_type=std_logic lab=VDD}
 T {equal to m4, long l for the ratio} 160 -355 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 440 -400 0 0 {name=M5 l=2u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 460 -370 0 1 {name=l9 sig_type=std_logic lab=VBN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 -400 0 0 {name=M5 l=2u w=90u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 460 -370 0 1 {name=l9 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 460 -430 0 1 {name=l10 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 420 -400 0 0 {name=l11 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 460 -400 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {1.5 x m4, 30 ua to vbn} 380 -355 0 0 0.2 0.2 {}
+T {2.25 x m4, 45 ua to the vbn diodes} 380 -355 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 660 -400 0 0 {name=M6 l=2u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 680 -370 0 1 {name=l13 sig_type=std_logic lab=VBL}
+C {devices/lab_pin.sym} 680 -370 0 1 {name=l13 sig_type=std_logic lab=dl}
 C {devices/lab_pin.sym} 680 -430 0 1 {name=l14 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 640 -400 0 0 {name=l15 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 680 -400 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {1.5 x m4, 30 ua to vbl} 600 -355 0 0 0.2 0.2 {}
+T {1.5 x m4, 30 ua to the vbl diodes} 600 -355 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -250 0 0 {name=M10 l=0.5u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -280 0 1 {name=l17 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 20 -220 0 1 {name=l18 sig_type=std_logic lab=d2}
@@ -61,18 +63,18 @@ C {sg13g2_pr/rsil.sym} 20 60 0 0 {name=RREF w=0.5e-6 l=236e-6 model=rsil body=VS
 C {devices/lab_pin.sym} 20 30 0 1 {name=l33 sig_type=std_logic lab=rs}
 C {devices/lab_pin.sym} 20 90 0 1 {name=l34 sig_type=std_logic lab=VSS}
 T {3.2 k, 20 ua at tt, rsil like the loads} -40 105 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 -100 0 0 {name=M7 l=1.0u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 460 -130 0 1 {name=l35 sig_type=std_logic lab=VBN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 -100 0 0 {name=M7 l=1.0u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 460 -130 0 1 {name=l35 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 460 -70 0 1 {name=l36 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 420 -100 0 0 {name=l37 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 460 -100 0 1 {name=l38 sig_type=std_logic lab=VSS}
-T {30 ua diode, l of the sinks} 380 -55 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 -100 0 0 {name=M8 l=0.3u w=4.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 680 -130 0 1 {name=l39 sig_type=std_logic lab=VBL}
+T {1/8 of each sink m5, the same 10 um fingers} 380 -55 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 -100 0 0 {name=M8 l=0.5u w=4.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 680 -130 0 1 {name=l39 sig_type=std_logic lab=dl}
 C {devices/lab_pin.sym} 680 -70 0 1 {name=l40 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 640 -100 0 0 {name=l41 sig_type=std_logic lab=VBL}
 C {devices/lab_pin.sym} 680 -100 0 1 {name=l42 sig_type=std_logic lab=VSS}
-T {6.5 ua/um, l of boosters and followers} 600 -55 0 0 0.2 0.2 {}
+T {1/10 of each buffer sink, one 4.4 um finger} 600 -55 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 460 60 0 0 {name=C1 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 460 30 0 1 {name=l43 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 460 90 0 1 {name=l44 sig_type=std_logic lab=VSS}
@@ -99,19 +101,75 @@ C {devices/lab_pin.sym} 900 -220 0 1 {name=l56 sig_type=std_logic lab=vc}
 C {devices/lab_pin.sym} 860 -250 0 0 {name=l57 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 900 -250 0 1 {name=l58 sig_type=std_logic lab=VSS}
 T {feeds m9 and m1 while the bias is dead} 820 -205 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -400 0 0 {name=M14 l=2u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1120 -370 0 1 {name=l59 sig_type=std_logic lab=VBB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -400 0 0 {name=M14 l=2u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 -370 0 1 {name=l59 sig_type=std_logic lab=VBC}
 C {devices/lab_pin.sym} 1120 -430 0 1 {name=l60 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1080 -400 0 0 {name=l61 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 1120 -400 0 1 {name=l62 sig_type=std_logic lab=VDD}
-T {equal to m4, 20 ua to vbb} 1040 -355 0 0 0.2 0.2 {}
+T {1.5 x m4, 30 ua down the booster stack} 1040 -355 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -100 0 0 {name=M15 l=0.3u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -130 0 1 {name=l63 sig_type=std_logic lab=VBB}
 C {devices/lab_pin.sym} 1120 -70 0 1 {name=l64 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1080 -100 0 0 {name=l65 sig_type=std_logic lab=VBB}
 C {devices/lab_pin.sym} 1120 -100 0 1 {name=l66 sig_type=std_logic lab=VSS}
-T {2 ua/um, l and finger of the boosters} 1040 -55 0 0 0.2 0.2 {}
+T {1/6 of each booster m2, the same 5 um fingers} 1040 -55 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1120 60 0 0 {name=C3 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 30 0 1 {name=l67 sig_type=std_logic lab=VBB}
 C {devices/lab_pin.sym} 1120 90 0 1 {name=l68 sig_type=std_logic lab=VSS}
 T {0.6 pf decoupling} 1060 105 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 -250 0 0 {name=M16 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1340 -280 0 1 {name=l69 sig_type=std_logic lab=VBC}
+C {devices/lab_pin.sym} 1340 -220 0 1 {name=l70 sig_type=std_logic lab=VBB}
+C {devices/lab_pin.sym} 1300 -250 0 0 {name=l71 sig_type=std_logic lab=VBC}
+C {devices/lab_pin.sym} 1340 -250 0 1 {name=l72 sig_type=std_logic lab=VSS}
+T {1/6 of each cascode m8, so m15 sits at the vds of m2} 1260 -205 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1540 -250 0 0 {name=RN w=0.5e-6 l=14e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1540 -280 0 1 {name=l73 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 1540 -220 0 1 {name=l74 sig_type=std_logic lab=VBN}
+T {about 40 kohm, lifts the drain of m7 by 0.12 v toward the sinks} 1480 -205 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 -100 0 0 {name=M17 l=1.0u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1560 -130 0 1 {name=l75 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 1560 -70 0 1 {name=l76 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1520 -100 0 0 {name=l77 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 1560 -100 0 1 {name=l78 sig_type=std_logic lab=VSS}
+T {shift current for rn} 1480 -55 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -400 0 0 {name=M21 l=2u w=90u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1780 -370 0 1 {name=l79 sig_type=std_logic lab=dt}
+C {devices/lab_pin.sym} 1780 -430 0 1 {name=l80 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1740 -400 0 0 {name=l81 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 1780 -400 0 1 {name=l82 sig_type=std_logic lab=VDD}
+T {2.25 x m4, 45 ua to the vbt diodes} 1700 -355 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 -100 0 0 {name=M18 l=1.0u w=18.75u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1780 -130 0 1 {name=l83 sig_type=std_logic lab=dt}
+C {devices/lab_pin.sym} 1780 -70 0 1 {name=l84 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1740 -100 0 0 {name=l85 sig_type=std_logic lab=VBT}
+C {devices/lab_pin.sym} 1780 -100 0 1 {name=l86 sig_type=std_logic lab=VSS}
+T {1/8 of each tail m4, the same 9.375 um fingers} 1700 -55 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1980 -250 0 0 {name=RT w=0.5e-6 l=24e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1980 -280 0 1 {name=l87 sig_type=std_logic lab=dt}
+C {devices/lab_pin.sym} 1980 -220 0 1 {name=l88 sig_type=std_logic lab=VBT}
+T {about 65 kohm, lifts the drain of m18 by 0.21 v toward the tails} 1920 -205 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 -100 0 0 {name=M19 l=1.0u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2000 -130 0 1 {name=l89 sig_type=std_logic lab=VBT}
+C {devices/lab_pin.sym} 2000 -70 0 1 {name=l90 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1960 -100 0 0 {name=l91 sig_type=std_logic lab=VBT}
+C {devices/lab_pin.sym} 2000 -100 0 1 {name=l92 sig_type=std_logic lab=VSS}
+T {shift current for rt} 1920 -55 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2200 -250 0 0 {name=RL w=0.5e-6 l=20e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2200 -280 0 1 {name=l93 sig_type=std_logic lab=dl}
+C {devices/lab_pin.sym} 2200 -220 0 1 {name=l94 sig_type=std_logic lab=VBL}
+T {about 55 kohm, lifts the drain of m8 by 0.15 v toward the outputs} 2140 -205 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -100 0 0 {name=M20 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2220 -130 0 1 {name=l95 sig_type=std_logic lab=VBL}
+C {devices/lab_pin.sym} 2220 -70 0 1 {name=l96 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2180 -100 0 0 {name=l97 sig_type=std_logic lab=VBL}
+C {devices/lab_pin.sym} 2220 -100 0 1 {name=l98 sig_type=std_logic lab=VSS}
+T {shift current for rl} 2140 -55 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1760 60 0 0 {name=C4 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1760 30 0 1 {name=l99 sig_type=std_logic lab=VBT}
+C {devices/lab_pin.sym} 1760 90 0 1 {name=l100 sig_type=std_logic lab=VSS}
+T {0.6 pf decoupling} 1700 105 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1320 60 0 0 {name=C5 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 30 0 1 {name=l101 sig_type=std_logic lab=VBC}
+C {devices/lab_pin.sym} 1320 90 0 1 {name=l102 sig_type=std_logic lab=VSS}
+T {0.6 pf decoupling} 1260 105 0 0 0.2 0.2 {}

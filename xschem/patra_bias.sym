@@ -20,6 +20,12 @@ T {VBL} 55 -26 0 1 0.2 0.2 {}
 B 5 77.5 -2.5 82.5 2.5 {name=VBB dir=out}
 L 4 60 0 80 0 {}
 T {VBB} 55 -6 0 1 0.2 0.2 {}
+B 5 77.5 17.5 82.5 22.5 {name=VBT dir=out}
+L 4 60 20 80 20 {}
+T {VBT} 55 14 0 1 0.2 0.2 {}
+B 5 77.5 37.5 82.5 42.5 {name=VBC dir=out}
+L 4 60 40 80 40 {}
+T {VBC} 55 34 0 1 0.2 0.2 {}
 B 5 -2.5 -82.5 2.5 -77.5 {name=VDD dir=inout}
 L 4 0 -80 0 -60 {}
 T {VDD} 5 -58 0 0 0.2 0.2 {}

@@ -19,8 +19,8 @@ C {lab_pin.sym} 20 -130 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=DP}
 C {lab_pin.sym} 20 -70 0 0 {name=l3 lab=OUTP}
 C {lab_pin.sym} 20 -100 0 0 {name=l4 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M7A l=0.3u w=44u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {0.35 mA from VBL, same L as its diode} 40 120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M7A l=0.5u w=44u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {10 x m8 on vbl, 0.38 ma} 40 120 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 70 0 0 {name=l5 lab=OUTP}
 C {lab_pin.sym} -20 100 0 0 {name=l6 lab=VBL}
 C {lab_pin.sym} 20 130 0 0 {name=l7 lab=VSS}
@@ -30,7 +30,7 @@ C {lab_pin.sym} 320 -130 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} 280 -100 0 0 {name=l10 lab=DN}
 C {lab_pin.sym} 320 -70 0 0 {name=l11 lab=OUTN}
 C {lab_pin.sym} 320 -100 0 0 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=M7B l=0.3u w=44u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=M7B l=0.5u w=44u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 70 0 0 {name=l13 lab=OUTN}
 C {lab_pin.sym} 280 100 0 0 {name=l14 lab=VBL}
 C {lab_pin.sym} 320 130 0 0 {name=l15 lab=VSS}

@@ -14,6 +14,8 @@ C {ipin.sym} -600 -440 0 0 {name=p4 lab=VBN}
 C {iopin.sym} -600 -400 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -600 -380 0 0 {name=p7 lab=VSS}
 C {ipin.sym} -600 -360 0 0 {name=p8 lab=VBB}
+C {ipin.sym} -600 -340 0 0 {name=p9 lab=VBT}
+C {ipin.sym} -600 -320 0 0 {name=p10 lab=VBC}
 C {sg13g2_pr/rsil.sym} 0 -400 0 0 {name=R2A w=1e-6 l=150e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 T {1.05 kohm, 0.21 v drop, loop gain near 2.4} 20 -420 0 0 0.15 0.15 {}
 C {lab_pin.sym} 0 -430 0 0 {name=l1 lab=VDD}
@@ -23,8 +25,8 @@ T {30 ohm, loop injection point} 20 -270 0 0 0.15 0.15 {}
 C {lab_pin.sym} 0 -280 0 0 {name=l3 lab=bo_s}
 C {lab_pin.sym} 0 -220 0 0 {name=l4 lab=cg_s}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=M2A l=0.3u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {0.2 ma from vbb, gm/id near 17, l and finger of its diode} 40 -80 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 -130 0 0 {name=l5 lab=bo_s}
+T {6 x m15, 0.18 ma, cascoded so that its vds is that of m15} 40 -80 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 -130 0 0 {name=l5 lab=bc_s}
 C {lab_pin.sym} -20 -100 0 0 {name=l6 lab=bg_s}
 C {lab_pin.sym} 20 -70 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 -100 0 0 {name=l8 lab=VSS}
@@ -47,7 +49,7 @@ C {lab_pin.sym} 180 -100 0 0 {name=l16 lab=cg_s}
 C {lab_pin.sym} 220 -70 0 0 {name=l17 lab=IN}
 C {lab_pin.sym} 220 -100 0 0 {name=l18 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=M5A l=1.0u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {160 um2 and long, its mismatch dominates the offset} 240 120 0 0 0.15 0.15 {}
+T {8 x m7 on vbn, 160 um2 and long, its mismatch dominates the offset} 240 120 0 0 0.15 0.15 {}
 C {lab_pin.sym} 220 70 0 0 {name=l19 lab=IN}
 C {lab_pin.sym} 180 100 0 0 {name=l20 lab=VBN}
 C {lab_pin.sym} 220 130 0 0 {name=l21 lab=VSS}
@@ -59,7 +61,7 @@ C {sg13g2_pr/rsil.sym} 800 -250 0 0 {name=RGB w=2e-6 l=7.3e-6 model=rsil body=VS
 C {lab_pin.sym} 800 -280 0 0 {name=l25 lab=bo_d}
 C {lab_pin.sym} 800 -220 0 0 {name=l26 lab=cg_d}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -100 0 0 {name=M2B l=0.3u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -130 0 0 {name=l27 lab=bo_d}
+C {lab_pin.sym} 820 -130 0 0 {name=l27 lab=bc_d}
 C {lab_pin.sym} 780 -100 0 0 {name=l28 lab=bg_d}
 C {lab_pin.sym} 820 -70 0 0 {name=l29 lab=VSS}
 C {lab_pin.sym} 820 -100 0 0 {name=l30 lab=VSS}
@@ -82,8 +84,8 @@ C {lab_pin.sym} 1020 70 0 0 {name=l41 lab=in_d}
 C {lab_pin.sym} 980 100 0 0 {name=l42 lab=VBN}
 C {lab_pin.sym} 1020 130 0 0 {name=l43 lab=VSS}
 C {lab_pin.sym} 1020 100 0 0 {name=l44 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 800 100 0 0 {name=CD model=cap_cmim w=12.6e-6 l=12.6e-6 m=1 spiceprefix=X}
-T {0.24 pF, equal to the photodiode} 680 160 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 800 100 0 0 {name=CD model=cap_cmim w=12.25e-6 l=12.25e-6 m=1 spiceprefix=X}
+T {0.225 pF, the photodiode less the excess wiring of the drawn in_d} 680 160 0 0 0.15 0.15 {}
 C {lab_pin.sym} 800 70 0 0 {name=l45 lab=in_d}
 C {lab_pin.sym} 800 130 0 0 {name=l46 lab=VSS}
 C {sg13g2_pr/rsil.sym} 1200 -400 0 0 {name=R3A w=1e-6 l=99e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
@@ -105,14 +107,14 @@ C {lab_pin.sym} 1580 -100 0 0 {name=l56 lab=ro_d}
 C {lab_pin.sym} 1620 -70 0 0 {name=l57 lab=sn}
 C {lab_pin.sym} 1620 -100 0 0 {name=l58 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=M4A l=1.0u w=150u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {0.33 mA tail, l of the vbn diode} 1240 120 0 0 0.15 0.15 {}
+T {8 x m18 on vbt, 0.35 ma} 1240 120 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 70 0 0 {name=l59 lab=sp}
-C {lab_pin.sym} 1180 100 0 0 {name=l60 lab=VBN}
+C {lab_pin.sym} 1180 100 0 0 {name=l60 lab=VBT}
 C {lab_pin.sym} 1220 130 0 0 {name=l61 lab=VSS}
 C {lab_pin.sym} 1220 100 0 0 {name=l62 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 100 0 0 {name=M4B l=1.0u w=150u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 70 0 0 {name=l63 lab=sn}
-C {lab_pin.sym} 1580 100 0 0 {name=l64 lab=VBN}
+C {lab_pin.sym} 1580 100 0 0 {name=l64 lab=VBT}
 C {lab_pin.sym} 1620 130 0 0 {name=l65 lab=VSS}
 C {lab_pin.sym} 1620 100 0 0 {name=l66 lab=VSS}
 C {sg13g2_pr/rsil.sym} 1400 -100 1 0 {name=RS w=1e-6 l=46e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
@@ -132,3 +134,14 @@ C {lab_pin.sym} -120 -70 0 0 {name=l74 lab=bg_s}
 C {sg13g2_pr/cap_cmim.sym} 680 -100 0 0 {name=CCB2 model=cap_cmim w=27e-6 l=27e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 680 -130 0 0 {name=l75 lab=in_d}
 C {lab_pin.sym} 680 -70 0 0 {name=l76 lab=bg_d}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -180 0 0 {name=M8A l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {6 x m16, holds the drain of m2a at vbb} 140 -160 0 0 0.15 0.15 {}
+C {lab_pin.sym} 120 -210 0 0 {name=l77 lab=bo_s}
+C {lab_pin.sym} 80 -180 0 0 {name=l78 lab=VBC}
+C {lab_pin.sym} 120 -150 0 0 {name=l79 lab=bc_s}
+C {lab_pin.sym} 120 -180 0 0 {name=l80 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -180 0 0 {name=M8B l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -210 0 0 {name=l81 lab=bo_d}
+C {lab_pin.sym} 880 -180 0 0 {name=l82 lab=VBC}
+C {lab_pin.sym} 920 -150 0 0 {name=l83 lab=bc_d}
+C {lab_pin.sym} 920 -180 0 0 {name=l84 lab=VSS}

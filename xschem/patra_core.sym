@@ -26,6 +26,12 @@ T {VBN} -55 -46 0 0 0.2 0.2 {}
 B 5 -82.5 -22.5 -77.5 -17.5 {name=VBB dir=in}
 L 4 -80 -20 -60 -20 {}
 T {VBB} -55 -26 0 0 0.2 0.2 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=VBT dir=in}
+L 4 -80 0 -60 0 {}
+T {VBT} -55 -6 0 0 0.2 0.2 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=VBC dir=in}
+L 4 -80 20 -60 20 {}
+T {VBC} -55 14 0 0 0.2 0.2 {}
 B 5 -2.5 -102.5 2.5 -97.5 {name=VDD dir=inout}
 L 4 0 -100 0 -80 {}
 T {VDD} 5 -78 0 0 0.2 0.2 {}

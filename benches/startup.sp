@@ -17,19 +17,35 @@ xloads outp outn 0 loads
 set num_threads=1
 set iref_nom = 20e-6
 set vbn_nom = 0.318
-save v(vdd) i(vdd) v(xdut.vbn) @n.xdut.xbias.xm1.nsg13_lv_nmos[ids]
+save v(vdd) i(vdd) v(xdut.vbn) v(xdut.xcore.bg_s) v(xdut.xcore.bg_d) @n.xdut.xbias.xm1.nsg13_lv_nmos[ids]
 
 * operating point and bias check
 op
+
+* a failed let keeps the value before it, so -1 marks a missing vector
+let iref = -1
+let vbn = -1
+let gate_s = -1
+let gate_d = -1
 let iref = @n.xdut.xbias.xm1.nsg13_lv_nmos[ids]
+let vbn = v(xdut.vbn)
+let gate_s = v(xdut.xcore.bg_s)
+let gate_d = v(xdut.xcore.bg_d)
+if (iref = -1) | (vbn = -1) | (gate_s = -1) | (gate_d = -1)
+  echo "Error: the operating point lacks the reference current, vbn or a booster gate (xdut.xcore.bg_s, xdut.xcore.bg_d)"
+  quit 1
+end
+
 if iref < 10e-6
   echo "Error: bias reference current $&iref A is under half its nominal value"
   quit 1
 end
-let vbn = v(xdut.vbn)
 set iref_op = "$&iref"
 set vbn_op = "$&vbn"
 echo "operating point: iref $iref_op A, vbn $vbn_op V"
+set gate_s_op = "$&gate_s"
+set gate_d_op = "$&gate_d"
+echo "operating point: booster gates $gate_s_op V (signal), $gate_d_op V (dummy)"
 
 foreach ramp 10e-9 10e-6
   alterparam ramp=$ramp
@@ -44,8 +60,10 @@ foreach ramp 10e-9 10e-6
   * waveforms of the ramp
   let iref = @n.xdut.xbias.xm1.nsg13_lv_nmos[ids]
   set rawfile = startup_fast.raw
+  set ready_name = ready_fast_ns
   if $ramp gt 1e-6
     set rawfile = startup_slow.raw
+    set ready_name = ready_slow_ns
   end
   write $rawfile time v(vdd) v(xdut.vbn) iref
 
@@ -77,6 +95,44 @@ foreach ramp 10e-9 10e-6
   let idd_ma = -i(vdd)[last]*1e3
   echo "settle_ns = $&settle_ns"
   echo "idd_ma = $&idd_ma"
+
+  * ready run
+  * A second run lasts 30 us beyond the ramp, because the booster gates recharge
+  * through RB into CC for several us. Its step of 20 ns (100 ns on the slow ramp)
+  * is fine against that recovery and keeps a corner under a minute.
+  reset
+  save v(vdd) v(xdut.xcore.bg_s) v(xdut.xcore.bg_d) @n.xdut.xbias.xm1.nsg13_lv_nmos[ids]
+  let step = 20e-9 + $ramp/125
+  let stop = $ramp + 30e-6
+  tran $&step $&stop uic
+
+  * errors in units of their bands, and the largest of them as (a + b + |a - b|)/2
+  let iref = @n.xdut.xbias.xm1.nsg13_lv_nmos[ids]
+  let error_iref = abs(iref/$iref_op - 1)/0.05
+  let error_s = abs(v(xdut.xcore.bg_s) - $gate_s_op)/5e-3
+  let error_d = abs(v(xdut.xcore.bg_d) - $gate_d_op)/5e-3
+  let worst = (error_s + error_d + abs(error_s - error_d))/2
+  let worst = (worst + error_iref + abs(worst - error_iref))/2
+
+  * ready once all three stay within their bands
+  let last = length(time) - 1
+  let v95 = 0.95*v(vdd)[last]
+  meas tran t95 when v(vdd)=v95 rise=1
+  if worst[last] > 1
+    let iref_end = iref[last]
+    let gate_s_end = v(xdut.xcore.bg_s)[last]
+    let gate_d_end = v(xdut.xcore.bg_d)[last]
+    echo "not ready by the end of the run after the $ramp s ramp: iref $&iref_end A against $iref_op A, booster gates $&gate_s_end V and $&gate_d_end V against $gate_s_op V and $gate_d_op V"
+    let ready_ns = (time[last] - t95)*1e9
+  else
+    let outside = time*(worst gt 1)
+    let ready_ns = 0
+    if vecmax(outside) > t95
+      meas tran t_ready when worst=1 fall=last
+      let ready_ns = (t_ready - t95)*1e9
+    end
+  end
+  echo "$ready_name = $&ready_ns"
 end
 .endc
 .end

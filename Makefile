@@ -72,10 +72,18 @@ build/bench/prbs7.inc: measure/prbs.py | $(VENV_STAMP)
 	mkdir -p build/bench
 	$(PYTHON) -m measure.prbs --out $@
 
+# signoff passes a deck whose model card ngspice only warned about, so its logs are searched here
+NGSPICE_WARNINGS := Model issue|unrecognized parameter
+
 signoff: netlists stimulus model layout $(VENV_STAMP)
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
+		logs=build/signoff/$$(basename $$config .toml); \
+		test -d $$logs || { echo "signoff left no logs in $$logs"; exit 1; }; \
+		if grep -rEl --include='*.log' "$(NGSPICE_WARNINGS)" $$logs; then \
+			echo "ngspice warned of a model card in the runs above"; exit 1; \
+		fi; \
 	done
 
 test: $(VENV_STAMP)

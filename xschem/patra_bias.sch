@@ -117,12 +117,12 @@ C {sg13g2_pr/cap_cmim.sym} 1120 60 0 0 {name=C3 model=cap_cmim w=20e-6 l=20e-6 m
 C {devices/lab_pin.sym} 1120 30 0 1 {name=l67 sig_type=std_logic lab=VBB}
 C {devices/lab_pin.sym} 1120 90 0 1 {name=l68 sig_type=std_logic lab=VSS}
 T {0.6 pf decoupling} 1060 105 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1320 -250 0 0 {name=M16 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 -250 0 0 {name=M16 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1340 -280 0 1 {name=l69 sig_type=std_logic lab=VBC}
 C {devices/lab_pin.sym} 1340 -220 0 1 {name=l70 sig_type=std_logic lab=VBB}
 C {devices/lab_pin.sym} 1300 -250 0 0 {name=l71 sig_type=std_logic lab=VBC}
 C {devices/lab_pin.sym} 1340 -250 0 1 {name=l72 sig_type=std_logic lab=VSS}
-T {1/6 of each cascode m8, so m15 sits at the vds of m2} 1260 -205 0 0 0.2 0.2 {}
+T {half the density of m8, 30 mv off m2's vds for 30 mv more on m14 when slow and cold} 1260 -205 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1540 -250 0 0 {name=RN w=0.5e-6 l=14e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1540 -280 0 1 {name=l73 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 1540 -220 0 1 {name=l74 sig_type=std_logic lab=VBN}

@@ -1,25 +1,32 @@
 Long PRBS7 records
 ==================
 
-The eye bench runs two PRBS7 periods on the transistor circuit, which is all that CI can afford. Long records run on the behavioural model instead (doc/model.rst), fitted at the same corner, with the input noise of the transistor circuit added as a seeded random current. ``make long-prbs`` makes one record at each of the five corners and reports its eye opening and a Q-factor estimate of the bit error ratio. It is not part of CI.
+The eye bench runs two PRBS7 periods on the transistor circuit, which is all that CI can afford. Long records run on the behavioural model instead (doc/model.rst), fitted at the same corner, with the input noise of the transistor circuit added as a seeded random current. ``make long-prbs`` makes two records at each of the five corners, one on a quiet supply and one with the eye bench's supply ripple on the model's VDD, and reports the eye opening and a Q-factor estimate of the bit error ratio of each. It is not part of CI.
 
 Records
 -------
 
-For each corner the flow runs the model bench (``signoff sim signoff/patra.toml model --corner CORNER --out build/long_prbs/CORNER/fit``) and reads the fitted card patra_fitted.inc and the transistor circuit's input-referred noise (in_rms_ua of fit.json) from its run folder. measure/long_prbs.py then writes the deck build/long_prbs/CORNER/long_prbs.sp, in which the model drives the 50 fF loads from the corner's supply (1.2 V at tt, 1.14 V at the slow corners, 1.26 V at the fast ones) with the photodiode (0.24 pF) on IN.
+For each corner the flow runs the model bench (``signoff sim signoff/patra.toml model --corner CORNER --out build/long_prbs/CORNER/fit``) and reads the fitted card patra_fitted.inc and the transistor circuit's input-referred noise (in_rms_ua of fit.json) from its run folder. measure/long_prbs.py then writes the deck build/long_prbs/CORNER/long_prbs.sp, in which the model drives the 50 fF loads from the corner's supply (1.2 V at tt, 1.14 V at the slow corners, 1.26 V at the fast ones) with the photodiode (0.24 pF) on IN, and long_prbs_ripple.sp, the same deck with the rail of ripple.inc in place of the quiet supply.
 
 The photocurrent is the PRBS7 pattern of the eye bench (5 to 45 uA at 1.25 Gb/s with 100 ps edges). Its PWL holds the 25 settling bits (20 ns) and one period, and ngspice repeats the period with ``r=``, so every record is 2,000 periods (254,000 measured bits) from a deck of a few kilobytes. ngspice 45 accepts ``r=`` only on a voltage source, so the PWL is a voltage that drives a 1 S transconductance from IN to ground. A test runs the repeated source over three periods and finds it within 1 pA of the PWL of the whole pattern at every point, the period boundaries included.
 
 The transient uses ``method=gear`` and ``reltol=1e-4`` on one thread, runs 4 unit intervals past the last bit and saves v(outp) and v(outn) alone, interpolated onto a 25 ps grid (1/32 UI).
+
+Supply ripple
+-------------
+
+The second record of each corner puts the rail of the eye bench on the model's VDD. The flow simulates the eye bench's logic (benches/logic.sp) on its rail (benches/supply.sp, 3.5 ohm and 90 pF) alone, with the kit's standard cells and the corner header that the model bench was given (header.spice of its run folder), for four clock periods of 3.2 ns in steps of 10 ps. One clock period of the rail is taken from the third period, on a 25 ps grid, and fails unless it lies within 2 % of its swing of the period before. The clock period is read from the logic's pulse source. The period is written as a PWL voltage source, repeated with ``r=0``, that replaces the record's quiet supply. It is played with a delay of 6.25 ps and sampled as much later, so the record sees the rail itself, while its points stay a quarter step clear of the noise's and the photocurrent's breakpoints. The clock starts at time 0 in both decks, so the ripple keeps the eye bench's phase to the data.
+
+The ripple deck leaves out the core's own supply current (about 2.6 mA, or 9 mV of drop across 3.5 ohm), which moves only the common mode of the model. The model's supply coupling matches the transistors' magnitude and not its phase (doc/model.rst), so the ripple record shows the size of the coupled ripple rather than its exact timing against the data.
 
 Noise
 -----
 
 ngspice's devices, the model's white_noise sources included, are silent in a transient. The input noise in the records is therefore an estimate from .noise. The model bench integrates the transistor circuit's input-referred noise from 1 MHz to 1 GHz, and the records carry a white current of the same total over that band, whose one-sided density is in_rms / sqrt(1 GHz - 1 MHz) (15.95 pA/sqrt(Hz) at tt for 0.504 uA). Above 1 GHz the density stays white, where the transistor circuit's input-referred density rises with its voltage noise across the input capacitance, so the estimate is low there.
 
-The current is a trrandom source across the photodiode: Gaussian values, each held for 25 ps, with seed 1 set by ``setseed`` before the transient. A value of standard deviation sigma held for a step T has the one-sided density 2 sigma^2 T sinc^2(f T), so sigma is the density divided by sqrt(2 T), and the density is 0.2 % low at 1 GHz. As with the photocurrent, the trrandom voltage drives a 1 S transconductance, because ngspice 45's current source never starts a delayed trrandom and steps only on exact breakpoints. The steps are delayed by half a step, which keeps their breakpoints clear of the PWL's.
+Both the report and the summary state that the noise is such an estimate. The current is a trrandom source across the photodiode: Gaussian values, each held for 25 ps, with seed 1 set by ``setseed`` before the transient. A value of standard deviation sigma held for a step T has the one-sided density 2 sigma^2 T sinc^2(f T), so sigma is the density divided by sqrt(2 T), and the density is 0.2 % low at 1 GHz. As with the photocurrent, the trrandom voltage drives a 1 S transconductance, because ngspice 45's current source never starts a delayed trrandom and steps only on exact breakpoints. The steps are delayed by half a step, which keeps their breakpoints clear of the PWL's.
 
-Before each record the flow runs the noise source alone into 1 ohm for 8 us and fails unless its density over 1 MHz to 1 GHz lies within 5 % of the target. The tests run the same source and find the density within 0.1 % and the integral over the band at 0.551 uA for 0.55 uA. The same seed gives identical records, and another seed gives different ones.
+Before the records the flow runs the noise source alone into 1 ohm for 8 us and fails unless its density over 1 MHz to 1 GHz lies within 5 % of the target. The tests run the same source and find the density within 0.1 % and the integral over the band at 0.551 uA for 0.55 uA. The same seed gives identical records, and another seed gives different ones. A test also runs the record's own deck, as written by the flow, with the photocurrent held at 25 uA and a card of known sections, and finds the standard deviation of the differential output within 12 % of the input noise's density taken through the card's transimpedance and the sinc^2 of the held values (it gave 1.005 times), and the mean within 2 % of 25 uA times the card's transimpedance at low frequency. Every ngspice run of the flow and of its tests fails on an error, an abort, or a "Model issue" or "unrecognized parameter" line.
 
 Measurement
 -----------
@@ -30,10 +37,26 @@ measure/long_eye.py samples the differential output of every bit after the settl
 
 The standard deviations hold the intersymbol interference as well as the noise, and both are taken as Gaussian. The estimate is printed from its logarithm, because it falls far below what a double can hold. Below about 1e-12 it only says that the eye has margin, since neither the Gaussian tails nor the white estimate of the noise is known that far out.
 
+Report
+------
+
+Each corner's build/long_prbs/CORNER/report.txt holds the noise statement, the noise figures and the noise check, then for the quiet record the eye opening (eye_mv), the sampling phase, the threshold, the level statistics, Q and the bit error ratio estimate, then the rail's peak-to-peak ripple (ripple_mv) and the same figures of the ripple record with the prefix ripple\_, and the CPU time of all three ngspice runs. build/long_prbs/summary.txt begins with the noise statement and tabulates periods, eye_mv, q, ber, ripple_mv, ripple_eye_mv, ripple_q, ripple_ber, noise_density_pa and cpu_s for every corner.
+
+A short run at tt, ``python3 -m measure.long_prbs run --corner tt --fit FIT --folder FOLDER --periods 300`` with FIT the run folder of ``signoff sim signoff/patra.toml model --corner tt --samples 0 -j 1`` on the working tree at commit bb754c3 with the files of this page and of doc/model.rst in place, gave:
+
+============ ============= ========= ======== ===================
+Record       Eye opening   Phase     Q        BER estimate
+============ ============= ========= ======== ===================
+quiet        34.83 mV      0.766 UI  11.85    1.1e-32
+ripple       34.79 mV      1.063 UI  21.03    1.9e-98
+============ ============= ========= ======== ===================
+
+The rail's ripple was 64.18 mV peak to peak, the noise density 16.07 pA/sqrt(Hz) (0.508 uA), the noise check 1.0009, and the three runs took 165 s of CPU time. The ripple costs 0.04 mV of eye, because the model's differential supply gain at tt peaks at -32 dB near 2.1 GHz. The two records are sampled at different phases, since each is sampled where its eye is widest, and the quiet record's level spread there is 1.81 mV against 0.97 mV, which is why its Q is the lower.
+
 Results
 -------
 
-All figures come from the behavioural model with the input noise estimated from .noise, made by ``make long-prbs`` on a clean clone of commit 8d1176b. The specification's 15 mV eye limit binds the transistor circuit, not these records.
+The figures below were made before the ripple record was added, by ``make long-prbs`` on a clean clone of commit 8d1176b, and come from the behavioural model with the input noise estimated from .noise. The specification's 15 mV eye limit binds the transistor circuit, not these records.
 
 .. list-table::
    :header-rows: 1
@@ -81,7 +104,7 @@ All figures come from the behavioural model with the input noise estimated from 
      - 17.41 pA/sqrt(Hz)
      - 335 s
 
-Each corner's build/long_prbs/CORNER/report.txt also holds the sampling phase, the threshold, the level statistics and the noise check, and build/long_prbs/summary.txt collects the table. The noise check gave 1.0009 times the target at every corner, the same figure because only the scale of the seeded sequence changes. The records run three at a time, and the whole target took 12 minutes (1,375 s of user and 385 s of system CPU time).
+The noise check gave 1.0009 times the target at every corner, the same figure because only the scale of the seeded sequence changes. The records run three at a time, and the whole target took 12 minutes (1,375 s of user and 385 s of system CPU time).
 
 Failed runs
 -----------

@@ -8,47 +8,82 @@ Equations
 
 Each section is an internal node written in current form with a 1 ohm conductance, so the node's voltage is the section's output. OpenVAF is continuous-time only, so the model uses ``ddt`` and no event or delay function.
 
-The input is the RGC's common gate, whose gate the booster drives with the input voltage amplified by A(s) = A0 / (1 + s/wb). The current into the common gate is therefore gm1 (1 + A(s)) (V(in) - Vin0), where gm1 (1 + A0) = 1 / Rin. Below the booster's pole the input resistance is Rin, and above it the resistance rises towards 1/gm1 = Rin (1 + A0), which gives the input impedance its inductive rise near 1 GHz. The input capacitance Cin shunts the input beside the photodiode.
+The input is the RGC's common gate M1, whose gate the booster drives with the input voltage amplified by
 
-The signal current I flows through R1, and the rest of the chain is
+    A(s) = A0 / ((1 + s/wb)(1 + s/wc))
 
-    V(out) = I R1 / (1 + s/w_ro) * (-Ap) (1 + s/w_z) / ((1 + s/w_p)(1 + s/w_o)(1 + s/w_h)) * Ab / (1 + s/w_b)
+where wb is the pole of the booster's output (bo_s, loaded by R2, RG and M1's gate) and wc the pole of the cascode node between M2 and its cascode M8 (bc_s, 1/gm8 against the capacitance of M2's drain and M8's source). Both lie inside the booster loop. The channel current into the common gate is gm1 (1 + A(s)) (V(in) - Vin0), where gm1 (1 + A0) = 1/Rin, and M1's gate-source capacitance Cgs sees the same loop voltage, so the input admittance is
 
-where w_ro is the RGC output pole, w_z and w_p the degeneration zero and pole, w_o the pair's output pole, w_h one higher pole that lumps the pair's remaining parasitics, and w_b the buffer's pole. The supply adds k (1 + s/w_sz) / (1 + s/w_sp) times the ripple on VDD to the differential output, and each output sits at the common-mode voltage plus a common-mode supply gain times the ripple.
+    Y(s) = (gm1 + s Cgs)(1 + A(s)) + s Cin
 
-The noise is referred to the input as a white current i_n across the input and a white voltage e_n in series with the common gate's source. Against the photodiode's capacitance Cpd, the input-referred density is sqrt(i_n^2 + (e_n w (Cpd + Cin))^2).
+Below the booster's poles the input resistance is Rin, and above them it rises towards 1/gm1 = Rin (1 + A0), which gives the input impedance its inductive rise near 1 GHz. The second pole turns that rise into the resonance of the input and the RGC output between 1.5 and 2.5 GHz. Cin shunts the input beside the photodiode.
+
+The channel current flows into R1, together with a feedthrough current s Cf (V(in) - Vin0) through the capacitance between the input and the RGC output, so the RGC output per current into IN is
+
+    V(ro) / I = R1 (gm1 (1 + A(s)) + s Cf) / Y(s) / (1 + s/w_ro)
+
+with w_ro the RGC output pole. Cf is what flattens the RGC response above 5 GHz. The rest of the chain is
+
+    V(out) = V(ro) * (-Ap) (1 + s/w_z) / ((1 + s/w_p)(1 + s/w_o)(1 + s/w_h)) * Ab (1 + s/w_bz) / (1 + s/w_bp)
+
+where w_z and w_p are the degeneration zero and pole, w_o the pair's output pole, w_h one higher pole that lumps the pair's remaining parasitics, and the buffer is a source follower with the zero of its gate-source capacitance (w_bz) above the pole of its load (w_bp). Each output sits at the common-mode voltage plus a common-mode supply gain times the ripple on VDD.
+
+The supply adds H(s) times the ripple to the differential output. Without mismatch this gain is the difference between the two halves' supply gains, which share their poles and differ in their input networks (the photodiode on IN, CD on in_d). The zeros of H(s) therefore lie where the two halves cancel. Swept from 1 kHz, the transistor circuit's differential supply gain rises from zero at DC, resonates near 0.1 MHz, falls into a notch near 1 MHz and rises again at 20 dB per decade. At tt the halves cross again near 0.95 GHz, which leaves a sharp notch between peaks at 0.6 and 2.1 GHz, while at the other corners the gain rises to a single peak between 1.3 and 2 GHz. With Q2(s; w, Q) = 1 + s/(Q w) + (s/w)^2, the model carries
+
+    H(s) = k (s/w_l) / Q2(s; w_l, Q_l) * Q2(s; w_n, Q_n) Q2(s; w_un, Q_un) / (Q2(s; w_u, Q_u) Q2(s; w_h, Q_h) (1 + s/w_t))
+
+with the low resonance w_l, the low notch w_n, the upper pair of zeros w_un, two upper resonances w_u and w_h and one real pole w_t, which falls at 40 dB per decade above the resonances. An upper pair of zeros with Q_un over 0.5 is the notch where the halves cross, and one with Q_un under 0.5 is two real zeros, so the same form covers both cases. The two pairs of zeros are interchangeable, as are the two upper resonances, and each is named in rising order of frequency. Each resonance is a pair of internal nodes, y' = w z and z' = w (u - y - z/Q), so that z is the band-pass output and each pair of zeros is taken from the states of the resonance below it without a second derivative.
+
+The noise is referred to the input as a white current i_n across the input and a white voltage e_n in series with the common gate's source. Against the photodiode's capacitance Cpd, the input-referred density is sqrt(i_n^2 + (e_n w (Cpd + Cin))^2). Cgs and Cf are on the far side of e_n and do not enter it.
 
 Parameters
 ----------
 
-The values are those fitted at tt by ``signoff sim signoff/patra.toml model --corner tt`` at commit 0e64f04.
+The values are those fitted at tt by ``signoff sim signoff/patra.toml model --corner tt --samples 0 -j 1`` on the working tree at commit bb754c3 (the circuit of 09a2c50 with the VBC diode widened), with the model files of this page in place.
 
 =========================== ======================================================== ==========
 Parameter                   Meaning                                                  tt
 =========================== ======================================================== ==========
-input_voltage               DC voltage of IN                                         0.412 V
-input_resistance            input resistance below the booster pole, 1/(gm1 (1+A0))  67.0 ohm
-booster_gain                booster loop gain A0                                     2.48
-booster_pole_hz             booster pole wb                                          1.07 GHz
-input_capacitance           input capacitance beside the photodiode                  0.336 pF
-rgc_transresistance         R1 as seen at ro_s less ro_d                             716 ohm
-rgc_pole_hz                 RGC output pole                                          0.766 GHz
-pair_gain                   pair gain at low frequency                               1.60
-degeneration_zero_hz        zero of RS and CS                                        0.438 GHz
-degeneration_pole_hz        pole of the degenerated pair                             0.631 GHz
-pair_pole_hz                pair output pole                                         2.70 GHz
-pair_high_pole_hz           higher pole lumping the pair's parasitics                4.95 GHz
-buffer_gain                 follower gain                                            0.835
-buffer_pole_hz              follower pole with 50 fF of load                         13.9 GHz
+input_voltage               DC voltage of IN                                         0.437 V
+input_resistance            input resistance below the booster poles, 1/(gm1 (1+A0)) 72.9 ohm
+booster_gain                booster loop gain A0                                     4.26
+booster_pole_hz             booster output pole wb                                   1.14 GHz
+cascode_pole_hz             cascode node pole wc                                     6.30 GHz
+gate_capacitance            M1 gate-source capacitance Cgs across the loop           47.9 fF
+input_capacitance           input capacitance Cin beside the photodiode              0.319 pF
+feedthrough_capacitance     input to RGC output capacitance Cf                       35.8 fF
+rgc_transresistance         R1 as seen at ro_s less ro_d                             711 ohm
+rgc_pole_hz                 RGC output pole w_ro                                     0.911 GHz
+pair_gain                   pair gain at low frequency                               1.61
+degeneration_zero_hz        zero of RS and CS                                        0.452 GHz
+degeneration_pole_hz        pole of the degenerated pair                             0.669 GHz
+pair_pole_hz                pair output pole                                         2.51 GHz
+pair_high_pole_hz           higher pole lumping the pair's parasitics                5.30 GHz
+buffer_gain                 follower gain                                            0.857
+buffer_zero_hz              follower zero w_bz                                       9.04 GHz
+buffer_pole_hz              follower pole w_bp with 50 fF of load                    4.66 GHz
 supply_nominal              supply about which the ripple is taken                   1.2 V
-supply_gain                 differential supply gain below the zero                  2.4e-5
-supply_zero_hz              supply coupling zero                                     3.43 MHz
-supply_pole_hz              supply coupling pole                                     1.59 GHz
-common_mode                 output common mode                                       0.552 V
-common_mode_supply_gain     output common mode per volt of supply                    0.791
+supply_gain                 differential supply gain k                               1.80e-4
+supply_low_hz               low resonance w_l                                        88.2 kHz
+supply_low_q                its Q_l                                                  0.506
+supply_notch_hz             low notch w_n                                            1.50 MHz
+supply_notch_q              its Q_n                                                  0.302
+supply_upper_notch_hz       upper pair of zeros w_un                                 0.957 GHz
+supply_upper_notch_q        its Q_un                                                 9.39
+supply_pole_hz              first upper resonance w_u                                1.03 GHz
+supply_pole_q               its Q_u                                                  1.28
+supply_high_pole_hz         second upper resonance w_h                               2.13 GHz
+supply_high_pole_q          its Q_h                                                  2.35
+supply_top_pole_hz          real pole w_t                                            2.22 GHz
+common_mode                 output common mode                                       0.566 V
+common_mode_supply_gain     output common mode per volt of supply                    0.807
 noise_current               white input current noise i_n                            15.7 pA/rtHz
-noise_voltage               white series voltage noise e_n                           1.54 nV/rtHz
+noise_voltage               white series voltage noise e_n                           1.96 nV/rtHz
 =========================== ======================================================== ==========
+
+Over the five corners the booster gain is 3.86 to 4.83, the cascode pole 4.9 to 8.5 GHz, Cgs 43 to 50 fF and Cf 33 to 40 fF. Fitted to the block responses of the circuit without M8 (commit 5892ffb), the same form puts the cascode pole above 100 GHz, out of the way. Q_un is 0.14 to 0.22 at the four other corners, where the upper zeros are real.
+
+The card sets every parameter that model/patra.va declares and no other. The bench fails before the model runs if a name is missing or unknown, and fails on any ngspice log line with "unrecognized parameter" or "Model issue", because ngspice only warns of an unknown card parameter and runs on with the default.
 
 Fit
 ---
@@ -58,31 +93,76 @@ The model bench is the command bench ``model`` of signoff/patra.toml (model/benc
 - AC current into IN through a 0 V source, giving the input impedance, the RGC response at ro_s less ro_d and the whole transimpedance;
 - AC currents of opposite sign into ro_s and ro_d, giving the pair's gain from its gates to DP less DN;
 - AC currents into DP and DN, giving the buffer's gain to the outputs;
-- AC on VDD, giving the differential and common-mode supply gains;
+- AC on VDD from 1 kHz, giving the differential and common-mode supply gains;
 - .noise on OUTP less OUTN against the photodiode source.
 
-model/fit.py fits each section with scipy's least squares on the logarithms of the parameters, matching the logarithm of the magnitude and the phase from 10 MHz to 6 GHz. The input network and the RGC pole are fitted together, because they share the input. The photodiode's capacitance is read back from the current that bypasses the core. The supply coupling is fitted to the magnitude alone, with its pole at the peak of the measured gain, because without mismatch the differential supply gain is the small residue of two nearly equal paths whose phase turns over within a decade. The noise is fitted to the input-referred density from 1 MHz to 1 GHz.
+model/fit.py fits each section with scipy's least squares on the logarithms of the parameters, matching the logarithm of the magnitude and the phase from 10 MHz to 6 GHz. The input network and the RGC output are fitted together, because they share the input, from three starts of the cascode pole (2, 5 and 10 GHz), keeping the best. The photodiode's capacitance is read back from the current that bypasses the core. The supply coupling is fitted to the magnitude alone from 1 kHz to 6 GHz, because without mismatch the differential supply gain is the small residue of two nearly equal paths whose phase turns over within a decade. Its fit starts from the low peak, the notch and the upper peak of the measured gain, with the upper zeros at 0.2, 0.5 and 1 times the upper peak, each once as real zeros (Q of 0.3) and once as a notch (Q of 2), and keeps the best of the six results. The noise is fitted to the input-referred density from 1 MHz to 1 GHz.
 
-The bench writes the fitted card (patra_fitted.inc) and fit.json into its run folder, runs the model in benches/model/behaviour.sp with the same photodiode and loads, and prints the model's bandwidth error against the transistor circuit, its own bandwidth and zero, and both input-referred noise figures. The bandwidth is taken as the ac bench takes it, at the last fall through 3 dB under the gain at 10 MHz.
+Each fit stops after 4000 evaluations and keeps its result, because a zero and a pole that cancel can drift together without changing the response, and its error is then judged like any other. On the supply of the circuit without M8 at fast_cold, every start ran to that limit at 0.55 dB.
+
+Each section's worst magnitude error is judged in its own band, and the fit fails, naming every section over its bound, when any is exceeded. The bounds are stated once, in BOUNDS of model/fit.py.
+
+=========== ================ ======
+Section     Band             Bound
+=========== ================ ======
+input       10 MHz to 3 GHz  1 dB
+rgc         10 MHz to 3 GHz  1 dB
+pair        10 MHz to 3 GHz  1 dB
+buffer      10 MHz to 3 GHz  1 dB
+supply      1 MHz to 1 GHz   3 dB
+noise       1 MHz to 1 GHz   3 dB
+=========== ================ ======
+
+The signal sections are judged up to 3 GHz, 2.4 times the bit rate, although they are fitted up to 6 GHz.
+
+The bench writes fit.json and the fitted card (patra_fitted.inc) into its run folder, runs the model in benches/model/behaviour.sp with the same photodiode and loads, and prints the figures below. The bandwidth is taken as the ac bench takes it, at the last fall through 3 dB under the gain at 10 MHz.
+
+===================== ================================================================================
+Figure                Meaning
+===================== ================================================================================
+bw_error_pct          model bandwidth against the transistor circuit's, in percent
+bw_ghz                model bandwidth
+zero_ghz              fitted degeneration zero
+noise_error_pct       model's integrated input noise from 1 MHz to 1 GHz against the transistors' .noise
+supply_error_db       worst error of the simulated model's differential supply gain, 1 MHz to 1 GHz
+in_rms_ua             transistor circuit's integrated input noise
+model_in_rms_ua       model's integrated input noise
+===================== ================================================================================
+
+The row model_bw holds bw_error_pct to 10 %, the project's row model_bandwidth holds bw_ghz to the specification's 0.9 GHz, and the project's row noise_error holds noise_error_pct to 10 %. The bench itself fails when supply_error_db is over the supply's bound of 3 dB, so that the compiled model, and not only the fitted equations, follows the transistors.
 
 Results
 -------
 
-All figures come from ``signoff sim signoff/patra.toml model --corner CORNER`` at commit 0e64f04, with the core extracted.
+All figures come from ``signoff sim signoff/patra.toml model --corner CORNER --samples 0 -j 1`` on the working tree at commit bb754c3 with the model files of this page in place, with the core extracted.
 
-=========== ============= ========= ========= ========= ============== ===========
-Corner      Transistors   Model     Error     Zero      Noise, trans.  Noise, model
-=========== ============= ========= ========= ========= ============== ===========
-tt          1.256 GHz     1.288 GHz 2.5 %     0.438 GHz 0.504 uA       0.512 uA
-slow_cold   1.249 GHz     1.289 GHz 3.2 %     0.397 GHz 0.470 uA       0.477 uA
-slow_hot    0.974 GHz     1.013 GHz 4.0 %     0.303 GHz 0.501 uA       0.505 uA
-fast_cold   1.513 GHz     1.539 GHz 1.7 %     0.610 GHz 0.530 uA       0.542 uA
-fast_hot    1.170 GHz     1.193 GHz 1.9 %     0.445 GHz 0.550 uA       0.559 uA
-=========== ============= ========= ========= ========= ============== ===========
+=========== ============= ========= ========= ========= ============== ============ =========== =============
+Corner      Transistors   Model     Error     Zero      Noise, trans.  Noise, model Noise error Supply error
+=========== ============= ========= ========= ========= ============== ============ =========== =============
+tt          1.466 GHz     1.516 GHz 3.4 %     0.452 GHz 0.508 uA       0.515 uA     1.4 %       1.04 dB
+slow_cold   1.464 GHz     1.496 GHz 2.2 %     0.409 GHz 0.474 uA       0.480 uA     1.3 %       0.31 dB
+slow_hot    1.130 GHz     1.190 GHz 5.3 %     0.312 GHz 0.509 uA       0.513 uA     0.8 %       0.35 dB
+fast_cold   1.773 GHz     1.818 GHz 2.6 %     0.615 GHz 0.532 uA       0.542 uA     1.8 %       0.02 dB
+fast_hot    1.336 GHz     1.413 GHz 5.8 %     0.463 GHz 0.556 uA       0.563 uA     1.4 %       0.04 dB
+=========== ============= ========= ========= ========= ============== ============ =========== =============
 
-The row model_bw holds the error to 10 % at every corner, and the project's row model_bandwidth holds the model's own bandwidth to the specification's 0.9 GHz, so that a slip in the circuit moves a figure of the model. The fitted booster gain (2.34 to 2.58) agrees with the loop bench's 2.35 to 2.39 at 30 MHz.
+The worst section errors in their bands at each corner, in dB, were:
+
+=========== ======= ======= ======= ======= ======= =======
+Corner      input   rgc     pair    buffer  supply  noise
+=========== ======= ======= ======= ======= ======= =======
+tt          0.36    0.39    0.14    0.00    1.04    1.63
+slow_cold   0.34    0.39    0.14    0.00    0.31    1.57
+slow_hot    0.46    0.45    0.21    0.00    0.35    1.42
+fast_cold   0.30    0.34    0.11    0.00    0.02    1.85
+fast_hot    0.42    0.40    0.16    0.00    0.04    1.68
+=========== ======= ======= ======= ======= ======= =======
+
+The former sections, a one-pole booster without Cgs and Cf, one real zero and two real poles in place of the upper zeros and resonances, and a one-pole buffer, missed on the circuit of commit b845786: the rgc error was 1.03 to 1.50 dB at four corners and the supply error 9.93 dB at tt. On that circuit, with the RGC and supply sections alone replaced, the bandwidth error was 4.8 to 9.2 %, most of it from the one-pole buffer, which was 0.2 dB low at 0.5 GHz and 0.2 dB high at 2 GHz.
+
+The same fit, applied offline to the block responses that the model bench wrote at each corner on an export of commit 5892ffb, met every bound there as well (supply 0.13 to 0.70 dB, rgc 0.34 to 0.42 dB), with the model's bandwidth computed from the fitted equations 3.8 to 4.6 % above the transistors'.
 
 Limits of the model
 -------------------
 
-The model's peaking is 0.04 to 0.39 dB against 0.24 to 0.68 dB on the transistors, although the pair's fit is within 0.25 dB up to 3 GHz. Its error grows to 2.5 dB at 6 GHz, where the pair's response falls faster than the fitted poles. The supply coupling matches the magnitude within 1.3 to 9.6 dB below its peak and is taken without mismatch, so it is no substitute for the psrr bench. The noise has no flicker term, and the model has no large-signal behaviour, so it does not clip or slew. Like every device in ngspice, it is silent in a transient, so long records add the input noise as a seeded random current (doc/long_prbs.rst).
+The model's peaking is 0.24 to 0.67 dB against 0.32 to 0.80 dB on the transistors, and its bandwidth is 2 to 6 % high at every corner. Its transimpedance is within 0.6 dB of the transistors' up to 3 GHz, but 1.6 to 3.5 dB low at 6 GHz, where the pair's response falls faster than the fitted poles. The supply coupling matches the magnitude alone and is taken without mismatch, so its phase against the signal is not that of the transistors, and it is no substitute for the psrr bench. Since it is the small difference of the two halves, a change of the core's wiring symmetry moves its notches, or removes them, although the form covers both cases. The noise has no flicker term, and the model has no large-signal behaviour, so it does not clip or slew. Like every device in ngspice, it is silent in a transient, so long records add the input noise as a seeded random current (doc/long_prbs.rst).

@@ -1,4 +1,4 @@
-"""Long PRBS7 records on the behavioural model, with the input noise sized from .noise."""
+"""Long PRBS7 records on the behavioural model, with the input noise sized from .noise, quiet and with the eye's ripple."""
 
 import argparse
 import json
@@ -17,11 +17,16 @@ from scipy import signal
 
 from measure import long_eye, prbs
 from measure.raw import MeasureError, RawError, read
+from model.bench import log_problems
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "patra.limits.toml"
 OSDI = ROOT / "build" / "model" / "patra.osdi"
-SPICEINIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+SPICEINIT = KIT / "libs.tech" / "ngspice" / ".spiceinit"
+STDCELLS = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+LOGIC = ROOT / "benches" / "logic.sp"
+RAIL = ROOT / "benches" / "supply.sp"
 
 NOISE_BAND = (1e6, 1e9)
 NOISE_STEP = prbs.UNIT_INTERVAL / 32
@@ -29,14 +34,22 @@ OUTPUT_STEP = prbs.UNIT_INTERVAL / 32
 SEED = 1
 NOISE_TOLERANCE = 0.05
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
+NOISE_NOTE = "estimate from .noise: a white current with the transistor circuit's in_rms_ua over 1 MHz to 1 GHz"
 
-DECK = """PATRA long PRBS7 record on the behavioural model, corner {corner}
+# ripple of the eye bench's logic: clock periods simulated, the one repeated, and its grid
+RIPPLE_PERIODS = 4
+RIPPLE_SIMULATION_STEP = 10e-12
+RIPPLE_STEP = prbs.UNIT_INTERVAL / 32
+RIPPLE_DELAY = RIPPLE_STEP / 4
+RIPPLE_REPEAT_TOLERANCE = 0.02
+
+DECK = """PATRA long PRBS7 record on the behavioural model, corner {corner}{title}
 .include {card}
 .include {photodiode}
 .include {loads}
 .include stimulus.inc
 
-vsupply vdd 0 {vdd}
+{supply}
 xphotodiode in 0 photodiode
 ndut in outp outn vdd 0 patra_fitted
 xloads outp outn 0 loads
@@ -52,7 +65,26 @@ set num_threads=1
 setseed {seed}
 save v(outp) v(outn)
 tran {output_step:.6e} {stop:.6e} 0 {output_step:.6e}
-write long_prbs.raw v(outp) v(outn)
+write {name}.raw v(outp) v(outn)
+.endc
+.end
+"""
+
+RIPPLE_DECK = """PATRA eye bench's logic alone on the shared rail, corner {corner}
+.include {header}
+.include {stdcells}
+.include {rail}
+.include {logic}
+
+vsupply source 0 {{vdd}}
+xsupply source vdd 0 supply
+xlogic vdd 0 logic
+
+.control
+set num_threads=1
+save v(vdd)
+tran {step:.6e} {stop:.6e} 0 {step:.6e}
+write ripple.raw v(vdd)
 .endc
 .end
 """
@@ -188,25 +220,100 @@ def read_fit(folder, corner):
     return card.resolve(), in_rms
 
 
-def write_deck(folder, corner, card, vdd, sigma, periods, seed=SEED):
+def clock_period(logic=LOGIC):
+    """Period of the eye bench's logic clock, the last field of its pulse source."""
+    match = re.search(r"^\s*vclock\s.*\bpulse\s*\(([^)]*)\)", Path(logic).read_text(), re.IGNORECASE | re.MULTILINE)
+    if not match:
+        raise FlowError(f"{logic}: no pulse source vclock")
+    fields = match.group(1).split()
+    scale = {"p": 1e-12, "n": 1e-9, "u": 1e-6}
+    try:
+        period = float(fields[-1][:-1]) * scale[fields[-1][-1].lower()] if fields[-1][-1].isalpha() else float(fields[-1])
+    except (KeyError, ValueError, IndexError):
+        raise FlowError(f"{logic}: can't read the clock period from pulse({match.group(1)})") from None
+    if len(fields) != 7 or not period > 0:
+        raise FlowError(f"{logic}: pulse({match.group(1)}) has no positive period in its seventh field")
+    return period
+
+
+def write_ripple_deck(folder, corner, header):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for path in (header, STDCELLS, RAIL, LOGIC):
+        if not Path(path).is_file():
+            raise FlowError(f"{path}: missing, so the eye's ripple can't be simulated")
+    text = RIPPLE_DECK.format(corner=corner, header=Path(header).resolve(), stdcells=STDCELLS, rail=RAIL, logic=LOGIC,
+                              step=RIPPLE_SIMULATION_STEP, stop=RIPPLE_PERIODS * clock_period())
+    (folder / "ripple.sp").write_text(text)
+    shutil.copy(SPICEINIT, folder / ".spiceinit")
+    return folder / "ripple.sp"
+
+
+def ripple_period(time, rail, period, periods=RIPPLE_PERIODS, step=RIPPLE_STEP, delay=RIPPLE_DELAY):
+    """One clock period of the rail on an even grid, from delay into the last period but one.
+
+    The grid is played from delay onwards, so its points fall a quarter step from the noise's and the
+    photocurrent's breakpoints. A near coincidence, as the repeated sources drift apart by rounding over a
+    long run, stops ngspice with a timestep too small. The period is checked against the one before it.
+    """
+    if time[-1] < periods * period * (1 - 1e-9):
+        raise MeasureError(f"the ripple run ends at {time[-1] * 1e9:.3f} ns, before {periods} clock periods")
+    grid = np.arange(int(round(period / step)) + 1) * step
+    start = (periods - 2) * period + delay
+    values = np.interp(start + grid, time, rail)
+    before = np.interp(start - period + grid, time, rail)
+    swing = np.ptp(values)
+    if not swing > 0:
+        raise MeasureError("the rail does not move over the last clock period")
+    difference = np.max(np.abs(values - before))
+    if difference > RIPPLE_REPEAT_TOLERANCE * swing:
+        raise MeasureError(
+            f"the rail's last clock period differs from the one before by {difference * 1e3:.2f} mV, "
+            f"more than {RIPPLE_REPEAT_TOLERANCE:.0%} of its {swing * 1e3:.2f} mV swing, so it has not settled"
+        )
+    return grid, values
+
+
+def write_ripple_source(path, grid, rail, delay=RIPPLE_DELAY):
+    with open(path, "w") as out:
+        out.write("vsupply vdd 0 pwl(\n")
+        for time, value in zip(grid, rail):
+            out.write(f"+ {time:.6e} {value:.6e}\n")
+        out.write(f"+ ) r=0 td={delay:.6e}\n")
+
+
+def eye_ripple(folder, corner, header):
+    """One clock period of the eye bench's rail, simulated with the logic alone, its swing and the CPU time."""
+    deck = write_ripple_deck(folder, corner, header)
+    cpu = simulate(deck, "ripple")
+    plot = read(deck.parent / "ripple.raw")
+    grid, rail = ripple_period(plot.vector("time"), plot.vector("v(vdd)"), clock_period())
+    write_ripple_source(deck.parent / "ripple.inc", grid, rail)
+    return deck.parent / "ripple.inc", float(np.ptp(rail)), cpu
+
+
+def write_deck(folder, corner, card, vdd, in_rms, periods, seed=SEED, ripple=None, osdi=OSDI, name="long_prbs"):
+    """The record's deck: the model on a quiet supply of vdd, or on the rail of the ripple source."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_stimulus(folder / "stimulus.inc")
     text = DECK.format(
         corner=corner,
+        title="" if ripple is None else ", with the eye bench's supply ripple",
         card=card,
         photodiode=ROOT / "benches" / "photodiode.sp",
         loads=ROOT / "benches" / "loads.sp",
-        vdd=vdd,
-        noise=noise_source(sigma),
-        osdi=OSDI,
+        supply=f"vsupply vdd 0 {vdd}" if ripple is None else f".include {Path(ripple).resolve()}",
+        noise=noise_source(noise_sigma(noise_density(in_rms))),
+        osdi=osdi,
         seed=seed,
         output_step=OUTPUT_STEP,
         stop=long_eye.record_end(periods),
+        name=name,
     )
-    (folder / "long_prbs.sp").write_text(text)
+    (folder / f"{name}.sp").write_text(text)
     shutil.copy(SPICEINIT, folder / ".spiceinit")
-    return folder / "long_prbs.sp"
+    return folder / f"{name}.sp"
 
 
 def simulate(deck, name="long_prbs"):
@@ -222,40 +329,46 @@ def simulate(deck, name="long_prbs"):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     if result.returncode != 0:
         raise FlowError(f"{deck}: ngspice exited with {result.returncode}, see {log_path}")
-    for line in log_path.read_text(errors="replace").splitlines():
-        if re.match(r"\s*(Error|Fatal)\b", line, re.IGNORECASE) or "simulation(s) aborted" in line:
-            raise FlowError(f"{deck}: ngspice reported '{line.strip()}', see {log_path}")
+    problems = log_problems(log_path.read_text(errors="replace"))
+    if problems:
+        raise FlowError(f"{deck}: ngspice reported '{problems[0]}', see {log_path}")
     if not raw.is_file():
         raise FlowError(f"{deck}: ngspice wrote no {raw.name}")
     return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
-def report_lines(corner, periods, in_rms, vdd, sigma, seed, figures, cpu, ratio):
+def report_lines(corner, periods, in_rms, vdd, seed, quiet, rippled, ripple_mv, cpu, ratio):
     density = noise_density(in_rms)
     values = [
         ("corner", corner),
-        ("source", "behavioural model with input noise estimated from .noise"),
+        ("source", "behavioural model, quiet and with the eye bench's supply ripple"),
+        ("noise", NOISE_NOTE),
         ("periods", periods),
-        ("bits", figures["bits"]),
+        ("bits", quiet["bits"]),
         ("vdd_v", f"{vdd:.3f}"),
         ("in_rms_ua", f"{in_rms * 1e6:.4g}"),
         ("noise_density_pa", f"{density * 1e12:.4g}"),
         ("noise_step_ps", f"{NOISE_STEP * 1e12:g}"),
-        ("noise_sigma_ua", f"{sigma * 1e6:.4g}"),
+        ("noise_sigma_ua", f"{noise_sigma(density) * 1e6:.4g}"),
         ("seed", seed),
         ("noise_check_ratio", f"{ratio:.4f}"),
-        ("eye_mv", f"{figures['eye_mv']:.3f}"),
-        ("phase_ui", f"{figures['phase_ui']:.4f}"),
-        ("threshold_mv", f"{figures['threshold_mv']:.3f}"),
-        ("mean_one_mv", f"{figures['mean_one_mv']:.3f}"),
-        ("mean_zero_mv", f"{figures['mean_zero_mv']:.3f}"),
-        ("sigma_one_mv", f"{figures['sigma_one_mv']:.4f}"),
-        ("sigma_zero_mv", f"{figures['sigma_zero_mv']:.4f}"),
-        ("q", f"{figures['q']:.3f}"),
-        ("log10_ber", f"{figures['log10_ber']:.2f}"),
-        ("ber", long_eye.format_ber(figures["log10_ber"])),
-        ("cpu_s", f"{cpu:.1f}"),
     ]
+    for prefix, figures in [("", quiet), ("ripple_", rippled)]:
+        if prefix:
+            values.append(("ripple_mv", f"{ripple_mv:.2f}"))
+        values += [
+            (f"{prefix}eye_mv", f"{figures['eye_mv']:.3f}"),
+            (f"{prefix}phase_ui", f"{figures['phase_ui']:.4f}"),
+            (f"{prefix}threshold_mv", f"{figures['threshold_mv']:.3f}"),
+            (f"{prefix}mean_one_mv", f"{figures['mean_one_mv']:.3f}"),
+            (f"{prefix}mean_zero_mv", f"{figures['mean_zero_mv']:.3f}"),
+            (f"{prefix}sigma_one_mv", f"{figures['sigma_one_mv']:.4f}"),
+            (f"{prefix}sigma_zero_mv", f"{figures['sigma_zero_mv']:.4f}"),
+            (f"{prefix}q", f"{figures['q']:.3f}"),
+            (f"{prefix}log10_ber", f"{figures['log10_ber']:.2f}"),
+            (f"{prefix}ber", long_eye.format_ber(figures["log10_ber"])),
+        ]
+    values.append(("cpu_s", f"{cpu:.1f}"))
     return [f"{name} = {value}" for name, value in values]
 
 
@@ -264,26 +377,34 @@ def run(corner, fit, folder, periods, seed=SEED):
     vdd = corner_supply(corner)
     if not OSDI.is_file():
         raise FlowError(f"{OSDI}: the model is not compiled")
+    folder = Path(folder)
     density = noise_density(in_rms)
-    sigma = noise_sigma(density)
-    deck = write_deck(folder, corner, card, vdd, sigma, periods, seed)
 
     # the source alone must give its density, because a trrandom that never steps is silent
-    ratio = check_noise(folder, sigma, density, seed)
+    folder.mkdir(parents=True, exist_ok=True)
+    ratio = check_noise(folder, noise_sigma(density), density, seed)
     if abs(ratio - 1) > NOISE_TOLERANCE:
         raise FlowError(
             f"{folder}: the noise source alone gives {ratio:.3f} times its density over the band, "
             f"more than {NOISE_TOLERANCE:.0%} off"
         )
 
-    cpu = simulate(deck)
-    figures = long_eye.measure(deck.parent / "long_prbs.raw", periods)
-    lines = report_lines(corner, periods, in_rms, vdd, sigma, seed, figures, cpu, ratio)
-    (Path(folder) / "report.txt").write_text("\n".join(lines) + "\n")
+    # the ripple comes from the logic at the corner of the fit, from the header that the model bench was given
+    ripple, swing, cpu = eye_ripple(folder, corner, Path(fit) / "header.spice")
+
+    records = {}
+    for name, source in [("long_prbs", None), ("long_prbs_ripple", ripple)]:
+        deck = write_deck(folder, corner, card, vdd, in_rms, periods, seed, ripple=source, name=name)
+        cpu += simulate(deck, name)
+        records[name] = long_eye.measure(folder / f"{name}.raw", periods)
+    lines = report_lines(corner, periods, in_rms, vdd, seed, records["long_prbs"], records["long_prbs_ripple"],
+                         swing * 1e3, cpu, ratio)
+    (folder / "report.txt").write_text("\n".join(lines) + "\n")
     return lines
 
 
-SUMMARY_FIELDS = ["periods", "eye_mv", "q", "ber", "noise_density_pa", "cpu_s"]
+SUMMARY_FIELDS = ["periods", "eye_mv", "q", "ber", "ripple_mv", "ripple_eye_mv", "ripple_q", "ripple_ber",
+                  "noise_density_pa", "cpu_s"]
 
 
 def read_report(path):
@@ -321,7 +442,7 @@ def summary(root, corners):
         rows.append([corner] + [values[name] for name in SUMMARY_FIELDS])
     widths = [max(len(row[index]) for row in rows if index < len(row)) for index in range(len(header))]
     lines = ["  ".join(cell.ljust(widths[index]) for index, cell in enumerate(row[: len(header)])).rstrip() for row in rows]
-    return lines, failed
+    return [f"noise: {NOISE_NOTE}"] + lines, failed
 
 
 def main(argv=None):

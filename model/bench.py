@@ -15,9 +15,13 @@ from model import fit
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "patra.osdi"
+SOURCE = ROOT / "model" / "patra.va"
 KIT_SPICEINIT = "libs.tech/ngspice/.spiceinit"
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 TIMEOUT = 600
+
+# ngspice only warns of a card parameter that a model does not know and runs on with its default
+PROBLEM = re.compile(r"^\s*(error|fatal)\b|unrecognized parameter|model issue|simulation\(s\) aborted", re.IGNORECASE)
 
 
 class BenchError(Exception):
@@ -59,6 +63,18 @@ def prepare(folder, header, netlist, vdd):
     )
 
 
+def log_problems(text):
+    """Lines of an ngspice log that void the run: errors, aborts and model cards that were not taken whole."""
+    return [line.strip() for line in text.splitlines() if PROBLEM.search(line)]
+
+
+def model_parameters(source=SOURCE):
+    names = re.findall(r"^\s*parameter\s+real\s+(\w+)", Path(source).read_text(), re.MULTILINE)
+    if not names:
+        raise BenchError(f"{source} declares no parameters")
+    return names
+
+
 def simulate(folder, deck):
     """Runs one deck in the folder and returns the figures that it echoed."""
     shutil.copy(ROOT / "benches" / "model" / deck, folder / deck)
@@ -70,9 +86,9 @@ def simulate(folder, deck):
     except subprocess.TimeoutExpired:
         raise BenchError(f"{deck} did not finish within {TIMEOUT} s") from None
     log.write_text(result.stdout + result.stderr)
-    errors = [line for line in (result.stdout + result.stderr).splitlines() if line.lstrip().lower().startswith("error")]
+    errors = log_problems(result.stdout + result.stderr)
     if result.returncode != 0 or errors:
-        detail = errors[0] if errors else f"exit status {result.returncode}"
+        detail = " / ".join(errors[:3]) if errors else f"exit status {result.returncode}"
         raise BenchError(f"{deck} failed ({detail}); see {log}")
     figures = {}
     for line in result.stdout.splitlines():
@@ -90,30 +106,37 @@ def differential(plot, plus, minus):
 
 
 def block_responses(folder):
-    """Frequency and each block's response from the raw files of the block deck."""
+    """Each block's response and its sweep from the raw files of the block deck."""
     rgc = read(folder / "rgc.raw")
     frequency = np.real(rgc.vector("frequency"))
     current = rgc.vector("i(vsense)")
-    responses = {
+    blocks = {
+        "frequency": frequency,
         "impedance": rgc.vector("v(in)") / current,
         "rgc": differential(rgc, "v(xdut.xcore.ro_s)", "v(xdut.xcore.ro_d)") / current,
         "whole": differential(rgc, "v(outp)", "v(outn)"),
         "photodiode": (-1 - current) / (2j * np.pi * frequency * rgc.vector("v(in)")),
     }
     pair = read(folder / "pair.raw")
-    responses["pair"] = differential(pair, "v(xdut.dp)", "v(xdut.dn)") / differential(
+    blocks["pair"] = differential(pair, "v(xdut.dp)", "v(xdut.dn)") / differential(
         pair, "v(xdut.xcore.ro_s)", "v(xdut.xcore.ro_d)")
     buffer = read(folder / "buffer.raw")
-    responses["buffer"] = differential(buffer, "v(outp)", "v(outn)") / differential(buffer, "v(xdut.dp)", "v(xdut.dn)")
-    supply = read(folder / "supply.raw")
-    responses["supply"] = differential(supply, "v(outp)", "v(outn)")
-    responses["common"] = (supply.vector("v(outp)") + supply.vector("v(outn)")) / 2
-    for name, plot in [("pair", pair), ("buffer", buffer), ("supply", supply)]:
+    blocks["buffer"] = differential(buffer, "v(outp)", "v(outn)") / differential(buffer, "v(xdut.dp)", "v(xdut.dn)")
+    for name, plot in [("pair", pair), ("buffer", buffer)]:
         other = np.real(plot.vector("frequency"))
         if other.shape != frequency.shape or not np.allclose(other, frequency):
             raise BenchError(f"{name}.raw is not swept over the same frequencies as rgc.raw")
+
+    # the supply is swept from further down, where its low resonance lies
+    supply = read(folder / "supply.raw")
+    blocks["supply_frequency"] = np.real(supply.vector("frequency"))
+    blocks["supply"] = differential(supply, "v(outp)", "v(outn)")
+    blocks["common"] = (supply.vector("v(outp)") + supply.vector("v(outn)")) / 2
+
     noise = read(folder / "noise.raw")
-    return frequency, responses, np.real(noise.vector("frequency")), np.real(noise.vector("inoise_spectrum"))
+    blocks["noise_frequency"] = np.real(noise.vector("frequency"))
+    blocks["noise_density"] = np.real(noise.vector("inoise_spectrum"))
+    return blocks
 
 
 def photodiode_capacitance(frequency, admittance):
@@ -125,26 +148,62 @@ def photodiode_capacitance(frequency, admittance):
     return capacitance
 
 
-def fit_all(frequency, responses, noise_frequency, noise_density, operating, vdd):
+def fit_all(blocks, operating, vdd):
     parameters = {"input_voltage": operating["input_voltage"], "common_mode": operating["common_mode"],
                   "supply_nominal": vdd}
-    parameters.update(fit.fit_input(frequency, responses["impedance"], responses["rgc"]))
-    parameters.update(fit.fit_pair(frequency, responses["pair"]))
-    parameters.update(fit.fit_buffer(frequency, responses["buffer"]))
-    parameters.update(fit.fit_supply(frequency, responses["supply"]))
+    frequency = blocks["frequency"]
+    parameters.update(fit.fit_input(frequency, blocks["impedance"], blocks["rgc"]))
+    parameters.update(fit.fit_pair(frequency, blocks["pair"]))
+    parameters.update(fit.fit_buffer(frequency, blocks["buffer"]))
+    parameters.update(fit.fit_supply(blocks["supply_frequency"], blocks["supply"]))
 
     # the output common mode follows the supply with the gain at the low end of the sweep
-    parameters["common_mode_supply_gain"] = float(responses["common"][0].real)
+    parameters["common_mode_supply_gain"] = float(blocks["common"][0].real)
 
-    capacitance = photodiode_capacitance(frequency, responses["photodiode"]) + parameters["input_capacitance"]
-    parameters.update(fit.fit_noise(noise_frequency, noise_density, capacitance))
+    capacitance = photodiode_capacitance(frequency, blocks["photodiode"]) + parameters["input_capacitance"]
+    parameters.update(fit.fit_noise(blocks["noise_frequency"], blocks["noise_density"], capacitance))
     return parameters
 
 
-def model_card(parameters):
+def model_card(parameters, source=SOURCE):
+    """The card for the fitted values, which must set every parameter of the model and no other."""
     fitted = {name: value for name, value in parameters.items() if not name.endswith("_fit_error_db")}
-    lines = [".model patra_fitted patra"] + [f"+ {name}={value:.6e}" for name, value in fitted.items()]
+    declared = model_parameters(source)
+    unknown = [name for name in fitted if name not in declared]
+    if unknown:
+        raise BenchError(f"the card sets {', '.join(unknown)}, which {Path(source).name} does not declare")
+    missing = [name for name in declared if name not in fitted]
+    if missing:
+        raise BenchError(f"the card leaves {', '.join(missing)} at {Path(source).name}'s default")
+    lines = [".model patra_fitted patra"] + [f"+ {name}={fitted[name]:.6e}" for name in declared]
     return "\n".join(lines) + "\n"
+
+
+def supply_error_db(transistor_frequency, transistor, model_frequency, model):
+    """Worst error of the model's differential supply gain against the transistors' over the supply's band."""
+    if transistor_frequency.shape != model_frequency.shape or not np.allclose(transistor_frequency, model_frequency):
+        raise BenchError("the model's supply gain is not swept over the same frequencies as the transistors'")
+    return fit.section_error_db("supply", model_frequency, np.abs(model), np.abs(transistor))
+
+
+def figures(transistor_frequency, transistor, model_frequency, model, in_rms_ua, model_in_rms_ua, zero_hz):
+    """Figures of the model against the transistor circuit, from both transimpedances and both noise totals."""
+    zt_dbohm, bw_hz, peaking_db = fit.bandwidth(model_frequency, model)
+    _, transistor_bw_hz, transistor_peaking_db = fit.bandwidth(transistor_frequency, transistor)
+    if not in_rms_ua > 0:
+        raise BenchError(f"the transistor circuit's input noise is {in_rms_ua} uA, not a positive figure")
+    return {
+        "bw_error_pct": abs(bw_hz - transistor_bw_hz) / transistor_bw_hz * 100,
+        "bw_ghz": bw_hz / 1e9,
+        "zero_ghz": zero_hz / 1e9,
+        "zt_dbohm": zt_dbohm,
+        "peaking_db": peaking_db,
+        "transistor_bw_ghz": transistor_bw_hz / 1e9,
+        "transistor_peaking_db": transistor_peaking_db,
+        "in_rms_ua": in_rms_ua,
+        "model_in_rms_ua": model_in_rms_ua,
+        "noise_error_pct": abs(model_in_rms_ua - in_rms_ua) / in_rms_ua * 100,
+    }
 
 
 def main():
@@ -158,37 +217,39 @@ def main():
         for name in ["input_voltage", "common_mode", "in_rms_ua"]:
             if name not in operating:
                 raise BenchError(f"blocks.sp printed no {name}")
-        frequency, responses, noise_frequency, noise_density = block_responses(folder)
-        parameters = fit_all(frequency, responses, noise_frequency, noise_density, operating, env["SIGNOFF_VDD"])
+        blocks = block_responses(folder)
+        parameters = fit_all(blocks, operating, env["SIGNOFF_VDD"])
+        record = {"corner": env["SIGNOFF_CORNER"], "parameters": parameters}
+        (folder / "fit.json").write_text(json.dumps(record, indent=2) + "\n")
+        fit.judge(parameters)
         (folder / "patra_fitted.inc").write_text(model_card(parameters))
 
         behaviour = simulate(folder, "behaviour.sp")
         if "model_in_rms_ua" not in behaviour:
             raise BenchError("behaviour.sp printed no model_in_rms_ua")
         model = read(folder / "behaviour.raw")
-        model_frequency = np.real(model.vector("frequency"))
-        zt_dbohm, bw_hz, peaking_db = fit.bandwidth(model_frequency, differential(model, "v(outp)", "v(outn)"))
-        _, transistor_bw_hz, transistor_peaking_db = fit.bandwidth(frequency, responses["whole"])
+        results = figures(blocks["frequency"], blocks["whole"], np.real(model.vector("frequency")),
+                          differential(model, "v(outp)", "v(outn)"), operating["in_rms_ua"],
+                          behaviour["model_in_rms_ua"], parameters["degeneration_zero_hz"])
+
+        # the simulated model, not only its fitted equations, must follow the transistors' supply gain
+        supply = read(folder / "behaviour_supply.raw")
+        results["supply_error_db"] = supply_error_db(blocks["supply_frequency"], blocks["supply"],
+                                                     np.real(supply.vector("frequency")),
+                                                     differential(supply, "v(outp)", "v(outn)"))
+        bound = fit.BOUNDS["supply"][0]
+        if not results["supply_error_db"] <= bound:
+            raise BenchError(f"supply: the simulated model is {results['supply_error_db']:.2f} dB off the "
+                             f"transistors' supply gain, over its bound of {bound:g} dB")
     except (BenchError, RawError, fit.FitError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
 
-    figures = {
-        "bw_error_pct": abs(bw_hz - transistor_bw_hz) / transistor_bw_hz * 100,
-        "bw_ghz": bw_hz / 1e9,
-        "zero_ghz": parameters["degeneration_zero_hz"] / 1e9,
-        "zt_dbohm": zt_dbohm,
-        "peaking_db": peaking_db,
-        "transistor_bw_ghz": transistor_bw_hz / 1e9,
-        "transistor_peaking_db": transistor_peaking_db,
-        "in_rms_ua": operating["in_rms_ua"],
-        "model_in_rms_ua": behaviour["model_in_rms_ua"],
-    }
-    record = {"corner": env["SIGNOFF_CORNER"], "parameters": parameters, "figures": figures}
+    record["figures"] = results
     (folder / "fit.json").write_text(json.dumps(record, indent=2) + "\n")
     for name, value in parameters.items():
         print(f"{name}: {value:.6g}")
-    for name, value in figures.items():
+    for name, value in results.items():
         print(f"{name} = {value:.6g}")
     return 0
 

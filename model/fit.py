@@ -7,6 +7,19 @@ FIT_LOW = 10e6
 FIT_HIGH = 6e9
 REFERENCE = 10e6
 LOG_RANGE = np.log(1e6)
+SUPPLY_SWEEP_LOW = 10e3
+MAX_EVALUATIONS = 4000
+
+# Worst magnitude error of each section against its block response, in dB, and the band it is judged in.
+# The signal sections are judged up to 3 GHz, 2.4 times the bit rate, and fitted up to FIT_HIGH.
+BOUNDS = {
+    "input": (1.0, 10e6, 3e9),
+    "rgc": (1.0, 10e6, 3e9),
+    "pair": (1.0, 10e6, 3e9),
+    "buffer": (1.0, 10e6, 3e9),
+    "supply": (3.0, 1e6, 1e9),
+    "noise": (3.0, 1e6, 1e9),
+}
 
 
 class FitError(Exception):
@@ -48,11 +61,15 @@ def _log_error(model, measured):
 
 
 def _solve(residual, start, name):
-    """Least squares on the logarithms of the parameters, each held within a factor of 10^6 of its start."""
+    """Least squares on the logarithms of the parameters, each held within a factor of 10^6 of its start.
+
+    A fit that reaches MAX_EVALUATIONS is kept. A zero and a pole that cancel can drift together without
+    changing the response, so the steps never shrink, and the section's bound judges the result instead.
+    """
     x0 = np.log(start)
     result = least_squares(residual, x0, bounds=(x0 - LOG_RANGE, x0 + LOG_RANGE), method="trf",
-                           xtol=1e-12, ftol=1e-12, max_nfev=4000)
-    if not result.success or not np.all(np.isfinite(result.x)):
+                           xtol=1e-12, ftol=1e-12, max_nfev=MAX_EVALUATIONS)
+    if result.status < 0 or not np.all(np.isfinite(result.x)) or not np.all(np.isfinite(result.fun)):
         raise FitError(f"{name}: the least-squares fit did not converge ({result.message})")
     return np.exp(result.x)
 
@@ -62,29 +79,69 @@ def worst_error_db(model, measured):
     return float(np.max(np.abs(20 * np.log10(np.abs(model / measured)))))
 
 
+def section_error_db(section, frequency, model, measured):
+    """Worst magnitude error of a section over the band that its bound is judged in."""
+    _, low, high = BOUNDS[section]
+    mask = _band(frequency, low, high, name=section)
+    return worst_error_db(np.asarray(model)[mask], np.asarray(measured)[mask])
+
+
+def judge(parameters):
+    """Fails on every section whose worst error in its band is over its bound."""
+    failures = []
+    for section, (bound, low, high) in BOUNDS.items():
+        name = f"{section}_fit_error_db"
+        if name not in parameters:
+            failures.append(f"{section}: no fit error was computed")
+        elif not parameters[name] <= bound:
+            failures.append(f"{section}: worst error {parameters[name]:.2f} dB between {low:.3g} and {high:.3g} Hz, "
+                            f"over its bound of {bound:g} dB")
+    if failures:
+        raise FitError("; ".join(failures))
+
+
 # input impedance and RGC
 
-def branch_admittance(frequency, resistance, booster_gain, booster_pole_hz):
+def booster_gain_at(frequency, booster_gain, booster_pole_hz, cascode_pole_hz):
+    """Booster gain A(s): its output pole and the pole of the cascode node between M2 and M8."""
+    s = _s(frequency)
+    return booster_gain / ((1 + s / (2 * np.pi * booster_pole_hz)) * (1 + s / (2 * np.pi * cascode_pole_hz)))
+
+
+def channel_admittance(frequency, resistance, booster_gain, booster_pole_hz, cascode_pole_hz):
     """Common gate whose gate is driven by the booster: gm1 (1 + A(s)), with gm1 (1 + A0) = 1 / resistance."""
+    loop = 1 + booster_gain_at(frequency, booster_gain, booster_pole_hz, cascode_pole_hz)
+    return loop / (resistance * (1 + booster_gain))
+
+
+def input_admittance(frequency, resistance, booster_gain, booster_pole_hz, cascode_pole_hz, gate_capacitance,
+                     capacitance):
+    """The channel and the gate-source capacitance, both across the booster's loop, beside the input capacitance."""
     s = _s(frequency)
-    return (1 + booster_gain / (1 + s / (2 * np.pi * booster_pole_hz))) / (resistance * (1 + booster_gain))
+    channel = channel_admittance(frequency, resistance, booster_gain, booster_pole_hz, cascode_pole_hz)
+    gate = s * gate_capacitance * (1 + booster_gain_at(frequency, booster_gain, booster_pole_hz, cascode_pole_hz))
+    return channel + gate + s * capacitance
 
 
-def input_impedance(frequency, resistance, booster_gain, booster_pole_hz, capacitance):
-    admittance = branch_admittance(frequency, resistance, booster_gain, booster_pole_hz)
-    return 1 / (admittance + _s(frequency) * capacitance)
+def input_impedance(frequency, resistance, booster_gain, booster_pole_hz, cascode_pole_hz, gate_capacitance,
+                    capacitance):
+    return 1 / input_admittance(frequency, resistance, booster_gain, booster_pole_hz, cascode_pole_hz,
+                                gate_capacitance, capacitance)
 
 
-def rgc_response(frequency, resistance, booster_gain, booster_pole_hz, capacitance, transresistance, pole_hz):
-    """RGC output voltage per current into the input: the share that the branch takes, through R1 and its pole."""
+def rgc_response(frequency, resistance, booster_gain, booster_pole_hz, cascode_pole_hz, gate_capacitance,
+                 capacitance, feedthrough_capacitance, transresistance, pole_hz):
+    """RGC output per current into the input: channel current and feedthrough into R1 and its pole."""
     s = _s(frequency)
-    admittance = branch_admittance(frequency, resistance, booster_gain, booster_pole_hz)
-    share = admittance / (admittance + s * capacitance)
-    return transresistance * share / (1 + s / (2 * np.pi * pole_hz))
+    network = (resistance, booster_gain, booster_pole_hz, cascode_pole_hz)
+    drain = channel_admittance(frequency, *network) + s * feedthrough_capacitance
+    total = input_admittance(frequency, *network, gate_capacitance, capacitance)
+    return transresistance * drain / total / (1 + s / (2 * np.pi * pole_hz))
 
 
-INPUT_NAMES = ["input_resistance", "booster_gain", "booster_pole_hz", "input_capacitance",
-               "rgc_transresistance", "rgc_pole_hz"]
+INPUT_NAMES = ["input_resistance", "booster_gain", "booster_pole_hz", "cascode_pole_hz", "gate_capacitance",
+               "input_capacitance", "feedthrough_capacitance", "rgc_transresistance", "rgc_pole_hz"]
+INPUT_NETWORK = 6
 
 
 def fit_input(frequency, impedance, rgc, low=FIT_LOW, high=FIT_HIGH):
@@ -94,16 +151,29 @@ def fit_input(frequency, impedance, rgc, low=FIT_LOW, high=FIT_HIGH):
     f, z, r = frequency[mask], impedance[mask], rgc[mask]
     if z[0].real <= 0 or r[0].real <= 0:
         raise FitError("input and RGC: the input resistance or the RGC gain at the low end is not positive")
-    start = np.array([abs(z[0]), 2.0, 1e9, 0.3e-12, abs(r[0]), 1e9])
 
     def residual(x):
         p = np.exp(x)
-        return np.concatenate([_log_error(input_impedance(f, *p[:4]), z), _log_error(rgc_response(f, *p), r)])
+        return np.concatenate([_log_error(input_impedance(f, *p[:INPUT_NETWORK]), z),
+                               _log_error(rgc_response(f, *p), r)])
 
-    values = _solve(residual, start, "input and RGC")
+    # the cascode pole may sit anywhere from near the booster's own pole to far above the band
+    best = None
+    for cascode_pole_hz in (2e9, 5e9, 10e9):
+        start = np.array([abs(z[0]), 2.0, 1e9, cascode_pole_hz, 30e-15, 0.3e-12, 1e-15, abs(r[0]), 1e9])
+        try:
+            values = _solve(residual, start, "input and RGC")
+        except FitError:
+            continue
+        cost = float(np.sum(residual(np.log(values)) ** 2))
+        if best is None or cost < best[0]:
+            best = (cost, values)
+    if best is None:
+        raise FitError("input and RGC: the least-squares fit converged from no start")
+    values = best[1]
     parameters = dict(zip(INPUT_NAMES, map(float, values)))
-    parameters["input_fit_error_db"] = worst_error_db(input_impedance(f, *values[:4]), z)
-    parameters["rgc_fit_error_db"] = worst_error_db(rgc_response(f, *values), r)
+    parameters["input_fit_error_db"] = section_error_db("input", f, input_impedance(f, *values[:INPUT_NETWORK]), z)
+    parameters["rgc_fit_error_db"] = section_error_db("rgc", f, rgc_response(f, *values), r)
     return parameters
 
 
@@ -135,14 +205,19 @@ def fit_pair(frequency, response, low=FIT_LOW, high=FIT_HIGH):
     # the poles are interchangeable, so they are named in rising order
     values = np.concatenate([values[:2], np.sort(values[2:])])
     parameters = dict(zip(PAIR_NAMES, map(float, values)))
-    parameters["pair_fit_error_db"] = worst_error_db(pair_response(f, *values), h)
+    parameters["pair_fit_error_db"] = section_error_db("pair", f, pair_response(f, *values), h)
     return parameters
 
 
 # buffer
 
-def buffer_response(frequency, gain, pole_hz):
-    return gain / (1 + _s(frequency) / (2 * np.pi * pole_hz))
+def buffer_response(frequency, gain, zero_hz, pole_hz):
+    """Source follower: the zero of its gate-source capacitance and the pole of its load."""
+    s = _s(frequency)
+    return gain * (1 + s / (2 * np.pi * zero_hz)) / (1 + s / (2 * np.pi * pole_hz))
+
+
+BUFFER_NAMES = ["buffer_gain", "buffer_zero_hz", "buffer_pole_hz"]
 
 
 def fit_buffer(frequency, response, low=FIT_LOW, high=FIT_HIGH):
@@ -151,44 +226,94 @@ def fit_buffer(frequency, response, low=FIT_LOW, high=FIT_HIGH):
     f, h = frequency[mask], response[mask]
     if h[0].real <= 0:
         raise FitError("buffer: the gain at the low end is not positive")
-    start = np.array([abs(h[0]), 10e9])
+    start = np.array([abs(h[0]), 20e9, 10e9])
 
     def residual(x):
         return _log_error(buffer_response(f, *np.exp(x)), h)
 
     values = _solve(residual, start, "buffer")
-    parameters = {"buffer_gain": float(values[0]), "buffer_pole_hz": float(values[1])}
-    parameters["buffer_fit_error_db"] = worst_error_db(buffer_response(f, *values), h)
+    parameters = dict(zip(BUFFER_NAMES, map(float, values)))
+    parameters["buffer_fit_error_db"] = section_error_db("buffer", f, buffer_response(f, *values), h)
     return parameters
 
 
 # supply coupling
 
-def supply_response(frequency, gain, zero_hz, pole_hz):
+def _quadratic(s, frequency_hz, q):
+    omega = 2 * np.pi * frequency_hz
+    return 1 + s / (q * omega) + (s / omega) ** 2
+
+
+def supply_response(frequency, gain, low_hz, low_q, notch_hz, notch_q, upper_notch_hz, upper_notch_q, pole_hz, pole_q,
+                    high_pole_hz, high_pole_q, top_pole_hz):
+    """Band-pass low resonance with its zero at DC, two pairs of zeros over two resonances, and one real pole.
+
+    The differential supply gain is the difference of the two halves' gains, so its zeros lie where the halves cancel.
+    A pair of zeros with Q over 0.5 is a notch where the two halves cross, and one under 0.5 is two real zeros.
+    """
     s = _s(frequency)
-    return gain * (1 + s / (2 * np.pi * zero_hz)) / (1 + s / (2 * np.pi * pole_hz))
+    band_pass = s / (2 * np.pi * low_hz) / _quadratic(s, low_hz, low_q)
+    zeros = _quadratic(s, notch_hz, notch_q) * _quadratic(s, upper_notch_hz, upper_notch_q)
+    resonances = _quadratic(s, pole_hz, pole_q) * _quadratic(s, high_pole_hz, high_pole_q)
+    poles = resonances * (1 + s / (2 * np.pi * top_pole_hz))
+    return gain * band_pass * zeros / poles
 
 
-def fit_supply(frequency, response, low=1e6, high=FIT_HIGH):
-    """Gain with one zero and one pole, the pole at the peak of the magnitude and the rest fitted below it.
+SUPPLY_NAMES = ["supply_gain", "supply_low_hz", "supply_low_q", "supply_notch_hz", "supply_notch_q",
+                "supply_upper_notch_hz", "supply_upper_notch_q", "supply_pole_hz", "supply_pole_q",
+                "supply_high_pole_hz", "supply_high_pole_q", "supply_top_pole_hz"]
 
-    Without mismatch the differential supply gain is the small residue of two nearly equal paths. It falls
-    again above its peak and its phase turns over within a decade, so only the magnitude is matched.
+
+def _in_rising_order(values):
+    """The two pairs of zeros and the two resonances are each interchangeable, so each is named in rising order."""
+    values = np.array(values, dtype=float)
+    for first in (3, 7):
+        pairs = sorted([tuple(values[first:first + 2]), tuple(values[first + 2:first + 4])])
+        values[first:first + 4] = np.concatenate(pairs)
+    return values
+
+
+def fit_supply(frequency, response, high=FIT_HIGH):
+    """Magnitude of the differential supply gain over the whole sweep up to high.
+
+    Without mismatch the differential supply gain is the small residue of two nearly equal paths, whose
+    phase turns over within a decade, so only the magnitude is matched. The sweep must reach down to
+    SUPPLY_SWEEP_LOW, because the low resonance and the notch below 1 MHz shape the band above.
     """
     frequency, (response,) = _checked(frequency, response, name="supply")
-    mask = _band(frequency, low, high, name="supply")
-    pole_hz = float(frequency[mask][np.argmax(np.abs(response[mask]))])
-    mask = _band(frequency, low, pole_hz, name="supply")
+    if frequency[0] > SUPPLY_SWEEP_LOW * (1 + 1e-9):
+        raise FitError(f"supply: the sweep starts at {frequency[0]:.3g} Hz, above {SUPPLY_SWEEP_LOW:.3g} Hz")
+    mask = _band(frequency, frequency[0], high, name="supply")
     f, h = frequency[mask], np.abs(response[mask])
-    start = np.array([h[0], f[0] * 10])
+
+    # starts from the shape: the low resonance, the notch above it and the upper peak
+    peak_hz = f[np.argmax(np.where(f >= FIT_LOW, h, 0))]
+    low_hz = f[np.argmax(np.where(f <= 1e6, h, 0))]
+    between = (f >= low_hz) & (f <= peak_hz)
+    notch_hz = f[np.argmin(np.where(between, h, np.inf))]
 
     def residual(x):
-        gain, zero_hz = np.exp(x)
-        return np.log(np.abs(supply_response(f, gain, zero_hz, pole_hz)) / h)
+        return np.log(np.abs(supply_response(f, *np.exp(x))) / h)
 
-    gain, zero_hz = _solve(residual, start, "supply")
-    parameters = {"supply_gain": float(gain), "supply_zero_hz": float(zero_hz), "supply_pole_hz": pole_hz}
-    parameters["supply_fit_error_db"] = worst_error_db(np.abs(supply_response(f, gain, zero_hz, pole_hz)), h)
+    # the upper zeros start once as two real zeros and once as a notch, each at three places under the peak
+    best = None
+    for zero_share in (0.2, 0.5, 1.0):
+        for zero_q in (0.3, 2.0):
+            start = np.array([1.0, low_hz, 1.0, notch_hz, 1.0, zero_share * peak_hz, zero_q, peak_hz, 0.7,
+                              2 * peak_hz, 0.7, 3 * peak_hz])
+            start[0] = h[np.argmin(np.abs(f - low_hz))] / abs(supply_response(np.array([low_hz]), *start)[0])
+            try:
+                values = _solve(residual, start, "supply")
+            except FitError:
+                continue
+            cost = float(np.sum(residual(np.log(values)) ** 2))
+            if best is None or cost < best[0]:
+                best = (cost, values)
+    if best is None:
+        raise FitError("supply: the least-squares fit converged from no start")
+    values = _in_rising_order(best[1])
+    parameters = dict(zip(SUPPLY_NAMES, map(float, values)))
+    parameters["supply_fit_error_db"] = section_error_db("supply", f, np.abs(supply_response(f, *values)), h)
     return parameters
 
 
@@ -218,11 +343,10 @@ def fit_noise(frequency, density, capacitance, low=1e6, high=1e9):
         return np.log(noise_density(f, *np.exp(x), capacitance) / d)
 
     values = _solve(residual, start, "noise")
-    model = noise_density(f, *values, capacitance)
     return {
         "noise_current": float(values[0]),
         "noise_voltage": float(values[1]),
-        "noise_fit_error_db": worst_error_db(model, d),
+        "noise_fit_error_db": section_error_db("noise", f, noise_density(f, *values, capacitance), d),
     }
 
 

@@ -6,31 +6,45 @@
 module patra(in, outp, outn, vdd, vss);
     inout in, outp, outn, vdd, vss;
     electrical in, outp, outn, vdd, vss;
-    electrical source, booster, rgc, degenerated, pair, pair_high, buffer, supply;
+    electrical source, cascode, booster, rgc, degenerated, pair, pair_high, buffer;
+    electrical low_y, low_z, upper_y, upper_z, high_y, high_z, supply;
 
     // input impedance
     parameter real input_voltage = 0.3 from [0:inf);
     parameter real input_resistance = 67 from (0:inf);
-    parameter real booster_gain = 2.4 from [0:inf);
-    parameter real booster_pole_hz = 1G from (0:inf);
-    parameter real input_capacitance = 0.3p from [0:inf);
+    parameter real booster_gain = 4.4 from [0:inf);
+    parameter real booster_pole_hz = 1.1G from (0:inf);
+    parameter real cascode_pole_hz = 6G from (0:inf);
+    parameter real gate_capacitance = 45f from [0:inf);
+    parameter real input_capacitance = 0.32p from [0:inf);
 
     // signal path
-    parameter real rgc_transresistance = 700 from (0:inf);
-    parameter real rgc_pole_hz = 0.8G from (0:inf);
+    parameter real feedthrough_capacitance = 35f from [0:inf);
+    parameter real rgc_transresistance = 710 from (0:inf);
+    parameter real rgc_pole_hz = 0.9G from (0:inf);
     parameter real pair_gain = 1.6 from (0:inf);
     parameter real degeneration_zero_hz = 0.45G from (0:inf);
     parameter real degeneration_pole_hz = 0.65G from (0:inf);
     parameter real pair_pole_hz = 2.7G from (0:inf);
     parameter real pair_high_pole_hz = 5G from (0:inf);
     parameter real buffer_gain = 0.85 from (0:inf);
-    parameter real buffer_pole_hz = 8G from (0:inf);
+    parameter real buffer_zero_hz = 9G from (0:inf);
+    parameter real buffer_pole_hz = 4.6G from (0:inf);
 
     // supply coupling and output common mode
     parameter real supply_nominal = 1.2 from (0:inf);
     parameter real supply_gain = 1u;
-    parameter real supply_zero_hz = 10M from (0:inf);
+    parameter real supply_low_hz = 100k from (0:inf);
+    parameter real supply_low_q = 0.5 from (0:inf);
+    parameter real supply_notch_hz = 1M from (0:inf);
+    parameter real supply_notch_q = 0.5 from (0:inf);
+    parameter real supply_upper_notch_hz = 1G from (0:inf);
+    parameter real supply_upper_notch_q = 0.5 from (0:inf);
     parameter real supply_pole_hz = 1G from (0:inf);
+    parameter real supply_pole_q = 1 from (0:inf);
+    parameter real supply_high_pole_hz = 2G from (0:inf);
+    parameter real supply_high_pole_q = 1 from (0:inf);
+    parameter real supply_top_pole_hz = 3G from (0:inf);
     parameter real common_mode = 0.45 from [0:inf);
     parameter real common_mode_supply_gain = 0.8;
 
@@ -38,20 +52,27 @@ module patra(in, outp, outn, vdd, vss);
     parameter real noise_current = 10p from [0:inf);
     parameter real noise_voltage = 1n from [0:inf);
 
-    real signal_current, ripple, differential;
+    real loop_voltage, signal_current, ripple, low_omega, upper_omega, high_omega, notched, upper_notched, differential;
 
     analog begin
         // input: the common gate sees its source less the booster's output on its gate
         V(source, vss) <+ V(in, vss) - input_voltage + white_noise(noise_voltage * noise_voltage, "input_voltage");
-        I(booster, vss) <+ V(booster, vss) - booster_gain * V(source, vss)
+
+        // booster, with the pole of its cascode node inside the loop
+        I(cascode, vss) <+ V(cascode, vss) - booster_gain * V(source, vss)
+            + ddt(V(cascode, vss)) / (`M_TWO_PI * cascode_pole_hz);
+        I(booster, vss) <+ V(booster, vss) - V(cascode, vss)
             + ddt(V(booster, vss)) / (`M_TWO_PI * booster_pole_hz);
-        signal_current = (V(source, vss) + V(booster, vss)) / (input_resistance * (1 + booster_gain));
-        I(in, vss) <+ signal_current + input_capacitance * ddt(V(in, vss));
+
+        // channel and gate-source capacitance across the loop
+        loop_voltage = V(source, vss) + V(booster, vss);
+        signal_current = loop_voltage / (input_resistance * (1 + booster_gain));
+        I(in, vss) <+ signal_current + gate_capacitance * ddt(loop_voltage) + input_capacitance * ddt(V(in, vss));
         I(in, vss) <+ white_noise(noise_current * noise_current, "input_current");
 
-        // RGC output pole
-        I(rgc, vss) <+ V(rgc, vss) - rgc_transresistance * signal_current
-            + ddt(V(rgc, vss)) / (`M_TWO_PI * rgc_pole_hz);
+        // RGC output: channel current and feedthrough into R1 and its pole
+        I(rgc, vss) <+ V(rgc, vss) + ddt(V(rgc, vss)) / (`M_TWO_PI * rgc_pole_hz)
+            - rgc_transresistance * (signal_current + feedthrough_capacitance * ddt(V(source, vss)));
 
         // pair: degeneration zero and pole, the inverting gain with its output pole, one higher pole
         I(degenerated, vss) <+ V(degenerated, vss) + ddt(V(degenerated, vss)) / (`M_TWO_PI * degeneration_pole_hz)
@@ -61,14 +82,42 @@ module patra(in, outp, outn, vdd, vss);
         I(pair_high, vss) <+ V(pair_high, vss) - V(pair, vss)
             + ddt(V(pair_high, vss)) / (`M_TWO_PI * pair_high_pole_hz);
 
-        // buffer
-        I(buffer, vss) <+ V(buffer, vss) - buffer_gain * V(pair_high, vss)
-            + ddt(V(buffer, vss)) / (`M_TWO_PI * buffer_pole_hz);
+        // buffer: follower zero and pole
+        I(buffer, vss) <+ V(buffer, vss) + ddt(V(buffer, vss)) / (`M_TWO_PI * buffer_pole_hz)
+            - buffer_gain * (V(pair_high, vss) + ddt(V(pair_high, vss)) / (`M_TWO_PI * buffer_zero_hz));
 
-        // supply to differential output, one zero and one pole
+        // supply to differential output
+        // Each resonance is a pair of states with y' = w z and z' = w (u - y - z/Q), so z is the band-pass
+        // output and the notch's s and s^2 terms are taken from the states without a second derivative.
         ripple = V(vdd, vss) - supply_nominal;
-        I(supply, vss) <+ V(supply, vss) + ddt(V(supply, vss)) / (`M_TWO_PI * supply_pole_hz)
-            - supply_gain * (ripple + ddt(ripple) / (`M_TWO_PI * supply_zero_hz));
+        low_omega = `M_TWO_PI * supply_low_hz;
+        upper_omega = `M_TWO_PI * supply_pole_hz;
+
+        // low resonance, band-pass with its zero at DC
+        I(low_y, vss) <+ ddt(V(low_y, vss)) / low_omega - V(low_z, vss);
+        I(low_z, vss) <+ ddt(V(low_z, vss)) / low_omega - ripple + V(low_y, vss) + V(low_z, vss) / supply_low_q;
+
+        // notch over the upper resonance
+        I(upper_y, vss) <+ ddt(V(upper_y, vss)) / upper_omega - V(upper_z, vss);
+        I(upper_z, vss) <+ ddt(V(upper_z, vss)) / upper_omega - V(low_z, vss) + V(upper_y, vss)
+            + V(upper_z, vss) / supply_pole_q;
+        notched = V(upper_y, vss) + V(upper_z, vss) * supply_pole_hz / (supply_notch_q * supply_notch_hz)
+            + (V(low_z, vss) - V(upper_y, vss) - V(upper_z, vss) / supply_pole_q)
+            * (supply_pole_hz / supply_notch_hz) * (supply_pole_hz / supply_notch_hz);
+
+        // upper notch over the high resonance
+        high_omega = `M_TWO_PI * supply_high_pole_hz;
+        I(high_y, vss) <+ ddt(V(high_y, vss)) / high_omega - V(high_z, vss);
+        I(high_z, vss) <+ ddt(V(high_z, vss)) / high_omega - notched + V(high_y, vss)
+            + V(high_z, vss) / supply_high_pole_q;
+        upper_notched = V(high_y, vss)
+            + V(high_z, vss) * supply_high_pole_hz / (supply_upper_notch_q * supply_upper_notch_hz)
+            + (notched - V(high_y, vss) - V(high_z, vss) / supply_high_pole_q)
+            * (supply_high_pole_hz / supply_upper_notch_hz) * (supply_high_pole_hz / supply_upper_notch_hz);
+
+        // real pole
+        I(supply, vss) <+ V(supply, vss) + ddt(V(supply, vss)) / (`M_TWO_PI * supply_top_pole_hz)
+            - supply_gain * upper_notched;
 
         // outputs
         differential = V(buffer, vss) + V(supply, vss);

@@ -4,19 +4,26 @@ import subprocess
 import numpy as np
 import pytest
 
+from cases import rawfiles
 from measure.raw import RawError, read
 from model import bench, fit
 
 ROOT = bench.ROOT
 
 PARAMETERS = dict(
-    input_voltage=0.41, input_resistance=67.0, booster_gain=2.48, booster_pole_hz=1.07e9,
-    input_capacitance=0.336e-12, rgc_transresistance=716.0, rgc_pole_hz=0.766e9, pair_gain=1.6,
-    degeneration_zero_hz=0.438e9, degeneration_pole_hz=0.631e9, pair_pole_hz=2.7e9, pair_high_pole_hz=4.95e9,
-    buffer_gain=0.835, buffer_pole_hz=13.9e9, supply_nominal=1.2, supply_gain=2.4e-5, supply_zero_hz=3.6e6,
-    supply_pole_hz=1.78e9, common_mode=0.55, common_mode_supply_gain=0.79, noise_current=15.7e-12,
-    noise_voltage=1.54e-9,
+    input_voltage=0.41, input_resistance=71.8, booster_gain=4.38, booster_pole_hz=1.14e9, cascode_pole_hz=6.5e9,
+    gate_capacitance=47e-15, input_capacitance=0.32e-12, feedthrough_capacitance=36e-15, rgc_transresistance=711.0,
+    rgc_pole_hz=0.91e9, pair_gain=1.61, degeneration_zero_hz=0.452e9, degeneration_pole_hz=0.669e9,
+    pair_pole_hz=2.51e9, pair_high_pole_hz=5.3e9, buffer_gain=0.857, buffer_zero_hz=9.04e9, buffer_pole_hz=4.66e9,
+    supply_nominal=1.2, supply_gain=1.8e-4, supply_low_hz=87e3, supply_low_q=0.51, supply_notch_hz=1.5e6,
+    supply_notch_q=0.31, supply_upper_notch_hz=0.97e9, supply_upper_notch_q=7.7, supply_pole_hz=1.03e9,
+    supply_pole_q=1.3, supply_high_pole_hz=2.15e9, supply_high_pole_q=2.3, supply_top_pole_hz=2.3e9, common_mode=0.55,
+    common_mode_supply_gain=0.79, noise_current=15.7e-12, noise_voltage=1.54e-9,
 )
+SUPPLY = [PARAMETERS[name] for name in fit.SUPPLY_NAMES]
+NETWORK = [PARAMETERS[name] for name in fit.INPUT_NAMES]
+PAIR = [PARAMETERS[name] for name in fit.PAIR_NAMES]
+BUFFER = [PARAMETERS[name] for name in fit.BUFFER_NAMES]
 PHOTODIODE = 0.24e-12
 
 DECK = """PATRA behavioural model against its equations
@@ -43,7 +50,7 @@ ac dec 40 1meg 10g
 write ac.raw frequency v(outp) v(outn)
 alter iph acmag=0
 alter vsupply acmag=1
-ac dec 40 1meg 10g
+ac dec 40 1k 10g
 write supply.raw frequency v(outp) v(outn)
 .endc
 .end
@@ -62,21 +69,17 @@ def model_run(tmp_path_factory):
     (folder / "model.sp").write_text(DECK.format(benches=ROOT / "benches"))
     result = subprocess.run(["ngspice", "-b", "model.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
-    assert "error" not in (result.stdout + result.stderr).lower(), result.stdout + result.stderr
+    assert bench.log_problems(result.stdout + result.stderr) == [], result.stdout + result.stderr
     return folder, result.stdout
 
 
 def expected_transimpedance(frequency):
     """The sections' equations chained, with the photodiode sharing the photocurrent out of in."""
-    p = PARAMETERS
-    network = [p["input_resistance"], p["booster_gain"], p["booster_pole_hz"], p["input_capacitance"]]
-    impedance = fit.input_impedance(frequency, *network)
+    impedance = fit.input_impedance(frequency, *NETWORK[:fit.INPUT_NETWORK])
     photodiode = 1 / (2j * np.pi * frequency * PHOTODIODE)
     into_core = -photodiode / (photodiode + impedance)
-    rgc = fit.rgc_response(frequency, *network, p["rgc_transresistance"], p["rgc_pole_hz"])
-    pair = fit.pair_response(frequency, p["pair_gain"], p["degeneration_zero_hz"], p["degeneration_pole_hz"],
-                             p["pair_pole_hz"], p["pair_high_pole_hz"])
-    return into_core * rgc * pair * fit.buffer_response(frequency, p["buffer_gain"], p["buffer_pole_hz"])
+    rgc = fit.rgc_response(frequency, *NETWORK)
+    return into_core * rgc * fit.pair_response(frequency, *PAIR) * fit.buffer_response(frequency, *BUFFER)
 
 
 def test_model_transimpedance_follows_its_equations(model_run):
@@ -87,7 +90,7 @@ def test_model_transimpedance_follows_its_equations(model_run):
     expected = expected_transimpedance(frequency)
     assert np.max(np.abs(20 * np.log10(np.abs(simulated / expected)))) < 0.01
     assert np.max(np.abs(np.angle(simulated / expected, deg=True))) < 0.1
-    assert 20 * np.log10(abs(simulated[0])) == pytest.approx(20 * np.log10(716 * 1.6 * 0.835), abs=0.05)
+    assert 20 * np.log10(abs(simulated[0])) == pytest.approx(20 * np.log10(711 * 1.61 * 0.857), abs=0.05)
 
 
 def test_model_supply_coupling_follows_its_equations(model_run):
@@ -95,8 +98,9 @@ def test_model_supply_coupling_follows_its_equations(model_run):
     plot = read(folder / "supply.raw")
     frequency = np.real(plot.vector("frequency"))
     simulated = plot.vector("v(outp)") - plot.vector("v(outn)")
-    expected = fit.supply_response(frequency, 2.4e-5, 3.6e6, 1.78e9)
-    assert np.max(np.abs(simulated / expected - 1)) < 1e-3
+    expected = fit.supply_response(frequency, *SUPPLY)
+    assert np.max(np.abs(np.abs(simulated / expected) - 1)) < 1e-3
+    assert np.max(np.abs(np.angle(simulated / expected, deg=True))) < 0.1
     common = (plot.vector("v(outp)") + plot.vector("v(outn)")) / 2
     assert np.allclose(common.real, 0.79, rtol=1e-6)
 
@@ -149,3 +153,164 @@ def test_photodiode_that_is_not_a_capacitor_fails():
     with pytest.raises(bench.BenchError, match="photodiode capacitance"):
         bench.photodiode_capacitance(frequency, admittance)
     assert bench.photodiode_capacitance(frequency, np.full(41, 0.24e-12 + 0j)) == pytest.approx(0.24e-12)
+
+
+# the card and ngspice's log
+
+def test_card_sets_every_parameter_of_the_model():
+    card = bench.model_card(dict(PARAMETERS, pair_fit_error_db=0.2))
+    names = [line.split("=")[0].lstrip("+ ") for line in card.splitlines()[1:]]
+    assert names == bench.model_parameters()
+    assert sorted(names) == sorted(PARAMETERS)
+
+
+def test_card_with_a_name_that_the_model_does_not_declare_fails():
+    renamed = dict(PARAMETERS)
+    renamed["degeneration_zero_freq"] = renamed.pop("degeneration_zero_hz")
+    with pytest.raises(bench.BenchError, match="sets degeneration_zero_freq, which patra.va does not declare"):
+        bench.model_card(renamed)
+
+
+def test_card_that_leaves_a_parameter_at_its_default_fails():
+    short = {name: value for name, value in PARAMETERS.items() if name != "noise_current"}
+    with pytest.raises(bench.BenchError, match="leaves noise_current at patra.va's default"):
+        bench.model_card(short)
+
+
+MODEL_ISSUE = """Circuit: model card
+Warning: Model issue on line 1 :
+  .model patra_fitted patra input_voltage=4.118960e-01 common_mode=5.52143 ...
+unrecognized parameter (degeneration_zero_freq) - ignored
+No. of Data Rows : 1
+"""
+
+
+@pytest.mark.parametrize("text, count", [
+    (MODEL_ISSUE, 2),
+    ("Error: no such vector v(out)\n", 1),
+    ("doAnalyses: TRAN:  Timestep too small\ntran simulation(s) aborted\n", 1),
+    ("Note: Simulation executed from .control section\nerror_amp = 3\n", 0),
+])
+def test_log_problems(text, count):
+    assert len(bench.log_problems(text)) == count
+
+
+def test_ngspice_flags_an_unknown_card_parameter(model_run, tmp_path):
+    folder, _ = model_run
+    renamed = bench.model_card(PARAMETERS).replace("degeneration_zero_hz=", "degeneration_zero_freq=")
+    (tmp_path / "card.inc").write_text(renamed)
+    shutil.copy(folder / "patra.osdi", tmp_path / "patra.osdi")
+    (tmp_path / "model.sp").write_text(DECK.format(benches=ROOT / "benches"))
+    result = subprocess.run(["ngspice", "-b", "model.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    problems = bench.log_problems(result.stdout + result.stderr)
+    assert any("degeneration_zero_freq" in line for line in problems), result.stdout + result.stderr
+
+
+# figures against the transistor circuit
+
+def single_pole(frequency, corner_hz):
+    return 1000 / (1 + 1j * frequency / corner_hz)
+
+
+@pytest.mark.parametrize("model_hz, model_noise", [(1.32e9, 0.45), (1.08e9, 0.55)])
+def test_figures_of_a_known_model(model_hz, model_noise):
+    frequency = np.logspace(6, np.log10(20e9), 174)
+    results = bench.figures(frequency, single_pole(frequency, 1.2e9), frequency, single_pole(frequency, model_hz),
+                            0.5, model_noise, 0.44e9)
+    assert results["bw_error_pct"] == pytest.approx(10, abs=0.3)
+    assert results["bw_ghz"] == pytest.approx(model_hz / 1e9, rel=0.01)
+    assert results["transistor_bw_ghz"] == pytest.approx(1.2, rel=0.01)
+    assert results["zero_ghz"] == pytest.approx(0.44)
+    assert results["zt_dbohm"] == pytest.approx(60, abs=0.01)
+    assert results["noise_error_pct"] == pytest.approx(10)
+    assert results["in_rms_ua"] == 0.5
+    assert results["model_in_rms_ua"] == model_noise
+
+
+def test_noise_error_of_a_model_with_a_third_less_noise():
+    frequency = np.logspace(6, np.log10(20e9), 174)
+    results = bench.figures(frequency, single_pole(frequency, 1.2e9), frequency, single_pole(frequency, 1.2e9),
+                            0.504, 0.335, 0.44e9)
+    assert results["noise_error_pct"] == pytest.approx(33.5, abs=0.1)
+    assert results["bw_error_pct"] == pytest.approx(0, abs=0.01)
+
+
+def test_figures_without_transistor_noise_fail():
+    frequency = np.logspace(6, np.log10(20e9), 174)
+    with pytest.raises(bench.BenchError, match="not a positive figure"):
+        bench.figures(frequency, single_pole(frequency, 1.2e9), frequency, single_pole(frequency, 1.2e9), 0.0, 0.5, 1e9)
+
+
+def test_supply_error_of_the_simulated_model():
+    frequency = np.logspace(3, 10, 281)
+    transistor = fit.supply_response(frequency, *SUPPLY)
+    assert bench.supply_error_db(frequency, transistor, frequency, transistor * -1j) == pytest.approx(0, abs=1e-9)
+    bumped = transistor * np.where((frequency > 300e6) & (frequency < 400e6), 2, 1)
+    assert bench.supply_error_db(frequency, transistor, frequency, bumped) == pytest.approx(6.02, abs=0.01)
+    assert bench.supply_error_db(frequency, bumped, frequency, transistor) == pytest.approx(6.02, abs=0.01)
+    with pytest.raises(bench.BenchError, match="same frequencies"):
+        bench.supply_error_db(frequency, transistor, frequency[:-1], transistor[:-1])
+
+
+# the whole fit from block responses of known sections
+
+NOISE_CURRENT = 14e-12
+NOISE_VOLTAGE = 1.6e-9
+
+
+def write_blocks(folder, photodiode=PHOTODIODE):
+    """Raw files of the block deck for a circuit made of the model's own sections."""
+    p = PARAMETERS
+    frequency = np.logspace(6, np.log10(20e9), 174)
+    impedance = fit.input_impedance(frequency, *NETWORK[:fit.INPUT_NETWORK])
+    s = 2j * np.pi * frequency
+    voltage = -1 / (s * photodiode + 1 / impedance)
+    current = voltage / impedance
+    rgc = fit.rgc_response(frequency, *NETWORK) * current
+    pair = fit.pair_response(frequency, *PAIR)
+    buffer = fit.buffer_response(frequency, *BUFFER)
+    whole = rgc * pair * buffer
+    rawfiles.write_raw(folder / "rgc.raw", {
+        "frequency": frequency + 0j, "v(in)": voltage, "i(vsense)": current, "v(xdut.xcore.ro_s)": rgc / 2,
+        "v(xdut.xcore.ro_d)": -rgc / 2, "v(outp)": whole / 2, "v(outn)": -whole / 2}, plotname="AC Analysis")
+    rawfiles.write_raw(folder / "pair.raw", {
+        "frequency": frequency + 0j, "v(xdut.xcore.ro_s)": np.full(174, 0.5 + 0j), "v(xdut.xcore.ro_d)": np.full(174, -0.5 + 0j),
+        "v(xdut.dp)": pair / 2, "v(xdut.dn)": -pair / 2}, plotname="AC Analysis")
+    rawfiles.write_raw(folder / "buffer.raw", {
+        "frequency": frequency + 0j, "v(xdut.dp)": np.full(174, 0.5 + 0j), "v(xdut.dn)": np.full(174, -0.5 + 0j),
+        "v(outp)": buffer / 2, "v(outn)": -buffer / 2}, plotname="AC Analysis")
+    supply_frequency = np.logspace(3, np.log10(20e9), 294)
+    supply = fit.supply_response(supply_frequency, *SUPPLY)
+    rawfiles.write_raw(folder / "supply.raw", {
+        "frequency": supply_frequency + 0j, "v(outp)": 0.79 + supply / 2, "v(outn)": 0.79 - supply / 2},
+        plotname="AC Analysis")
+    noise_frequency = np.logspace(6, 9, 61)
+    density = fit.noise_density(noise_frequency, NOISE_CURRENT, NOISE_VOLTAGE, PHOTODIODE + p["input_capacitance"])
+    rawfiles.write_raw(folder / "noise.raw", {
+        "frequency": noise_frequency, "inoise_spectrum": density, "onoise_spectrum": density * 1e3},
+        plotname="Noise Spectral Density Curves")
+    return folder
+
+
+def test_fit_of_known_blocks(tmp_path):
+    blocks = bench.block_responses(write_blocks(tmp_path))
+    assert bench.photodiode_capacitance(blocks["frequency"], blocks["photodiode"]) == pytest.approx(PHOTODIODE, rel=1e-6)
+    parameters = bench.fit_all(blocks, {"input_voltage": 0.41, "common_mode": 0.55}, 1.2)
+    fit.judge(parameters)
+    for name in ["input_capacitance", "cascode_pole_hz", "gate_capacitance", "feedthrough_capacitance",
+                 "rgc_transresistance", "pair_gain", "degeneration_zero_hz", "buffer_zero_hz", "buffer_pole_hz",
+                 "supply_low_hz", "supply_notch_hz", "supply_upper_notch_hz"]:
+        assert parameters[name] == pytest.approx(PARAMETERS[name], rel=0.02), name
+    assert parameters["common_mode_supply_gain"] == pytest.approx(0.79)
+    assert parameters["supply_nominal"] == 1.2
+
+    # the series voltage noise is read against the photodiode and input capacitances together
+    assert parameters["noise_current"] == pytest.approx(NOISE_CURRENT, rel=0.02)
+    assert parameters["noise_voltage"] == pytest.approx(NOISE_VOLTAGE, rel=0.02)
+
+
+def test_fit_of_blocks_with_twice_the_photodiode(tmp_path):
+    blocks = bench.block_responses(write_blocks(tmp_path, photodiode=2 * PHOTODIODE))
+    assert bench.photodiode_capacitance(blocks["frequency"], blocks["photodiode"]) == pytest.approx(2 * PHOTODIODE, rel=1e-6)
+    parameters = bench.fit_all(blocks, {"input_voltage": 0.41, "common_mode": 0.55}, 1.2)
+    assert parameters["noise_voltage"] < 0.8 * NOISE_VOLTAGE

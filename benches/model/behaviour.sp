@@ -1,4 +1,4 @@
-PATRA behavioural model, transimpedance and input-referred noise
+PATRA behavioural model, transimpedance, input-referred noise and supply gain
 .include model.inc
 
 vsupply vdd 0 dc {vdd} ac 0
@@ -18,5 +18,9 @@ let model_in_rms_ua = inoise_total * 1e6
 echo "model_in_rms_ua = $&model_in_rms_ua"
 ac dec 40 1meg 20g
 write behaviour.raw frequency v(outp) v(outn)
+alter iph acmag=0
+alter vsupply acmag=1
+ac dec 40 1k 20g
+write behaviour_supply.raw frequency v(outp) v(outn)
 .endc
 .end

@@ -58,11 +58,11 @@ alter idn acmag=-1
 ac dec 40 1meg 20g
 write buffer.raw frequency v(xdut.dp) v(xdut.dn) v(outp) v(outn)
 
-* supply path
+* supply path, from 1 kHz to take in its low resonance
 alter idp acmag=0
 alter idn acmag=0
 alter vsupply acmag=1
-ac dec 40 1meg 20g
+ac dec 40 1k 20g
 write supply.raw frequency v(outp) v(outn)
 
 .endc

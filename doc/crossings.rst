@@ -39,7 +39,7 @@ Each of these crossings is a corner of signoff/crossings.toml, which CI runs who
      - 85 C
      - wcs
 
-The two highres crossings sit at 1.14 V because the supply cancels in the pair's own VDS but not in the tails' (VDD - I1 R1 - VGS3) or in the RGC stack. On the schematic with wire loads (commit 54095cf), runs of the dc bench at both supplies gave a least saturation margin of 262 mV at 0 C and 192 mV at 85 C at 1.26 V, against 251 mV and 180 mV at 1.14 V. The booster loop is the exception, because its gain rises with the supply. On the extracted core (``signoff sim signoff/crossings.toml loop --corner fast_cold_highres,fast_hot_highres --at vdd=1.14,1.26``) the gain is 2.63 to 2.68 at 1.26 V and 2.49 to 2.53 at 1.14 V, and the phase margin falls to 76.4 degrees at fast_cold_highres and 1.26 V, still far above 45 degrees.
+The two highres crossings sit at 1.14 V because the supply cancels in the pair's own VDS but not in the tails' (VDD - I1 R1 - VGS3) or in the RGC stack. On the schematic with wire loads (commit 54095cf), runs of the dc bench at both supplies gave a least saturation margin of 262 mV at 0 C and 192 mV at 85 C at 1.26 V, against 251 mV and 180 mV at 1.14 V. The booster loop gain still rises a little with the supply, although the cascodes now hold the booster current to its ratio. On the extracted core (``signoff sim signoff/crossings.toml loop --corner fast_cold_highres,fast_hot_highres --at vdd=1.14,1.26`` at commit bb754c3) the gain is 2.33 to 2.39 at 1.26 V and 2.29 to 2.34 at 1.14 V, and the phase margin is 66.0 degrees at fast_cold_highres and 1.26 V, the least of these runs.
 
 Benches
 -------
@@ -57,7 +57,7 @@ Each block gets its shortest bench that shows whether it still works at a crossi
      - zt, bw, peaking, booster_gain, pm
    * - patra_core and patra_buffer
      - dc
-     - vos, idd, vocm, sat_margin (M1 to M7 of both sides)
+     - vos, idd, vocm, sat_margin (M1 to M8 of both sides), mirror error
    * - patra_bias
      - startup
      - settle, and the supply current after both ramps
@@ -70,7 +70,7 @@ The rows headroom and ripple of signoff/crossings.toml hold the eye run at all f
 Results
 -------
 
-The figures below were made by ``make -j3 crossings`` at commit be3eb3b, on the extracted core with the buffer and the bias as schematics. Every bench ran at every crossing and every figure met its limit. The runs took 8 minutes 38 seconds of CPU, most of it in the five eye runs.
+The figures below were made by ``make -j3 crossings`` at commit bb754c3, on the extracted core with the buffer and the bias as schematics. Every bench ran at every crossing and every figure with a limit met it. The dc bench now also prints the largest mirror error of thirteen copies (the project's row mirror_error holds it at the five locked corners).
 
 .. list-table::
    :header-rows: 1
@@ -82,6 +82,7 @@ The figures below were made by ``make -j3 crossings`` at commit be3eb3b, on the 
      - idd (mA)
      - vocm (V)
      - sat_margin (mV)
+     - mirror error (%)
      - booster_gain
      - pm (deg)
      - settle (ns)
@@ -89,69 +90,74 @@ The figures below were made by ``make -j3 crossings`` at commit be3eb3b, on the 
      - headroom (mV)
      - ripple (mV)
    * - slow_cold_lowres
-     - 57.1
-     - 1.52
-     - 0.30
-     - 2.80
-     - 0.470
-     - 190
-     - 2.12
-     - 84.4
-     - 166
-     - 28.5
-     - 158
+     - 57.3
+     - 1.77
+     - 0.42
+     - 2.65
+     - 0.479
+     - 206
+     - 6.7
+     - 2.01
+     - 72.7
+     - 234
+     - 29.0
+     - 172
      - 55.1
    * - slow_hot_lowres
-     - 59.2
-     - 1.19
-     - 0.27
-     - 2.79
-     - 0.462
-     - 139
+     - 59.4
+     - 1.38
+     - 0.37
+     - 2.71
+     - 0.467
+     - 151
+     - 4.9
      - 2.11
-     - 85.8
-     - 140
-     - 36.0
-     - 107
-     - 54.4
+     - 71.8
+     - 215
+     - 37.1
+     - 115
+     - 54.5
    * - fast_hot_lowsupply
-     - 59.5
-     - 1.16
-     - 0.22
-     - 3.09
-     - 0.520
-     - 194
-     - 2.23
-     - 84.3
-     - 109
-     - 37.7
-     - 169
+     - 59.7
+     - 1.32
+     - 0.31
+     - 2.94
+     - 0.530
+     - 104
+     - 2.3
+     - 2.18
+     - 71.1
+     - 173
+     - 38.4
+     - 97.7
      - 62.2
    * - fast_cold_highres
      - 60.3
-     - 1.22
-     - 0.64
-     - 2.42
-     - 0.543
-     - 254
-     - 2.52
-     - 78.5
-     - 104
+     - 1.43
+     - 0.74
+     - 2.19
+     - 0.563
+     - 177
+     - 2.2
+     - 2.29
+     - 67.2
+     - 76
      - 41.0
-     - 245
+     - 170
      - 62.9
    * - fast_hot_highres
-     - 62.3
-     - 0.944
-     - 0.59
-     - 2.40
-     - 0.534
-     - 184
-     - 2.49
-     - 80.6
-     - 92
-     - 51.6
-     - 195
+     - 62.4
+     - 1.08
+     - 0.69
+     - 2.22
+     - 0.550
+     - 97
+     - 3.3
+     - 2.34
+     - 68.2
+     - 156
+     - 52.1
+     - 89.7
      - 62.4
    * - limit
      - 56 or more
@@ -160,6 +166,7 @@ The figures below were made by ``make -j3 crossings`` at commit be3eb3b, on the 
      - 3.3 or less at tt
      -
      -
+     - 10 or less at the locked corners
      -
      - 45 or more
      - 1000 or less
@@ -167,14 +174,10 @@ The figures below were made by ``make -j3 crossings`` at commit be3eb3b, on the 
      - 50 or more
      - 50 or more
 
-idd is the dc bench's mean supply current, and settle the slower of the two start-up ramps. pm is the smaller of the signal and dummy loops, whose booster gains agree within 0.007. sat_margin is the least saturation margin of M1 to M7 of both sides at zero photocurrent, where the core's devices are read from replicas that see their terminal voltages. The crossings are run without a mismatch draw, and the offset row with its 30 samples stays at the locked corners. The supply current after both start-up ramps was 2.46 mA or more (limit 1.0 mA).
+idd is the dc bench's mean supply current, and settle the slower of the two start-up ramps. pm is the smaller of the signal and dummy loops, whose booster gains agree within 0.003. sat_margin is the least saturation margin of M1 to M8 of both sides at zero photocurrent, where the core's devices are read from replicas that see their terminal voltages. The crossings are run without a mismatch draw, and the offset row with its 30 samples stays at the locked corners. The supply current after both start-up ramps was 2.19 mA or more (limit 1.0 mA).
 
-slow_cold_lowres gives the lowest transimpedance of any run, 57.1 dBOhm against 57.7 dBOhm at fast_cold, because cold bcs rsil makes R1 and R3 smallest and the slow pair has less gain than the fast one. It is 1.1 dB above the limit. Its eye of 28.5 mV is also the smallest of any run, with the least transimpedance and the widest bandwidth. The booster gain of 2.12 is at the low end of the 2.1 to 2.5 window.
+slow_cold_lowres gives the lowest transimpedance of any run, 57.3 dBOhm, 1.3 dB above the limit, and the smallest eye, 29.0 mV, with the least transimpedance and a wide bandwidth. Its mirror error of 6.7 % is the largest of any run. It is set by the PMOS leg M14, whose drain sits one booster diode and one cascode diode above VSS, and whose current is the largest at this crossing because the bias current goes as 1/RREF. An earlier VBC diode at the cascodes' density left M14 10.9 % low and the booster gain at 1.99 (``make -j3 crossings`` at commit b845786), and the VBC diode M16 now runs at half the cascodes' density. The booster gain of 2.01 is below the 2.1 to 2.5 window, and the loop still has 72.7 degrees.
 
-slow_hot_lowres is the headroom case of the review. Its headroom of 107 mV over the eye run, set by the input sink M5, is the least of any run and 57 mV above the row, and its dc saturation margin of 139 mV (also M5) is the least as well. The booster gain of 2.11 is the lowest of any run, just inside the window.
+fast_hot_highres gives the least headroom over the eye run, 89.7 mV, and the least dc saturation margin, 97 mV, both 40 mV or more above the row's 50 mV. Its bandwidth of 1.08 GHz is the lowest of the crossings. fast_hot_lowsupply follows with 97.7 mV of headroom.
 
-fast_hot_lowsupply is the case in which the pair and the buffer sinks left saturation in the first plan. The least saturation margin is 194 mV and the output common mode 0.52 V, and the supply current is 3.09 mA at 1.14 V. The specification states the supply current limit only at tt and 1.2 V.
-
-fast_cold_highres has the highest booster gain, 2.52, just above the 2.1 to 2.5 window. Its phase margin of 78.5 degrees is the lowest and its peaking of 0.64 dB the highest of the crossings, and the loop still stays well damped.
-
-fast_hot_highres gives the lowest bandwidth of any run, 0.944 GHz against 0.974 GHz at slow_hot, which has the same supply, temperature and passives with slow transistors. It is 4.9 % above the limit, the smallest margin of any figure at the crossings.
+fast_cold_highres has the smallest phase margin of any run, 67.2 degrees, and the highest peaking of the crossings, 0.74 dB, with a booster gain of 2.29.

@@ -1,27 +1,30 @@
 PATRA datasheet
 ===============
 
-PATRA is a pseudo-differential regulated-cascode (RGC) transimpedance amplifier on IHP SG13G2 for the optical receiver of a 1.25 Gb/s chip-to-chip link. It turns the current of an 850 nm photodiode (0.24 pF) into a differential voltage of at least 56 dBOhm for the limiting stage that follows, from a 1.14 to 1.26 V rail shared with serializer logic, at 0 to 85 C. The photodiode drives the common-gate input of a signal RGC whose booster gate is AC-coupled to the input. A dummy RGC, loaded by a cap_cmim equal to the photodiode, sees the same supply ripple through matched loads and boosters, so the ripple leaves both RGC outputs as common mode. A differential common-source pair with capacitive source degeneration places a zero on the dominant pole at the RGC outputs, source followers drive the outputs, and a weak-inversion beta multiplier with a start-up biases the whole. The mean photocurrent appears as a differential offset, which the limiting stage's loop removes.
+PATRA is a pseudo-differential regulated-cascode (RGC) transimpedance amplifier on IHP SG13G2 for the optical receiver of a 1.25 Gb/s chip-to-chip link. It turns the current of an 850 nm photodiode (0.24 pF) into a differential voltage of at least 56 dBOhm for the limiting stage that follows, from a 1.14 to 1.26 V rail shared with serializer logic, at 0 to 85 C. The photodiode drives the common-gate input of a signal RGC whose booster gate is AC-coupled to the input. A dummy RGC, loaded by a cap_cmim that matches the photodiode together with its wiring, sees the same supply ripple through matched loads and boosters, so the ripple leaves both RGC outputs as common mode. A differential common-source pair with capacitive source degeneration places a zero on the dominant pole at the RGC outputs, source followers drive the outputs, and a weak-inversion beta multiplier with a start-up biases the whole. The mean photocurrent appears as a differential offset, which the limiting stage's loop removes.
 
 Block diagram
 -------------
 
 ::
 
-    IN --> signal RGC (M1A, M2A, R1A, CCA, RBA) --+
-                                                   +--> pair M3A/B, RS || CS --> DP, DN --> followers M6A/B --> OUTP, OUTN
-           dummy RGC (M1B, M2B, R1B, CCB, RBB) ---+
-           CD = 0.24 pF to VSS
-                    ^ VBN (input sinks, tails), VBB (boosters)             ^ VBL (follower sinks)
+    IN --> signal RGC (M1A, M2A with cascode M8A, R1A, CCA, RBA) --+
+                                                                    +--> pair M3A/B, RS || CS --> DP, DN --> followers M6A/B --> OUTP, OUTN
+           dummy RGC (M1B, M2B with cascode M8B, R1B, CCB, RBB) ---+
+           CD = 0.225 pF to VSS
+                    ^ VBN (input sinks), VBT (tails), VBB and VBC (boosters)             ^ VBL (follower sinks)
            patra_bias (weak-inversion beta multiplier on rsil, start-up)
 
 =============== ==================================================================================== =========================
 Cell            Contents                                                                             View
 =============== ==================================================================================== =========================
-patra_core      both RGCs, CD, the degenerated pair M3A/B with tails M4A/B, loads R3A/B, RS and CS   xschem, drawn and extracted
+patra_core      both RGCs with cascoded boosters, CD, the degenerated pair M3A/B with tails M4A/B,   xschem, drawn and extracted
+                loads R3A/B, RS and CS
 patra_buffer    source followers M6A/B with sinks M7A/B                                              xschem
-patra_bias      beta multiplier, start-up, VBN, VBL and VBB with decoupling                          xschem
+patra_bias      beta multiplier, start-up, VBN, VBT, VBL, VBB and VBC with decoupling                xschem
 =============== ==================================================================================== =========================
+
+Each mirror copy is set by its width ratio to a diode in patra_bias with the same finger width. The booster M2 and its diode M15 see the same drain voltage through the cascode M8 and its diode M16, and the other diodes have their drains lifted toward their copies' by a resistor (RN, RT, RL) that a small second diode draws its current through, so no copy leaves its ratio by more than 10 % at any corner.
 
 Pins
 ----
@@ -55,7 +58,7 @@ The five sign-off corners are tt (1.2 V, 27 C), slow_cold and slow_hot (ss, wcs 
 Electrical characteristics
 --------------------------
 
-Every figure below comes from ``signoff run signoff/patra.toml --release`` at commit 7e9e5f7, which gave SIGNOFF PASS. Each bench simulates the extracted core with the buffer and the bias as schematics, which signoff's table labels "on the schematic" because two of the three cells are schematics. The specification states the transimpedance, the noise and the offset on the schematic, so the extracted core is the stricter case for them. The worst value is taken over the five corners, and over the mismatch samples where a row has them (10 samples a corner for the supply gain, 30 at tt for the offset).
+Every figure below comes from ``signoff run signoff/patra.toml --only spec`` at commit b0a4e44, in which all 19 items passed. Each bench simulates the extracted core with the buffer and the bias as schematics, which signoff's table labels "on the schematic" because two of the three cells are schematics. The specification states the transimpedance, the noise and the offset on the schematic, so the extracted core is the stricter case for them. The worst value is taken over the five corners, and over the mismatch samples where a row has them (10 samples a corner for the supply gain, 30 at tt for the offset).
 
 .. list-table::
    :header-rows: 1
@@ -68,57 +71,57 @@ Every figure below comes from ``signoff run signoff/patra.toml --release`` at co
      - Source
    * - Differential transimpedance at 10 MHz
      - 56 dBOhm or more
-     - 59.6 dBOhm
-     - 57.7 dBOhm
+     - 59.7 dBOhm
+     - 57.8 dBOhm
      - fast_cold
      - extracted core, ac bench
    * - -3 dB bandwidth
      - 0.9 GHz or more
-     - 1.26 GHz
-     - 0.974 GHz
+     - 1.47 GHz
+     - 1.13 GHz
      - slow_hot
      - extracted core, ac bench
    * - Peaking
      - 1.5 dB or less
-     - 0.47 dB
-     - 0.68 dB
+     - 0.58 dB
+     - 0.80 dB
      - slow_cold
      - extracted core, ac bench
    * - Input-referred noise, 1 MHz to 1 GHz
      - 1.2 uA rms or less
-     - 0.504 uA
-     - 0.550 uA
+     - 0.508 uA
+     - 0.556 uA
      - fast_hot
      - extracted core, .noise
    * - VDD to differential output gain, 1 MHz to 1 GHz
      - -20 dB or less
-     - -31.6 dB (worst sample)
-     - -24.1 dB
-     - slow_hot, sample 2
+     - -33.2 dB (worst sample)
+     - -22.1 dB
+     - slow_hot, sample 8
      - extracted core, psrr bench
    * - Output offset at zero photocurrent, untrimmed
      - 15 mV or less
-     - 8.34 mV (worst sample)
-     - 8.34 mV
-     - tt, sample 2 of 30
+     - 7.26 mV (worst sample)
+     - 7.26 mV
+     - tt, sample 13 of 30
      - extracted core, dc bench
    * - Supply current at 1.2 V
      - 3.3 mA or less
-     - 2.66 mA
-     - 2.66 mA
+     - 2.47 mA
+     - 2.47 mA
      - tt
      - extracted core, dc bench
    * - Vertical eye opening, PRBS7 at 1.25 Gb/s beside switching logic
      - 15 mV or more
-     - 37.9 mV
-     - 30.5 mV
+     - 38.5 mV
+     - 30.8 mV
      - fast_cold
      - extracted core, eye bench
-   * - Saturation margin of M1, M2 and M5 over the eye run
+   * - Saturation margin of M1, M2, M8 and M5 over the eye run
      - 50 mV or more
-     - 231 mV
-     - 134 mV
-     - slow_hot
+     - 195 mV
+     - 104 mV
+     - fast_hot
      - extracted core, eye bench
    * - Supply ripple at the VDD pin during the eye run
      - 50 mV or more
@@ -128,61 +131,82 @@ Every figure below comes from ``signoff run signoff/patra.toml --release`` at co
      - extracted core, eye bench
    * - Phase margin of the signal booster loop
      - 45 degrees or more
-     - 80.8 degrees
-     - 80.0 degrees
+     - 69.2 degrees
+     - 68.4 degrees
      - slow_cold
      - extracted core, loop bench
    * - Phase margin of the dummy booster loop
      - 45 degrees or more
-     - 80.7 degrees
-     - 79.9 degrees
+     - 69.2 degrees
+     - 68.8 degrees
      - slow_cold
      - extracted core, loop bench
    * - Start-up settling after the supply reaches 95 %
      - 1000 ns or less
-     - 87 ns
-     - 166 ns
+     - 127 ns
+     - 232 ns
      - slow_cold
      - extracted core, startup bench
    * - Supply current after start-up
      - 1.0 mA or more
-     - 2.68 mA
-     - 2.09 mA
+     - 2.47 mA
+     - 1.92 mA
      - slow_cold
      - extracted core, startup bench
+   * - Largest mirror error against the ratio (project row)
+     - 10 % or less
+     - 2.4 %
+     - 6.0 %
+     - slow_cold
+     - extracted core, dc bench
    * - Model bandwidth error against the transistors
      - 10 % or less
-     - 2.5 %
-     - 4.0 %
-     - slow_hot
+     - 3.4 %
+     - 5.8 %
+     - fast_hot
      - model against the extracted core, model bench
    * - Model bandwidth (project row)
      - 0.9 GHz or more
-     - 1.29 GHz
-     - 1.01 GHz
+     - 1.52 GHz
+     - 1.19 GHz
      - slow_hot
      - model, model bench
+   * - Model noise error against .noise (project row)
+     - 10 % or less
+     - 1.4 %
+     - 1.8 %
+     - fast_cold
+     - model against the extracted core, model bench
    * - Core bandwidth from IN to DP and DN, buffer as load
      - 0.9 GHz or more
-     - 1.28 GHz
-     - 0.996 GHz
+     - 1.53 GHz
+     - 1.18 GHz
      - slow_hot
-     - extracted core alone, ``signoff run signoff/patra_core.toml --release``
+     - extracted core alone, ``signoff sim signoff/patra_core.toml core_ac`` at commit b845786
 
-The stretch goals gate nothing. The supply gain at tt without mismatch is -35.4 dB against a goal of -34 dB, which is met, and the bandwidth at tt is 1.26 GHz against a goal of 1.5 GHz, which is missed.
+The stretch goals gate nothing. The supply gain at tt without mismatch is -49.2 dB against a goal of -34 dB, which is met, and the bandwidth at tt is 1.47 GHz against a goal of 1.5 GHz, which is missed.
 
-The drawn core passes DRC, LVS and extraction in the same release run of signoff/patra_core.toml. The crossings of signoff/crossings.toml (``signoff run signoff/crossings.toml --release`` at commit 7e9e5f7, SIGNOFF PASS) hold the saturation margin at 107 mV or more, least at slow_hot_lowres, and the ripple at 54.4 mV or more. Their other benches are in doc/crossings.rst.
+The drawn core passes DRC, LVS and extraction in signoff/patra_core.toml. The crossings of signoff/crossings.toml are given in doc/crossings.rst.
 
-Other figures of the same runs:
+Other figures of the same run, at the five corners:
 
-=================================== ======================================================
-Figure                              Value
-=================================== ======================================================
-Output common mode                  0.48 V (slow_hot) to 0.63 V (fast_cold), model bench's operating point
-Booster loop gain at 30 MHz         2.35 to 2.39 over the five corners, signal and dummy
-Input resistance, model fit         55 ohm (fast_cold) to 84 ohm (slow_hot)
-Supply current at fast_cold         3.37 mA at 1.26 V after start-up
-=================================== ======================================================
+=========== ============ ============ ============= ============= ============== ==============
+Corner      Mirror error Booster gain Output common Supply        Ready, 10 ns   Ready, 10 us
+                                      mode          current       ramp           ramp
+=========== ============ ============ ============= ============= ============== ==============
+tt          2.4 %        2.22         0.566 V       2.47 mA       0.13 us        4.2 us
+slow_cold   6.0 %        2.20         0.496 V       1.99 mA       5.0 us         3.2 us
+slow_hot    3.8 %        2.28         0.488 V       2.04 mA       3.7 us         4.4 us
+fast_cold   5.1 %        2.17         0.643 V       3.05 mA       2.1 us         3.2 us
+fast_hot    5.9 %        2.22         0.627 V       3.05 mA       2.0 us         2.6 us
+=========== ============ ============ ============= ============= ============== ==============
+
+The mirror error is the largest of thirteen copies against their diodes (the input sinks, tails, boosters and buffer sinks, and the PMOS legs of the bias cell), the booster gain is the loop gain at 30 MHz (signal and dummy agree within 0.01), and the output common mode and supply current are those of the dc bench at zero photocurrent, at each corner's supply. The ready time runs from the supply reaching 95 % until the reference current is within 5 % and both booster gates within 5 mV of their operating points. The booster gates recharge through RB into CC inside the booster loop, so the circuit is ready microseconds after the bias has settled.
+
+Interface
+---------
+
+The outputs sit at 0.49 V (slow_hot) to 0.64 V (fast_cold), set by the followers' gate-source voltage below DP and DN. A DC-coupled limiting stage with an NMOS input pair at this common mode keeps only about 0.1 V for its tail at the slow corners, at 1.14 V. A PMOS input pair, or an AC-coupled input with its own bias, suits the range. The outputs are specified into 50 fF each.
 
 Typical curves
 --------------
@@ -207,7 +231,7 @@ Typical curves
 .. figure:: figures/supply_gain.png
    :width: 80%
 
-   Supply gain of PATRA beside that of a single-ended RGC built from the same signal-side devices (benches/rgc_single.sp), simulated in the same run at tt (benches/supply_compare.sp). Referred to the input, PATRA's supply gain is 68.3 dB under the single RGC's at 100 MHz and at least 37.4 dB under it from 1 MHz to 1 GHz.
+   Supply gain of PATRA beside that of a single-ended RGC built from the same signal-side devices (benches/rgc_single.sp), simulated in the same run at tt (benches/supply_compare.sp). Referred to the input, PATRA's supply gain is 66.1 dB under the single RGC's at 100 MHz and at least 51.2 dB under it from 1 MHz to 1 GHz.
 
 .. figure:: figures/noise_density.png
    :width: 80%
@@ -222,7 +246,7 @@ Typical curves
 Behavioural model
 -----------------
 
-model/patra.va carries the transimpedance with its poles and the degeneration zero, the input impedance, the supply coupling, the input-referred noise and the output common mode. It is fitted at each corner from block responses of the transistor circuit with the core extracted, and its bandwidth agrees with the transistors' within 1.7 to 4.0 %. doc/model.rst gives its equations, parameters and fit.
+model/patra.va carries the transimpedance with its poles and the degeneration zero, the input impedance, the supply coupling, the input-referred noise and the output common mode. It is fitted at each corner from block responses of the transistor circuit with the core extracted, and its bandwidth agrees with the transistors' within 2.2 to 5.8 %. doc/model.rst gives its equations, parameters and fit.
 
 Long PRBS7 records run on the model fitted at each corner, for 2,000 periods (254,000 bits) with the input noise added as a seeded random current whose density is an estimate from .noise (``make long-prbs`` on a clean clone of commit 8d1176b, doc/long_prbs.rst). These figures come from the model, not from the transistors.
 

@@ -62,3 +62,41 @@ Behavioural model fit
 The first fit modelled the input as Rin + sLin shunted by Cin and the pair as a zero over two poles. On the tt block responses of the extracted core it left 3.1 dB of error on the input and RGC and 1.7 dB on the pair, and the model's bandwidth was 1.128 GHz against 1.256 GHz on the transistors, an error of 10.2 % (fitted from a scratch deck with the same analyses as benches/model/blocks.sp, at commit 5d68a70). The RGC's input resistance rises from 1/(gm1 (1 + A0)) to 1/gm1 above the booster's pole, so its impedance turns resistive where an inductor keeps rising. The input was rewritten as the common gate driven by the booster's gain A0 with one pole, which fits within 0.45 dB, and the pair got a third pole. The error is now 1.7 to 4.0 % at the five corners (doc/model.rst).
 
 The supply coupling was first fitted with a signed gain, one zero and one pole over 1 MHz to 6 GHz, and left 12 to 20 dB of error, with the zero driven to its bound at the slow corners. Without mismatch the differential supply gain rises faster than 20 dB a decade up to its peak near 1.5 GHz and falls above it, which one zero and one pole can't follow. The pole is now placed at the peak and the gain and zero are fitted to the magnitude below it, which leaves 1.3 to 9.6 dB of error. No row uses this coupling.
+
+Mirror currents set by drain-induced barrier lowering
+------------------------------------------------------
+
+In the operating point at tt the booster M2A carried 200 uA against 121 uA by its ratio, the buffer sink M7A 388 against 290 uA, the input sink M5A 348 against 304 uA and the tail M4A 337 against 285 uA. Each diode sat at 0.32 to 0.41 V of drain voltage, the input sinks at V(IN) (0.34 to 0.50 V over the corners), the tails at 0.45 to 0.61 V, the buffer sinks at the outputs (0.48 to 0.64 V) and the boosters near VDD less 0.2 V. A sweep of the kit's sg13_lv_nmos at 1 to 10 uA/um gave 0.4 to 1.3 /V of relative output conductance at L = 0.3 um and still 0.3 to 0.6 /V at L = 1 um, so lengthening alone can't reach 10 %. The diodes also had other finger widths than their copies (8 against 10 um for the input sinks), which cost 8 % more. The supply current reached 3.30 mA at fast_cold on the extracted core (``signoff sim signoff/patra.toml dc`` at commit be3eb3b).
+
+Attempts, each on scratch netlists at the five corners with ``signoff sim`` of a deck that read every device's current at the operating point:
+
+1. Each booster M2 got a cascode M8 (30/0.13 um) whose gate VBC comes from a diode M16 stacked on the booster's diode M15, so M2 sits at the drain voltage of M15. The tails got their own line VBT, so that their diode can be set apart from the input sinks'. Each remaining diode got the finger width of its copies and a drain lifted above its gate by a resistor, through which a small second diode at the gate draws its current (RN and M17, RT and M19, RL and M20). The boosters came within 1.8 %, but the input sinks spread from -4.7 to +7.1 %, the tails from -1.8 to +7.2 % and the buffer sinks at L = 0.3 um from -4.0 to +9.3 %, and the PMOS leg M14 that feeds VBC lost 5.7 % at slow_cold, where its drain sits 0.15 V under VDD.
+2. Buffer sinks at 44/0.5 um in ten 4.4 um fingers, with RT lengthened. Every copy came within 6.1 %, but the supply current was 3.32 mA at fast_cold.
+3. The buffer sinks' diode current was cut from 40 to 30 uA (M6 at 1.5 times M4), and RL and RT were re-centred on the spread of their copies' drain voltages. The largest error is 4.0 to 6.1 % over the five corners (M5A, -6.1 % at slow_cold), and the supply current is 2.48 mA at tt and 3.06 mA at fast_cold (``signoff sim signoff/patra.toml dc --corner C --samples 0`` at commit 09a2c50). This is the design. The input sinks' spread is that of V(IN) itself, which follows VDD and M1's threshold, and is left.
+
+Supply gain after the booster cascodes
+--------------------------------------
+
+With the cascodes drawn as a row beside RG, row psrr failed at the slow corners, -17.5 dB at slow_hot sample 8 and -17.9 dB at slow_cold sample 8 against -20 dB, and the nominal gain at slow_hot was -21.3 dB against -26.1 dB before the change (``signoff sim signoff/patra.toml psrr --corner slow_hot``, extracted). Without mismatch the schematic's supply gain is set wholly by the difference between CD and the photodiode: with the photodiode replaced by a cap_cmim equal to CD it falls under -200 dB, and with CD 10 % high at the wcs cap corner it is -26.4 dB at slow_hot, 2.5 dB above the design before the cascodes, because M2 no longer loads R2 with its output resistance and more ripple reaches IN. The drawing added about 13 fF more to in_d than to IN, which moved the balance point, so tt gave -31.5 dB instead of -71.8 dB on the schematic.
+
+1. The bo_d column was moved from beside bo_s under CCA1 to the same depth under CCB1, so each booster gate sees its own side's drain. The gain at slow_hot moved only from -21.3 to -21.5 dB.
+2. CD was trimmed from 12.6 to 12.25 um square (0.225 pF) to cancel the excess wiring of in_d. The nominal gain is -49.1 dB at tt, -25.5 dB at slow_hot and -29.6 dB at fast_cold, and the worst sample is -22.3 dB at slow_hot (``signoff sim signoff/patra.toml psrr --corner C`` with 10 samples, at commit 09a2c50). This is the design. The trim balances the present drawing only, so a redrawn core must balance IN and in_d by its wiring and set CD back to the photodiode's value.
+
+Ready time of the start-up bench
+--------------------------------
+
+The first cut of ready_fast_ns and ready_slow_ns stopped at every corner with "patra_core can't be extracted: the port VBT has no label on a drawn shape of the top cell", because the new ports had reached the schematic before the drawing. It ran once the layout labelled VBT and VBC. A missing vector in the operating point would have given a ready time of zero, because ngspice in batch mode goes on after a failed ``let`` and keeps the vector's old value, so each operating-point value is set to -1 first and the bench stops when one is still -1. tests/test_startup.py runs the bench's control block on a stand-in circuit with known waveforms.
+
+Tests on a fresh machine
+------------------------
+
+A clean clone with an empty HOME and a Python environment that held none of the project's packages failed in pytest, because tests/test_figures.py imports matplotlib and no install step named it (1 failed, 139 passed, and no sign-off verdict was printed). The Python packages are now pinned in requirements.txt, and make installs them into build/venv, which it puts first on PATH, so signoff's posts and command benches run in the same environment. With a clone in an empty HOME and a fresh virtual environment first on PATH, ``make test`` passed 140 tests (commit 5892ffb).
+
+Model sections unjudged
+-----------------------
+
+The fit reported each section's error but never judged it. The supply coupling (one zero and one pole, with the pole at the peak and a sweep from 1 MHz) was 9.6 dB optimistic at 1 GHz at tt and flat above its pole, because the sweep missed the zero at DC, a resonance near 80 kHz and a notch at 0.7 to 2.3 MHz. A card parameter that the model did not know ran at its default with only a warning from ngspice, and a model with a third less noise passed every row. Each section is now held to a bound stated in model/fit.py, the supply is swept from 1 kHz and written as the difference of the two halves, the card must set exactly the parameters of model/patra.va, the project's own ngspice runs fail on "Model issue" and "unrecognized parameter" lines, and row noise_error compares the model's noise with .noise. On the circuit before the booster cascodes the supply error was 0.54 to 1.14 dB at the five corners (``signoff sim signoff/patra.toml model --corner C`` at commit 5892ffb with the new fit).
+
+The booster cascodes then failed the model bench at four corners (commit b845786). The RGC output gained a resonance between 1.5 and 2.5 GHz that a one-pole booster could not follow (1.03 to 1.50 dB against 1 dB), and the supply gain a notch at 0.95 GHz at tt (9.93 dB against 3 dB). A second notch and a third pole reached only 2.83 dB at tt. The booster now has the pole of the cascode node besides its own, the common gate's Cgs is boosted by (1 + A), a feedthrough capacitance carries the response above 5 GHz, and the buffer has a zero over its pole, which brought the bandwidth error from up to 9.2 % down to 5.8 %. Every section meets its bound at the five corners (commit bb754c3 with the new model, doc/model.rst).
+
+A ripple record first stopped with "timestep too small", because ripple points on a 10 ps grid fell next to the breakpoints of the data and noise sources. The ripple is now on a 25 ps grid delayed by a quarter step.

@@ -1,61 +1,63 @@
 # PATRA
 
-PATRA is a pseudo-differential regulated-cascode (RGC) transimpedance amplifier on IHP SG13G2 for the optical receiver of a 1.25 Gb/s chip-to-chip link. It converts the current of an 850 nm photodiode (0.24 pF) into a differential voltage of at least 56 dBOhm for the limiting stage that follows, from a 1.14 to 1.26 V rail shared with serializer logic, at 0 to 85 C. A dummy RGC loaded by a cap_cmim equal to the photodiode turns supply ripple into common mode, and a differential common-source pair with capacitive source degeneration places a zero on the dominant pole. Source followers drive the outputs, and a weak-inversion beta multiplier with a start-up biases the whole.
+PATRA is a pseudo-differential regulated-cascode (RGC) transimpedance amplifier on IHP SG13G2 for the optical receiver of a 1.25 Gb/s chip-to-chip link. It converts the current of an 850 nm photodiode (0.24 pF) into a differential voltage of at least 56 dBOhm for the limiting stage that follows, from a 1.14 to 1.26 V rail shared with serializer logic, at 0 to 85 C. A dummy RGC loaded by a cap_cmim that matches the photodiode turns supply ripple into common mode, and a differential common-source pair with capacitive source degeneration places a zero on the dominant pole. Source followers drive the outputs, and a weak-inversion beta multiplier with a start-up biases the whole.
 
 ```
- IN --> signal RGC (M1A, M2A, R1A) --+
-                                     +--> pair M3A/B, RS || CS --> DP, DN --> followers M6A/B --> OUTP, OUTN
-        dummy RGC (M1B, M2B, R1B) ---+
-        CD = 0.24 pF
-                 ^ VBN (sinks, tails), VBB (boosters)             ^ VBL (buffer sinks)
+ IN --> signal RGC (M1A, M2A + cascode M8A, R1A) --+
+                                                   +--> pair M3A/B, RS || CS --> DP, DN --> followers M6A/B --> OUTP, OUTN
+        dummy RGC (M1B, M2B + cascode M8B, R1B) ---+
+        CD = 0.225 pF
+                 ^ VBN (sinks), VBT (tails), VBB, VBC (boosters)             ^ VBL (buffer sinks)
         patra_bias (weak-inversion beta multiplier, start-up)
 ```
 
-The three leaf cells are xschem schematics, and spice/patra.spice joins them. The core is also drawn, by layout/patra_core.tcl in Magic, and every bench simulates its extracted netlist with the buffer and the bias as schematics.
+The three leaf cells are xschem schematics, and spice/patra.spice joins them. The core is also drawn, by layout/patra_core.tcl in Magic, and every bench simulates its extracted netlist with the buffer and the bias as schematics. Every mirror copy is set by its width ratio to a diode of the same finger width in patra_bias, and each diode's drain is held near its copies' (a cascode on the boosters, a lifted drain on the other diodes), so the currents follow their ratios and not the drain voltages.
 
 | Cell | Contents | Ports |
 |---|---|---|
-| patra_core | both RGCs with AC-coupled boosters (M1, M2, R1, R2, RG, M5, CC, RB), CD, the pair M3A/B with tails M4A/B, loads R3A/B, RS and CS, drawn and extracted | IN DP DN VBN VBB VDD VSS |
+| patra_core | both RGCs with AC-coupled boosters and their cascodes (M1, M2, M8, R1, R2, RG, M5, CC, RB), CD, the pair M3A/B with tails M4A/B, loads R3A/B, RS and CS, drawn and extracted | IN DP DN VBN VBB VBT VBC VDD VSS |
 | patra_buffer | source followers M6A/B with sinks M7A/B | DP DN OUTP OUTN VBL VDD VSS |
-| patra_bias | beta multiplier on rsil (RREF) in weak inversion, start-up, VBN, VBL and VBB with decoupling | VBN VBL VBB VDD VSS |
+| patra_bias | beta multiplier on rsil (RREF) in weak inversion, start-up, VBN, VBT, VBL, VBB and VBC with decoupling | VBN VBL VBB VBT VBC VDD VSS |
 
 ## Results
 
-Every figure below is the worst over the five corners of signoff/patra.limits.toml (tt, slow_cold, slow_hot, fast_cold, fast_hot), and over the mismatch samples where a row has them. All come from `signoff run signoff/patra.toml --release` at commit 7e9e5f7, which gave SIGNOFF PASS, with the extracted core and the buffer and the bias as schematics. The specification states the transimpedance, the noise and the offset on the schematic, and they are judged here on the extracted core, which is the stricter case. doc/datasheet.rst holds the same table with the typical values, and the curves. The behavioural model and its fit are in doc/model.rst, and its long PRBS7 records, with the input noise estimated from .noise, in doc/long_prbs.rst.
+Every figure below is the worst over the five corners of signoff/patra.limits.toml (tt, slow_cold, slow_hot, fast_cold, fast_hot), and over the mismatch samples where a row has them. They come from `signoff run signoff/patra.toml --only spec` at commit b0a4e44, with the extracted core and the buffer and the bias as schematics, in which all 19 items of the specification and the project's rows passed. The specification states the transimpedance, the noise and the offset on the schematic, and they are judged here on the extracted core, which is the stricter case. doc/datasheet.rst holds the same table with the typical values, and the curves. The behavioural model and its fit are in doc/model.rst, and its long PRBS7 records, with the input noise estimated from .noise, in doc/long_prbs.rst.
 
 | Figure | Limit | Value | Corner | Source |
 |---|---|---|---|---|
-| Differential transimpedance at 10 MHz | 56 dBOhm or more | 57.7 dBOhm | fast_cold | extracted core |
-| -3 dB bandwidth | 0.9 GHz or more | 0.974 GHz | slow_hot | extracted core |
-| Peaking | 1.5 dB or less | 0.68 dB | slow_cold | extracted core |
-| Input-referred noise, 1 MHz to 1 GHz | 1.2 uA rms or less | 0.55 uA | fast_hot | extracted core, .noise |
-| VDD to differential output gain, 1 MHz to 1 GHz | -20 dB or less | -24.1 dB | slow_hot, sample 2 of 10 | extracted core |
-| Output offset at zero photocurrent | 15 mV or less | 8.3 mV | tt, sample 2 of 30 | extracted core |
-| Supply current at 1.2 V | 3.3 mA or less | 2.66 mA | tt | extracted core |
-| Vertical eye opening | 15 mV or more | 37.9 mV at tt, 30.5 mV worst | fast_cold | extracted core |
-| Booster headroom over the eye run | 50 mV or more | 134 mV | slow_hot | extracted core |
+| Differential transimpedance at 10 MHz | 56 dBOhm or more | 57.8 dBOhm | fast_cold | extracted core |
+| -3 dB bandwidth | 0.9 GHz or more | 1.13 GHz | slow_hot | extracted core |
+| Peaking | 1.5 dB or less | 0.80 dB | slow_cold | extracted core |
+| Input-referred noise, 1 MHz to 1 GHz | 1.2 uA rms or less | 0.556 uA | fast_hot | extracted core, .noise |
+| VDD to differential output gain, 1 MHz to 1 GHz | -20 dB or less | -22.1 dB | slow_hot, sample 8 of 10 | extracted core |
+| Output offset at zero photocurrent | 15 mV or less | 7.26 mV | tt, sample 13 of 30 | extracted core |
+| Supply current at 1.2 V | 3.3 mA or less | 2.47 mA | tt | extracted core |
+| Vertical eye opening | 15 mV or more | 38.5 mV at tt, 30.8 mV worst | fast_cold | extracted core |
+| Booster and input headroom over the eye run | 50 mV or more | 104 mV | fast_hot | extracted core |
 | Supply ripple during the eye run | 50 mV or more | 54.7 mV | slow_hot | extracted core |
-| Booster phase margin, signal and dummy | 45 degrees or more | 79.9 degrees | slow_cold | extracted core |
-| Start-up settling after the supply reaches 95 % | 1000 ns or less | 166 ns | slow_cold | extracted core |
-| Supply current after start-up | 1.0 mA or more | 2.09 mA | slow_cold | extracted core |
-| Model bandwidth error against the transistors | 10 % or less | 4.0 % | slow_hot | model against the extracted core |
-| Model bandwidth (the project's row model_bandwidth) | 0.9 GHz or more | 1.01 GHz | slow_hot | model |
+| Booster phase margin, signal and dummy | 45 degrees or more | 68.4 degrees | slow_cold | extracted core |
+| Start-up settling after the supply reaches 95 % | 1000 ns or less | 232 ns | slow_cold | extracted core |
+| Supply current after start-up | 1.0 mA or more | 1.92 mA | slow_cold | extracted core |
+| Largest mirror error against the ratio (the project's row mirror_error) | 10 % or less | 6.0 % | slow_cold | extracted core |
+| Model bandwidth error against the transistors | 10 % or less | 5.8 % | fast_hot | model against the extracted core |
+| Model bandwidth (the project's row model_bandwidth) | 0.9 GHz or more | 1.19 GHz | slow_hot | model |
+| Model noise error against .noise (the project's row noise_error) | 10 % or less | 1.8 % | fast_cold | model against the extracted core |
 
-The stretch goals are printed and gate nothing: the supply gain at tt is -35.4 dB (goal -34 dB, met), and the bandwidth at tt is 1.26 GHz (goal 1.5 GHz, missed). The supply gain at tt without mismatch rose from -74.6 dB on the schematic to -35.4 dB on the extracted core, where the two sides are no longer mirror images in their wiring. The cause has not been traced further.
+The stretch goals are printed and gate nothing: the supply gain at tt is -49.2 dB (goal -34 dB, met), and the bandwidth at tt is 1.47 GHz (goal 1.5 GHz, missed). At tt without mismatch the schematic gives -71.8 dB. On the extracted core the drawn in_d carries about 13 fF more than IN, which CD's trim to 12.25 um square balances at tt, and the wiring of the two sides is not yet a mirror image.
 
-The supply gain is the largest sampled value from 1 MHz to 1 GHz at 10 points a decade. For the worst sample at tt and at slow_hot on the extracted core, runs of the same deck at 20 points a decade outside the sign-off gave the same figure to 0.001 dB, because the largest value lies at the 1 GHz end of the band, where the gain is still rising. On the schematic, densities from 10 to 320 points a decade moved no sample by more than 0.03 dB at tt, slow_hot and fast_cold.
+The supply gain is the largest sampled value from 1 MHz to 1 GHz at 10 points a decade. Before the mirror repair, runs of the same deck at 20 points a decade outside the sign-off gave the same figure to 0.001 dB for the worst sample at tt and at slow_hot on the extracted core (commit be3eb3b), because the largest value lay at the 1 GHz end of the band, and on the schematic densities from 10 to 320 points a decade moved no sample by more than 0.03 dB. This was not repeated on the present design.
 
-The crossings beyond the locked corners are in doc/crossings.rst. signoff/crossings.toml holds headroom and ripple on the eye run at all five of them, and the least headroom is 107 mV at slow_hot_lowres.
+The crossings beyond the locked corners are in doc/crossings.rst, and signoff/crossings.toml holds headroom and ripple on the eye run at all five of them.
 
 Other figures, each with its run:
 
 | Figure | Value | Run |
 |---|---|---|
-| Booster loop gain at 30 MHz | 2.35 to 2.39 at the five corners | the release run above, loop bench |
-| Booster loop gain at the crossings at 1.14 V | 2.11 to 2.52 | `make crossings` at commit be3eb3b |
-| Output common mode | 0.48 V (slow_hot) to 0.63 V (fast_cold) | the release run above, model bench's operating point |
-| Least saturation margin of M1 to M7 at zero photocurrent | 165 mV (slow_hot) | `signoff sim signoff/patra.toml dc` at each corner, commit be3eb3b |
-| Supply current at fast_cold, 1.26 V | 3.30 mA | the same dc runs |
+| Booster loop gain at 30 MHz | 2.17 to 2.28 at the five corners | the spec run above, loop bench |
+| Output common mode | 0.488 V (slow_hot) to 0.643 V (fast_cold) | the spec run above, dc bench |
+| Least saturation margin of M1 to M8 at zero photocurrent | 111 mV (fast_hot) | the spec run above, dc bench |
+| Supply current at fast_cold, 1.26 V | 3.05 mA, against 3.30 mA before the mirror repair (`signoff sim signoff/patra.toml dc` at commit be3eb3b) | the spec run above, dc bench |
+| Ready after start-up, reference within 5 % and booster gates within 5 mV | 0.13 to 5.0 us after the supply reaches 95 % | the spec run above, startup bench (doc/datasheet.rst) |
 | Eye run, one corner | about 2 minutes of CPU on the extracted core | `signoff sim signoff/patra.toml eye` at each corner, commit be3eb3b |
 
 ## Layout
@@ -66,6 +68,7 @@ layout/patra_core.tcl draws patra_core with the kit's device generators in Magic
 |---|---|
 | M5, M4 | one row each, halves A B B A with dummies at both ends |
 | M3, M1, M2 | one row each, halves A B B A with dummies, A gates on the top track and B gates on the bottom one |
+| M8 | one row beside RG, halves A B B A without dummies, gates on VBC below; its sources continue the M2 row's drain tracks |
 | R1, R2, RS, R3 | one row of rsil segments, each resistor in two halves mirrored about the row's centre, RS in the middle of the pair's group |
 | RB | rhigh segments, halves mirrored about the group's centre |
 | CC | four 27 um units on metal5 and TopMetal1, A and B on the diagonals, with the IN strap in the gap between them and in_d on TopMetal2 |
@@ -73,7 +76,7 @@ layout/patra_core.tcl draws patra_core with the kit's device generators in Magic
 
 Metal3 runs across and metal4 up, under the capacitors. A substrate ring and three rows of ties hold every transistor within 20 um of a tie. Every port and the inner nets that the benches probe are labelled in the top cell. Magic leaves out the nSD and EXTBlock layers of rhigh resistors, so layout/rhigh_layers.py adds them to the GDS.
 
-signoff/patra_core.toml judges the drawn core alone: DRC in the kit's KLayout deck, LVS by Magic and netgen, extraction, and one row, the bandwidth from IN to DP and DN with the buffer as load. That bandwidth is 1.28 GHz at tt and 0.996 GHz at slow_hot, its worst corner, against 0.9 GHz (`signoff sim signoff/patra_core.toml core_ac` at commit 7a14bea).
+signoff/patra_core.toml judges the drawn core alone: DRC in the kit's KLayout deck, LVS by Magic and netgen, extraction, and one row, the bandwidth from IN to DP and DN with the buffer as load. That bandwidth is 1.53 GHz at tt and 1.18 GHz at slow_hot, against 0.9 GHz (`signoff sim signoff/patra_core.toml core_ac` at commit b845786, whose core is the same).
 
 ## Faults
 

@@ -248,17 +248,17 @@ Behavioural model
 
 model/patra.va carries the transimpedance with its poles and the degeneration zero, the input impedance, the supply coupling, the input-referred noise and the output common mode. It is fitted at each corner from block responses of the transistor circuit with the core extracted, and its bandwidth agrees with the transistors' within 2.2 to 5.8 %. doc/model.rst gives its equations, parameters and fit.
 
-Long PRBS7 records run on the model fitted at each corner, for 2,000 periods (254,000 bits) with the input noise added as a seeded random current whose density is an estimate from .noise (``make long-prbs`` on a clean clone of commit 8d1176b, doc/long_prbs.rst). These figures come from the model, not from the transistors.
+Long PRBS7 records run on the model fitted at each corner, for 2,000 periods (254,000 bits), once on a quiet supply and once with the eye bench's ripple on the model's supply, with the input noise added as a seeded random current whose density is an estimate from .noise (``make long-prbs`` on the circuit and model of commit b0a4e44, doc/long_prbs.rst). These figures come from the model, not from the transistors.
 
-=========== ============ ======= ======================
-Corner      Eye opening  Q       BER estimate
-=========== ============ ======= ======================
-tt          33.7 mV      23.6    5e-123
-slow_cold   35.1 mV      18.9    3e-80
-slow_hot    44.3 mV      24.0    1e-127
-fast_cold   26.7 mV      26.5    5e-155
-fast_hot    33.9 mV      28.9    9e-184
-=========== ============ ======= ======================
+=========== ============ ======= ============ ================ ======= ============
+Corner      Eye, quiet   Q       BER estimate Eye, ripple      Q       BER estimate
+=========== ============ ======= ============ ================ ======= ============
+tt          34.3 mV      17.2    3e-66        34.3 mV          17.9    8e-72
+slow_cold   35.7 mV      13.6    2e-42        35.3 mV          11.4    3e-30
+slow_hot    45.7 mV      13.6    1e-42        45.8 mV          12.4    1e-35
+fast_cold   26.8 mV      23.5    7e-123       26.6 mV          13.2    3e-40
+fast_hot    34.7 mV      21.8    3e-105       34.1 mV          17.4    9e-68
+=========== ============ ======= ============ ================ ======= ============
 
 The Q-factor estimates are far beyond what 254,000 bits can show, and below about 1e-12 they say only that the eye has margin, because neither the Gaussian tails nor the white estimate of the noise is known that far out.
 

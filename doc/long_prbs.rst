@@ -56,55 +56,73 @@ The rail's ripple was 64.18 mV peak to peak, the noise density 16.07 pA/sqrt(Hz)
 Results
 -------
 
-The figures below were made before the ripple record was added, by ``make long-prbs`` on a clean clone of commit 8d1176b, and come from the behavioural model with the input noise estimated from .noise. The specification's 15 mV eye limit binds the transistor circuit, not these records.
+The figures below were made by ``make long-prbs`` on the circuit and model of commit b0a4e44 (the tree differed from it only in documents), and come from the behavioural model with the input noise estimated from .noise. Each corner has a quiet record and a record with the eye bench's ripple on the model's supply, both 2,000 periods. The specification's 15 mV eye limit binds the transistor circuit, not these records.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Periods
-     - Eye opening
-     - Q
-     - BER estimate
+     - Eye, quiet
+     - Q, quiet
+     - BER estimate, quiet
+     - Ripple
+     - Eye, ripple
+     - Q, ripple
+     - BER estimate, ripple
      - Noise density
      - CPU time
    * - tt
-     - 2000
-     - 33.73 mV
-     - 23.56
-     - 5.0e-123
-     - 15.95 pA/sqrt(Hz)
-     - 320 s
+     - 34.26 mV
+     - 17.16
+     - 2.7e-66
+     - 64.2 mV
+     - 34.29 mV
+     - 17.88
+     - 7.9e-72
+     - 16.07 pA/sqrt(Hz)
+     - 947 s
    * - slow_cold
-     - 2000
-     - 35.08 mV
-     - 18.94
-     - 2.5e-80
-     - 14.87 pA/sqrt(Hz)
-     - 323 s
+     - 35.66 mV
+     - 13.60
+     - 2.1e-42
+     - 56.3 mV
+     - 35.27 mV
+     - 11.36
+     - 3.3e-30
+     - 14.99 pA/sqrt(Hz)
+     - 951 s
    * - slow_hot
-     - 2000
-     - 44.34 mV
-     - 24.00
-     - 1.3e-127
-     - 15.85 pA/sqrt(Hz)
-     - 323 s
+     - 45.70 mV
+     - 13.63
+     - 1.3e-42
+     - 55.4 mV
+     - 45.77 mV
+     - 12.42
+     - 1.1e-35
+     - 16.09 pA/sqrt(Hz)
+     - 937 s
    * - fast_cold
-     - 2000
-     - 26.70 mV
-     - 26.50
-     - 4.7e-155
-     - 16.76 pA/sqrt(Hz)
-     - 335 s
+     - 26.81 mV
+     - 23.55
+     - 7.1e-123
+     - 72.8 mV
+     - 26.56 mV
+     - 13.24
+     - 2.5e-40
+     - 16.83 pA/sqrt(Hz)
+     - 978 s
    * - fast_hot
-     - 2000
-     - 33.88 mV
-     - 28.88
-     - 9.4e-184
-     - 17.41 pA/sqrt(Hz)
-     - 335 s
+     - 34.67 mV
+     - 21.76
+     - 2.7e-105
+     - 71.7 mV
+     - 34.11 mV
+     - 17.36
+     - 9.0e-68
+     - 17.58 pA/sqrt(Hz)
+     - 977 s
 
-The noise check gave 1.0009 times the target at every corner, the same figure because only the scale of the seeded sequence changes. The records run three at a time, and the whole target took 12 minutes (1,375 s of user and 385 s of system CPU time).
+The noise check gave 1.0009 times the target at every corner. The records run three at a time, and the whole target took about 40 minutes. The ripple moves the eye by 0.6 mV or less. Each record is sampled at the phase where its eye is widest, not where its Q is best, so the Q of the quiet and the ripple records are taken at different phases and are not a measure of the ripple (at fast_cold, 23.5 quiet against 13.2 with ripple for eyes within 0.3 mV). The BER estimates say only that the eye has margin.
 
 Failed runs
 -----------

@@ -99,7 +99,7 @@ Each fault is a patch in tests/faults/ that `signoff run` applies to a copy of t
 | `make model` | compiles the behavioural model model/patra.va with OpenVAF into build/model/patra.osdi |
 | `make crossings` | runs the ac, dc, loop, startup and eye benches once at each crossing of signoff/crossings.toml, outside CI |
 | `make plots` | runs the benches behind the datasheet's curves and draws them into doc/figures/ with doc/figures/figures.py, outside CI |
-| `make long-prbs` | fits the model at each corner and runs it for at least 2,000 PRBS7 periods with the input noise estimated from .noise, outside CI (doc/long_prbs.rst) |
+| `make long-prbs` | fits the model at each corner and runs it for 2,000 PRBS7 periods on a quiet supply and with the eye bench's ripple, with the input noise estimated from .noise, outside CI (doc/long_prbs.rst) |
 
 Every target runs its Python scripts, and signoff's posts and command benches, in the virtual environment build/venv. make creates it with the first python3 on PATH and installs the packages pinned in requirements.txt the first time a target needs it, and again whenever requirements.txt is newer than the installed copy build/venv/requirements.txt. Nothing has to be installed with pip by hand. matplotlib keeps its settings in build/matplotlib.
 

@@ -60,6 +60,22 @@ def _log_error(model, measured):
     return np.concatenate([ratio.real, ratio.imag])
 
 
+def _best_of(residual, starts, name):
+    """The least-squares solution of lowest cost over several starts."""
+    best = None
+    for start in starts:
+        try:
+            values = _solve(residual, start, name)
+        except FitError:
+            continue
+        cost = float(np.sum(residual(np.log(values)) ** 2))
+        if best is None or cost < best[0]:
+            best = (cost, values)
+    if best is None:
+        raise FitError(f"{name}: the least-squares fit converged from no start")
+    return best[1]
+
+
 def _solve(residual, start, name):
     """Least squares on the logarithms of the parameters, each held within a factor of 10^6 of its start.
 
@@ -158,19 +174,9 @@ def fit_input(frequency, impedance, rgc, low=FIT_LOW, high=FIT_HIGH):
                                _log_error(rgc_response(f, *p), r)])
 
     # the cascode pole may sit anywhere from near the booster's own pole to far above the band
-    best = None
-    for cascode_pole_hz in (2e9, 5e9, 10e9):
-        start = np.array([abs(z[0]), 2.0, 1e9, cascode_pole_hz, 30e-15, 0.3e-12, 1e-15, abs(r[0]), 1e9])
-        try:
-            values = _solve(residual, start, "input and RGC")
-        except FitError:
-            continue
-        cost = float(np.sum(residual(np.log(values)) ** 2))
-        if best is None or cost < best[0]:
-            best = (cost, values)
-    if best is None:
-        raise FitError("input and RGC: the least-squares fit converged from no start")
-    values = best[1]
+    starts = [np.array([abs(z[0]), 2.0, 1e9, cascode_pole_hz, 30e-15, 0.3e-12, 1e-15, abs(r[0]), 1e9])
+              for cascode_pole_hz in (2e9, 5e9, 10e9)]
+    values = _best_of(residual, starts, "input and RGC")
     parameters = dict(zip(INPUT_NAMES, map(float, values)))
     parameters["input_fit_error_db"] = section_error_db("input", f, input_impedance(f, *values[:INPUT_NETWORK]), z)
     parameters["rgc_fit_error_db"] = section_error_db("rgc", f, rgc_response(f, *values), r)
@@ -296,22 +302,14 @@ def fit_supply(frequency, response, high=FIT_HIGH):
         return np.log(np.abs(supply_response(f, *np.exp(x))) / h)
 
     # the upper zeros start once as two real zeros and once as a notch, each at three places under the peak
-    best = None
+    starts = []
     for zero_share in (0.2, 0.5, 1.0):
         for zero_q in (0.3, 2.0):
             start = np.array([1.0, low_hz, 1.0, notch_hz, 1.0, zero_share * peak_hz, zero_q, peak_hz, 0.7,
                               2 * peak_hz, 0.7, 3 * peak_hz])
             start[0] = h[np.argmin(np.abs(f - low_hz))] / abs(supply_response(np.array([low_hz]), *start)[0])
-            try:
-                values = _solve(residual, start, "supply")
-            except FitError:
-                continue
-            cost = float(np.sum(residual(np.log(values)) ** 2))
-            if best is None or cost < best[0]:
-                best = (cost, values)
-    if best is None:
-        raise FitError("supply: the least-squares fit converged from no start")
-    values = _in_rising_order(best[1])
+            starts.append(start)
+    values = _in_rising_order(_best_of(residual, starts, "supply"))
     parameters = dict(zip(SUPPLY_NAMES, map(float, values)))
     parameters["supply_fit_error_db"] = section_error_db("supply", f, np.abs(supply_response(f, *values)), h)
     return parameters

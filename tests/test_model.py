@@ -4,22 +4,13 @@ import subprocess
 import numpy as np
 import pytest
 
-from cases import rawfiles
+from cases import model_card, rawfiles
 from measure.raw import RawError, read
 from model import bench, fit
 
 ROOT = bench.ROOT
 
-PARAMETERS = dict(
-    input_voltage=0.41, input_resistance=71.8, booster_gain=4.38, booster_pole_hz=1.14e9, cascode_pole_hz=6.5e9,
-    gate_capacitance=47e-15, input_capacitance=0.32e-12, feedthrough_capacitance=36e-15, rgc_transresistance=711.0,
-    rgc_pole_hz=0.91e9, pair_gain=1.61, degeneration_zero_hz=0.452e9, degeneration_pole_hz=0.669e9,
-    pair_pole_hz=2.51e9, pair_high_pole_hz=5.3e9, buffer_gain=0.857, buffer_zero_hz=9.04e9, buffer_pole_hz=4.66e9,
-    supply_nominal=1.2, supply_gain=1.8e-4, supply_low_hz=87e3, supply_low_q=0.51, supply_notch_hz=1.5e6,
-    supply_notch_q=0.31, supply_upper_notch_hz=0.97e9, supply_upper_notch_q=7.7, supply_pole_hz=1.03e9,
-    supply_pole_q=1.3, supply_high_pole_hz=2.15e9, supply_high_pole_q=2.3, supply_top_pole_hz=2.3e9, common_mode=0.55,
-    common_mode_supply_gain=0.79, noise_current=15.7e-12, noise_voltage=1.54e-9,
-)
+PARAMETERS = model_card.CARD
 SUPPLY = [PARAMETERS[name] for name in fit.SUPPLY_NAMES]
 NETWORK = [PARAMETERS[name] for name in fit.INPUT_NAMES]
 PAIR = [PARAMETERS[name] for name in fit.PAIR_NAMES]

@@ -125,7 +125,8 @@ proc seg {name type w l x y} {
 
 # ring
 set W 79.9
-set H 72.0
+# the band above the resistor row and CS2 is left free for the range capacitors and switches
+set H 86.0
 rect psubdiff 0 0 $W 0.8
 rect psubdiff 0 [expr {$H - 0.8}] $W $H
 rect psubdiff 0 0 0.8 $H
@@ -139,6 +140,16 @@ rect metal1 0 [expr {$H - 0.8}] $W $H
 rect metal1 0 0 0.8 $H
 rect metal1 [expr {$W - 0.8}] 0 $W $H
 
+# a second VSS track below a row's matched tracks, on the dummies and on every source strip given
+proc lowvss {prefix y width {sources {}}} {
+    global dev
+    set nfd [lindex $dev(${prefix}DL) 4]
+    hwire metal3 $y [strip ${prefix}DL 0] [strip ${prefix}DR $nfd] $width
+    alltaps ${prefix}DL $y
+    alltaps ${prefix}DR $y
+    foreach n $sources { taps $n 1 $y }
+}
+
 # input sinks M5 and tails M4: sources on VSS, A drains on the first track below it, B drains on the second
 proc sinkrow {dev w x y} {
     set names [list ${dev}A1 ${dev}B1 ${dev}B2 ${dev}A2]
@@ -151,6 +162,7 @@ proc sinkrow {dev w x y} {
     foreach n [list ${dev}A1 ${dev}A2] { taps $n 0 $ya }
     foreach n [list ${dev}B1 ${dev}B2] { taps $n 0 $yb }
     gatetrack ${dev}A1 ${dev}A2 top
+    lowvss D[string index $dev 1] [expr {$vss - 3.6}] 0.5 $names
     return [list $vss $ya $yb]
 }
 lassign [sinkrow M5 10 2.5 2.5] vss5 in5 ind5
@@ -176,28 +188,35 @@ proc siderow {dev w l nf x y pitch width} {
     foreach n [list ${dev}A1 ${dev}A2] { taps $n 0 $ad; taps $n 1 $as }
     foreach n [list ${dev}B1 ${dev}B2] { taps $n 0 $bd; taps $n 1 $bs }
     splitgates $dev
+    lowvss D[string index $dev 1] [expr {$vss - 5 * $pitch}] $width
     return [concat $vss $tracks]
 }
 lassign [siderow M3 10 0.4 3 61.0 2.5 1.2 0.5] vss3 dp3 sp3 sn3 dn3
-lassign [siderow M1 5 0.13 3 61.0 16.0 0.9 0.4] vss1 ros1 in1 ind1 rod1
+lassign [siderow M1 5 0.13 3 61.0 16.0 0.8 0.4] vss1 ros1 in1 ind1 rod1
 
 # boosters M2, and their cascodes M8 beyond RG with the gates below on VBC
-# the M8 drains take the two upper tracks and the cascode nodes the two lower ones, which run on into the M2 row
+# from the top: VSS, the cascode node bc_s, the M8 drains bo_s and bo_d, bc_d, VSS, so that each
+# side's tracks and gate track have the same neighbours at the same distances
 set vss2 [row D2 5 0.3 2 6 2.5 29.0 {M2A1 M2B1 M2B2 M2A2}]
-set bos8 [expr {$vss2 - 1.0}]
-set bod8 [expr {$vss2 - 1.9}]
-set bcs2 [expr {$vss2 - 2.8}]
-set bcd2 [expr {$vss2 - 3.7}]
+set gap2 [expr {[gateside M2A1 top] - $vss2}]
+set vss2b [expr {[gateside M2A1 bottom] + $gap2}]
+set step2 [expr {($vss2 - $vss2b) / 5.0}]
+set bcs2 [expr {$vss2 - $step2}]
+set bos8 [expr {$vss2 - 2 * $step2}]
+set bod8 [expr {$vss2 - 3 * $step2}]
+set bcd2 [expr {$vss2 - 4 * $step2}]
 set x 33.6
 foreach n {M8A1 M8B1 M8B2 M8A2} {
     mos $n 5 0.13 3 $x 29.0
     set x [expr {[right $n] + 0.6}]
 }
+foreach y [list $vss2 $vss2b] { hwire metal3 $y 0.4 [strip M8A2 3] 0.4 }
+stack 1 3 0.4 $vss2b
 hwire metal3 $bcs2 [strip M2A1 0] [strip M8A2 3] 0.4
 hwire metal3 $bcd2 [strip M2A1 0] [strip M8A2 3] 0.4
 hwire metal3 $bos8 27.0 [strip M8A2 3] 0.4
-hwire metal3 $bod8 31.6 [strip M8A2 3] 0.4
-foreach n {M2A1 M2B1 M2B2 M2A2} { taps $n 1 $vss2 }
+hwire metal3 $bod8 27.0 [strip M8A2 3] 0.4
+foreach n {M2A1 M2B1 M2B2 M2A2} { taps $n 1 $vss2; taps $n 1 $vss2b }
 foreach n {M2A1 M2A2} { taps $n 0 $bcs2 }
 foreach n {M2B1 M2B2} { taps $n 0 $bcd2 }
 foreach n {M8A1 M8A2} { taps $n 0 $bos8; taps $n 1 $bcs2 }
@@ -238,11 +257,19 @@ proc half {name type w l n x y pitch {from b}} {
 
 set yd 38.0
 set pd 1.6
-# tracks 1.5 um apart, with a quiet track between the two sides of each signal
-set slots {vdd ja1 ros jb1 rod ja3 dp jb3 dn bos vss bod sp sn}
+# every matched pair of tracks lies between two VSS tracks, and the RGC outputs and the pair's drains
+# also have VSS between their two sides to keep the differential load down
+set slots {vss ja1 jb1 vss ros vss rod vss ja3 jb3 vss dp vss dn vss bod bos vss sp sn vss vdd vss j2a j2b vss}
+set pitch 0.95
 proc trk {name} {
-    global yd slots
-    return [expr {$yd + 0.9 + 1.5 * [lsearch -exact $slots $name]}]
+    global yd slots pitch
+    return [expr {$yd + 0.9 + $pitch * [lsearch -exact $slots $name]}]
+}
+proc vsstracks {} {
+    global yd slots pitch
+    set ys {}
+    foreach k [lsearch -all -exact $slots vss] { lappend ys [expr {$yd + 0.9 + $pitch * $k}] }
+    return $ys
 }
 set xr 2.5
 
@@ -280,11 +307,9 @@ halves {r3a1 R3A1 24.75 2 b  r3b1 R3B1 24.75 2 b  rs RS 23 2 b  r3b2 R3B2 24.75 
 dummyres RDP2 $x 24.75
 set xrend [expr {$x + 1.0}]
 
-# resistor tracks, and the R2 joints near the top
+# resistor tracks
 proc first {r} {return [lindex $r 0]}
 proc last {r} {return [lindex $r 1]}
-set ytop2a [expr {$yd + 25.7 - 1.2}]
-set ytop2b [expr {$yd + 25.7 - 2.1}]
 foreach r [list $r1a1 $r2a1 $r1b1 $r2b1 $r3a1 $r3b1] { stub [first $r] $yd [trk vdd] }
 stub [last $r1a1] $yd [trk ja1]; stub [first $r1a2] $yd [trk ja1]
 stub [last $r1b1] $yd [trk jb1]; stub [first $r1b2] $yd [trk jb1]
@@ -305,24 +330,42 @@ proc topstub {x y h ytrack} {
     rect metal2 [expr {$c - 0.2}] [expr {$ytrack - 0.2}] [expr {$c + 0.2}] [expr {$y + $h - 0.005}]
     rect via2 [expr {$c - 0.1}] [expr {$ytrack - 0.1}] [expr {$c + 0.1}] [expr {$ytrack + 0.1}]
 }
-topstub [last $r2a1] $yd 25.7 $ytop2a; topstub [first $r2a2] $yd 25.7 $ytop2a
-topstub [last $r2b1] $yd 25.7 $ytop2b; topstub [first $r2b2] $yd 25.7 $ytop2b
-hwire metal3 $ytop2a [expr {[last $r2a1] + 0.5}] [expr {[first $r2a2] + 0.5}] 0.4
-hwire metal3 $ytop2b [expr {[last $r2b1] + 0.5}] [expr {[first $r2b2] + 0.5}] 0.4
+topstub [last $r2a1] $yd 25.7 [trk j2a]; topstub [first $r2a2] $yd 25.7 [trk j2a]
+topstub [last $r2b1] $yd 25.7 [trk j2b]; topstub [first $r2b2] $yd 25.7 [trk j2b]
 
+# the inner halves' joints run as far as the outer halves' ones, so both sides' joints have one length
 hwire metal3 [trk vdd] [expr {[first $r1a1] + 0.5}] [expr {[first $r3b1] + 0.5}] 0.4
-hwire metal3 [trk ja1] [expr {[last $r1a1] + 0.5}] [expr {[first $r1a2] + 0.5}] 0.4
-hwire metal3 [trk jb1] [expr {[last $r1b1] + 0.5}] [expr {[first $r1b2] + 0.5}] 0.4
-hwire metal3 [trk ja3] [expr {[last $r3a1] + 0.5}] [expr {[first $r3a2] + 0.5}] 0.4
-hwire metal3 [trk jb3] [expr {[last $r3b1] + 0.5}] [expr {[first $r3b2] + 0.5}] 0.4
-hwire metal3 [trk vss] 0.4 [expr {$xrend - 0.5}] 0.4
-stack 1 3 0.4 [trk vss]
+foreach {a b ra1 ra2} [list ja1 jb1 $r1a1 $r1a2  ja3 jb3 $r3a1 $r3a2  j2a j2b $r2a1 $r2a2] {
+    hwire metal3 [trk $a] [expr {[last $ra1] + 0.5}] [expr {[first $ra2] + 0.5}] 0.4
+    hwire metal3 [trk $b] [expr {[last $ra1] + 0.5}] [expr {[first $ra2] + 0.5}] 0.4
+}
+foreach y [vsstracks] {
+    hwire metal3 $y 0.4 78.0 0.4
+    stack 1 3 0.4 $y
+}
+
+# gate and booster gate tracks below the resistor row, mirrored about the two cg tracks
+set gtrk {vss 35.4 bgd 36.1 cgd 36.8 cgs 37.5 bgs 38.2}
+proc gtrk {name} { global gtrk; return [dict get $gtrk $name] }
+
+# metal4 shield at VSS between the resistor and gate tracks and the bottom plates of CCA1 and CCB1,
+# open only where the booster outputs rise and the booster gates land, and equal in area under the two plates
+set ysh1 [expr {[gtrk vss] - 0.05}]
+set ysh2 [expr {[trk j2b] + 0.75}]
+foreach {x1 x2} {5.0 14.1  15.1 27.4  29.0 30.95  31.85 33.8  35.4 44.5  45.5 57.8} {
+    rect metal4 $x1 $ysh1 $x2 $ysh2
+    foreach y [vsstracks] {
+        if {$y < $ysh1 || $y > $ysh2} continue
+        foreach x [list [expr {$x1 + 0.5}] [expr {$x2 - 0.5}]] { cut 3 $x $y 0.1 }
+    }
+}
 
 # booster gate resistors RB, rhigh 4 x 17 um, mirrored halves
 set yb 24.0
 set pb 1.4
 proc rbtrk {name} {
-    return [dict get {vbb 25.0 ja 25.9 jb 26.8 vss 27.7 bgd 31.5 bgs 36.4} $name]
+    if {$name in {bgs bgd}} { return [gtrk $name] }
+    return [dict get {vbb 25.0 ja 25.9 jb 26.8 vss 27.7} $name]
 }
 proc dummyrb {name x} {
     global yb
@@ -358,8 +401,8 @@ proc rgstub {x y1 y2} {
 }
 rgstub 28.0 29.2 $bos8
 rgstub 30.6 29.2 $bod8
-rgstub 28.0 36.8 35.5
-rgstub 30.6 36.8 34.6
+rgstub 28.0 36.8 [gtrk cgs]
+rgstub 30.6 36.8 [gtrk cgd]
 
 # substrate ties between the rows
 foreach {ya xa xb} [list 14.5 0.8 [expr {$W - 0.8}] 27.3 0.8 60.0 36.2 0.8 27.0] {
@@ -394,50 +437,65 @@ column 29.74 [list [gateside M4A1 top]] 21.0
 
 # IN and in_d between the sink row and the common-gate row
 hwire metal3 $in5 [strip M5A2 8] 57.8
-hwire metal3 $ind5 [strip M5B2 8] 58.6
 hwire metal3 $in1 57.8 [strip M1A1 0] 0.4
 hwire metal3 $ind1 58.6 [strip M1B2 3] 0.4
 column 57.8 [list $in5 $in1]
 
 # pair nodes, loads and common-gate outputs
-# columns over the right zone, kept 2 um apart where the two sides meet
-set col {cgs 63.4 ros 65.6 cgd 67.8 rod 70.0 dp 72.2 dn 74.4 sp 76.1 sn 77.3}
+# columns over the right zone, mirrored about the centre of CS
+set col {sp 64.5 dp 66.33 cgs 68.16 ros 69.99 rod 71.81 cgd 73.64 dn 75.47 sn 77.3}
 proc col {name} { global col; return [dict get $col $name] }
-hwire metal3 $sp4 [strip M4A2 8] [col sp]
-hwire metal3 $sn4 [strip M4B2 8] [col sn]
-hwire metal3 $sp3 [strip M3A2 3] [col sp]
+# the tails reach the pair's sources through two short columns beside M3, and both tail tracks have one length
+hwire metal3 $sp4 [strip M4A2 8] 59.9
+hwire metal3 $sn4 [expr {60.7 - (59.9 - [strip M4A1 0])}] [strip M4B1 0]
+hwire metal3 $sn4 [strip M4B2 8] 60.7
+hwire metal3 $sp3 59.9 [strip M3A1 0]
+hwire metal3 $sn3 60.7 [strip M3A1 0]
+column 59.9 [list $sp4 $sp3]
+column 60.7 [list $sn4 $sn3]
 hwire metal3 $sn3 [strip M3A2 3] [col sn]
-hwire metal3 [trk ros] [expr {[last $r1a2] + 0.5}] [col ros] 0.4
-hwire metal3 [trk rod] [expr {[last $r1b2] + 0.5}] [col rod] 0.4
-hwire metal3 [trk bos] 27.0 [expr {[last $r2a2] + 0.5}] 0.4
+# the two sides' tracks have one length, the shorter one carried on past its resistor
+proc pairtracks {a b xa1 xa2 xb1 xb2} {
+    set la [expr {$xa2 - $xa1}]
+    set lb [expr {$xb2 - $xb1}]
+    if {$la < $lb} { set xa1 [expr {$xa2 - $lb}] } else { set xb1 [expr {$xb2 - $la}] }
+    hwire metal3 [trk $a] $xa1 $xa2 0.4
+    hwire metal3 [trk $b] $xb1 $xb2 0.4
+}
+pairtracks ros rod [expr {[last $r1a2] + 0.5}] [col ros] [expr {[last $r1b2] + 0.5}] [col rod]
+pairtracks dp dn [expr {[last $r3a2] + 0.5}] [col dp] [expr {[last $r3b2] + 0.5}] [col dn]
+pairtracks sp sn [expr {[first $rs] + 0.5}] [col sp] [expr {[last $rs] + 0.5}] [col sn]
+hwire metal3 [trk bos] 28.2 [expr {28.2 + 34.6 - [last $r2b2] - 0.5}] 0.4
 hwire metal3 [trk bod] 34.6 [expr {[last $r2b2] + 0.5}] 0.4
-hwire metal3 [trk dp] [expr {[last $r3a2] + 0.5}] [col dp] 0.4
-hwire metal3 [trk dn] [expr {[last $r3b2] + 0.5}] [col dn] 0.4
-hwire metal3 [trk sp] [expr {[first $rs] + 0.5}] [col sp] 0.4
-hwire metal3 [trk sn] [expr {[last $rs] + 0.5}] [col sn] 0.4
-column [col ros] [list [gateside M3A1 top] $ros1 [trk ros]]
-column [col rod] [list [gateside M3A1 bottom] $rod1 [trk rod]]
-column [col dp] [list $dp3 [trk dp]]
-column [col dn] [list $dn3 [trk dn]]
-column [col sp] [list $sp3 $sp4 [trk sp]] 24.05
-column [col sn] [list $sn3 $sn4 [trk sn]] {22.9 48.3}
+# both columns of a pair run over the same span, at least the full height of CS1 and CS2,
+# so that every column sees as much of sp's bottom plate as of sn's, with CD's between them
+set csrange {2.0 64.1}
+proc colpair {a ya b yb {ends {}}} {
+    column [col $a] $ya [concat $yb $ends]
+    column [col $b] $yb [concat $ya $ends]
+}
+colpair ros [list [gateside M3A1 top] $ros1 [trk ros]] rod [list [gateside M3A1 bottom] $rod1 [trk rod]] $csrange
+colpair dp [list $dp3 [trk dp]] dn [list $dn3 [trk dn]] $csrange
+colpair sp [list $sp3 [trk sp]] sn [list $sn3 [trk sn]] {22.9 24.05 43.25 66.1}
 # bo_s rises under CCA1 and bo_d as far inside CCB1, so each booster gate sees its own side's drain
-column 27.0 [list $bos8 [trk bos]]
+column 28.2 [list $bos8 [trk bos]]
 column 34.6 [list $bod8 [trk bod]]
 
-# common-gate gates through RG
-hwire metal3 35.5 29.0 [col cgs] 0.4
-hwire metal3 34.6 31.6 [col cgd] 0.4
-column [col cgs] [list 35.5 [gateside M1A1 top]]
-column [col cgd] [list 34.6 [gateside M1A1 bottom]]
+# gate and booster gate tracks, each from RG to past the last column of the right zone
+foreach name {vss bgd cgd cgs bgs} { hwire metal3 [gtrk $name] 27.8 77.8 0.4 }
+hwire metal3 [gtrk vss] 77.8 [expr {$W - 0.4}] 0.4
+stack 1 3 [expr {$W - 0.4}] [gtrk vss]
+hwire metal3 [gateside M1A1 bottom] [right M1A2] [expr {[col cgd] + 0.2}] 0.42
+colpair cgs [list [gtrk cgs] [gateside M1A1 top]] cgd [list [gtrk cgd] [gateside M1A1 bottom]] $csrange
 
-# booster gates
-hwire metal3 [rbtrk bgs] 23.0 [expr {[last $rba2] + 0.25}] 0.4
-hwire metal3 [rbtrk bgd] 45.0 [expr {[last $rbb2] + 0.25}] 0.4
-column 23.0 [list [gateside M2A1 top] [rbtrk bgs]]
+# booster gates: each gate track lands on its own plate above, bg_d also through the metal4 run
+foreach {x y} [list 23.0 [gateside M2A1 top]  45.0 [gtrk bgd]] {
+    cut 3 $x $y 0.1
+    cut 4 $x $y
+}
 column 20.0 [list [gateside M2A1 bottom]] 30.6
 hwire metal4 30.6 20.0 45.0 0.4
-column 45.0 [list [rbtrk bgd]] {30.6 32.8}
+column 45.0 {} {30.6 32.8}
 
 # capacitors: CC in four 27 um units, A and B on the diagonals
 proc cap {name w l x y} {
@@ -449,8 +507,8 @@ cap CCB1 27 27 33.1 33.4
 cap CCB2 27 27 1.5 1.8
 cap CCA2 27 27 33.1 1.8
 cap CS1 15 19.3 62.8 1.8
-cap CS2 15 19.3 62.8 25.8
-cap CD 12.25 12.25 64.0 50.65
+cap CD 12.6 12.6 64.0 28.3
+cap CS2 15 19.3 62.8 43.6
 
 # top plate of TopMetal1 down to metal4 through a TopVia1 landing
 proc landing {x y} {
@@ -461,30 +519,35 @@ proc landing {x y} {
 }
 
 # IN: TopMetal1 strap in the vertical gap joins CCA1 and CCA2
-rect metal6 30.58 4.0 32.22 50.0
+rect metal6 30.58 4.0 32.22 46.0
 rect metal6 28.0 40.0 31.4 46.0
 rect metal6 31.4 12.0 34.5 18.0
 landing 31.4 5.0
 column 31.4 [list $in5] 5.0
 
-# in_d: TopMetal2 joins CCB1, CCB2 and CD, which lands beside its top edge
-rect metal7 14.1 14.4 17.1 55.0
-rect metal7 14.1 52.0 73.1 55.0
-foreach {x y} {15.6 15.9  47.2 53.5  71.0 53.5} {
+# in_d: TopMetal2 joins CCB2 to CCB1 across the vertical gap, over no plate of IN, and a TopMetal1 tab
+# joins CCB1 to CD, landing between them on a column down to the in_d track of M1
+proc topvia {x y} {
     rect via6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
 }
-rect metal6 62.18 58.0 65.6 66.82
-landing 63.0 66.0
-cut 3 63.0 66.0 0.1
-hwire metal3 66.0 58.6 63.0 0.4
-column 58.6 [list $ind5 $ind1 66.0]
+rect metal7 26.2 26.5 32.4 28.9
+rect metal7 30.4 26.5 32.4 36.9
+rect metal7 30.4 34.5 36.6 36.9
+foreach {x y} {27.4 27.7  35.4 35.7} { topvia $x $y }
+rect metal6 60.2 33.78 65.5 36.0
+landing 62.05 34.6
+hwire metal3 $ind1 62.05 [strip M1A1 0] 0.4
+column 62.05 [list $ind1] 34.6
+hwire metal3 $ind5 6.96 [strip M5B1 0]
+hwire metal3 $ind5 [strip M5B2 8] 58.6
+column 58.6 [list $ind5 $ind1]
 
 # bg_s: metal5 strap in the vertical gap joins the bottom plates of CCA1 and CCA2
-rect metal5 30.2 25.0 32.6 38.0
+rect metal5 30.2 25.0 32.6 38.45
 rect metal5 29.5 34.0 30.4 38.0
 rect metal5 32.4 25.0 33.3 29.0
-cut 4 31.4 36.4
-cut 3 31.4 36.4 0.1
+cut 4 31.4 [gtrk bgs]
+cut 3 31.4 [gtrk bgs] 0.1
 
 # bg_d: metal5 tabs of CCB2 and CCB1 down to metal4
 rect metal5 19.6 29.9 20.4 31.0
@@ -493,20 +556,19 @@ rect metal5 44.6 32.4 45.4 33.5
 cut 4 45.0 32.8
 
 # CS halves: sp on CS1's top and CS2's bottom plate, sn the other way
-rect metal6 75.28 21.3 76.92 24.87
-landing 76.1 24.05
-rect metal5 75.6 23.55 76.6 25.9
+rect metal6 [expr {[col sp] - 0.82}] 21.3 [expr {[col sp] + 0.82}] 24.87
+landing [col sp] 24.05
+rect metal5 [expr {[col sp] - 0.5}] 43.0 [expr {[col sp] + 0.5}] 43.7
+cut 4 [col sp] 43.25
 rect metal5 77.0 22.2 77.6 23.2
 cut 4 77.3 22.9
-rect metal6 76.48 45.3 78.12 49.12
-landing 77.3 48.3
+rect metal6 76.48 63.1 78.12 66.92
+landing 77.3 66.1
 
-# CD's bottom plate to VSS at the ring
-rect metal5 69.6 64.0 70.4 65.4
-cut 4 70.0 65.0
-cut 3 70.0 65.0 0.1
-hwire metal3 65.0 70.0 [expr {$W - 0.4}] 0.4
-stack 1 3 [expr {$W - 0.4}] 65.0
+# CD's bottom plate to the VSS track of RB
+rect metal5 70.5 27.5 71.3 28.4
+cut 4 70.9 [rbtrk vss]
+cut 3 70.9 [rbtrk vss] 0.1
 
 # ports
 proc pin {name layer x y} {
@@ -527,7 +589,7 @@ pin DN metal3 68.0 $dn3
 foreach {name layer x y} [list \
     in_d metal3 20.0 $ind5  sp metal3 40.0 $sp4  sn metal3 40.0 $sn4 \
     ro_s metal3 50.0 [trk ros]  ro_d metal3 50.0 [trk rod]  bo_s metal3 30.0 [trk bos]  bo_d metal3 30.0 [trk bod]  bc_s metal3 27.0 $bcs2  bc_d metal3 27.0 $bcd2 \
-    cg_s metal3 50.0 35.5  cg_d metal3 50.0 34.6  bg_s metal3 50.0 [rbtrk bgs]  bg_d metal3 50.0 [rbtrk bgd]] {
+    cg_s metal3 50.0 [gtrk cgs]  cg_d metal3 50.0 [gtrk cgd]  bg_s metal3 50.0 [rbtrk bgs]  bg_d metal3 50.0 [rbtrk bgd]] {
     pin $name $layer $x $y
 }
 

@@ -1,19 +1,54 @@
-"""Draw a small PNG of the core layout for the documentation."""
+"""Draw a small PNG of the core layout for the documentation, with each device group labelled."""
 import sys
 
+import klayout.db as db
 import klayout.lay as lay
 
 WIDTH = 560
-HEIGHT = 470
+HEIGHT = 600
+LABEL_LAYER = (255, 0)
+
+# group names at their centres in um; the capacitors lie over the rows below them
+GROUPS = [
+    ("M5 sinks", 30.0, 7.8),
+    ("M4 tails", 30.0, 21.0),
+    ("M2 boosters", 14.0, 32.0),
+    ("M8", 38.0, 32.0),
+    ("RG", 30.6, 36.5),
+    ("R1 R2 / R3 RS", 30.0, 50.0),
+    ("M3 pair", 70.0, 7.5),
+    ("M1", 70.0, 19.0),
+    ("RB", 68.0, 26.0),
+    ("CCA1", 15.0, 56.0),
+    ("CCB1", 46.6, 56.0),
+    ("CCB2", 15.0, 26.0),
+    ("CCA2", 46.6, 26.0),
+    ("CS1", 70.3, 3.5),
+    ("CS2", 70.3, 54.0),
+    ("CD", 70.3, 35.0),
+]
 
 
 def main(gds, png):
     view = lay.LayoutView()
     view.load_layout(gds, True)
     view.max_hier()
+    layout = view.cellview(0).layout()
+    top = layout.top_cell()
+    labels = layout.layer(*LABEL_LAYER)
+    for name, x, y in GROUPS:
+        top.shapes(labels).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
+    node = lay.LayerPropertiesNode()
+    node.source = f"{LABEL_LAYER[0]}/{LABEL_LAYER[1]}@1"
+    node.frame_color = 0x000000
+    node.fill_color = 0x000000
+    view.insert_layer(view.end_layers(), node)
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
+    view.set_config("text-visible", "true")
+    view.set_config("default-text-size", "2.2")
+    view.set_config("text-font", "0")
+    view.set_config("apply-text-trans", "true")
     view.zoom_fit()
     view.save_image(png, WIDTH, HEIGHT)
 

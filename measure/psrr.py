@@ -8,6 +8,9 @@ from measure.raw import MeasureError, read, run_post
 
 BAND = (1e6, 1e9)
 
+# a peak just above the band, which the row does not see, is printed as well
+WIDE_BAND = (1e6, 2e9)
+
 
 def largest_gain(frequency, gain, band=BAND, path="sweep"):
     """Largest of the gain in dB over the band, with the band ends interpolated on a log axis."""
@@ -38,7 +41,7 @@ def measure(path):
     largest = largest_gain(frequency, gain, path=path)
     if not np.isfinite(largest):
         raise MeasureError(f"{path}: the differential output is zero, so the gain in dB is not finite")
-    return {"psrr_db": largest}
+    return {"psrr_db": largest, "psrr_2ghz_db": largest_gain(frequency, gain, band=WIDE_BAND, path=path)}
 
 
 def main(argv=None):

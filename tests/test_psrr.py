@@ -43,6 +43,18 @@ def test_peak_inside_the_band(tmp_path):
     assert psrr.measure(path)["psrr_db"] == pytest.approx(20 * np.log10(0.05), abs=1e-9)
 
 
+def test_peak_above_the_band_shows_only_up_to_2_ghz(tmp_path):
+    def resonance(frequency):
+        damped = 1j * frequency / 1.5e9 / 4
+        return 0.05 * damped / (1 - (frequency / 1.5e9) ** 2 + damped)
+
+    path = rawfiles.psrr_raw(tmp_path / "psrr.raw", resonance, rawfiles.sweep(per_decade=400))
+    figures = psrr.measure(path)
+    assert figures["psrr_2ghz_db"] == pytest.approx(20 * np.log10(0.05), abs=0.01)
+    assert figures["psrr_db"] == pytest.approx(decibels(resonance, 1e9), abs=1e-6)
+    assert figures["psrr_db"] < figures["psrr_2ghz_db"] - 3
+
+
 def test_band_ends_between_points_are_interpolated(tmp_path):
     frequency = np.logspace(5.5, 9.5, 5)
     path = rawfiles.psrr_raw(tmp_path / "psrr.raw", high_pass, frequency)
@@ -64,9 +76,10 @@ def test_command_prints_the_figure(tmp_path, run_module):
     rawfiles.psrr_raw(tmp_path / "psrr.raw", high_pass)
     result = run_module("measure.psrr", folder=tmp_path)
     assert result.returncode == 0, result.stderr
-    name, value = result.stdout.strip().split(" = ")
-    assert name == "psrr_db"
-    assert float(value) == pytest.approx(decibels(high_pass, 1e9), abs=1e-4)
+    figures = dict(line.split(" = ") for line in result.stdout.strip().splitlines())
+    assert set(figures) == {"psrr_db", "psrr_2ghz_db"}
+    assert float(figures["psrr_db"]) == pytest.approx(decibels(high_pass, 1e9), abs=1e-4)
+    assert float(figures["psrr_2ghz_db"]) == pytest.approx(decibels(high_pass, 2e9), abs=1e-4)
 
 
 def test_command_fails_on_a_truncated_file(tmp_path, run_module):

@@ -84,8 +84,8 @@ C {lab_pin.sym} 1020 70 0 0 {name=l41 lab=in_d}
 C {lab_pin.sym} 980 100 0 0 {name=l42 lab=VBN}
 C {lab_pin.sym} 1020 130 0 0 {name=l43 lab=VSS}
 C {lab_pin.sym} 1020 100 0 0 {name=l44 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 800 100 0 0 {name=CD model=cap_cmim w=12.25e-6 l=12.25e-6 m=1 spiceprefix=X}
-T {0.225 pF, the photodiode less the excess wiring of the drawn in_d} 680 160 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 800 100 0 0 {name=CD model=cap_cmim w=12.6e-6 l=12.6e-6 m=1 spiceprefix=X}
+T {0.24 pF, equal to the photodiode} 680 160 0 0 0.15 0.15 {}
 C {lab_pin.sym} 800 70 0 0 {name=l45 lab=in_d}
 C {lab_pin.sym} 800 130 0 0 {name=l46 lab=VSS}
 C {sg13g2_pr/rsil.sym} 1200 -400 0 0 {name=R3A w=1e-6 l=99e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}

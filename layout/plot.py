@@ -26,18 +26,27 @@ GROUPS = [
     ("CS1", 70.3, 3.5),
     ("CS2", 70.3, 54.0),
     ("CD", 70.3, 35.0),
+    ("room for the range capacitors and switches", 40.0, 78.0),
 ]
 
 
 def main(gds, png):
-    view = lay.LayoutView()
-    view.load_layout(gds, True)
-    view.max_hier()
-    layout = view.cellview(0).layout()
+    layout = db.Layout()
+    layout.read(gds)
     top = layout.top_cell()
     labels = layout.layer(*LABEL_LAYER)
+
+    # only the group names are drawn, so the generators' own texts are dropped from the copy in memory
+    for cell in layout.each_cell():
+        for index in layout.layer_indexes():
+            texts = [shape for shape in cell.shapes(index).each(db.Shapes.STexts)]
+            for shape in texts:
+                cell.shapes(index).erase(shape)
     for name, x, y in GROUPS:
         top.shapes(labels).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
+    view = lay.LayoutView()
+    view.show_layout(layout, True)
+    view.max_hier()
     node = lay.LayerPropertiesNode()
     node.source = f"{LABEL_LAYER[0]}/{LABEL_LAYER[1]}@1"
     node.frame_color = 0x000000

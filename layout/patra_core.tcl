@@ -194,10 +194,10 @@ proc siderow {dev w l nf x y pitch width} {
 lassign [siderow M3 10 0.4 3 61.0 2.5 1.2 0.5] vss3 dp3 sp3 sn3 dn3
 lassign [siderow M1 5 0.13 3 61.0 16.0 0.8 0.4] vss1 ros1 in1 ind1 rod1
 
-# boosters M2, and their cascodes M8 beyond RG with the gates below on VBC
+# boosters M2, and their cascodes M8 beyond RG and its dummies with the gates below on VBC
 # from the top: VSS, the cascode node bc_s, the M8 drains bo_s and bo_d, bc_d, VSS, so that each
 # side's tracks and gate track have the same neighbours at the same distances
-set vss2 [row D2 5 0.3 2 6 2.5 29.0 {M2A1 M2B1 M2B2 M2A2}]
+set vss2 [row D2 5 0.3 2 6 1.6 29.0 {M2A1 M2B1 M2B2 M2A2}]
 set gap2 [expr {[gateside M2A1 top] - $vss2}]
 set vss2b [expr {[gateside M2A1 bottom] + $gap2}]
 set step2 [expr {($vss2 - $vss2b) / 5.0}]
@@ -205,7 +205,7 @@ set bcs2 [expr {$vss2 - $step2}]
 set bos8 [expr {$vss2 - 2 * $step2}]
 set bod8 [expr {$vss2 - 3 * $step2}]
 set bcd2 [expr {$vss2 - 4 * $step2}]
-set x 33.6
+set x 37.3
 foreach n {M8A1 M8B1 M8B2 M8A2} {
     mos $n 5 0.13 3 $x 29.0
     set x [expr {[right $n] + 0.6}]
@@ -259,7 +259,7 @@ set yd 38.0
 set pd 1.6
 # every matched pair of tracks lies between two VSS tracks, and the RGC outputs and the pair's drains
 # also have VSS between their two sides to keep the differential load down
-set slots {vss ja1 jb1 vss ros vss rod vss ja3 jb3 vss dp vss dn vss bod bos vss sp sn vss vdd vss j2a j2b vss}
+set slots {vss ja1 jb1 vss ros vss rod vss ja3 jb3 vss dp vss dn vss bod bos vss sp sn vss j2a j2b vss}
 set pitch 0.95
 proc trk {name} {
     global yd slots pitch
@@ -295,7 +295,7 @@ proc halves {list} {
 # the two RGCs: R1 as 4 x 24.75 um and R2 as 6 x 25 um, mirrored halves about the centre
 dummyres RDL1 $xr 24.75
 set x [expr {$xr + $pd}]
-halves {r1a1 R1A1 24.75 2 b  r2a1 R2A1 25 3 b  r1b1 R1B1 24.75 2 b  r2b1 R2B1 25 3 b
+halves {r1a1 R1A1 24.75 2 t  r2a1 R2A1 25 3 t  r1b1 R1B1 24.75 2 t  r2b1 R2B1 25 3 t
         r2b2 R2B2 25 3 t  r1b2 R1B2 24.75 2 b  r2a2 R2A2 25 3 t  r1a2 R1A2 24.75 2 b}
 dummyres RDL2 $x 24.75
 set x [expr {$x + 2 * $pd}]
@@ -303,18 +303,17 @@ set x [expr {$x + 2 * $pd}]
 # the pair's loads R3 as 4 x 24.75 um and RS as 2 x 23 um in the centre
 dummyres RDP1 $x 24.75
 set x [expr {$x + $pd}]
-halves {r3a1 R3A1 24.75 2 b  r3b1 R3B1 24.75 2 b  rs RS 23 2 b  r3b2 R3B2 24.75 2 b  r3a2 R3A2 24.75 2 b}
+halves {r3a1 R3A1 24.75 2 t  r3b1 R3B1 24.75 2 t  rs RS 23 2 b  r3b2 R3B2 24.75 2 b  r3a2 R3A2 24.75 2 b}
 dummyres RDP2 $x 24.75
 set xrend [expr {$x + 1.0}]
 
 # resistor tracks
 proc first {r} {return [lindex $r 0]}
 proc last {r} {return [lindex $r 1]}
-foreach r [list $r1a1 $r2a1 $r1b1 $r2b1 $r3a1 $r3b1] { stub [first $r] $yd [trk vdd] }
-stub [last $r1a1] $yd [trk ja1]; stub [first $r1a2] $yd [trk ja1]
-stub [last $r1b1] $yd [trk jb1]; stub [first $r1b2] $yd [trk jb1]
-stub [last $r3a1] $yd [trk ja3]; stub [first $r3a2] $yd [trk ja3]
-stub [last $r3b1] $yd [trk jb3]; stub [first $r3b2] $yd [trk jb3]
+stub [first $r1a2] $yd [trk ja1]
+stub [first $r1b2] $yd [trk jb1]
+stub [first $r3a2] $yd [trk ja3]
+stub [first $r3b2] $yd [trk jb3]
 stub [last $r1a2] $yd [trk ros]
 stub [last $r1b2] $yd [trk rod]
 stub [last $r2a2] $yd [trk bos]
@@ -324,17 +323,27 @@ stub [last $r3b2] $yd [trk dn]
 stub [first $rs] $yd [trk sp]
 stub [last $rs] $yd [trk sn]
 
-# R2 joints: a metal2 stub down from the top pad
+# joints entered at the top pad: a metal2 stub down from it
 proc topstub {x y h ytrack} {
     set c [expr {$x + 0.5}]
     rect metal2 [expr {$c - 0.2}] [expr {$ytrack - 0.2}] [expr {$c + 0.2}] [expr {$y + $h - 0.005}]
     rect via2 [expr {$c - 0.1}] [expr {$ytrack - 0.1}] [expr {$c + 0.1}] [expr {$ytrack + 0.1}]
 }
-topstub [last $r2a1] $yd 25.7 [trk j2a]; topstub [first $r2a2] $yd 25.7 [trk j2a]
-topstub [last $r2b1] $yd 25.7 [trk j2b]; topstub [first $r2b2] $yd 25.7 [trk j2b]
+topstub [last $r1a1] $yd 25.45 [trk ja1]; topstub [last $r1b1] $yd 25.45 [trk jb1]
+topstub [last $r3a1] $yd 25.45 [trk ja3]; topstub [last $r3b1] $yd 25.45 [trk jb3]
+stub [last $r2a1] $yd [trk j2a]; topstub [first $r2a2] $yd 25.7 [trk j2a]
+stub [last $r2b1] $yd [trk j2b]; topstub [first $r2b2] $yd 25.7 [trk j2b]
+
+# the VDD ends are the top pads, so VDD runs above the row and clear of CCA1 and CCB1
+set yvdd 64.4
+foreach {r h} [list $r1a1 25.45 $r2a1 25.7 $r1b1 25.45 $r2b1 25.7 $r3a1 25.45 $r3b1 25.45] {
+    set c [expr {[first $r] + 0.5}]
+    rect metal2 [expr {$c - 0.2}] [expr {$yd + $h - 0.295}] [expr {$c + 0.2}] [expr {$yvdd + 0.2}]
+    rect via2 [expr {$c - 0.1}] [expr {$yvdd - 0.1}] [expr {$c + 0.1}] [expr {$yvdd + 0.1}]
+}
 
 # the inner halves' joints run as far as the outer halves' ones, so both sides' joints have one length
-hwire metal3 [trk vdd] [expr {[first $r1a1] + 0.5}] [expr {[first $r3b1] + 0.5}] 0.4
+hwire metal3 $yvdd [expr {[first $r1a1] + 0.5}] [expr {[first $r3b1] + 0.5}] 0.4
 foreach {a b ra1 ra2} [list ja1 jb1 $r1a1 $r1a2  ja3 jb3 $r3a1 $r3a2  j2a j2b $r2a1 $r2a2] {
     hwire metal3 [trk $a] [expr {[last $ra1] + 0.5}] [expr {[first $ra2] + 0.5}] 0.4
     hwire metal3 [trk $b] [expr {[last $ra1] + 0.5}] [expr {[first $ra2] + 0.5}] 0.4
@@ -349,10 +358,10 @@ set gtrk {vss 35.4 bgd 36.1 cgd 36.8 cgs 37.5 bgs 38.2}
 proc gtrk {name} { global gtrk; return [dict get $gtrk $name] }
 
 # metal4 shield at VSS between the resistor and gate tracks and the bottom plates of CCA1 and CCB1,
-# open only where the booster outputs rise and the booster gates land, and equal in area under the two plates
+# across both plates' full width, open only where the booster outputs rise and the booster gates land, and equal in area under the two plates
 set ysh1 [expr {[gtrk vss] - 0.05}]
 set ysh2 [expr {[trk j2b] + 0.75}]
-foreach {x1 x2} {5.0 14.1  15.1 27.4  29.0 30.95  31.85 33.8  35.4 44.5  45.5 57.8} {
+foreach {x1 x2} {1.3 26.2  29.6 33.2  36.6 61.5} {
     rect metal4 $x1 $ysh1 $x2 $ysh2
     foreach y [vsstracks] {
         if {$y < $ysh1 || $y > $ysh2} continue
@@ -392,20 +401,25 @@ hwire metal3 [rbtrk jb] [expr {[last $rbb1] + 0.25}] [expr {[first $rbb2] + 0.25
 hwire metal3 [rbtrk vss] 61.25 [expr {$W - 0.4}] 0.4
 stack 1 3 [expr {$W - 0.4}] [rbtrk vss]
 
-# gate resistors RG, 2 x 7.3 um rsil
-seg RGA rsil 2 7.3 28.0 29.0
-seg RGB rsil 2 7.3 30.6 29.0
+# gate resistors RG, 2 x 7.3 um rsil, between two dummies whose ends a metal2 strip ties to VSS,
+# centred on the gap between the left and right plates of CC
+set xg 26.5
+foreach {name dx} {RGDL 0 RGA 2.6 RGB 5.2 RGDR 7.8} { seg $name rsil 2 7.3 [expr {$xg + $dx}] 29.0 }
 proc rgstub {x y1 y2} {
     rect metal2 [expr {$x + 0.8}] [expr {min($y1, $y2) - 0.2}] [expr {$x + 1.2}] [expr {max($y1, $y2) + 0.2}]
     rect via2 [expr {$x + 0.9}] [expr {$y2 - 0.1}] [expr {$x + 1.1}] [expr {$y2 + 0.1}]
 }
-rgstub 28.0 29.2 $bos8
-rgstub 30.6 29.2 $bod8
-rgstub 28.0 36.8 [gtrk cgs]
-rgstub 30.6 36.8 [gtrk cgd]
+rgstub [expr {$xg + 2.6}] 29.2 $bos8
+rgstub [expr {$xg + 5.2}] 29.2 $bod8
+rgstub [expr {$xg + 2.6}] 36.8 [gtrk cgs]
+rgstub [expr {$xg + 5.2}] 36.8 [gtrk cgd]
+foreach x [list $xg [expr {$xg + 7.8}]] {
+    rect metal2 [expr {$x + 0.8}] 29.0 [expr {$x + 1.2}] 37.0
+    foreach y [list $vss2b $vss2 [gtrk vss]] { rgstub $x 29.2 $y }
+}
 
 # substrate ties between the rows
-foreach {ya xa xb} [list 14.5 0.8 [expr {$W - 0.8}] 27.3 0.8 60.0 36.2 0.8 27.0] {
+foreach {ya xa xb} [list 14.5 0.8 [expr {$W - 0.8}] 27.3 0.8 60.0 36.2 0.8 25.6] {
     rect psubdiff $xa $ya $xb [expr {$ya + 0.6}]
     rect psc [expr {$xa + 0.2}] [expr {$ya + 0.2}] [expr {$xb - 0.2}] [expr {$ya + 0.4}]
     rect metal1 $xa $ya $xb [expr {$ya + 0.6}]
@@ -465,8 +479,10 @@ proc pairtracks {a b xa1 xa2 xb1 xb2} {
 pairtracks ros rod [expr {[last $r1a2] + 0.5}] [col ros] [expr {[last $r1b2] + 0.5}] [col rod]
 pairtracks dp dn [expr {[last $r3a2] + 0.5}] [col dp] [expr {[last $r3b2] + 0.5}] [col dn]
 pairtracks sp sn [expr {[first $rs] + 0.5}] [col sp] [expr {[last $rs] + 0.5}] [col sn]
-hwire metal3 [trk bos] 28.2 [expr {28.2 + 34.6 - [last $r2b2] - 0.5}] 0.4
-hwire metal3 [trk bod] 34.6 [expr {[last $r2b2] + 0.5}] 0.4
+set xbos 27.0
+set xbod 35.8
+hwire metal3 [trk bos] $xbos [expr {$xbos + $xbod - [last $r2b2] - 0.5}] 0.4
+hwire metal3 [trk bod] $xbod [expr {[last $r2b2] + 0.5}] 0.4
 # both columns of a pair run over the same span, at least the full height of CS1 and CS2,
 # so that every column sees as much of sp's bottom plate as of sn's, with CD's between them
 set csrange {2.0 64.1}
@@ -478,24 +494,21 @@ colpair ros [list [gateside M3A1 top] $ros1 [trk ros]] rod [list [gateside M3A1 
 colpair dp [list $dp3 [trk dp]] dn [list $dn3 [trk dn]] $csrange
 colpair sp [list $sp3 [trk sp]] sn [list $sn3 [trk sn]] {22.9 24.05 43.25 66.1}
 # bo_s rises under CCA1 and bo_d as far inside CCB1, so each booster gate sees its own side's drain
-column 28.2 [list $bos8 [trk bos]]
-column 34.6 [list $bod8 [trk bod]]
+column $xbos [list $bos8 [trk bos]]
+column $xbod [list $bod8 [trk bod]]
 
 # gate and booster gate tracks, each from RG to past the last column of the right zone
-foreach name {vss bgd cgd cgs bgs} { hwire metal3 [gtrk $name] 27.8 77.8 0.4 }
+foreach name {vss bgd cgd cgs bgs} { hwire metal3 [gtrk $name] 26.3 77.8 0.4 }
 hwire metal3 [gtrk vss] 77.8 [expr {$W - 0.4}] 0.4
 stack 1 3 [expr {$W - 0.4}] [gtrk vss]
 hwire metal3 [gateside M1A1 bottom] [right M1A2] [expr {[col cgd] + 0.2}] 0.42
 colpair cgs [list [gtrk cgs] [gateside M1A1 top]] cgd [list [gtrk cgd] [gateside M1A1 bottom]] $csrange
 
-# booster gates: each gate track lands on its own plate above, bg_d also through the metal4 run
-foreach {x y} [list 23.0 [gateside M2A1 top]  45.0 [gtrk bgd]] {
+# booster gates: each gate track lands on a plate of its own side just above it
+foreach {x y} [list 22.0 [gateside M2A1 top]  22.0 [gateside M2A1 bottom]  29.0 [gtrk bgs]  33.8 [gtrk bgd]] {
     cut 3 $x $y 0.1
     cut 4 $x $y
 }
-column 20.0 [list [gateside M2A1 bottom]] 30.6
-hwire metal4 30.6 20.0 45.0 0.4
-column 45.0 {} {30.6 32.8}
 
 # capacitors: CC in four 27 um units, A and B on the diagonals
 proc cap {name w l x y} {
@@ -518,12 +531,13 @@ proc landing {x y} {
     cut 4 $x $y
 }
 
-# IN: TopMetal1 strap in the vertical gap joins CCA1 and CCA2
-rect metal6 30.58 4.0 32.22 46.0
-rect metal6 28.0 40.0 31.4 46.0
-rect metal6 31.4 12.0 34.5 18.0
-landing 31.4 5.0
-column 31.4 [list $in5] 5.0
+# IN: TopMetal1 strap in the vertical gap joins CCA1 and CCA2, no longer than in_d's crossing,
+# because what it covers in the gap couples to IN and not to in_d
+rect metal6 30.58 10.2 32.22 36.9
+rect metal6 28.0 34.5 31.4 36.9
+rect metal6 31.4 26.5 34.5 28.9
+landing 31.4 $in5
+column 31.4 [list $in5]
 
 # in_d: TopMetal2 joins CCB2 to CCB1 across the vertical gap, over no plate of IN, and a TopMetal1 tab
 # joins CCB1 to CD, landing between them on a column down to the in_d track of M1
@@ -542,18 +556,19 @@ hwire metal3 $ind5 6.96 [strip M5B1 0]
 hwire metal3 $ind5 [strip M5B2 8] 58.6
 column 58.6 [list $ind5 $ind1]
 
-# bg_s: metal5 strap in the vertical gap joins the bottom plates of CCA1 and CCA2
-rect metal5 30.2 25.0 32.6 38.45
-rect metal5 29.5 34.0 30.4 38.0
-rect metal5 32.4 25.0 33.3 29.0
-cut 4 31.4 [gtrk bgs]
-cut 3 31.4 [gtrk bgs] 0.1
-
-# bg_d: metal5 tabs of CCB2 and CCB1 down to metal4
-rect metal5 19.6 29.9 20.4 31.0
-cut 4 20.0 30.6
-rect metal5 44.6 32.4 45.4 33.5
-cut 4 45.0 32.8
+# bg_s and bg_d: a metal4 run across the gap between the rows of CC joins each side's bottom plates,
+# with metal5 tabs up and down to them; the two runs are mirror images about the gaps' centre,
+# bg_s on the side of bc_s and bo_s and bg_d on the side of bc_d and bo_d
+proc bgrun {y xup xdown} {
+    hwire metal4 $y $xup $xdown 0.4
+    foreach {x yplate} [list $xup 33.6 $xdown 29.8] {
+        cut 4 $x $y
+        rect metal5 [expr {$x - 0.21}] [expr {min($y, $yplate)}] [expr {$x + 0.21}] [expr {max($y, $yplate)}]
+    }
+}
+set ymid [expr {($bos8 + $bod8) / 2}]
+bgrun [expr {$ymid + 0.73}] 28.0 33.8
+bgrun [expr {$ymid - 0.73}] 34.8 29.0
 
 # CS halves: sp on CS1's top and CS2's bottom plate, sn the other way
 rect metal6 [expr {[col sp] - 0.82}] 21.3 [expr {[col sp] + 0.82}] 24.87
@@ -578,9 +593,9 @@ proc pin {name layer x y} {
 pin IN metal3 20.0 $in5
 pin VBN metal4 29.74 17.0
 pin VBT metal4 29.74 24.0
-pin VBC metal3 36.0 [gateside M8A1 bottom]
+pin VBC metal3 41.0 [gateside M8A1 bottom]
 pin VBB metal3 [expr {[first $rba1] + 1.0}] [rbtrk vbb]
-pin VDD metal3 20.0 [trk vdd]
+pin VDD metal3 20.0 $yvdd
 pin VSS metal1 0.4 30.0
 pin DP metal3 68.0 $dp3
 pin DN metal3 68.0 $dn3

@@ -70,7 +70,7 @@ The rows headroom and ripple of signoff/crossings.toml hold the eye run at all f
 Results
 -------
 
-The figures below were made by ``make -j3 crossings`` at commit bb754c3, on the extracted core with the buffer and the bias as schematics. Every bench ran at every crossing and every figure with a limit met it. The dc bench now also prints the largest mirror error of thirteen copies (the project's row mirror_error holds it at the five locked corners).
+The figures below were made by ``make -j3 crossings`` at commit d1c10ee, on the extracted core of the mirror-image drawing with the buffer and the bias as schematics. Every bench ran at every crossing and every figure with a limit met it. The dc bench also prints the largest mirror error of thirteen copies (the project's row mirror_error holds it at the five locked corners).
 
 .. list-table::
    :header-rows: 1
@@ -91,73 +91,73 @@ The figures below were made by ``make -j3 crossings`` at commit bb754c3, on the 
      - ripple (mV)
    * - slow_cold_lowres
      - 57.3
-     - 1.77
-     - 0.42
+     - 1.63
+     - 0.36
      - 2.65
      - 0.479
      - 206
      - 6.7
-     - 2.01
-     - 72.7
+     - 1.98
+     - 74.8
      - 234
      - 29.0
      - 172
      - 55.1
    * - slow_hot_lowres
      - 59.4
-     - 1.38
-     - 0.37
+     - 1.29
+     - 0.30
      - 2.71
      - 0.467
      - 151
      - 4.9
-     - 2.11
-     - 71.8
+     - 2.08
+     - 74.0
      - 215
-     - 37.1
-     - 115
+     - 37.2
+     - 116
      - 54.5
    * - fast_hot_lowsupply
      - 59.7
-     - 1.32
-     - 0.31
+     - 1.25
+     - 0.24
      - 2.94
      - 0.530
      - 104
      - 2.3
-     - 2.18
-     - 71.1
+     - 2.14
+     - 73.4
      - 173
-     - 38.4
-     - 97.7
+     - 38.5
+     - 97.5
      - 62.2
    * - fast_cold_highres
      - 60.3
-     - 1.43
-     - 0.74
+     - 1.34
+     - 0.65
      - 2.19
      - 0.563
      - 177
      - 2.2
-     - 2.29
-     - 67.2
-     - 76
+     - 2.25
+     - 69.1
+     - 75
      - 41.0
      - 170
      - 62.9
    * - fast_hot_highres
      - 62.4
-     - 1.08
-     - 0.69
+     - 1.02
+     - 0.59
      - 2.22
      - 0.550
      - 97
      - 3.3
-     - 2.34
-     - 68.2
+     - 2.31
+     - 70.4
      - 156
-     - 52.1
-     - 89.7
+     - 51.7
+     - 89.5
      - 62.4
    * - limit
      - 56 or more
@@ -174,10 +174,10 @@ The figures below were made by ``make -j3 crossings`` at commit bb754c3, on the 
      - 50 or more
      - 50 or more
 
-idd is the dc bench's mean supply current, and settle the slower of the two start-up ramps. pm is the smaller of the signal and dummy loops, whose booster gains agree within 0.003. sat_margin is the least saturation margin of M1 to M8 of both sides at zero photocurrent, where the core's devices are read from replicas that see their terminal voltages. The crossings are run without a mismatch draw, and the offset row with its 30 samples stays at the locked corners. The supply current after both start-up ramps was 2.19 mA or more (limit 1.0 mA).
+idd is the dc bench's mean supply current, and settle the slower of the two start-up ramps. pm is the smaller of the signal and dummy loops, whose booster gains agree within 0.003. sat_margin is the least saturation margin of M1 to M8 of both sides at zero photocurrent, where the core's devices are read from replicas that see their terminal voltages. The crossings are run without a mismatch draw, and the offset row with its 30 samples stays at the locked corners. The supply current after both start-up ramps was 2.22 mA or more (limit 1.0 mA).
 
-slow_cold_lowres gives the lowest transimpedance of any run, 57.3 dBOhm, 1.3 dB above the limit, and the smallest eye, 29.0 mV, with the least transimpedance and a wide bandwidth. Its mirror error of 6.7 % is the largest of any run. It is set by the PMOS leg M14, whose drain sits one booster diode and one cascode diode above VSS, and whose current is the largest at this crossing because the bias current goes as 1/RREF. An earlier VBC diode at the cascodes' density left M14 10.9 % low and the booster gain at 1.99 (``make -j3 crossings`` at commit b845786), and the VBC diode M16 now runs at half the cascodes' density. The booster gain of 2.01 is below the 2.1 to 2.5 window, and the loop still has 72.7 degrees.
+slow_cold_lowres gives the lowest transimpedance of any run, 57.3 dBOhm, 1.3 dB above the limit, and the smallest eye, 29.0 mV. Its mirror error of 6.7 % is the largest of any run. It is set by the PMOS leg M14, whose drain sits one booster diode and one cascode diode above VSS, and whose current is the largest at this crossing because the bias current goes as 1/RREF. A VBC diode at the cascodes' density left M14 10.9 % low and the booster gain at 1.99 (``make -j3 crossings`` at commit b845786), and the VBC diode M16 now runs at half the cascodes' density. The booster gain of 1.98 here and 2.08 at slow_hot_lowres are below the 2.1 to 2.5 window, and both loops keep 74 degrees or more. No row holds the gain itself.
 
-fast_hot_highres gives the least headroom over the eye run, 89.7 mV, and the least dc saturation margin, 97 mV, both 40 mV or more above the row's 50 mV. Its bandwidth of 1.08 GHz is the lowest of the crossings. fast_hot_lowsupply follows with 97.7 mV of headroom.
+fast_hot_highres gives the least headroom over the eye run, 89.5 mV, and the least dc saturation margin, 97 mV, both set by the booster M2, whose drain sits near VBB, lowest at the fast, hot corners. Both are 40 mV or more above the row's 50 mV. Its bandwidth of 1.02 GHz is the lowest of the crossings, 13 % above the limit. fast_hot_lowsupply follows with 97.5 mV of headroom.
 
-fast_cold_highres has the smallest phase margin of any run, 67.2 degrees, and the highest peaking of the crossings, 0.74 dB, with a booster gain of 2.29.
+fast_cold_highres has the smallest phase margin of any run, 69.1 degrees, and the highest peaking of the crossings, 0.65 dB.

@@ -1,7 +1,7 @@
 PATRA datasheet
 ===============
 
-PATRA is a pseudo-differential regulated-cascode (RGC) transimpedance amplifier on IHP SG13G2 for the optical receiver of a 1.25 Gb/s chip-to-chip link. It turns the current of an 850 nm photodiode (0.24 pF) into a differential voltage of at least 56 dBOhm for the limiting stage that follows, from a 1.14 to 1.26 V rail shared with serializer logic, at 0 to 85 C. The photodiode drives the common-gate input of a signal RGC whose booster gate is AC-coupled to the input. A dummy RGC, loaded by a cap_cmim that matches the photodiode together with its wiring, sees the same supply ripple through matched loads and boosters, so the ripple leaves both RGC outputs as common mode. A differential common-source pair with capacitive source degeneration places a zero on the dominant pole at the RGC outputs, source followers drive the outputs, and a weak-inversion beta multiplier with a start-up biases the whole. The mean photocurrent appears as a differential offset, which the limiting stage's loop removes.
+PATRA is a pseudo-differential regulated-cascode (RGC) transimpedance amplifier on IHP SG13G2 for the optical receiver of a 1.25 Gb/s chip-to-chip link. It turns the current of an 850 nm photodiode (0.24 pF) into a differential voltage of at least 56 dBOhm for the limiting stage that follows, from a 1.14 to 1.26 V rail shared with serializer logic, at 0 to 85 C. The photodiode drives the common-gate input of a signal RGC whose booster gate is AC-coupled to the input. A dummy RGC, loaded by a cap_cmim equal to the photodiode, sees the same supply ripple through matched loads and boosters, so the ripple leaves both RGC outputs as common mode. A differential common-source pair with capacitive source degeneration places a zero on the dominant pole at the RGC outputs, source followers drive the outputs, and a weak-inversion beta multiplier with a start-up biases the whole. The mean photocurrent appears as a differential offset, which the limiting stage's loop removes.
 
 Block diagram
 -------------
@@ -11,7 +11,7 @@ Block diagram
     IN --> signal RGC (M1A, M2A with cascode M8A, R1A, CCA, RBA) --+
                                                                     +--> pair M3A/B, RS || CS --> DP, DN --> followers M6A/B --> OUTP, OUTN
            dummy RGC (M1B, M2B with cascode M8B, R1B, CCB, RBB) ---+
-           CD = 0.225 pF to VSS
+           CD = 0.24 pF to VSS
                     ^ VBN (input sinks), VBT (tails), VBB and VBC (boosters)             ^ VBL (follower sinks)
            patra_bias (weak-inversion beta multiplier on rsil, start-up)
 
@@ -58,7 +58,7 @@ The five sign-off corners are tt (1.2 V, 27 C), slow_cold and slow_hot (ss, wcs 
 Electrical characteristics
 --------------------------
 
-Every figure below comes from ``signoff run signoff/patra.toml --only spec`` at commit b0a4e44, in which all 19 items passed. Each bench simulates the extracted core with the buffer and the bias as schematics, which signoff's table labels "on the schematic" because two of the three cells are schematics. The specification states the transimpedance, the noise and the offset on the schematic, so the extracted core is the stricter case for them. The worst value is taken over the five corners, and over the mismatch samples where a row has them (10 samples a corner for the supply gain, 30 at tt for the offset).
+Every figure below comes from ``signoff run signoff/patra.toml --only spec`` at commit d1c10ee, in which all 20 items passed. Each bench simulates the extracted core with the buffer and the bias as schematics, which signoff's table labels "on the schematic" because two of the three cells are schematics. The specification states the transimpedance, the noise and the offset on the schematic, so the extracted core is the stricter case for them. The worst value is taken over the five corners, and over the mismatch samples where a row has them (10 samples a corner for the supply gain, 30 at tt for the offset).
 
 .. list-table::
    :header-rows: 1
@@ -77,33 +77,33 @@ Every figure below comes from ``signoff run signoff/patra.toml --only spec`` at 
      - extracted core, ac bench
    * - -3 dB bandwidth
      - 0.9 GHz or more
-     - 1.47 GHz
-     - 1.13 GHz
+     - 1.37 GHz
+     - 1.06 GHz
      - slow_hot
      - extracted core, ac bench
    * - Peaking
      - 1.5 dB or less
-     - 0.58 dB
-     - 0.80 dB
+     - 0.50 dB
+     - 0.72 dB
      - slow_cold
      - extracted core, ac bench
    * - Input-referred noise, 1 MHz to 1 GHz
      - 1.2 uA rms or less
-     - 0.508 uA
-     - 0.556 uA
+     - 0.512 uA
+     - 0.561 uA
      - fast_hot
      - extracted core, .noise
    * - VDD to differential output gain, 1 MHz to 1 GHz
      - -20 dB or less
-     - -33.2 dB (worst sample)
-     - -22.1 dB
-     - slow_hot, sample 8
+     - -36.6 dB (worst sample)
+     - -24.0 dB
+     - slow_cold, sample 7
      - extracted core, psrr bench
    * - Output offset at zero photocurrent, untrimmed
      - 15 mV or less
-     - 7.26 mV (worst sample)
-     - 7.26 mV
-     - tt, sample 13 of 30
+     - 6.42 mV (worst sample)
+     - 6.42 mV
+     - tt, sample 23 of 30
      - extracted core, dc bench
    * - Supply current at 1.2 V
      - 3.3 mA or less
@@ -114,7 +114,7 @@ Every figure below comes from ``signoff run signoff/patra.toml --only spec`` at 
    * - Vertical eye opening, PRBS7 at 1.25 Gb/s beside switching logic
      - 15 mV or more
      - 38.5 mV
-     - 30.8 mV
+     - 30.9 mV
      - fast_cold
      - extracted core, eye bench
    * - Saturation margin of M1, M2, M8 and M5 over the eye run
@@ -131,14 +131,14 @@ Every figure below comes from ``signoff run signoff/patra.toml --only spec`` at 
      - extracted core, eye bench
    * - Phase margin of the signal booster loop
      - 45 degrees or more
-     - 69.2 degrees
-     - 68.4 degrees
+     - 71.1 degrees
+     - 70.2 degrees
      - slow_cold
      - extracted core, loop bench
    * - Phase margin of the dummy booster loop
      - 45 degrees or more
-     - 69.2 degrees
-     - 68.8 degrees
+     - 71.1 degrees
+     - 70.5 degrees
      - slow_cold
      - extracted core, loop bench
    * - Start-up settling after the supply reaches 95 %
@@ -149,7 +149,7 @@ Every figure below comes from ``signoff run signoff/patra.toml --only spec`` at 
      - extracted core, startup bench
    * - Supply current after start-up
      - 1.0 mA or more
-     - 2.47 mA
+     - 2.46 mA
      - 1.92 mA
      - slow_cold
      - extracted core, startup bench
@@ -161,14 +161,14 @@ Every figure below comes from ``signoff run signoff/patra.toml --only spec`` at 
      - extracted core, dc bench
    * - Model bandwidth error against the transistors
      - 10 % or less
+     - 1.4 %
      - 3.4 %
-     - 5.8 %
      - fast_hot
      - model against the extracted core, model bench
    * - Model bandwidth (project row)
      - 0.9 GHz or more
-     - 1.52 GHz
-     - 1.19 GHz
+     - 1.39 GHz
+     - 1.09 GHz
      - slow_hot
      - model, model bench
    * - Model noise error against .noise (project row)
@@ -177,14 +177,20 @@ Every figure below comes from ``signoff run signoff/patra.toml --only spec`` at 
      - 1.8 %
      - fast_cold
      - model against the extracted core, model bench
+   * - Supply gain at tt without mismatch (project row supply_gain_matched)
+     - -50 dB or less
+     - -51.9 dB
+     - -51.9 dB
+     - tt
+     - extracted core, psrr bench
    * - Core bandwidth from IN to DP and DN, buffer as load
      - 0.9 GHz or more
-     - 1.53 GHz
-     - 1.18 GHz
+     - 1.41 GHz
+     - 1.09 GHz
      - slow_hot
-     - extracted core alone, ``signoff sim signoff/patra_core.toml core_ac`` at commit b845786
+     - extracted core alone, ``signoff sim signoff/patra_core.toml core_ac`` at commit d1c10ee
 
-The stretch goals gate nothing. The supply gain at tt without mismatch is -49.2 dB against a goal of -34 dB, which is met, and the bandwidth at tt is 1.47 GHz against a goal of 1.5 GHz, which is missed.
+The stretch goals gate nothing. The supply gain at tt without mismatch is -51.9 dB against a goal of -34 dB, which is met, and the bandwidth at tt is 1.37 GHz against a goal of 1.5 GHz, which is missed. Up to 2 GHz the supply gain at tt peaks at -41.5 dB.
 
 The drawn core passes DRC, LVS and extraction in signoff/patra_core.toml. The crossings of signoff/crossings.toml are given in doc/crossings.rst.
 
@@ -194,11 +200,11 @@ Other figures of the same run, at the five corners:
 Corner      Mirror error Booster gain Output common Supply        Ready, 10 ns   Ready, 10 us
                                       mode          current       ramp           ramp
 =========== ============ ============ ============= ============= ============== ==============
-tt          2.4 %        2.22         0.566 V       2.47 mA       0.13 us        4.2 us
-slow_cold   6.0 %        2.20         0.496 V       1.99 mA       5.0 us         3.2 us
-slow_hot    3.8 %        2.28         0.488 V       2.04 mA       3.7 us         4.4 us
-fast_cold   5.1 %        2.17         0.643 V       3.05 mA       2.1 us         3.2 us
-fast_hot    5.9 %        2.22         0.627 V       3.05 mA       2.0 us         2.6 us
+tt          2.4 %        2.18         0.566 V       2.47 mA       0.13 us        4.2 us
+slow_cold   6.0 %        2.17         0.496 V       1.99 mA       5.2 us         3.1 us
+slow_hot    3.8 %        2.25         0.488 V       2.04 mA       3.8 us         4.4 us
+fast_cold   5.1 %        2.13         0.643 V       3.05 mA       2.0 us         3.2 us
+fast_hot    5.9 %        2.18         0.627 V       3.05 mA       1.9 us         2.6 us
 =========== ============ ============ ============= ============= ============== ==============
 
 The mirror error is the largest of thirteen copies against their diodes (the input sinks, tails, boosters and buffer sinks, and the PMOS legs of the bias cell), the booster gain is the loop gain at 30 MHz (signal and dummy agree within 0.01), and the output common mode and supply current are those of the dc bench at zero photocurrent, at each corner's supply. The ready time runs from the supply reaching 95 % until the reference current is within 5 % and both booster gates within 5 mV of their operating points. The booster gates recharge through RB into CC inside the booster loop, so the circuit is ready microseconds after the bias has settled.
@@ -265,7 +271,7 @@ The Q-factor estimates are far beyond what 254,000 bits can show, and below abou
 Layout
 ------
 
-The core is drawn by layout/patra_core.tcl in Magic and measures 79.9 x 72.0 um. The two RGCs, the pair, its tails and R3 are in common-centroid rows with dummies, CS is split into two halves mirrored about the axis, and CC is four units with A and B on the diagonals. Every row of the sign-off simulates the extracted core, with the buffer and the bias as schematics.
+The core is drawn by layout/patra_core.tcl in Magic and measures 79.9 x 86.0 um, with a band of about 80 x 18 um at the top kept free for the range capacitors and switches. Its two sides are drawn as electrical mirror images: every matched track pair lies between VSS tracks with equal lengths and neighbours, the resistor joints of both halves are equally long, no VDD lies under a CC unit, the booster gates are joined by mirrored metal4 runs, and CD sits between the halves of CS at the photodiode's 0.24 pF. The two RGCs, the pair, its tails and the resistors are in common-centroid rows with dummies, CS is split into two halves mirrored about the axis, and CC is four units with A and B on the diagonals. At tt without mismatch the extracted core's supply gain is -51.9 dB, against -74.1 dB on the schematic, held by the project's row supply_gain_matched at -50 dB or less. Every row of the sign-off simulates the extracted core, with the buffer and the bias as schematics.
 
 .. image:: patra_core_layout.png
    :width: 60%

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan, and who worked concrete cases through it. A second reading added findings 10 to 12, and a review of the built circuit findings 14 to 17 and a note on the output common mode. Finding 13, the drawn core's asymmetric wiring, is covered by the redrawn core. The table keeps each finding, its failing case, severity and fix, and what covers it now. Rows named there are rows of signoff/patra.toml, or of signoff/crossings.toml where that file is named, and CI runs both whole on every landing. Since the core was drawn, both simulate its extracted netlist. Figures are on the extracted core, from the runs that the README's results name, and the crossing figures from doc/crossings.rst.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan, and who worked concrete cases through it. A second reading added findings 10 to 12, and a review of the built circuit findings 13 to 17 and a note on the output common mode. The table keeps each finding, its failing case, severity and fix, and what covers it now. Rows named there are rows of signoff/patra.toml, or of signoff/crossings.toml where that file is named, and CI runs both whole on every landing. Since the core was drawn, both simulate its extracted netlist. Figures are on the extracted core, from the runs that the README's results name, and the crossing figures from doc/crossings.rst.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The booster loop has about 40 degrees of phase margin with a booster gain near 6.
      - serious
      - Booster gain of 2 to 3, input pair budgeted at 4 GHz with damping of 0.5 or more.
-     - Rows pm_signal and pm_dummy at the five corners (68.4 to 70.3 degrees, booster gain 2.17 to 2.28).
+     - Rows pm_signal and pm_dummy at the five corners (70.2 to 72.6 degrees, booster gain 2.13 to 2.25).
    * - 3
      - The pair leaves saturation at fast_hot with a strong-inversion bias.
      - serious
@@ -66,27 +66,32 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Headroom is worse at the hot end of the slow corner than at the cold end, because the drop across R2 is PTAT and M5's saturation voltage grows when hot.
      - serious
      - The stack is budgeted at 65 mV or more at slow_hot_lowres too, with the photocurrent flowing.
-     - Row headroom at slow_hot (150 mV, set by M5A), and rows headroom and ripple of signoff/crossings.toml at slow_hot_lowres (115 mV and 54.5 mV). Since the boosters were cascoded, the least headroom of any run is that of M2 at the fast, hot corners (104 mV at fast_hot, 89.7 mV at fast_hot_highres), where VBB is lowest.
+     - Row headroom at slow_hot (150 mV, set by M5A), and rows headroom and ripple of signoff/crossings.toml at slow_hot_lowres (116 mV and 54.5 mV). Since the boosters were cascoded, the least headroom of any run is that of M2 at the fast, hot corners (104 mV at fast_hot, 89.5 mV at fast_hot_highres), where VBB is lowest.
    * - 12
      - The booster's operating point was over-determined, because a weak-inversion M2 with a 0.2 V drop gives a loop gain of 6 to 7.
      - serious
      - M2 in moderate inversion on its own bias line VBB, its gain set by gm/ID and drop together, CC sized against Cgs2 + (1 + A) Cgd2.
-     - The loop bench prints booster_gain at every corner (2.17 to 2.28 with M2 cascoded), and rows pm_signal and pm_dummy hold the margin. At the crossings the gain spreads from 2.01 to 2.34 at 1.14 V and reaches 2.39 at 1.26 V with high passives (doc/crossings.rst).
+     - The loop bench prints booster_gain at every corner (2.13 to 2.25 with M2 cascoded), and rows pm_signal and pm_dummy hold the margin. At the crossings the gain spreads from 1.98 to 2.31 at 1.14 V, and it reached 2.39 at 1.26 V with high passives on the drawing before the redraw (doc/crossings.rst).
+   * - 13
+     - The drawn core gives back most of the supply rejection: -74.1 dB on the schematic against -35.4 dB on the extracted core at tt without mismatch, because the two sides' wiring differs (VDD and other sides' nets under the CC plates, unequal joints and track orders).
+     - serious
+     - The core is redrawn so that each matched net pair has the same length, layers and neighbours: matched tracks between VSS tracks, equal resistor joints, a VSS shield under CCA1 and CCB1, the gate tracks as one stack under it, the right-hand columns in mirror order, and CD between CS1 and CS2 at the photodiode's 0.24 pF.
+     - Project row supply_gain_matched, -50 dB or less at tt without mismatch on the extracted core (-51.9 dB with CD at the photodiode's 0.24 pF, against -35.4 dB before the redraw), and row psrr over its mismatch samples (-24.0 dB worst, slow_cold), doc/failures.rst keeps each step of the redraw.
    * - 14
      - The mirror currents follow drain-induced barrier lowering. The diodes sat at 0.32 to 0.41 V and their copies at 0.34 to 1.0 V, so the booster carried 1.65 times its ratio and the other copies 1.15 to 1.34 times, the booster gain and drop followed the supply, and the supply current reached 3.30 mA at fast_cold.
      - serious
      - Each booster M2 is cascoded by M8, whose gate VBC sits one diode above VBB, so M2 and its diode M15 see the same drain voltage. The tails have their own line VBT. Every other diode has its copies' finger width and a drain lifted toward theirs by a resistor and a small second diode (RN, RT, RL). The buffer sinks are 44/0.5 um.
-     - Project row mirror_error at 10 % or less at the five corners (2.4 to 6.0 %, largest at slow_cold), printed by the dc bench over thirteen copies, and 6.7 % at slow_cold_lowres (doc/crossings.rst). The booster gain is 2.17 to 2.28, and the supply current 2.47 mA at tt and 3.05 mA at fast_cold.
+     - Project row mirror_error at 10 % or less at the five corners (2.4 to 6.0 %, largest at slow_cold), printed by the dc bench over thirteen copies, and 6.7 % at slow_cold_lowres (doc/crossings.rst). The booster gain is 2.13 to 2.25, and the supply current 2.47 mA at tt and 3.05 mA at fast_cold.
    * - 15
      - The circuit is not ready when the start-up rows say so, because the booster gates recharge through RB into CC inside the booster loop for several microseconds after the bias settles.
      - serious
      - The startup bench prints ready_fast_ns and ready_slow_ns, the time after the supply reaches 95 % until the reference current is within 5 % and both booster gates within 5 mV of their operating points. The switch across RB that shortens it belongs to the power-down.
-     - ready_fast_ns and ready_slow_ns at the five corners, given in the datasheet (0.13 to 5.0 us). No row holds them yet.
+     - ready_fast_ns and ready_slow_ns at the five corners, given in the datasheet (0.13 to 5.2 us). No row holds them yet.
    * - 16
      - The model's supply coupling and noise are unjudged, and a card parameter that the model does not know runs at its default.
      - serious
      - Every section of the fit is held to a stated bound, the supply section follows the transistors within 3 dB from 1 MHz to 1 GHz, the card must set exactly the model's parameters, the project's own ngspice runs fail on "Model issue" and "unrecognized parameter" lines, and the model bench prints noise_error_pct.
-     - The model bench at the five corners (supply within 0.02 to 1.04 dB), project row noise_error at 10 % or less (0.8 to 1.8 %), and the tests of tests/test_fit.py and tests/test_model.py. signoff's own decks can't be made to fail on those lines, which signoff/pending records.
+     - The model bench at the five corners (supply within 0.26 to 1.06 dB), project row noise_error at 10 % or less (0.8 to 1.8 %), and the tests of tests/test_fit.py and tests/test_model.py. signoff's own decks can't be made to fail on those lines, which signoff/pending records.
    * - 17
      - CI fails on a fresh machine, because a test imports matplotlib, which no install step names.
      - serious

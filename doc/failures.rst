@@ -100,3 +100,26 @@ The fit reported each section's error but never judged it. The supply coupling (
 The booster cascodes then failed the model bench at four corners (commit b845786). The RGC output gained a resonance between 1.5 and 2.5 GHz that a one-pole booster could not follow (1.03 to 1.50 dB against 1 dB), and the supply gain a notch at 0.95 GHz at tt (9.93 dB against 3 dB). A second notch and a third pole reached only 2.83 dB at tt. The booster now has the pole of the cascode node besides its own, the common gate's Cgs is boosted by (1 + A), a feedthrough capacitance carries the response above 5 GHz, and the buffer has a zero over its pole, which brought the bandwidth error from up to 9.2 % down to 5.8 %. Every section meets its bound at the five corners (commit bb754c3 with the new model, doc/model.rst).
 
 A ripple record first stopped with "timestep too small", because ripple points on a 10 ps grid fell next to the breakpoints of the data and noise sources. The ripple is now on a 25 ps grid delayed by a quarter step.
+
+Supply rejection of the drawn core
+----------------------------------
+
+At tt without mismatch the supply gain was -74.1 dB on the schematic and -35.4 dB on the extracted core, and the CD trim above brought it to -49.1 dB only by balancing the drawing's excess on in_d at one corner. With every parasitic capacitance removed from the extracted netlist the gain was -71.7 dB (CD at 12.6 um), and with every named net pair set to the mean of itself and its mirror image -50.3 dB, so the devices were sound and the wiring was not. No single pair explained it. Each of the largest, left alone in an otherwise symmetric netlist, gave -40 to -46 dB (the cross coupling of bg_s to ro_d, bg to bc, cg to bg, ro to VSS, bg to VDD, IN to VSS, DP to VSS), and the residues add as phasors, so removing one that partly cancelled another could make the total worse.
+
+The core was redrawn in steps, each traced with ``signoff sim signoff/patra.toml psrr --corner tt --samples 0`` on the extracted core with CD back at 12.6 um square, and each kept DRC and LVS clean. The steps were drawn in scratch copies of layout/patra_core.tcl and not committed one by one.
+
+1. CD set back to 12.6 um: -32.2 dB.
+2. The resistor row redrawn with every matched track pair between VSS tracks at a 0.95 um pitch, the inner halves' joints as long as the outer ones, equal lengths for the ro, DP and DN, sp and sn and bo pairs, and a metal4 VSS shield of equal area under CCA1 and CCB1: -36.6 dB.
+3. The booster row's tracks ordered from the top as bg_s, VSS, bc_s, bo_s, bo_d, bc_d, VSS, bg_d: -38.7 dB. A further order of the bg and cg tracks (bg_s, cg_s, cg_d, bg_d) gave -37.1 dB and was reverted.
+4. The right-hand columns in mirror order about the centre of CS (sp, dp, cg_s, ro_s, ro_d, cg_d, dn, sn), each pair over one span: -40.7 dB.
+5. The gate tracks as one stack under the resistor row and its shield, the booster gates landing on their own plates, and bo_s and bo_d rising equally far inside CCA1 and CCB1: -45.0 dB.
+6. A second VSS track below the matched tracks of the M5, M4, M3 and M1 rows: -43.5 dB, kept for the outer VSS on both sides of each pair.
+7. CD at the bottom of the right-hand zone, with in_d's TopMetal2 over no IN plate: -36.8 dB. Every column over the full height of CS1 and CS2: -37.9 dB. CD between CS1 and CS2, joined to CCB1 by a TopMetal1 tab: -40.2 dB. Metal4 VSS strips between the columns added about 9 fF to each column and were reverted (-40.9 dB).
+8. The tails' tracks taken to the pair's sources through two short columns beside M3 instead of across the right-hand zone: -47.2 dB, and with those columns 1.3 um from in_d's column -50.5 dB. Swapping the two columns gave -49.4 dB and was reverted.
+9. In_d's landing column moved clear of CS1 and 2 um from the sp column: -53.9 dB. The core was then grown to 79.9 x 86 um, which leaves a band of about 80 x 18 um for the range capacitors and switches, with the same figure (commit ac5e677).
+
+10. The VDD ends of the resistors were moved to their top pads and a VDD track above the row, clear of every CC unit: -53.9 dB. RG got a dummy segment on each outer side, tied to VSS at both ends, with the M8 row moved to make room: -53.1 dB.
+11. Until then bg_d joined CCB2 to CCB1 through a metal4 run and bg_s used a metal5 strap under IN's TopMetal1 strap, so IN to bg_s was 8.65 fF against 5.57 fF for in_d to bg_d. Each side's plates were joined instead by a metal4 run across the gap between the rows of CC, the two runs mirror images, and the gain rose to -44.9 dB. With every extracted capacitance set to the mean of its mirror pair it is -58.7 dB, so the earlier figure had rested on the unequal routes cancelling other differences. Centring the sink, tail and RG rows on the gaps did not help (-44.9 and -45.2 dB), and a metal5 strip of in_d under IN's strap overshot (-43.9 dB).
+12. The VSS shield was carried across both top plates' full width, so that the pair's tracks at the right edge of the resistor row no longer face CCB1 alone (-46.7 dB), and IN's strap was shortened to end at the height of in_d's TopMetal2 crossing, with tabs as tall as in_d's, because what it covers in the gap couples to IN and not to in_d: -50.6 dB with 6 um tabs and -51.9 dB with 2.4 um tabs. IN to bg_s is now 6.7 fF against 5.5 fF for in_d to bg_d. This is the design (commit d1c10ee).
+
+With every named pair set to its mirror mean the extraction of step 9 gave -63.0 dB, so the residue is no longer the named pairs' alone. The largest named mismatches left in the final drawing are sp against sn to VSS (4.7 fF, because CS2's bottom plate lies over the resistor row's VSS tracks and CS1's over the M3 and M1 rows), bc_s against bc_d to VSS (2.0 fF, although their drawn overlaps with VSS are the same) and bg_s against bg_d to sp and sn (1.3 fF). Without mismatch the gain at slow_hot and fast_cold (-26 and -29 dB) is set by CD's cap corner against the fixed photodiode, not by the drawing.

@@ -1,12 +1,12 @@
 # PATRA
 
-PATRA is a pseudo-differential regulated-cascode (RGC) transimpedance amplifier on IHP SG13G2 for the optical receiver of a 1.25 Gb/s chip-to-chip link. It converts the current of an 850 nm photodiode (0.24 pF) into a differential voltage of at least 56 dBOhm for the limiting stage that follows, from a 1.14 to 1.26 V rail shared with serializer logic, at 0 to 85 C. A dummy RGC loaded by a cap_cmim that matches the photodiode turns supply ripple into common mode, and a differential common-source pair with capacitive source degeneration places a zero on the dominant pole. Source followers drive the outputs, and a weak-inversion beta multiplier with a start-up biases the whole.
+PATRA is a pseudo-differential regulated-cascode (RGC) transimpedance amplifier on IHP SG13G2 for the optical receiver of a 1.25 Gb/s chip-to-chip link. It converts the current of an 850 nm photodiode (0.24 pF) into a differential voltage of at least 56 dBOhm for the limiting stage that follows, from a 1.14 to 1.26 V rail shared with serializer logic, at 0 to 85 C. A dummy RGC loaded by a cap_cmim equal to the photodiode turns supply ripple into common mode, and a differential common-source pair with capacitive source degeneration places a zero on the dominant pole. Source followers drive the outputs, and a weak-inversion beta multiplier with a start-up biases the whole.
 
 ```
  IN --> signal RGC (M1A, M2A + cascode M8A, R1A) --+
                                                    +--> pair M3A/B, RS || CS --> DP, DN --> followers M6A/B --> OUTP, OUTN
         dummy RGC (M1B, M2B + cascode M8B, R1B) ---+
-        CD = 0.225 pF
+        CD = 0.24 pF
                  ^ VBN (sinks), VBT (tails), VBB, VBC (boosters)             ^ VBL (buffer sinks)
         patra_bias (weak-inversion beta multiplier, start-up)
 ```
@@ -21,29 +21,30 @@ The three leaf cells are xschem schematics, and spice/patra.spice joins them. Th
 
 ## Results
 
-Every figure below is the worst over the five corners of signoff/patra.limits.toml (tt, slow_cold, slow_hot, fast_cold, fast_hot), and over the mismatch samples where a row has them. They come from `signoff run signoff/patra.toml --only spec` at commit b0a4e44, with the extracted core and the buffer and the bias as schematics, in which all 19 items of the specification and the project's rows passed. The specification states the transimpedance, the noise and the offset on the schematic, and they are judged here on the extracted core, which is the stricter case. doc/datasheet.rst holds the same table with the typical values, and the curves. The behavioural model and its fit are in doc/model.rst, and its long PRBS7 records, with the input noise estimated from .noise, in doc/long_prbs.rst.
+Every figure below is the worst over the five corners of signoff/patra.limits.toml (tt, slow_cold, slow_hot, fast_cold, fast_hot), and over the mismatch samples where a row has them. They come from `signoff run signoff/patra.toml --only spec` at commit d1c10ee, with the extracted core and the buffer and the bias as schematics, in which all 20 items of the specification and the project's rows passed. The specification states the transimpedance, the noise and the offset on the schematic, and they are judged here on the extracted core, which is the stricter case. doc/datasheet.rst holds the same table with the typical values, and the curves. The behavioural model and its fit are in doc/model.rst, and its long PRBS7 records, with the input noise estimated from .noise, in doc/long_prbs.rst.
 
 | Figure | Limit | Value | Corner | Source |
 |---|---|---|---|---|
 | Differential transimpedance at 10 MHz | 56 dBOhm or more | 57.8 dBOhm | fast_cold | extracted core |
-| -3 dB bandwidth | 0.9 GHz or more | 1.13 GHz | slow_hot | extracted core |
-| Peaking | 1.5 dB or less | 0.80 dB | slow_cold | extracted core |
-| Input-referred noise, 1 MHz to 1 GHz | 1.2 uA rms or less | 0.556 uA | fast_hot | extracted core, .noise |
-| VDD to differential output gain, 1 MHz to 1 GHz | -20 dB or less | -22.1 dB | slow_hot, sample 8 of 10 | extracted core |
-| Output offset at zero photocurrent | 15 mV or less | 7.26 mV | tt, sample 13 of 30 | extracted core |
+| -3 dB bandwidth | 0.9 GHz or more | 1.06 GHz | slow_hot | extracted core |
+| Peaking | 1.5 dB or less | 0.72 dB | slow_cold | extracted core |
+| Input-referred noise, 1 MHz to 1 GHz | 1.2 uA rms or less | 0.561 uA | fast_hot | extracted core, .noise |
+| VDD to differential output gain, 1 MHz to 1 GHz | -20 dB or less | -24.0 dB | slow_cold, sample 7 of 10 | extracted core |
+| Output offset at zero photocurrent | 15 mV or less | 6.42 mV | tt, sample 23 of 30 | extracted core |
 | Supply current at 1.2 V | 3.3 mA or less | 2.47 mA | tt | extracted core |
-| Vertical eye opening | 15 mV or more | 38.5 mV at tt, 30.8 mV worst | fast_cold | extracted core |
+| Vertical eye opening | 15 mV or more | 38.5 mV at tt, 30.9 mV worst | fast_cold | extracted core |
 | Booster and input headroom over the eye run | 50 mV or more | 104 mV | fast_hot | extracted core |
 | Supply ripple during the eye run | 50 mV or more | 54.7 mV | slow_hot | extracted core |
-| Booster phase margin, signal and dummy | 45 degrees or more | 68.4 degrees | slow_cold | extracted core |
+| Booster phase margin, signal and dummy | 45 degrees or more | 70.2 degrees | slow_cold | extracted core |
 | Start-up settling after the supply reaches 95 % | 1000 ns or less | 232 ns | slow_cold | extracted core |
 | Supply current after start-up | 1.0 mA or more | 1.92 mA | slow_cold | extracted core |
 | Largest mirror error against the ratio (the project's row mirror_error) | 10 % or less | 6.0 % | slow_cold | extracted core |
-| Model bandwidth error against the transistors | 10 % or less | 5.8 % | fast_hot | model against the extracted core |
-| Model bandwidth (the project's row model_bandwidth) | 0.9 GHz or more | 1.19 GHz | slow_hot | model |
+| Model bandwidth error against the transistors | 10 % or less | 3.4 % | fast_hot | model against the extracted core |
+| Model bandwidth (the project's row model_bandwidth) | 0.9 GHz or more | 1.09 GHz | slow_hot | model |
 | Model noise error against .noise (the project's row noise_error) | 10 % or less | 1.8 % | fast_cold | model against the extracted core |
+| Supply gain at tt without mismatch (the project's row supply_gain_matched) | -50 dB or less | -51.9 dB | tt | extracted core |
 
-The stretch goals are printed and gate nothing: the supply gain at tt is -49.2 dB (goal -34 dB, met), and the bandwidth at tt is 1.47 GHz (goal 1.5 GHz, missed). At tt without mismatch the schematic gives -71.8 dB. On the extracted core the drawn in_d carries about 13 fF more than IN, which CD's trim to 12.25 um square balances at tt, and the wiring of the two sides is not yet a mirror image.
+The stretch goals are printed and gate nothing: the supply gain at tt is -51.9 dB (goal -34 dB, met), and the bandwidth at tt is 1.37 GHz (goal 1.5 GHz, missed). Before the mirror repair and the redraw they were -35.4 dB and 1.26 GHz. The cascoded boosters raised the bandwidth at tt to 1.47 GHz, and the redrawn core, whose matched tracks now lie between VSS tracks, gave back 0.1 GHz of it. At tt without mismatch the schematic gives -71.8 dB, and the extracted core -51.9 dB with CD equal to the photodiode.
 
 The supply gain is the largest sampled value from 1 MHz to 1 GHz at 10 points a decade. Before the mirror repair, runs of the same deck at 20 points a decade outside the sign-off gave the same figure to 0.001 dB for the worst sample at tt and at slow_hot on the extracted core (commit be3eb3b), because the largest value lay at the 1 GHz end of the band, and on the schematic densities from 10 to 320 points a decade moved no sample by more than 0.03 dB. This was not repeated on the present design.
 
@@ -53,30 +54,35 @@ Other figures, each with its run:
 
 | Figure | Value | Run |
 |---|---|---|
-| Booster loop gain at 30 MHz | 2.17 to 2.28 at the five corners | the spec run above, loop bench |
+| Booster loop gain at 30 MHz | 2.13 to 2.25 at the five corners | the spec run above, loop bench |
 | Output common mode | 0.488 V (slow_hot) to 0.643 V (fast_cold) | the spec run above, dc bench |
 | Least saturation margin of M1 to M8 at zero photocurrent | 111 mV (fast_hot) | the spec run above, dc bench |
 | Supply current at fast_cold, 1.26 V | 3.05 mA, against 3.30 mA before the mirror repair (`signoff sim signoff/patra.toml dc` at commit be3eb3b) | the spec run above, dc bench |
-| Ready after start-up, reference within 5 % and booster gates within 5 mV | 0.13 to 5.0 us after the supply reaches 95 % | the spec run above, startup bench (doc/datasheet.rst) |
+| Ready after start-up, reference within 5 % and booster gates within 5 mV | 0.13 to 5.2 us after the supply reaches 95 % | the spec run above, startup bench (doc/datasheet.rst) |
+| Largest supply gain up to 2 GHz at tt without mismatch | -41.5 dB | the spec run above, psrr bench |
 | Eye run, one corner | about 2 minutes of CPU on the extracted core | `signoff sim signoff/patra.toml eye` at each corner, commit be3eb3b |
 
 ## Layout
 
-layout/patra_core.tcl draws patra_core with the kit's device generators in Magic. The core measures 79.9 x 72.0 um (5,762 um2 by signoff's figure), inside its 80 x 80 um budget, and doc/patra_core_layout.png, which `make layout` writes with layout/plot.py, shows it.
+layout/patra_core.tcl draws patra_core with the kit's device generators in Magic, so that its two sides are electrical mirror images. The core measures 79.9 x 86.0 um (6,881 um2 by signoff's figure), inside its 80 x 90 um budget, with a band of about 80 x 18 um at the top kept free for the range capacitors and switches that the modes add on both sides. doc/patra_core_layout.png, which `make layout` writes with layout/plot.py, shows it with the groups named.
 
 | Group | Arrangement |
 |---|---|
-| M5, M4 | one row each, halves A B B A with dummies at both ends |
-| M3, M1, M2 | one row each, halves A B B A with dummies, A gates on the top track and B gates on the bottom one |
-| M8 | one row beside RG, halves A B B A without dummies, gates on VBC below; its sources continue the M2 row's drain tracks |
-| R1, R2, RS, R3 | one row of rsil segments, each resistor in two halves mirrored about the row's centre, RS in the middle of the pair's group |
+| M5, M4 | one row each, halves A B B A with dummies at both ends, VSS tracks on both outer sides of the matched drain tracks |
+| M3, M1, M2 | one row each, halves A B B A with dummies, A gates on the top track and B gates on the bottom one, VSS on both outer sides of the matched tracks |
+| M8 | one row beyond RG, halves A B B A, gates on VBC below; from the top the tracks are VSS, bc_s, bo_s, bo_d, bc_d, VSS, so each side has the same neighbours |
+| RG | RGA and RGB between two dummy segments tied to VSS at both ends, centred on the gap between the left and right CC units |
+| R1, R2, RS, R3 | one row of rsil segments under CCA1 and CCB1, each resistor in two halves mirrored about the row's centre, RS in the middle of the pair's group; every matched track pair lies between two VSS tracks, the inner and outer halves' joints are equally long, and the VDD ends are taken at the top pads to a VDD track above the row |
 | RB | rhigh segments, halves mirrored about the group's centre |
-| CC | four 27 um units on metal5 and TopMetal1, A and B on the diagonals, with the IN strap in the gap between them and in_d on TopMetal2 |
-| CS, CD | CS in two mirrored halves and CD above them, over the pair and the common-gate row |
+| CC | four 27 um units on metal5 and TopMetal1, A and B on the diagonals; IN's TopMetal1 strap and in_d's TopMetal2 crossing in the gaps end at the same height, and each side's bottom plates (bg_s, bg_d) are joined by a metal4 run across the gap between the rows, the two runs mirror images |
+| Gate tracks | cg and bg of both sides in one stack under the resistor row (VSS, bg_d, cg_d, cg_s, bg_s), under a metal4 VSS shield across both top plates' full width |
+| CS, CD | CS in two mirrored halves in the right-hand zone with CD between them, joined to CCB1 by a TopMetal1 tab; the zone's columns in mirror order about CS's centre (sp, dp, cg_s, ro_s, ro_d, cg_d, dn, sn), each pair over one span |
 
-Metal3 runs across and metal4 up, under the capacitors. A substrate ring and three rows of ties hold every transistor within 20 um of a tie. Every port and the inner nets that the benches probe are labelled in the top cell. Magic leaves out the nSD and EXTBlock layers of rhigh resistors, so layout/rhigh_layers.py adds them to the GDS.
+Metal3 runs across and metal4 up. No VDD shape lies under a CC unit. A substrate ring (p+ diffusion with contacts and metal1 all round the core) and three rows of ties hold every transistor within 20 um of a tie. Every port and the inner nets that the benches probe are labelled in the top cell. Magic leaves out the nSD and EXTBlock layers of rhigh resistors, so layout/rhigh_layers.py adds them to the GDS.
 
-signoff/patra_core.toml judges the drawn core alone: DRC in the kit's KLayout deck, LVS by Magic and netgen, extraction, and one row, the bandwidth from IN to DP and DN with the buffer as load. That bandwidth is 1.53 GHz at tt and 1.18 GHz at slow_hot, against 0.9 GHz (`signoff sim signoff/patra_core.toml core_ac` at commit b845786, whose core is the same).
+The kit's antenna rule applies to CC's bottom plates, which carry about 1460 um2 of metal5 on the 18 um2 of each booster's gates. signoff's DRC does not run antenna rules, so the kit's KLayout deck was run on the GDS of commit d1c10ee (`klayout -b -r $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/antenna.drc -rd input=patra_core.gds -rd topcell=patra_core -rd threads=1`), and it reported no item in any of its rules. The cumulative ratio is about 81 against the limit of 200 without a diode. The same deck reported 36 violations on a copy with a large metal5 area added to bg_s. This check is not part of CI.
+
+signoff/patra_core.toml judges the drawn core alone: DRC in the kit's KLayout deck, LVS by Magic and netgen, extraction, and one row, the bandwidth from IN to DP and DN with the buffer as load. That bandwidth is 1.41 GHz at tt and 1.09 GHz at slow_hot, against 0.9 GHz (`signoff sim signoff/patra_core.toml core_ac` at commit d1c10ee).
 
 ## Faults
 

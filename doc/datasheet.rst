@@ -254,7 +254,7 @@ Behavioural model
 
 model/patra.va carries the transimpedance with its poles and the degeneration zero, the input impedance, the supply coupling, the input-referred noise and the output common mode. It is fitted at each corner from block responses of the transistor circuit with the core extracted, and its bandwidth agrees with the transistors' within 2.2 to 5.8 %. doc/model.rst gives its equations, parameters and fit.
 
-Long PRBS7 records run on the model fitted at each corner, for 2,000 periods (254,000 bits), once on a quiet supply and once with the eye bench's ripple on the model's supply, with the input noise added as a seeded random current whose density is an estimate from .noise (``make long-prbs`` on the circuit and model of commit b0a4e44, doc/long_prbs.rst). These figures come from the model, not from the transistors.
+Long PRBS7 records run on the model fitted at each corner, for 2,000 periods (254,000 bits), once on a quiet supply and once with the eye bench's ripple on the model's supply, with the input noise added as a seeded random current whose density is an estimate from .noise (``make long-prbs`` on the circuit and model of commit b0a4e44, before the core was redrawn, doc/long_prbs.rst). These figures come from the model, not from the transistors. A run on the redrawn core failed at two corners, where the ripple record stopped with a timestep too small, and is described in doc/long_prbs.rst.
 
 =========== ============ ======= ============ ================ ======= ============
 Corner      Eye, quiet   Q       BER estimate Eye, ripple      Q       BER estimate

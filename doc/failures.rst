@@ -82,6 +82,8 @@ With the cascodes drawn as a row beside RG, row psrr failed at the slow corners,
 1. The bo_d column was moved from beside bo_s under CCA1 to the same depth under CCB1, so each booster gate sees its own side's drain. The gain at slow_hot moved only from -21.3 to -21.5 dB.
 2. CD was trimmed from 12.6 to 12.25 um square (0.225 pF) to cancel the excess wiring of in_d. The nominal gain is -49.1 dB at tt, -25.5 dB at slow_hot and -29.6 dB at fast_cold, and the worst sample is -22.3 dB at slow_hot (``signoff sim signoff/patra.toml psrr --corner C`` with 10 samples, at commit 09a2c50). This is the design. The trim balances the present drawing only, so a redrawn core must balance IN and in_d by its wiring and set CD back to the photodiode's value.
 
+On the mirror-image core, ``make long-prbs`` at commit 003b442 failed at tt and slow_hot, where the ripple records stopped with a timestep too small at 31.6 and 31.9 us, at the model's output branches. The three other corners finished. This is not mended yet (doc/long_prbs.rst).
+
 Ready time of the start-up bench
 --------------------------------
 

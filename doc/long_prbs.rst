@@ -127,4 +127,7 @@ The noise check gave 1.0009 times the target at every corner. The records run th
 Failed runs
 -----------
 
+A run on the mirror-image core (``make long-prbs`` at commit 003b442, whose model was fitted anew at each corner) completed three corners and failed, as the flow must when a record does not finish. The ripple records at tt and slow_hot stopped with a timestep too small at 31.6 and 31.9 us of about 255 us, at the model's output branches (node ndut#flow(outp,vss) and ndut#flow(outn,vss)), and their quiet records had finished. The corners that finished gave, quiet and with ripple: slow_cold 35.76 and 35.69 mV (Q 11.95 and 11.45), fast_cold 27.00 and 26.75 mV (Q 23.09 and 12.63), fast_hot 34.80 and 34.35 mV (Q 19.49 and 18.85). The cause has not been traced, and the table above stays that of commit b0a4e44.
+
+
 The first run, with the noise as an undelayed trrandom current source, stopped at every corner between 15.4 and 22.4 us with a timestep too small. The noise breakpoints fell on the PWL's edges, and over the run the two drifted apart by rounding. The second run delayed the current source by half a step and reached the end, but that source never stepped, so its records carried no noise (Q of 40 to 138, and at tt the eye of the noise-free model, 38.20 mV). The noise tests caught it, and the source was moved to a voltage source driving a transconductance, with the noise check added before each record. Both runs were made by ``make long-prbs`` on commit 8db860b, with the flow's first files added.

@@ -24,7 +24,7 @@ The loop bench gave a booster loop gain of 1.76 to 1.81 over the five corners (c
 Attempts:
 
 1. M2 at 48/0.3 um with CC at 30 x 30 um, still on VBL. The loop gain rose to 2.9 to 3.1 with 74 degrees, but M2's current doubled with its width, the supply current rose by 0.31 mA at tt and the least saturation margin of the dc bench fell from 258 to 101 mV. Reverted.
-2. A third bias line VBB for the boosters, from its own PMOS leg (20 uA) and a diode of 10/0.3 um at 2 uA/um, with M2 at 60/0.3 um and CC at 38 x 38 um (ten times the 0.19 pF gate load of M2 with its Miller capacitance, measured in AC because the kit's cgg leaves out the overlap). M2 carries 0.2 mA at a gm/ID of 17, and its drain sits 0.65 V above the diode's, which the diode's width allows for. The loop gain is 2.37 to 2.40 with 80 to 83 degrees at the five corners, the bandwidth at slow_hot rose from 1.08 to 1.10 GHz, and the headroom at slow_hot_lowres from 96 to 115 mV (commit 7836b43). This is the design. VBL now feeds only the buffer sinks.
+2. A third bias line VBB for the boosters, from its own PMOS leg (20 uA) and a diode of 10/0.3 um at 2 uA/um, with M2 at 60/0.3 um and CC at 38 x 38 um (ten times the 0.19 pF gate load of M2 with its Miller capacitance, measured in AC because the kit's cgg leaves out the overlap). M2 carries 0.2 mA at a gm/ID of 17, and its drain sits 0.65 V above the diode's, which the diode's width allows for. The loop gain is 2.37 to 2.40 with 80 to 83 degrees at the five corners, the bandwidth at slow_hot rose from 1.08 to 1.10 GHz, and the headroom at slow_hot_lowres from 96 to 115 mV (commit 7836b43). This was the design until the boosters were cascoded ("Mirror currents set by drain-induced barrier lowering" below). VBL now feeds only the buffer sinks.
 
 Outside the locked corners the gain follows the density of M2, which goes as 1/RREF. On the extracted core, ``make crossings`` (commit be3eb3b) gave 2.11 to 2.12 at the ss crossings with bcs rsil and 2.49 to 2.52 at the ff crossings with wcs passives, all at 1.14 V, and ``signoff sim signoff/crossings.toml loop --at vdd=1.26`` at commit 8ca148e gave 2.63 to 2.68 at the ff crossings with wcs passives, with 76 to 86 degrees throughout (doc/crossings.rst). The spread is wider than the 2.1 to 2.5 window, so no centre holds every crossing inside it. Damping holds everywhere, and no row gates the gain itself.
 
@@ -72,7 +72,7 @@ Attempts, each on scratch netlists at the five corners with ``signoff sim`` of a
 
 1. Each booster M2 got a cascode M8 (30/0.13 um) whose gate VBC comes from a diode M16 stacked on the booster's diode M15, so M2 sits at the drain voltage of M15. The tails got their own line VBT, so that their diode can be set apart from the input sinks'. Each remaining diode got the finger width of its copies and a drain lifted above its gate by a resistor, through which a small second diode at the gate draws its current (RN and M17, RT and M19, RL and M20). The boosters came within 1.8 %, but the input sinks spread from -4.7 to +7.1 %, the tails from -1.8 to +7.2 % and the buffer sinks at L = 0.3 um from -4.0 to +9.3 %, and the PMOS leg M14 that feeds VBC lost 5.7 % at slow_cold, where its drain sits 0.15 V under VDD.
 2. Buffer sinks at 44/0.5 um in ten 4.4 um fingers, with RT lengthened. Every copy came within 6.1 %, but the supply current was 3.32 mA at fast_cold.
-3. The buffer sinks' diode current was cut from 40 to 30 uA (M6 at 1.5 times M4), and RL and RT were re-centred on the spread of their copies' drain voltages. The largest error is 4.0 to 6.1 % over the five corners (M5A, -6.1 % at slow_cold), and the supply current is 2.48 mA at tt and 3.06 mA at fast_cold (``signoff sim signoff/patra.toml dc --corner C --samples 0`` at commit 09a2c50). This is the design. The input sinks' spread is that of V(IN) itself, which follows VDD and M1's threshold, and is left.
+3. The buffer sinks' diode current was cut from 40 to 30 uA (M6 at 1.5 times M4), and RL and RT were re-centred on the spread of their copies' drain voltages. The largest error is 4.0 to 6.1 % over the five corners (M5A, -6.1 % at slow_cold), and the supply current is 2.48 mA at tt and 3.06 mA at fast_cold (``signoff sim signoff/patra.toml dc --corner C --samples 0`` at commit 09a2c50). This is the design, with the VBC diode M16 later widened to half the cascodes' density for M14's headroom at slow_cold_lowres (commit bb754c3, doc/crossings.rst). The input sinks' spread is that of V(IN) itself, which follows VDD and M1's threshold, and is left.
 
 Supply gain after the booster cascodes
 --------------------------------------
@@ -80,7 +80,7 @@ Supply gain after the booster cascodes
 With the cascodes drawn as a row beside RG, row psrr failed at the slow corners, -17.5 dB at slow_hot sample 8 and -17.9 dB at slow_cold sample 8 against -20 dB, and the nominal gain at slow_hot was -21.3 dB against -26.1 dB before the change (``signoff sim signoff/patra.toml psrr --corner slow_hot``, extracted). Without mismatch the schematic's supply gain is set wholly by the difference between CD and the photodiode: with the photodiode replaced by a cap_cmim equal to CD it falls under -200 dB, and with CD 10 % high at the wcs cap corner it is -26.4 dB at slow_hot, 2.5 dB above the design before the cascodes, because M2 no longer loads R2 with its output resistance and more ripple reaches IN. The drawing added about 13 fF more to in_d than to IN, which moved the balance point, so tt gave -31.5 dB instead of -71.8 dB on the schematic.
 
 1. The bo_d column was moved from beside bo_s under CCA1 to the same depth under CCB1, so each booster gate sees its own side's drain. The gain at slow_hot moved only from -21.3 to -21.5 dB.
-2. CD was trimmed from 12.6 to 12.25 um square (0.225 pF) to cancel the excess wiring of in_d. The nominal gain is -49.1 dB at tt, -25.5 dB at slow_hot and -29.6 dB at fast_cold, and the worst sample is -22.3 dB at slow_hot (``signoff sim signoff/patra.toml psrr --corner C`` with 10 samples, at commit 09a2c50). This is the design. The trim balances the present drawing only, so a redrawn core must balance IN and in_d by its wiring and set CD back to the photodiode's value.
+2. CD was trimmed from 12.6 to 12.25 um square (0.225 pF) to cancel the excess wiring of in_d. The nominal gain is -49.1 dB at tt, -25.5 dB at slow_hot and -29.6 dB at fast_cold, and the worst sample is -22.3 dB at slow_hot (``signoff sim signoff/patra.toml psrr --corner C`` with 10 samples, at commit 09a2c50). The trim balanced that drawing only, and the mirror-image core below balances IN and in_d by its wiring with CD back at the photodiode's value.
 
 On the mirror-image core, ``make long-prbs`` at commit 003b442 failed at tt and slow_hot, where the ripple records stopped with a timestep too small at 31.6 and 31.9 us, at the model's output branches. The three other corners finished. This is not mended yet (doc/long_prbs.rst).
 

@@ -2,13 +2,16 @@ PATRA core bandwidth, AC current into IN, read at DP and DN with the buffer as l
 .include spice/patra.spice
 .include build/xschem/patra_buffer.spice
 .include build/xschem/patra_bias.spice
+.include build/xschem/patra_offset.spice
 .include benches/photodiode.sp
+.include benches/modes.sp
 .include benches/loads.sp
 
 vsupply vdd 0 {vdd}
 iph in 0 dc 0 ac 1
 xphotodiode in 0 photodiode
-xdut in outp outn vdd 0 patra
+xdut in outp outn ocen powerdown vdd 0 patra
+xmodes ocen powerdown vdd 0 mode_pins
 xloads outp outn 0 loads
 
 .control

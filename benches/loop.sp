@@ -4,13 +4,15 @@ PATRA booster loop stability, Middlebrook double injection at RGA and RGB
 * T = (Tv Ti - 1) / (Tv + Ti + 2) combines the voltage and current injections.
 .include spice/patra.spice
 .include benches/photodiode.sp
+.include benches/modes.sp
 .include benches/loads.sp
 
 vsupply vdd 0 {vdd}
 * the photocurrent source of benches/ac.sp, with no AC drive: the injections excite the loop
 iph in 0 dc 0
 xphotodiode in 0 photodiode
-xdut in outp outn vdd 0 patra
+xdut in outp outn ocen powerdown vdd 0 patra
+xmodes ocen powerdown vdd 0 mode_pins
 xloads outp outn 0 loads
 
 * voltage injections (Norton of a series source in RG) and current injections

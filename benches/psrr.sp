@@ -1,6 +1,7 @@
 PATRA supply rejection, AC on the bench source at zero photocurrent
 .include spice/patra.spice
 .include benches/photodiode.sp
+.include benches/modes.sp
 .include benches/supply.sp
 .include benches/loads.sp
 
@@ -8,7 +9,8 @@ vsupply source 0 {vdd} ac 1
 xsupply source vdd 0 supply
 
 xphotodiode in 0 photodiode
-xdut in outp outn vdd 0 patra
+xdut in outp outn ocen powerdown vdd 0 patra
+xmodes ocen powerdown vdd 0 mode_pins
 xloads outp outn 0 loads
 
 .control

@@ -2,6 +2,7 @@ PATRA start-up from a dead supply, fast and slow ramps
 
 .include spice/patra.spice
 .include benches/photodiode.sp
+.include benches/modes.sp
 .include benches/loads.sp
 
 .param ramp=10n
@@ -10,7 +11,8 @@ PATRA start-up from a dead supply, fast and slow ramps
 vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 iph in 0 0
 xphotodiode in 0 photodiode
-xdut in outp outn vdd 0 patra
+xdut in outp outn ocen powerdown vdd 0 patra
+xmodes ocen powerdown vdd 0 mode_pins
 xloads outp outn 0 loads
 
 .control

@@ -52,10 +52,13 @@ def prepare(folder, header, netlist, vdd):
     if not kit.is_file():
         raise BenchError(f"the kit's ngspice start-up file {kit} is missing")
     (folder / ".spiceinit").write_text(kit.read_text() + f"\nosdi '{OSDI}'\n")
+    stdcells = kit.parents[2] / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    if not stdcells.is_file():
+        raise BenchError(f"the kit's standard cells {stdcells} are missing")
     benches = ROOT / "benches"
     (folder / "design.inc").write_text(
-        f".include {header}\n.include {netlist}\n.include {ROOT / 'spice' / 'patra.spice'}\n"
-        f".include {benches / 'photodiode.sp'}\n.include {benches / 'loads.sp'}\n"
+        f".include {header}\n.include {netlist}\n.include {stdcells}\n.include {ROOT / 'spice' / 'patra.spice'}\n"
+        f".include {benches / 'photodiode.sp'}\n.include {benches / 'loads.sp'}\n.include {benches / 'modes.sp'}\n"
     )
     (folder / "model.inc").write_text(
         f".param vdd={vdd}\n.include {benches / 'photodiode.sp'}\n.include {benches / 'loads.sp'}\n"

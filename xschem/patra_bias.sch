@@ -11,6 +11,8 @@ C {devices/opin.sym} -600 -470 0 0 {name=p4 lab=VBL}
 C {devices/opin.sym} -600 -440 0 0 {name=p5 lab=VBB}
 C {devices/opin.sym} -600 -410 0 0 {name=p6 lab=VBT}
 C {devices/opin.sym} -600 -380 0 0 {name=p7 lab=VBC}
+C {devices/opin.sym} -600 -350 0 0 {name=p8 lab=HOLD}
+C {devices/ipin.sym} -600 -320 0 0 {name=p9 lab=PD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=M4 l=2u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=l1 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 20 -430 0 1 {name=l2 sig_type=std_logic lab=VDD}
@@ -173,3 +175,23 @@ C {sg13g2_pr/cap_cmim.sym} 1320 60 0 0 {name=C5 model=cap_cmim w=20e-6 l=20e-6 m
 C {devices/lab_pin.sym} 1320 30 0 1 {name=l101 sig_type=std_logic lab=VBC}
 C {devices/lab_pin.sym} 1320 90 0 1 {name=l102 sig_type=std_logic lab=VSS}
 T {0.6 pf decoupling} 1260 105 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 400 0 0 {name=MX1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 370 0 0 {name=lx1 lab=pdb}
+C {lab_pin.sym} -420 400 0 0 {name=lx2 lab=PD}
+C {lab_pin.sym} -380 430 0 0 {name=lx3 lab=VSS}
+C {lab_pin.sym} -380 400 0 0 {name=lx4 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 250 0 0 {name=MX2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -380 220 0 0 {name=lx5 lab=VDD}
+C {lab_pin.sym} -420 250 0 0 {name=lx6 lab=PD}
+C {lab_pin.sym} -380 280 0 0 {name=lx7 lab=pdb}
+C {lab_pin.sym} -380 250 0 0 {name=lx8 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 400 0 0 {name=MX3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -180 370 0 0 {name=lx9 lab=HOLD}
+C {lab_pin.sym} -220 400 0 0 {name=lx10 lab=pdb}
+C {lab_pin.sym} -180 430 0 0 {name=lx11 lab=VSS}
+C {lab_pin.sym} -180 400 0 0 {name=lx12 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 250 0 0 {name=MX4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -180 220 0 0 {name=lx13 lab=VDD}
+C {lab_pin.sym} -220 250 0 0 {name=lx14 lab=pdb}
+C {lab_pin.sym} -180 280 0 0 {name=lx15 lab=HOLD}
+C {lab_pin.sym} -180 250 0 0 {name=lx16 lab=VDD}

@@ -26,6 +26,12 @@ T {VBT} 55 14 0 1 0.2 0.2 {}
 B 5 77.5 37.5 82.5 42.5 {name=VBC dir=out}
 L 4 60 40 80 40 {}
 T {VBC} 55 34 0 1 0.2 0.2 {}
+B 5 77.5 57.5 82.5 62.5 {name=HOLD dir=out}
+L 4 60 60 80 60 {}
+T {HOLD} 55 54 0 1 0.2 0.2 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=PD dir=in}
+L 4 -80 60 -60 60 {}
+T {PD} -55 54 0 0 0.2 0.2 {}
 B 5 -2.5 -82.5 2.5 -77.5 {name=VDD dir=inout}
 L 4 0 -80 0 -60 {}
 T {VDD} 5 -58 0 0 0.2 0.2 {}

@@ -16,6 +16,8 @@ C {iopin.sym} -600 -380 0 0 {name=p7 lab=VSS}
 C {ipin.sym} -600 -360 0 0 {name=p8 lab=VBB}
 C {ipin.sym} -600 -340 0 0 {name=p9 lab=VBT}
 C {ipin.sym} -600 -320 0 0 {name=p10 lab=VBC}
+C {iopin.sym} -600 -300 0 0 {name=p11 lab=IND}
+C {ipin.sym} -600 -280 0 0 {name=p12 lab=HOLD}
 C {sg13g2_pr/rsil.sym} 0 -400 0 0 {name=R2A w=1e-6 l=150e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 T {1.05 kohm, 0.21 v drop, loop gain near 2.4} 20 -420 0 0 0.15 0.15 {}
 C {lab_pin.sym} 0 -430 0 0 {name=l1 lab=VDD}
@@ -66,7 +68,7 @@ C {lab_pin.sym} 780 -100 0 0 {name=l28 lab=bg_d}
 C {lab_pin.sym} 820 -70 0 0 {name=l29 lab=VSS}
 C {lab_pin.sym} 820 -100 0 0 {name=l30 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 600 -100 0 0 {name=CCB1 model=cap_cmim w=27e-6 l=27e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 600 -130 0 0 {name=l31 lab=in_d}
+C {lab_pin.sym} 600 -130 0 0 {name=l31 lab=IND}
 C {lab_pin.sym} 600 -70 0 0 {name=l32 lab=bg_d}
 C {sg13g2_pr/rhigh.sym} 400 -100 0 0 {name=RBB w=0.5e-6 l=68e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -130 0 0 {name=l33 lab=VBB}
@@ -77,16 +79,16 @@ C {lab_pin.sym} 1000 -370 0 0 {name=l36 lab=ro_d}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -100 0 0 {name=M1B l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -130 0 0 {name=l37 lab=ro_d}
 C {lab_pin.sym} 980 -100 0 0 {name=l38 lab=cg_d}
-C {lab_pin.sym} 1020 -70 0 0 {name=l39 lab=in_d}
+C {lab_pin.sym} 1020 -70 0 0 {name=l39 lab=IND}
 C {lab_pin.sym} 1020 -100 0 0 {name=l40 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=M5B l=1.0u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 70 0 0 {name=l41 lab=in_d}
+C {lab_pin.sym} 1020 70 0 0 {name=l41 lab=IND}
 C {lab_pin.sym} 980 100 0 0 {name=l42 lab=VBN}
 C {lab_pin.sym} 1020 130 0 0 {name=l43 lab=VSS}
 C {lab_pin.sym} 1020 100 0 0 {name=l44 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 800 100 0 0 {name=CD model=cap_cmim w=12.6e-6 l=12.6e-6 m=1 spiceprefix=X}
 T {0.24 pF, equal to the photodiode} 680 160 0 0 0.15 0.15 {}
-C {lab_pin.sym} 800 70 0 0 {name=l45 lab=in_d}
+C {lab_pin.sym} 800 70 0 0 {name=l45 lab=IND}
 C {lab_pin.sym} 800 130 0 0 {name=l46 lab=VSS}
 C {sg13g2_pr/rsil.sym} 1200 -400 0 0 {name=R3A w=1e-6 l=99e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 T {700 ohm, I4 R3 near I1 R1} 1220 -420 0 0 0.15 0.15 {}
@@ -132,7 +134,7 @@ C {sg13g2_pr/cap_cmim.sym} -120 -100 0 0 {name=CCA2 model=cap_cmim w=27e-6 l=27e
 C {lab_pin.sym} -120 -130 0 0 {name=l73 lab=IN}
 C {lab_pin.sym} -120 -70 0 0 {name=l74 lab=bg_s}
 C {sg13g2_pr/cap_cmim.sym} 680 -100 0 0 {name=CCB2 model=cap_cmim w=27e-6 l=27e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 680 -130 0 0 {name=l75 lab=in_d}
+C {lab_pin.sym} 680 -130 0 0 {name=l75 lab=IND}
 C {lab_pin.sym} 680 -70 0 0 {name=l76 lab=bg_d}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -180 0 0 {name=M8A l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {6 x m16, holds the drain of m2a at vbb} 140 -160 0 0 0.15 0.15 {}
@@ -145,3 +147,14 @@ C {lab_pin.sym} 920 -210 0 0 {name=l81 lab=bo_d}
 C {lab_pin.sym} 880 -180 0 0 {name=l82 lab=VBC}
 C {lab_pin.sym} 920 -150 0 0 {name=l83 lab=bc_d}
 C {lab_pin.sym} 920 -180 0 0 {name=l84 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 100 0 0 {name=MHA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {hold switch across rba, 4 kohm at slow cold, time constant near 30 ns} -360 120 0 0 0.15 0.15 {}
+C {lab_pin.sym} -380 70 0 0 {name=l200 lab=VBB}
+C {lab_pin.sym} -420 100 0 0 {name=l201 lab=HOLD}
+C {lab_pin.sym} -380 130 0 0 {name=l202 lab=bg_s}
+C {lab_pin.sym} -380 100 0 0 {name=l203 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=MHB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 70 0 0 {name=l204 lab=VBB}
+C {lab_pin.sym} 380 100 0 0 {name=l205 lab=HOLD}
+C {lab_pin.sym} 420 130 0 0 {name=l206 lab=bg_d}
+C {lab_pin.sym} 420 100 0 0 {name=l207 lab=VSS}

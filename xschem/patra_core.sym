@@ -14,6 +14,9 @@ L 4 60 -80 60 80 {}
 B 5 -82.5 -62.5 -77.5 -57.5 {name=IN dir=in}
 L 4 -80 -60 -60 -60 {}
 T {IN} -55 -66 0 0 0.2 0.2 {}
+B 5 77.5 -22.5 82.5 -17.5 {name=IND dir=inout}
+L 4 60 -20 80 -20 {}
+T {IND} 55 -26 0 1 0.2 0.2 {}
 B 5 77.5 -62.5 82.5 -57.5 {name=DP dir=out}
 L 4 60 -60 80 -60 {}
 T {DP} 55 -66 0 1 0.2 0.2 {}
@@ -32,6 +35,9 @@ T {VBT} -55 -6 0 0 0.2 0.2 {}
 B 5 -82.5 17.5 -77.5 22.5 {name=VBC dir=in}
 L 4 -80 20 -60 20 {}
 T {VBC} -55 14 0 0 0.2 0.2 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=HOLD dir=in}
+L 4 -80 40 -60 40 {}
+T {HOLD} -55 34 0 0 0.2 0.2 {}
 B 5 -2.5 -102.5 2.5 -97.5 {name=VDD dir=inout}
 L 4 0 -100 0 -80 {}
 T {VDD} 5 -78 0 0 0.2 0.2 {}

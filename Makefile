@@ -66,11 +66,15 @@ build/layout/patra_core.gds: layout/patra_core.tcl layout/rhigh_layers.py | $(VE
 doc/patra_core_layout.png: build/layout/patra_core.gds layout/plot.py | $(VENV_STAMP)
 	$(PYTHON) layout/plot.py $< $@
 
-stimulus: build/bench/prbs7.inc
+stimulus: build/bench/prbs7.inc build/bench/prbs7_symbols.inc
 
 build/bench/prbs7.inc: measure/prbs.py | $(VENV_STAMP)
 	mkdir -p build/bench
 	$(PYTHON) -m measure.prbs --out $@
+
+build/bench/prbs7_symbols.inc: measure/prbs.py | $(VENV_STAMP)
+	mkdir -p build/bench
+	$(PYTHON) -m measure.prbs --symbols --out $@
 
 # signoff passes a deck whose model card ngspice only warned about, so its logs are searched here
 NGSPICE_WARNINGS := Model issue|unrecognized parameter
@@ -91,7 +95,7 @@ test: $(VENV_STAMP)
 
 # crossing runs, outside CI
 CROSSING_CORNERS := slow_cold_lowres slow_hot_lowres fast_hot_lowsupply fast_cold_highres fast_hot_highres
-CROSSING_BENCHES := ac dc loop startup eye
+CROSSING_BENCHES := ac dc loop startup ocl_dc pd eye
 CROSSING_LOGS := $(foreach corner,$(CROSSING_CORNERS),$(CROSSING_BENCHES:%=build/crossings/$(corner)/%.log))
 
 crossings: netlists stimulus layout build/crossings/summary.txt

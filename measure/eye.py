@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from measure import prbs
-from measure.raw import MeasureError, read, run_post
+from measure.raw import MeasureError, output_transient, run_post
 
 PHASE_STEPS = 64
 
@@ -20,8 +20,14 @@ def settled(time, path):
     return mask
 
 
-def eye_opening(time, differential, bits, path="waveform", span=PHASE_SPAN):
-    """Largest over the sampling delay (0 to span UI) of the lowest one less the highest zero, in volts."""
+def eye_opening(time, differential, bits, path="waveform", span=PHASE_SPAN, zero_threshold=False):
+    """Largest over the sampling delay (0 to span UI) of the vertical opening, in volts.
+
+    At the best threshold the opening is the lowest one less the highest zero. At zero
+    threshold it is twice the smaller of the lowest one and the negated highest zero, so
+    an eye that sits off 0 V loses what it is off by, and a one below or a zero above
+    0 V gives a negative opening.
+    """
     if np.any(np.diff(time) < 0):
         raise MeasureError(f"{path}: time is not monotonic")
     end = len(bits) * prbs.UNIT_INTERVAL
@@ -42,7 +48,10 @@ def eye_opening(time, differential, bits, path="waveform", span=PHASE_SPAN):
     zeros = valid & (bits[None, :] == 0)
     lowest_one = np.where(ones, samples, np.inf).min(axis=1)
     highest_zero = np.where(zeros, samples, -np.inf).max(axis=1)
-    opening = lowest_one - highest_zero
+    if zero_threshold:
+        opening = 2 * np.minimum(lowest_one, -highest_zero)
+    else:
+        opening = lowest_one - highest_zero
 
     # a best phase reached only at an edge may be cut off by the span
     best = opening.max()
@@ -70,11 +79,7 @@ def ripple(time, supply, path="waveform"):
 
 
 def measure(path):
-    plot = read(path)
-    if plot.is_complex:
-        raise MeasureError(f"{path}: plot '{plot.name}' is complex, the eye needs a transient")
-    time = plot.vector("time")
-    differential = plot.vector("v(outp)") - plot.vector("v(outn)")
+    plot, time, differential = output_transient(path)
     supply = plot.vector("v(vdd)")
     margins = [plot.vector(name) for name in plot.starting_with("hr_")]
 

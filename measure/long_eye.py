@@ -8,7 +8,7 @@ import numpy as np
 from scipy import special
 
 from measure import prbs
-from measure.raw import MeasureError, RawError, read
+from measure.raw import MeasureError, RawError, output_transient
 
 SETTLE_BITS = math.ceil(prbs.SETTLE / prbs.UNIT_INTERVAL - 1e-9)
 PHASE_STEPS = 64
@@ -102,11 +102,7 @@ def eye(time, differential, periods, path="waveform"):
 
 
 def measure(path, periods):
-    plot = read(path)
-    if plot.is_complex:
-        raise MeasureError(f"{path}: plot '{plot.name}' is complex, the eye needs a transient")
-    time = plot.vector("time")
-    differential = plot.vector("v(outp)") - plot.vector("v(outn)")
+    _, time, differential = output_transient(path)
     return eye(time, differential, periods, path)
 
 

@@ -32,10 +32,17 @@ def bit_count(settle=SETTLE, periods=2):
     return int(np.ceil(settle / UNIT_INTERVAL)) + periods * PERIOD_BITS
 
 
-def pwl_points(bits, low=LOW, high=HIGH, edge=EDGE):
-    """Corner points of the current, each edge a ramp starting at the bit boundary."""
-    times = [0.0]
-    values = [high if bits[0] else low]
+def pwl_points(bits, low=LOW, high=HIGH, edge=EDGE, start=None):
+    """Corner points of the current, each edge a ramp starting at the bit boundary.
+
+    With a start value the waveform begins there and ramps to the first bit over one edge.
+    """
+    if start is None:
+        times = [0.0]
+        values = [high if bits[0] else low]
+    else:
+        times = [0.0, edge]
+        values = [start, high if bits[0] else low]
     for index in range(1, len(bits)):
         if bits[index] == bits[index - 1]:
             continue
@@ -47,23 +54,37 @@ def pwl_points(bits, low=LOW, high=HIGH, edge=EDGE):
     return np.array(times), np.array(values)
 
 
-def write_source(path, name="iph", plus="in", minus="0"):
-    # the photocurrent leaves IN through the photodiode, so the source runs from IN to VSS
-    bits = prbs7(bit_count())
-    times, values = pwl_points(bits)
+def write_pwl(path, name, plus, minus, times, values, comment):
     with open(path, "w") as out:
-        out.write("* PRBS7 photocurrent, written by python3 -m measure.prbs\n")
+        out.write(f"* {comment}\n")
         out.write(f"{name} {plus} {minus} pwl(\n")
         for time, value in zip(times, values):
             out.write(f"+ {time:.6e} {value:.6e}\n")
         out.write("+ )\n")
 
 
+def write_source(path, name="iph", plus="in", minus="0"):
+    # the photocurrent leaves IN through the photodiode, so the source runs from IN to VSS
+    times, values = pwl_points(prbs7(bit_count()))
+    write_pwl(path, name, plus, minus, times, values, "PRBS7 photocurrent, written by python3 -m measure.prbs")
+
+
+def write_symbols(path, name="vbits", plus="bits", minus="0"):
+    # +1 V for a one and -1 V for a zero from 0 V at the start, so the operating point
+    # sees the pattern's mean and a bench scales it to a swing about its own mean current
+    times, values = pwl_points(prbs7(bit_count()), low=-1.0, high=1.0, start=0.0)
+    write_pwl(path, name, plus, minus, times, values, "PRBS7 symbols, written by python3 -m measure.prbs --symbols")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", required=True, help="SPICE include file to write")
+    parser.add_argument("--symbols", action="store_true", help="a voltage of +-1 V about 0 V in place of the current")
     args = parser.parse_args(argv)
-    write_source(args.out)
+    if args.symbols:
+        write_symbols(args.out)
+    else:
+        write_source(args.out)
     return 0
 
 

@@ -276,16 +276,34 @@ def default_path(name):
     return os.path.join(folder, name)
 
 
-def run_post(measure, name, description, argv=None):
-    """Command line of a post: read one raw file and print its figures."""
-    parser = argparse.ArgumentParser(description=description)
-    parser.add_argument("raw", nargs="?", help=f"raw file of the run (default: $SIGNOFF_DIR/{name})")
-    args = parser.parse_args(argv)
+def output_transient(path):
+    """A transient run's plot with its time and OUTP - OUTN."""
+    plot = read(path)
+    if plot.is_complex:
+        raise MeasureError(f"{path}: plot '{plot.name}' is complex, the eye needs a transient")
+    return plot, plot.vector("time"), plot.vector("v(outp)") - plot.vector("v(outn)")
+
+
+def print_figures(measure, target):
+    """Figures of measure(target) as signoff reads them, or the error and exit status 1."""
     try:
-        figures = measure(args.raw or default_path(name))
+        figures = measure(target)
     except (RawError, MeasureError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
     for figure, value in figures.items():
         print(f"{figure} = {value:.4f}")
     return 0
+
+
+def run_post(measure, name, description, argv=None):
+    """Command line of a post: read one raw file and print its figures."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("raw", nargs="?", help=f"raw file of the run (default: $SIGNOFF_DIR/{name})")
+    args = parser.parse_args(argv)
+    try:
+        path = args.raw or default_path(name)
+    except MeasureError as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+    return print_figures(measure, path)

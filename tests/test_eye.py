@@ -3,6 +3,7 @@ import pytest
 
 from cases import rawfiles
 from measure import eye, prbs
+from measure.raw import read
 
 OPEN = 1e3 * 2 * (rawfiles.MAIN - rawfiles.TAIL)
 SWAPPED = -1e3 * 2 * (rawfiles.MAIN + rawfiles.TAIL)
@@ -71,7 +72,7 @@ def test_headroom_takes_the_least_vector(tmp_path, first, second):
 def test_headroom_takes_the_least_point(tmp_path):
     dip = lambda time: 0.09 - 0.035 * np.exp(-(((time - 100e-9) / 2e-9) ** 2))
     path = rawfiles.eye_raw(tmp_path / "eye.raw", margins={"hr_m5a": dip, "hr_m5b": margin(0.07)})
-    time = eye.read(path).vector("time")
+    time = read(path).vector("time")
     assert eye.measure(path)["headroom_mv"] == pytest.approx(1e3 * dip(time).min(), abs=1e-9)
     assert eye.measure(path)["headroom_mv"] < 56
 
@@ -82,7 +83,7 @@ def test_ripple_after_settling(tmp_path):
         return np.where(time < prbs.SETTLE - 1e-9, 0.9, wave)
 
     path = rawfiles.eye_raw(tmp_path / "eye.raw", supply=supply)
-    time = eye.read(path).vector("time")
+    time = read(path).vector("time")
     kept = supply(time)[time >= prbs.SETTLE]
     assert eye.measure(path)["ripple_mv"] == pytest.approx(1e3 * (kept.max() - kept.min()), abs=1e-9)
     assert 60 < eye.measure(path)["ripple_mv"] <= 70

@@ -17,7 +17,7 @@ STUB = """.param vdd=1.2
 .param gate_d_step={gate_d_step} gate_d_tau={gate_d_tau} gate_d_end={gate_d_end}
 .param iref_tau={iref_tau}
 
-.subckt patra in outp outn vdd vss
+.subckt patra in outp outn ocen pd vdd vss
 xcore vss core
 xbias vbn vss bias
 rload vdd vss 1k
@@ -39,6 +39,9 @@ vm1 mid vss 0
 
 .subckt loads outp outn vss
 .ends
+
+.subckt mode_pins ocen pd vdd vss
+.ends
 """
 DUMMY_GATE = "vgate_d bg_d vss dc 0.4 exp({gate_d_end} {0.4 + gate_d_step} 0 1p {ramp + 20n} {gate_d_tau})"
 RAMPS = {"ready_fast_ns": 10e-9, "ready_slow_ns": 10e-6}
@@ -51,7 +54,7 @@ def run_deck(tmp_path, stub=STUB, dummy_gate=DUMMY_GATE, **values):
     settings.update(values)
     deck = (ROOT / "benches" / "startup.sp").read_text()
     includes = re.findall(r"^\.include .*\n", deck, flags=re.MULTILINE)
-    assert len(includes) == 3, includes
+    assert len(includes) == 4, includes
     deck = deck.replace(includes[0], stub.format(dummy_gate=dummy_gate, **settings), 1)
     for line in includes[1:]:
         deck = deck.replace(line, "", 1)

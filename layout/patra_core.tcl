@@ -401,6 +401,56 @@ hwire metal3 [rbtrk jb] [expr {[last $rbb1] + 0.25}] [expr {[first $rbb2] + 0.25
 hwire metal3 [rbtrk vss] 61.25 [expr {$W - 0.4}] 0.4
 stack 1 3 [expr {$W - 0.4}] [rbtrk vss]
 
+# hold switches MHA and MHB past the right ends of the gate tracks, mirror images about the
+# axis between cg_s and cg_d, each source rising or falling onto its own booster gate track
+set xh 77.6
+set axis [expr {([gtrk cgd] + [gtrk cgs]) / 2}]
+set yha 39.2
+set yhb [expr {2 * $axis - $yha - 1.74}]
+mos MHA 1 0.13 1 $xh $yha
+mos MHB 1 0.13 1 $xh $yhb
+gates MHA top
+gates MHB bottom
+set xsrc [strip MHA 0]
+set xdrn [strip MHA 1]
+set xgate [expr {($xsrc + $xdrn) / 2}]
+
+# the unused gate heads and the gate bars need metal for minimum area
+foreach {y yc} [list $yha [gateside MHA bottom]  [expr {$yhb + 1.74}] [gateside MHB top]] {
+    rect metal1 [expr {$xgate - 0.16}] [expr {min($y, $yc) - 0.21}] [expr {$xgate + 0.16}] [expr {max($y, $yc) + 0.21}]
+}
+foreach y [list [gateside MHA top] [gateside MHB bottom]] {
+    rect metal2 [expr {$xgate - 0.25}] [expr {$y - 0.21}] [expr {$xgate + 0.25}] [expr {$y + 0.21}]
+}
+
+# sources onto bg_s and bg_d
+rect metal2 [expr {$xsrc - 0.14}] [expr {[gtrk bgs] - 0.2}] [expr {$xsrc + 0.14}] [expr {$yha + 0.7}]
+rect via2 [expr {$xsrc - 0.1}] [expr {[gtrk bgs] - 0.1}] [expr {$xsrc + 0.1}] [expr {[gtrk bgs] + 0.1}]
+rect metal2 [expr {$xsrc - 0.14}] [expr {$yhb + 1.04}] [expr {$xsrc + 0.14}] [expr {[gtrk bgd] + 0.2}]
+rect via2 [expr {$xsrc - 0.1}] [expr {[gtrk bgd] - 0.1}] [expr {$xsrc + 0.1}] [expr {[gtrk bgd] + 0.1}]
+
+# VBB to both drains by a metal4 riser; the VBB track of RB runs on to it and crosses
+# the RB stubs of bg_s and bg_d once each
+set ydrna [expr {$yha + 0.87}]
+set ydrnb [expr {$yhb + 0.87}]
+hwire metal3 [rbtrk vbb] [expr {[first $rbb1] + 0.25}] $xdrn 0.4
+vwire metal4 $xdrn [rbtrk vbb] $ydrna 0.4
+cut 3 $xdrn [rbtrk vbb] 0.1
+foreach y [list $ydrna $ydrnb] {
+    cut 2 $xdrn $y 0.1
+    cut 3 $xdrn $y 0.1
+    rect metal3 [expr {$xdrn - 0.16}] [expr {$y - 0.3}] [expr {$xdrn + 0.16}] [expr {$y + 0.3}]
+}
+
+# HOLD from both gate bars to the right edge, the two joined by metal4 beside the ring
+set yholda [gateside MHA top]
+set yholdb [gateside MHB bottom]
+foreach y [list $yholda $yholdb] {
+    rect metal3 [expr {$xsrc + 0.1}] [expr {$y - 0.21}] $W [expr {$y + 0.21}]
+    cut 3 79.2 $y 0.1
+}
+vwire metal4 79.2 $yholdb $yholda 0.4
+
 # gate resistors RG, 2 x 7.3 um rsil, between two dummies whose ends a metal2 strip ties to VSS,
 # centred on the gap between the left and right plates of CC
 set xg 26.5
@@ -449,7 +499,7 @@ column 29.74 [list [gateside M5A1 top]] 20.0
 # VBT
 column 29.74 [list [gateside M4A1 top]] 21.0
 
-# IN and in_d between the sink row and the common-gate row
+# IN and IND between the sink row and the common-gate row
 hwire metal3 $in5 [strip M5A2 8] 57.8
 hwire metal3 $in1 57.8 [strip M1A1 0] 0.4
 hwire metal3 $ind1 58.6 [strip M1B2 3] 0.4
@@ -531,16 +581,16 @@ proc landing {x y} {
     cut 4 $x $y
 }
 
-# IN: TopMetal1 strap in the vertical gap joins CCA1 and CCA2, no longer than in_d's crossing,
-# because what it covers in the gap couples to IN and not to in_d
+# IN: TopMetal1 strap in the vertical gap joins CCA1 and CCA2, no longer than IND's crossing,
+# because what it covers in the gap couples to IN and not to IND
 rect metal6 30.58 10.2 32.22 36.9
 rect metal6 28.0 34.5 31.4 36.9
 rect metal6 31.4 26.5 34.5 28.9
 landing 31.4 $in5
 column 31.4 [list $in5]
 
-# in_d: TopMetal2 joins CCB2 to CCB1 across the vertical gap, over no plate of IN, and a TopMetal1 tab
-# joins CCB1 to CD, landing between them on a column down to the in_d track of M1
+# IND: TopMetal2 joins CCB2 to CCB1 across the vertical gap, over no plate of IN, and a TopMetal1 tab
+# joins CCB1 to CD, landing between them on a column down to the IND track of M1
 proc topvia {x y} {
     rect via6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
 }
@@ -552,7 +602,7 @@ rect metal6 60.2 33.78 65.5 36.0
 landing 62.05 34.6
 hwire metal3 $ind1 62.05 [strip M1A1 0] 0.4
 column 62.05 [list $ind1] 34.6
-hwire metal3 $ind5 6.96 [strip M5B1 0]
+hwire metal3 $ind5 0.25 [strip M5B1 0]
 hwire metal3 $ind5 [strip M5B2 8] 58.6
 column 58.6 [list $ind5 $ind1]
 
@@ -591,6 +641,8 @@ proc pin {name layer x y} {
     label $name c $layer
 }
 pin IN metal3 20.0 $in5
+pin IND metal3 0.2 $ind5
+pin HOLD metal3 79.7 $yholda
 pin VBN metal4 29.74 17.0
 pin VBT metal4 29.74 24.0
 pin VBC metal3 41.0 [gateside M8A1 bottom]
@@ -602,7 +654,7 @@ pin DN metal3 68.0 $dn3
 
 # inner nets that the benches probe
 foreach {name layer x y} [list \
-    in_d metal3 20.0 $ind5  sp metal3 40.0 $sp4  sn metal3 40.0 $sn4 \
+    sp metal3 40.0 $sp4  sn metal3 40.0 $sn4 \
     ro_s metal3 50.0 [trk ros]  ro_d metal3 50.0 [trk rod]  bo_s metal3 30.0 [trk bos]  bo_d metal3 30.0 [trk bod]  bc_s metal3 27.0 $bcs2  bc_d metal3 27.0 $bcd2 \
     cg_s metal3 50.0 [gtrk cgs]  cg_d metal3 50.0 [gtrk cgd]  bg_s metal3 50.0 [rbtrk bgs]  bg_d metal3 50.0 [rbtrk bgd]] {
     pin $name $layer $x $y

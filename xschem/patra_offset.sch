@@ -143,11 +143,11 @@ C {lab_pin.sym} 1240 1000 0 0 {name=l86 lab=en}
 C {lab_pin.sym} 1280 1030 0 0 {name=l87 lab=int_y}
 C {lab_pin.sym} 1280 1000 0 0 {name=l88 lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 1520 1000 0 0 {name=CI model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-T {0.5 pf miller, integrator unity near 1 mhz} 1460 1045 0 0 0.15 0.15 {}
+T {0.5 pf miller, integrator unity near 1.7 mhz} 1460 1045 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1520 970 0 0 {name=l89 lab=int_y}
 C {lab_pin.sym} 1520 1030 0 0 {name=l90 lab=int_z}
 C {sg13g2_pr/rhigh.sym} 1780 1000 0 0 {name=RZ w=0.5e-6 l=30e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-T {about 80 kohm, cancels the second stage zero} 1720 1045 0 0 0.15 0.15 {}
+T {about 80 kohm, past 1/gm of m3, so the zero is in the left half plane} 1720 1045 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1780 970 0 0 {name=l91 lab=int_z}
 C {lab_pin.sym} 1780 1030 0 0 {name=l92 lab=int_x}
 T {voltage to current} -420 1240 0 0 0.4 0.4 {}
@@ -160,7 +160,7 @@ T {about 8 kohm, linearises mv} -100 1445 0 0 0.15 0.15 {}
 C {lab_pin.sym} -40 1370 0 0 {name=l95 lab=VDD}
 C {lab_pin.sym} -40 1430 0 0 {name=l96 lab=mv_s}
 C {sg13g2_pr/sg13_lv_pmos.sym} 220 1400 0 0 {name=MV l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {6 to 26 ua into mdb} 160 1445 0 0 0.15 0.15 {}
+T {4 to 21 ua into mdb} 160 1445 0 0 0.15 0.15 {}
 C {lab_pin.sym} 240 1370 0 0 {name=l97 lab=mv_s}
 C {lab_pin.sym} 200 1400 0 0 {name=l98 lab=mv_g}
 C {lab_pin.sym} 240 1430 0 0 {name=l99 lab=dg_b}

@@ -55,9 +55,9 @@ if residual < 0 or idd <= 0
 end
 let residual_offset_mv = residual * 1e3
 let ocl_sink_margin_mv = least * 1e3
-let ocl_idd_ma = idd * 1e3
+let idd_ocl_ma = idd * 1e3
 echo "residual_offset_mv = $&residual_offset_mv"
 echo "ocl_sink_margin_mv = $&ocl_sink_margin_mv"
-echo "ocl_idd_ma = $&ocl_idd_ma"
+echo "idd_ocl_ma = $&idd_ocl_ma"
 .endc
 .end

@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 680 -400 0 1 {name=l16 sig_type=std_logic lab=VDD}
 T {1.5 x m4, 30 ua to the vbl diodes} 600 -355 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -250 0 0 {name=M10 l=0.5u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -280 0 1 {name=l17 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 20 -220 0 1 {name=l18 sig_type=std_logic lab=d2}
+C {devices/lab_pin.sym} 20 -220 0 1 {name=l18 sig_type=std_logic lab=d10}
 C {devices/lab_pin.sym} -20 -250 0 0 {name=l19 sig_type=std_logic lab=vc}
 C {devices/lab_pin.sym} 20 -250 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {8 x m9, holds vds of m2 at that of m1} -60 -205 0 0 0.2 0.2 {}
@@ -88,9 +88,9 @@ T {0.6 pf decoupling} 620 105 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 -400 0 0 {name=M11 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 900 -370 0 1 {name=l47 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 900 -430 0 1 {name=l48 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 860 -400 0 0 {name=l49 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 860 -400 0 0 {name=l49 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 900 -400 0 1 {name=l50 sig_type=std_logic lab=VDD}
-T {weak pull-up, 0.3 ua} 820 -355 0 0 0.2 0.2 {}
+T {weak pull-up, 0.3 ua, off in power-down} 820 -355 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 -100 0 0 {name=M12 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 900 -130 0 1 {name=l51 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 900 -70 0 1 {name=l52 sig_type=std_logic lab=VSS}
@@ -175,23 +175,113 @@ C {sg13g2_pr/cap_cmim.sym} 1320 60 0 0 {name=C5 model=cap_cmim w=20e-6 l=20e-6 m
 C {devices/lab_pin.sym} 1320 30 0 1 {name=l101 sig_type=std_logic lab=VBC}
 C {devices/lab_pin.sym} 1320 90 0 1 {name=l102 sig_type=std_logic lab=VSS}
 T {0.6 pf decoupling} 1260 105 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 400 0 0 {name=MX1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -380 370 0 0 {name=lx1 lab=pdb}
-C {lab_pin.sym} -420 400 0 0 {name=lx2 lab=PD}
-C {lab_pin.sym} -380 430 0 0 {name=lx3 lab=VSS}
-C {lab_pin.sym} -380 400 0 0 {name=lx4 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 250 0 0 {name=MX2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -380 220 0 0 {name=lx5 lab=VDD}
-C {lab_pin.sym} -420 250 0 0 {name=lx6 lab=PD}
-C {lab_pin.sym} -380 280 0 0 {name=lx7 lab=pdb}
-C {lab_pin.sym} -380 250 0 0 {name=lx8 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 400 0 0 {name=MX3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -180 370 0 0 {name=lx9 lab=HOLD}
-C {lab_pin.sym} -220 400 0 0 {name=lx10 lab=pdb}
-C {lab_pin.sym} -180 430 0 0 {name=lx11 lab=VSS}
-C {lab_pin.sym} -180 400 0 0 {name=lx12 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 250 0 0 {name=MX4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -180 220 0 0 {name=lx13 lab=VDD}
-C {lab_pin.sym} -220 250 0 0 {name=lx14 lab=pdb}
-C {lab_pin.sym} -180 280 0 0 {name=lx15 lab=HOLD}
-C {lab_pin.sym} -180 250 0 0 {name=lx16 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 300 0 0 {name=MI2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -380 330 0 1 {name=l201 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} -380 270 0 1 {name=l202 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -420 300 0 0 {name=l203 sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} -380 300 0 1 {name=l204 sig_type=std_logic lab=VDD}
+T {pd inverted for mpg and ms} -460 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 500 0 0 {name=MI1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -380 470 0 1 {name=l205 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} -380 530 0 1 {name=l206 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -420 500 0 0 {name=l207 sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} -380 500 0 1 {name=l208 sig_type=std_logic lab=VSS}
+T {inverter pull-down} -460 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -180 300 0 0 {name=MPG l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -160 330 0 1 {name=l209 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} -160 270 0 1 {name=l210 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -200 300 0 0 {name=l211 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} -160 300 0 1 {name=l212 sig_type=std_logic lab=VDD}
+T {pulls pg to vdd, every pmos copy off} -240 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -180 500 0 0 {name=MDX l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -160 470 0 1 {name=l213 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} -160 530 0 1 {name=l214 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -200 500 0 0 {name=l215 sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} -160 500 0 1 {name=l216 sig_type=std_logic lab=VSS}
+T {holds x low, so m13 stays off} -240 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -180 700 0 0 {name=MDV l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -160 670 0 1 {name=l217 sig_type=std_logic lab=vc}
+C {devices/lab_pin.sym} -160 730 0 1 {name=l218 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -200 700 0 0 {name=l219 sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} -160 700 0 1 {name=l220 sig_type=std_logic lab=VSS}
+T {turns m9 and m10 off, so m2 leaks only through the stack} -240 745 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 700 0 0 {name=MS l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 60 670 0 1 {name=l221 sig_type=std_logic lab=d10}
+C {devices/lab_pin.sym} 60 730 0 1 {name=l222 sig_type=std_logic lab=d2}
+C {devices/lab_pin.sym} 20 700 0 0 {name=l223 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 60 700 0 1 {name=l224 sig_type=std_logic lab=VSS}
+T {opens the path of m10 in power-down, under 10 mv of drop in use} -20 745 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 500 0 0 {name=MDN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 60 470 0 1 {name=l225 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 60 530 0 1 {name=l226 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 500 0 0 {name=l227 sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} 60 500 0 1 {name=l228 sig_type=std_logic lab=VSS}
+T {off rail for vbn} -20 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 500 0 0 {name=MDL l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 280 470 0 1 {name=l229 sig_type=std_logic lab=VBL}
+C {devices/lab_pin.sym} 280 530 0 1 {name=l230 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 240 500 0 0 {name=l231 sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} 280 500 0 1 {name=l232 sig_type=std_logic lab=VSS}
+T {off rail for vbl} 200 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 500 0 0 {name=MDB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 500 470 0 1 {name=l233 sig_type=std_logic lab=VBB}
+C {devices/lab_pin.sym} 500 530 0 1 {name=l234 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 460 500 0 0 {name=l235 sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} 500 500 0 1 {name=l236 sig_type=std_logic lab=VSS}
+T {off rail for vbb and the booster gates} 420 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 500 0 0 {name=MDT l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 720 470 0 1 {name=l237 sig_type=std_logic lab=VBT}
+C {devices/lab_pin.sym} 720 530 0 1 {name=l238 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 680 500 0 0 {name=l239 sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} 720 500 0 1 {name=l240 sig_type=std_logic lab=VSS}
+T {off rail for vbt} 640 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 500 0 0 {name=MDC l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 940 470 0 1 {name=l241 sig_type=std_logic lab=VBC}
+C {devices/lab_pin.sym} 940 530 0 1 {name=l242 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 900 500 0 0 {name=l243 sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} 940 500 0 1 {name=l244 sig_type=std_logic lab=VSS}
+T {off rail for vbc} 860 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 300 0 0 {name=MT1 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1160 330 0 1 {name=l245 sig_type=std_logic lab=th}
+C {devices/lab_pin.sym} 1160 270 0 1 {name=l246 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1120 300 0 0 {name=l247 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 1160 300 0 1 {name=l248 sig_type=std_logic lab=VDD}
+T {1/80 of m4, so the timer starts only once the bias is up} 1080 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 500 0 0 {name=MT2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1160 470 0 1 {name=l249 sig_type=std_logic lab=th}
+C {devices/lab_pin.sym} 1160 530 0 1 {name=l250 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1120 500 0 0 {name=l251 sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} 1160 500 0 1 {name=l252 sig_type=std_logic lab=VSS}
+T {clears the timer in power-down} 1080 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1360 500 0 0 {name=CT model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1360 470 0 1 {name=l253 sig_type=std_logic lab=th}
+C {devices/lab_pin.sym} 1360 530 0 1 {name=l254 sig_type=std_logic lab=VSS}
+T {0.6 pf, hold near 1 us after pd falls} 1300 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 500 0 0 {name=MR1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 470 0 1 {name=l255 sig_type=std_logic lab=r}
+C {devices/lab_pin.sym} 1820 530 0 1 {name=l256 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1780 500 0 0 {name=l257 sig_type=std_logic lab=r}
+C {devices/lab_pin.sym} 1820 500 0 1 {name=l258 sig_type=std_logic lab=VSS}
+T {diode for the current of cr} 1740 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 200 0 0 {name=CR model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 170 0 1 {name=l259 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1800 230 0 1 {name=l260 sig_type=std_logic lab=r}
+T {0.5 pf, senses a rising supply} 1740 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2020 500 0 0 {name=MR2 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2040 470 0 1 {name=l261 sig_type=std_logic lab=th}
+C {devices/lab_pin.sym} 2040 530 0 1 {name=l262 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2000 500 0 0 {name=l263 sig_type=std_logic lab=r}
+C {devices/lab_pin.sym} 2040 500 0 1 {name=l264 sig_type=std_logic lab=VSS}
+T {10 x mr1, holds the timer clear until a slow supply ramp has ended} 1960 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1580 300 0 0 {name=MH2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1600 330 0 1 {name=l265 sig_type=std_logic lab=HOLD}
+C {devices/lab_pin.sym} 1600 270 0 1 {name=l266 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1560 300 0 0 {name=l267 sig_type=std_logic lab=th}
+C {devices/lab_pin.sym} 1600 300 0 1 {name=l268 sig_type=std_logic lab=VDD}
+T {hold high while th is low} 1520 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1580 500 0 0 {name=MH1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1600 470 0 1 {name=l269 sig_type=std_logic lab=HOLD}
+C {devices/lab_pin.sym} 1600 530 0 1 {name=l270 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1560 500 0 0 {name=l271 sig_type=std_logic lab=th}
+C {devices/lab_pin.sym} 1600 500 0 1 {name=l272 sig_type=std_logic lab=VSS}
+T {long, so the slow edge of th draws little} 1520 545 0 0 0.2 0.2 {}

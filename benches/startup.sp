@@ -49,6 +49,7 @@ set gate_s_op = "$&gate_s"
 set gate_d_op = "$&gate_d"
 echo "operating point: booster gates $gate_s_op V (signal), $gate_d_op V (dummy)"
 
+set ready_worst = -1
 foreach ramp 10e-9 10e-6
   alterparam ramp=$ramp
   reset
@@ -78,7 +79,12 @@ foreach ramp 10e-9 10e-6
   * a bias that ends away from its operating point or nominal never settled,
   * so its settling time is given as the whole run after the supply reached 95 %
   let v95 = 0.95*vdd_end
+  let t95 = -1
   meas tran t95 when v(vdd)=v95 rise=1
+  if t95 < 0
+    echo "Error: the supply did not reach 95 % on the $ramp s ramp"
+    quit 1
+  end
   let stuck = (abs(iref_end/$iref_op - 1) gt 0.05) + (abs(vbn_end/$vbn_op - 1) gt 0.05)
   let stuck = stuck + (abs(iref_end/$iref_nom - 1) gt 0.5) + (abs(vbn_end/$vbn_nom - 1) gt 0.5)
   if stuck > 0
@@ -90,7 +96,12 @@ foreach ramp 10e-9 10e-6
     let outside = time*(error gt 0.05)
     let settle_ns = 0
     if vecmax(outside) > t95
+      let t_in = -1
       meas tran t_in when error=0.05 fall=last
+      if t_in < 0
+        echo "Error: the last entry of the bias current into its band was not found"
+        quit 1
+      end
       let settle_ns = (t_in - t95)*1e9
     end
   end
@@ -119,7 +130,12 @@ foreach ramp 10e-9 10e-6
   * ready once all three stay within their bands
   let last = length(time) - 1
   let v95 = 0.95*v(vdd)[last]
+  let t95 = -1
   meas tran t95 when v(vdd)=v95 rise=1
+  if t95 < 0
+    echo "Error: the supply did not reach 95 % on the $ramp s ramp"
+    quit 1
+  end
   if worst[last] > 1
     let iref_end = iref[last]
     let gate_s_end = v(xdut.xcore.bg_s)[last]
@@ -130,11 +146,21 @@ foreach ramp 10e-9 10e-6
     let outside = time*(worst gt 1)
     let ready_ns = 0
     if vecmax(outside) > t95
+      let t_ready = -1
       meas tran t_ready when worst=1 fall=last
+      if t_ready < 0
+        echo "Error: the last entry into the ready bands was not found"
+        quit 1
+      end
       let ready_ns = (t_ready - t95)*1e9
     end
   end
   echo "$ready_name = $&ready_ns"
+  let ready_later = ($ready_worst + ready_ns + abs($ready_worst - ready_ns))/2
+  set ready_worst = "$&ready_later"
 end
+
+* the later of the two ramps
+echo "ready_ns = $ready_worst"
 .endc
 .end

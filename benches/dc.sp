@@ -11,7 +11,8 @@ xdut in outp outn ocen powerdown vdd 0 patra
 xmodes ocen powerdown vdd 0 mode_pins
 xloads outp outn 0 loads
 xprobe in xdut.ind xdut.vbn xdut.vbt xdut.vbc xdut.dp xdut.dn xdut.xcore.ro_s xdut.xcore.ro_d xdut.xcore.cg_s xdut.xcore.cg_d
-+ xdut.xcore.bo_s xdut.xcore.bo_d xdut.xcore.bc_s xdut.xcore.bc_d xdut.xcore.bg_s xdut.xcore.bg_d xdut.xcore.sp xdut.xcore.sn core_replicas
++ xdut.xcore.bo_s xdut.xcore.bo_d xdut.xcore.bc_s xdut.xcore.bc_d xdut.xcore.bg_s xdut.xcore.bg_d xdut.xcore.sp xdut.xcore.sn
++ xdut.xcore.ft_s xdut.xcore.ft_d core_replicas
 
 .control
 set num_threads=1

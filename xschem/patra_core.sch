@@ -18,6 +18,7 @@ C {ipin.sym} -600 -340 0 0 {name=p9 lab=VBT}
 C {ipin.sym} -600 -320 0 0 {name=p10 lab=VBC}
 C {iopin.sym} -600 -300 0 0 {name=p11 lab=IND}
 C {ipin.sym} -600 -280 0 0 {name=p12 lab=HOLD}
+C {ipin.sym} -600 -260 0 0 {name=p13 lab=EN}
 C {sg13g2_pr/rsil.sym} 0 -400 0 0 {name=R2A w=1e-6 l=150e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 T {1.05 kohm, 0.21 v drop, loop gain near 2.4} 20 -420 0 0 0.15 0.15 {}
 C {lab_pin.sym} 0 -430 0 0 {name=l1 lab=VDD}
@@ -54,7 +55,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=M5A l=1.0u w=160u ng=16 m=1 mod
 T {8 x m7 on vbn, 160 um2 and long, its mismatch dominates the offset} 240 120 0 0 0.15 0.15 {}
 C {lab_pin.sym} 220 70 0 0 {name=l19 lab=IN}
 C {lab_pin.sym} 180 100 0 0 {name=l20 lab=VBN}
-C {lab_pin.sym} 220 130 0 0 {name=l21 lab=VSS}
+C {lab_pin.sym} 220 130 0 0 {name=l21 lab=ft_s}
 C {lab_pin.sym} 220 100 0 0 {name=l22 lab=VSS}
 C {sg13g2_pr/rsil.sym} 800 -400 0 0 {name=R2B w=1e-6 l=150e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -430 0 0 {name=l23 lab=VDD}
@@ -84,7 +85,7 @@ C {lab_pin.sym} 1020 -100 0 0 {name=l40 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=M5B l=1.0u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 70 0 0 {name=l41 lab=IND}
 C {lab_pin.sym} 980 100 0 0 {name=l42 lab=VBN}
-C {lab_pin.sym} 1020 130 0 0 {name=l43 lab=VSS}
+C {lab_pin.sym} 1020 130 0 0 {name=l43 lab=ft_d}
 C {lab_pin.sym} 1020 100 0 0 {name=l44 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 800 100 0 0 {name=CD model=cap_cmim w=12.6e-6 l=12.6e-6 m=1 spiceprefix=X}
 T {0.24 pF, equal to the photodiode} 680 160 0 0 0.15 0.15 {}
@@ -112,12 +113,12 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=M4A l=1.0u w=150u ng=16 m=1 mo
 T {8 x m18 on vbt, 0.35 ma} 1240 120 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 70 0 0 {name=l59 lab=sp}
 C {lab_pin.sym} 1180 100 0 0 {name=l60 lab=VBT}
-C {lab_pin.sym} 1220 130 0 0 {name=l61 lab=VSS}
+C {lab_pin.sym} 1220 130 0 0 {name=l61 lab=ft_s}
 C {lab_pin.sym} 1220 100 0 0 {name=l62 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 100 0 0 {name=M4B l=1.0u w=150u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 70 0 0 {name=l63 lab=sn}
 C {lab_pin.sym} 1580 100 0 0 {name=l64 lab=VBT}
-C {lab_pin.sym} 1620 130 0 0 {name=l65 lab=VSS}
+C {lab_pin.sym} 1620 130 0 0 {name=l65 lab=ft_d}
 C {lab_pin.sym} 1620 100 0 0 {name=l66 lab=VSS}
 C {sg13g2_pr/rsil.sym} 1400 -100 1 0 {name=RS w=1e-6 l=46e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 T {330 ohm, pair gain near 1.9} 1340 -160 0 0 0.15 0.15 {}
@@ -158,3 +159,14 @@ C {lab_pin.sym} 420 70 0 0 {name=l204 lab=VBB}
 C {lab_pin.sym} 380 100 0 0 {name=l205 lab=HOLD}
 C {lab_pin.sym} 420 130 0 0 {name=l206 lab=bg_d}
 C {lab_pin.sym} 420 100 0 0 {name=l207 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=MFA l=0.13u w=120u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {footer of m5a and m4a, off in power-down so their leakage stops, 2 mv at 0.4 ma} 240 320 0 0 0.15 0.15 {}
+C {lab_pin.sym} 220 270 0 0 {name=l208 lab=ft_s}
+C {lab_pin.sym} 180 300 0 0 {name=l209 lab=EN}
+C {lab_pin.sym} 220 330 0 0 {name=l210 lab=VSS}
+C {lab_pin.sym} 220 300 0 0 {name=l211 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=MFB l=0.13u w=120u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 270 0 0 {name=l212 lab=ft_d}
+C {lab_pin.sym} 980 300 0 0 {name=l213 lab=EN}
+C {lab_pin.sym} 1020 330 0 0 {name=l214 lab=VSS}
+C {lab_pin.sym} 1020 300 0 0 {name=l215 lab=VSS}

@@ -38,6 +38,9 @@ T {VBC} -55 14 0 0 0.2 0.2 {}
 B 5 -82.5 37.5 -77.5 42.5 {name=HOLD dir=in}
 L 4 -80 40 -60 40 {}
 T {HOLD} -55 34 0 0 0.2 0.2 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=EN dir=in}
+L 4 -80 60 -60 60 {}
+T {EN} -55 54 0 0 0.2 0.2 {}
 B 5 -2.5 -102.5 2.5 -97.5 {name=VDD dir=inout}
 L 4 0 -100 0 -80 {}
 T {VDD} 5 -78 0 0 0.2 0.2 {}

@@ -12,7 +12,8 @@ C {devices/opin.sym} -600 -440 0 0 {name=p5 lab=VBB}
 C {devices/opin.sym} -600 -410 0 0 {name=p6 lab=VBT}
 C {devices/opin.sym} -600 -380 0 0 {name=p7 lab=VBC}
 C {devices/opin.sym} -600 -350 0 0 {name=p8 lab=HOLD}
-C {devices/ipin.sym} -600 -320 0 0 {name=p9 lab=PD}
+C {devices/opin.sym} -600 -320 0 0 {name=p10 lab=EN}
+C {devices/ipin.sym} -600 -290 0 0 {name=p9 lab=PD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=M4 l=2u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=l1 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 20 -430 0 1 {name=l2 sig_type=std_logic lab=VDD}
@@ -67,7 +68,7 @@ C {devices/lab_pin.sym} 20 90 0 1 {name=l34 sig_type=std_logic lab=VSS}
 T {3.2 k, 20 ua at tt, rsil like the loads} -40 105 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 -100 0 0 {name=M7 l=1.0u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 460 -130 0 1 {name=l35 sig_type=std_logic lab=dn}
-C {devices/lab_pin.sym} 460 -70 0 1 {name=l36 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 460 -70 0 1 {name=l36 sig_type=std_logic lab=ft}
 C {devices/lab_pin.sym} 420 -100 0 0 {name=l37 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 460 -100 0 1 {name=l38 sig_type=std_logic lab=VSS}
 T {1/8 of each sink m5, the same 10 um fingers} 380 -55 0 0 0.2 0.2 {}
@@ -143,7 +144,7 @@ C {devices/lab_pin.sym} 1780 -400 0 1 {name=l82 sig_type=std_logic lab=VDD}
 T {2.25 x m4, 45 ua to the vbt diodes} 1700 -355 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1760 -100 0 0 {name=M18 l=1.0u w=18.75u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1780 -130 0 1 {name=l83 sig_type=std_logic lab=dt}
-C {devices/lab_pin.sym} 1780 -70 0 1 {name=l84 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1780 -70 0 1 {name=l84 sig_type=std_logic lab=ft}
 C {devices/lab_pin.sym} 1740 -100 0 0 {name=l85 sig_type=std_logic lab=VBT}
 C {devices/lab_pin.sym} 1780 -100 0 1 {name=l86 sig_type=std_logic lab=VSS}
 T {1/8 of each tail m4, the same 9.375 um fingers} 1700 -55 0 0 0.2 0.2 {}
@@ -180,7 +181,7 @@ C {devices/lab_pin.sym} -380 330 0 1 {name=l201 sig_type=std_logic lab=pdb}
 C {devices/lab_pin.sym} -380 270 0 1 {name=l202 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -420 300 0 0 {name=l203 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} -380 300 0 1 {name=l204 sig_type=std_logic lab=VDD}
-T {pd inverted for mpg and ms} -460 345 0 0 0.2 0.2 {}
+T {pd inverted for mpg, ms and the en buffer} -460 345 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 500 0 0 {name=MI1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -380 470 0 1 {name=l205 sig_type=std_logic lab=pdb}
 C {devices/lab_pin.sym} -380 530 0 1 {name=l206 sig_type=std_logic lab=VSS}
@@ -285,3 +286,33 @@ C {devices/lab_pin.sym} 1600 530 0 1 {name=l270 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1560 500 0 0 {name=l271 sig_type=std_logic lab=th}
 C {devices/lab_pin.sym} 1600 500 0 1 {name=l272 sig_type=std_logic lab=VSS}
 T {long, so the slow edge of th draws little} 1520 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -620 300 0 0 {name=MI4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -600 330 0 1 {name=l273 sig_type=std_logic lab=pde}
+C {devices/lab_pin.sym} -600 270 0 1 {name=l274 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -640 300 0 0 {name=l275 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} -600 300 0 1 {name=l276 sig_type=std_logic lab=VDD}
+T {en buffer, first stage} -680 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -620 500 0 0 {name=MI3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -600 470 0 1 {name=l277 sig_type=std_logic lab=pde}
+C {devices/lab_pin.sym} -600 530 0 1 {name=l278 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -640 500 0 0 {name=l279 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} -600 500 0 1 {name=l280 sig_type=std_logic lab=VSS}
+T {en buffer, first stage} -680 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -840 300 0 0 {name=ME2 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -820 330 0 1 {name=l281 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} -820 270 0 1 {name=l282 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -860 300 0 0 {name=l283 sig_type=std_logic lab=pde}
+C {devices/lab_pin.sym} -820 300 0 1 {name=l284 sig_type=std_logic lab=VDD}
+T {drives about 0.6 pf of footer gates high within 1 ns of pd falling} -900 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -840 500 0 0 {name=ME1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -820 470 0 1 {name=l285 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} -820 530 0 1 {name=l286 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -860 500 0 0 {name=l287 sig_type=std_logic lab=pde}
+C {devices/lab_pin.sym} -820 500 0 1 {name=l288 sig_type=std_logic lab=VSS}
+T {holds the footers off in power-down} -900 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 700 0 0 {name=MFN l=0.13u w=15u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 280 670 0 1 {name=l289 sig_type=std_logic lab=ft}
+C {devices/lab_pin.sym} 280 730 0 1 {name=l290 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 240 700 0 0 {name=l291 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 280 700 0 1 {name=l292 sig_type=std_logic lab=VSS}
+T {1/8 of a core footer under m7 and m18, so their sources sit at the footers' drop} 200 745 0 0 0.2 0.2 {}

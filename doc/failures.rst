@@ -125,3 +125,19 @@ The core was redrawn in steps, each traced with ``signoff sim signoff/patra.toml
 12. The VSS shield was carried across both top plates' full width, so that the pair's tracks at the right edge of the resistor row no longer face CCB1 alone (-46.7 dB), and IN's strap was shortened to end at the height of in_d's TopMetal2 crossing, with tabs as tall as in_d's, because what it covers in the gap couples to IN and not to in_d: -50.6 dB with 6 um tabs and -51.9 dB with 2.4 um tabs. IN to bg_s is now 6.7 fF against 5.5 fF for in_d to bg_d. This is the design (commit d1c10ee).
 
 With every named pair set to its mirror mean the extraction of step 9 gave -63.0 dB, so the residue is no longer the named pairs' alone. The largest named mismatches left in the final drawing are sp against sn to VSS (4.7 fF, because CS2's bottom plate lies over the resistor row's VSS tracks and CS1's over the M3 and M1 rows), bc_s against bc_d to VSS (2.0 fF, although their drawn overlaps with VSS are the same) and bg_s against bg_d to sp and sn (1.3 fF). Without mismatch the gain at slow_hot and fast_cold (-26 and -29 dB) is set by CD's cap corner against the fixed photodiode, not by the drawing.
+
+Power-down current
+------------------
+
+The first power-down took every bias line to its off rail, turned the PMOS mirror off and gated the start-up, and the supply current with PD high at zero photocurrent was 0.03 to 1.3 uA at four corners but 14.1 uA at fast_hot (pd bench on the schematic core with the placeholder offset cell), and 14.9 uA with the offset loop in place (``signoff sim signoff/modes.toml pd --corner fast_hot`` at commit 9c8b6a4). The operating point showed where it went: the input sinks M5A/B leaked 3.19 uA each and the tails M4A/B 3.03 uA each with their gates at VSS, because M1 and M3 stay on in power-down (R2 and R1 pull their gates to VDD) and hold 0.7 V across the sinks. The kit's ff NMOS at 85 C leaks about 17 nA per um at VGS = 0 and L = 1 um, 8 nA at VDS = 0.05 V, and about 1.3 nA at VGS = -0.1 V, so neither a longer sink nor a lower drain voltage would have sufficed, while a source raised above the gate would.
+
+Attempts, at fast_hot:
+
+1. The bias alone. Besides the off rails, the reference branch (M10 and M2) leaked 2.1 uA with pg at VDD, which a pull-down on vc and a series switch MS between M10 and M2 removed, leaving 0.02 uA in the bias. The core's sinks still gave 14.1 uA.
+2. A footer switch under the sinks, tried in a scratch copy of the netlist (one NMOS at L = 0.13 um from the sinks' sources to VSS, off with PD): 2.6 uA with 100 um and 3.1 uA with 400 um.
+3. The design: each side's M5 and M4 on a footer of its own (MFA, MFB, 120/0.13 um, about 2 mV at 0.4 mA), gated by EN from the bias cell, and the VBN and VBT diodes M7 and M18 on a footer of the same density (MFN, 1/8 of a core footer), so that the copies keep their ratios. Without that footer the M5 copy missed row mirror_error at slow_cold (10.3 %). The power-down current is 2.80 uA at fast_hot and 0.08 uA at tt on the schematic core (commit 72cc9ef).
+
+Hold after a slow supply ramp
+-----------------------------
+
+The booster-gate hold was first released by a timer that starts once the bias is live. On the startup bench's 10 us ramp the bias comes up at about 4.5 us, so the hold ended near 5 us while the supply was still rising, and the booster gates were 32 mV off their operating points when the ramp ended, with 2.6 to 5.2 us to the ready band. A capacitor from VDD into a small diode (CR, MR1) and its copy MR2 now keep the timer cleared while the supply rises, so the hold ends 1 to 2.5 us after the ramp, and ready_slow_ns is 0 at every corner (the gates are in their band when the supply reaches 95 %).

@@ -123,22 +123,21 @@ proc seg {name type w l x y} {
     magic::gencell sg13g2::$type $name w $w l $l guard 0 bar 0
 }
 
-# ring
+# ring, drawn last
 set W 79.9
 # the band above the resistor row and CS2 is left free for the range capacitors and switches
-set H 86.0
-rect psubdiff 0 0 $W 0.8
-rect psubdiff 0 [expr {$H - 0.8}] $W $H
-rect psubdiff 0 0 0.8 $H
-rect psubdiff [expr {$W - 0.8}] 0 $W $H
-rect psc 0.2 0.2 [expr {$W - 0.2}] 0.6
-rect psc 0.2 [expr {$H - 0.6}] [expr {$W - 0.2}] [expr {$H - 0.2}]
-rect psc 0.2 0.2 0.6 [expr {$H - 0.2}]
-rect psc [expr {$W - 0.6}] 0.2 [expr {$W - 0.2}] [expr {$H - 0.2}]
-rect metal1 0 0 $W 0.8
-rect metal1 0 [expr {$H - 0.8}] $W $H
-rect metal1 0 0 0.8 $H
-rect metal1 [expr {$W - 0.8}] 0 $W $H
+set H 89.0
+# everything up to the ports is drawn 3 um low and lifted over the footer row at the end
+set lift 3.0
+proc ring {W H} {
+    foreach {layer inset} {psubdiff 0 metal1 0 psc 0.2} {
+        set w [expr {0.8 - 2 * $inset}]
+        rect $layer $inset $inset [expr {$W - $inset}] [expr {$inset + $w}]
+        rect $layer $inset [expr {$H - $inset - $w}] [expr {$W - $inset}] [expr {$H - $inset}]
+        rect $layer $inset $inset [expr {$inset + $w}] [expr {$H - $inset}]
+        rect $layer [expr {$W - $inset - $w}] $inset [expr {$W - $inset}] [expr {$H - $inset}]
+    }
+}
 
 # a second VSS track below a row's matched tracks, on the dummies and on every source strip given
 proc lowvss {prefix y width {sources {}}} {
@@ -150,7 +149,8 @@ proc lowvss {prefix y width {sources {}}} {
     foreach n $sources { taps $n 1 $y }
 }
 
-# input sinks M5 and tails M4: sources on VSS, A drains on the first track below it, B drains on the second
+# input sinks M5 and tails M4: A drains on the first track below VSS, B drains on the second,
+# sources left to the footers below the tracks
 proc sinkrow {dev w x y} {
     set names [list ${dev}A1 ${dev}B1 ${dev}B2 ${dev}A2]
     set vss [row D[string index $dev 1] $w 1.0 2 8 $x $y $names]
@@ -158,11 +158,11 @@ proc sinkrow {dev w x y} {
     set yb [expr {$vss - 2.4}]
     hwire metal3 $ya [strip ${dev}A1 0] [strip ${dev}A2 8]
     hwire metal3 $yb [strip ${dev}B1 0] [strip ${dev}B2 8]
-    foreach n $names { taps $n 1 $vss; gates $n top }
+    foreach n $names { gates $n top }
     foreach n [list ${dev}A1 ${dev}A2] { taps $n 0 $ya }
     foreach n [list ${dev}B1 ${dev}B2] { taps $n 0 $yb }
     gatetrack ${dev}A1 ${dev}A2 top
-    lowvss D[string index $dev 1] [expr {$vss - 3.6}] 0.5 $names
+    lowvss D[string index $dev 1] [expr {$vss - 3.6}] 0.5
     return [list $vss $ya $yb]
 }
 lassign [sinkrow M5 10 2.5 2.5] vss5 in5 ind5
@@ -659,6 +659,99 @@ foreach {name layer x y} [list \
     cg_s metal3 50.0 [gtrk cgs]  cg_d metal3 50.0 [gtrk cgd]  bg_s metal3 50.0 [rbtrk bgs]  bg_d metal3 50.0 [rbtrk bgd]] {
     pin $name $layer $x $y
 }
+
+# lift the core over the footer row
+# an area selection leaves the cell uses behind, so each use is moved by name
+box 0 0 [format %.3fum $W] [format %.3fum $H]
+select area
+move n [format %.3fum $lift]
+foreach use [cellname list childinst patra_core] {
+    select cell $use
+    move n [format %.3fum $lift]
+}
+select clear
+ring $W $H
+
+# footers MFA and MFB, each in two 6-finger halves turned on their side under the sink halves
+# of its own side; drain strips join the sink sources above, source strips the ring below
+set yf 1.6
+proc footer {name x y} {
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    magic::gencell sg13g2::sg13_lv_nmos $name w 10 l 0.13 nf 6 guard 0 topc 1 botc 1 viagate 0 conn_gates 1
+    select cell $name
+    rotate 90
+    select clear
+}
+proc footstrip {i} {
+    global yf
+    return [expr {$yf + 0.15 + $i * 0.51}]
+}
+proc vias {layer x y1 y2 {step 0.6}} {
+    set n [expr {int(($y2 - $y1) / $step) + 1}]
+    for {set k 0} {$k < $n} {incr k} {
+        set y [expr {$y1 + $k * $step}]
+        rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
+}
+
+# sink sources: a metal3 plate under each half's tracks in both rows, the two joined by metal4
+# over the third and fifth source strips
+set y5 [expr {[lindex $dev(M5A1) 1] + $lift}]
+set y4 [expr {[lindex $dev(M4A1) 1] + $lift}]
+set plate5 [list [expr {[footstrip 6] + 0.5}] [expr {$y5 + 5.55}]]
+set plate4 [list [expr {$y4 + 0.3}] [expr {$y4 + 4.95}]]
+set ven [expr {$yf - 0.4}]
+foreach {half side} {A1 s B1 d B2 d A2 s} {
+    set x0 [expr {[strip M5$half 0] - 0.15}]
+    footer MF[string index $half 0][string index $half 1] [expr {$x0 + 0.3}] $yf
+    foreach i {1 3 5 7} {
+        set x [strip M5$half $i]
+        rect metal3 [expr {$x - 0.4}] [expr {[footstrip 1] - 0.15}] [expr {$x + 0.4}] [lindex $plate5 0]
+        foreach k {1 3 5} { vias via2 $x [footstrip $k] [footstrip $k] }
+        vias via2 $x [expr {$y5 + 0.8}] [lindex $plate5 1]
+        vias via2 $x [expr {$y4 + 0.8}] [lindex $plate4 1]
+    }
+    foreach plate [list $plate5 $plate4] {
+        lassign $plate p1 p2
+        rect metal3 [expr {[strip M5$half 1] - 0.4}] $p1 [expr {[strip M5$half 7] + 0.4}] $p2
+    }
+    foreach i {3 5} {
+        set x [strip M5$half $i]
+        vwire metal4 $x [expr {[lindex $plate5 1] - 1.6}] [expr {[lindex $plate4 0] + 1.6}] 1.0
+        foreach y [list [expr {[lindex $plate5 1] - 1.3}] [expr {[lindex $plate4 0] + 0.3}]] {
+            foreach dx {-0.25 0.25} { vias via3 [expr {$x + $dx}] $y [expr {$y + 1.0}] 0.5 }
+        }
+    }
+    foreach i {2 4 6} {
+        set x [strip M5$half $i]
+        rect metal3 [expr {$x - 0.4}] 0.2 [expr {$x + 0.4}] [expr {[footstrip 6] + 0.15}]
+        foreach k {0 2 4 6} { vias via2 $x [footstrip $k] [footstrip $k] }
+        stack 1 3 $x 0.4
+    }
+
+    # EN to both gate heads
+    foreach xg [list [expr {$x0 + 0.45}] [expr {$x0 + 10.89}]] {
+        rect metal1 [expr {$xg - 0.2}] [expr {$ven - 0.2}] [expr {$xg + 0.2}] [expr {$ven + 0.2}]
+        rect metal1 [expr {$xg - 0.08}] $ven [expr {$xg + 0.08}] [expr {$yf + 0.3}]
+        vias via1 $xg $ven $ven
+    }
+}
+hwire metal3 0.4 [strip M5A1 2] [strip M5A2 6] 0.6
+
+# the two halves of each footer joined by metal4 runs of one length across the whole row
+foreach {net y halves} {s 2.4 {A1 A2} d 3.6 {B1 B2}} {
+    hwire metal4 $y [strip M5A1 1] [strip M5A2 7] 0.8
+    foreach half $halves {
+        foreach i {1 3 5 7} { cut 3 [strip M5$half $i] $y 0.1 }
+    }
+}
+set xen [expr {[strip M5A1 0] - 1.5}]
+hwire metal2 $ven $xen [expr {[strip M5A2 8] + 0.15}] 0.3
+cut 2 $xen $ven 0.1
+hwire metal3 $ven 0.0 $xen 0.3
+pin EN metal3 0.2 $ven
+pin ft_s metal3 [strip M5A1 4] [expr {[lindex $plate5 0] + 0.3}]
+pin ft_d metal3 [strip M5B1 4] [expr {[lindex $plate5 0] + 0.3}]
 
 select top cell
 gds write patra_core.gds

@@ -34,8 +34,12 @@ foreach level 0 50e-6 100e-6
   * the loop must hold the operating point through a transient of several time constants
   tran 20n 4u
   let vdiff = v(outp) - v(outn)
-  let vos = 1
+  let vos = 1e9
   meas tran vos avg vdiff from=3u to=4u
+  if vos > 1e8
+    echo "Error: the differential output was not measured at $level A"
+    quit 1
+  end
   meas tran isupply avg i(vsupply) from=3u to=4u
   let offset = abs(vos)
   echo "offset at $level A: $&offset V"
@@ -44,7 +48,12 @@ foreach level 0 50e-6 100e-6
     let idd = -isupply
   end
   foreach device $sinks
+    let margin = 1e9
     let margin = vecmin(@n.{$device}.nsg13_lv_nmos[vds] - @n.{$device}.nsg13_lv_nmos[vdss])
+    if margin > 1e8
+      echo "Error: the saturation margin of $device was not measured at $level A"
+      quit 1
+    end
     let least = (least + margin - abs(least - margin)) / 2
   end
 end

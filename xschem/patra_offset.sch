@@ -124,14 +124,14 @@ C {lab_pin.sym} 500 970 0 0 {name=l73 lab=int_x}
 C {lab_pin.sym} 460 1000 0 0 {name=l74 lab=ld}
 C {lab_pin.sym} 500 1030 0 0 {name=l75 lab=VSS}
 C {lab_pin.sym} 500 1000 0 0 {name=l76 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 1000 0 0 {name=M3 l=8u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {8 x m2b at 8 x its current, no systematic offset} 680 1045 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 1000 0 0 {name=M3 l=2u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {m2b's length cut to 2 um at 12 x its width, so int_x rests at ld's level} 680 1045 0 0 0.15 0.15 {}
 C {lab_pin.sym} 760 970 0 0 {name=l77 lab=int_y}
 C {lab_pin.sym} 720 1000 0 0 {name=l78 lab=int_x}
 C {lab_pin.sym} 760 1030 0 0 {name=l79 lab=VSS}
 C {lab_pin.sym} 760 1000 0 0 {name=l80 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1000 0 0 {name=MP2 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {1.4 ua, 8 x the load's current so int_x rests at the diode's vgs} 940 1045 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1000 0 0 {name=MP2 l=2u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {4 fingers, 5.6 ua, so m3's and its own noise stays small at int_y} 940 1045 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1020 970 0 0 {name=l81 lab=VDD}
 C {lab_pin.sym} 980 1000 0 0 {name=l82 lab=pb}
 C {lab_pin.sym} 1020 1030 0 0 {name=l83 lab=int_y}
@@ -142,8 +142,8 @@ C {lab_pin.sym} 1280 970 0 0 {name=l85 lab=VDD}
 C {lab_pin.sym} 1240 1000 0 0 {name=l86 lab=en}
 C {lab_pin.sym} 1280 1030 0 0 {name=l87 lab=int_y}
 C {lab_pin.sym} 1280 1000 0 0 {name=l88 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 1520 1000 0 0 {name=CI model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-T {0.5 pf miller, integrator unity near 1.7 mhz} 1460 1045 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1520 1000 0 0 {name=CI model=cap_cmim w=22e-6 l=22e-6 m=1 spiceprefix=X}
+T {0.73 pf miller, loop corner 190 to 550 khz over the corners} 1460 1045 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1520 970 0 0 {name=l89 lab=int_y}
 C {lab_pin.sym} 1520 1030 0 0 {name=l90 lab=int_z}
 C {sg13g2_pr/rhigh.sym} 1780 1000 0 0 {name=RZ w=0.5e-6 l=30e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
@@ -166,35 +166,35 @@ C {lab_pin.sym} 200 1400 0 0 {name=l98 lab=mv_g}
 C {lab_pin.sym} 240 1430 0 0 {name=l99 lab=dg_b}
 C {lab_pin.sym} 240 1400 0 0 {name=l100 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 480 1400 0 0 {name=MPA l=2u w=3u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {fixed 4 ua into mda, 32 ua in mca} 420 1445 0 0 0.15 0.15 {}
+T {fixed 4.3 ua into mda, 38 ua in mca} 420 1445 0 0 0.15 0.15 {}
 C {lab_pin.sym} 500 1370 0 0 {name=l101 lab=VDD}
 C {lab_pin.sym} 460 1400 0 0 {name=l102 lab=pb}
 C {lab_pin.sym} 500 1430 0 0 {name=l103 lab=dg_a}
 C {lab_pin.sym} 500 1400 0 0 {name=l104 lab=VDD}
 T {correction sinks} -420 1640 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 1800 0 0 {name=MDA l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {1/6 of a sink} -360 1845 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 1800 0 0 {name=MDA l=3u w=4.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1/6.8 of mca and 1/6 of mcb, so mca carries 29 ua or more at slow_hot} -360 1845 0 0 0.15 0.15 {}
 C {lab_pin.sym} -280 1770 0 0 {name=l105 lab=dg_a}
 C {lab_pin.sym} -320 1800 0 0 {name=l106 lab=dg_a}
 C {lab_pin.sym} -280 1830 0 0 {name=l107 lab=VSS}
 C {lab_pin.sym} -280 1800 0 0 {name=l108 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -40 1800 0 0 {name=MDB l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -40 1800 0 0 {name=MDB l=1.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 1770 0 0 {name=l109 lab=dg_b}
 C {lab_pin.sym} -60 1800 0 0 {name=l110 lab=dg_b}
 C {lab_pin.sym} -20 1830 0 0 {name=l111 lab=VSS}
 C {lab_pin.sym} -20 1800 0 0 {name=l112 lab=VSS}
-C {sg13g2_pr/rhigh.sym} 220 1800 0 0 {name=RFA w=0.5e-6 l=18e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-T {50 kohm} 160 1845 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 220 1800 0 0 {name=RFA w=0.5e-6 l=7.2e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {20 kohm, kept low because its noise passes below the gate pole} 160 1845 0 0 0.15 0.15 {}
 C {lab_pin.sym} 220 1770 0 0 {name=l113 lab=dg_a}
 C {lab_pin.sym} 220 1830 0 0 {name=l114 lab=sg_a}
-C {sg13g2_pr/rhigh.sym} 480 1800 0 0 {name=RFB w=0.5e-6 l=18e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 480 1800 0 0 {name=RFB w=0.5e-6 l=7.2e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 480 1770 0 0 {name=l115 lab=dg_b}
 C {lab_pin.sym} 480 1830 0 0 {name=l116 lab=sg_b}
-C {sg13g2_pr/cap_cmim.sym} 740 1800 0 0 {name=CFA model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
-T {0.3 pf, gate pole near 10 mhz filters the diodes' noise} 680 1845 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 740 1800 0 0 {name=CFA model=cap_cmim w=32e-6 l=32e-6 m=1 spiceprefix=X}
+T {1.5 pf, gate pole near 3 mhz keeps the integrator's and the diodes' noise off the sinks} 680 1845 0 0 0.15 0.15 {}
 C {lab_pin.sym} 740 1770 0 0 {name=l117 lab=sg_a}
 C {lab_pin.sym} 740 1830 0 0 {name=l118 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1000 1800 0 0 {name=CFB model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 1800 0 0 {name=CFB model=cap_cmim w=32e-6 l=32e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 1770 0 0 {name=l119 lab=sg_b}
 C {lab_pin.sym} 1000 1830 0 0 {name=l120 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1800 0 0 {name=MGA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -208,13 +208,13 @@ C {lab_pin.sym} 1540 1770 0 0 {name=l125 lab=sg_b}
 C {lab_pin.sym} 1500 1800 0 0 {name=l126 lab=en_b}
 C {lab_pin.sym} 1540 1830 0 0 {name=l127 lab=VSS}
 C {lab_pin.sym} 1540 1800 0 0 {name=l128 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1780 1800 0 0 {name=MCA l=2u w=30u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {30/2 um, 132 ua at 0.26 v vdsat, about 20 ff on each input} 1720 1845 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1780 1800 0 0 {name=MCA l=3u w=30u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {both 30 um wide for equal load on each input, mcb 30/1.5 um has 0.24 v vdsat at 130 ua, mca 30/3 um has less gm and noise} 1720 1845 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1800 1770 0 0 {name=l129 lab=IN}
 C {lab_pin.sym} 1760 1800 0 0 {name=l130 lab=sg_a}
 C {lab_pin.sym} 1800 1830 0 0 {name=l131 lab=VSS}
 C {lab_pin.sym} 1800 1800 0 0 {name=l132 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2040 1800 0 0 {name=MCB l=2u w=30u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2040 1800 0 0 {name=MCB l=1.5u w=30u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2060 1770 0 0 {name=l133 lab=IND}
 C {lab_pin.sym} 2020 1800 0 0 {name=l134 lab=sg_b}
 C {lab_pin.sym} 2060 1830 0 0 {name=l135 lab=VSS}

@@ -143,7 +143,7 @@ C {lab_pin.sym} 1240 1000 0 0 {name=l86 lab=en}
 C {lab_pin.sym} 1280 1030 0 0 {name=l87 lab=int_y}
 C {lab_pin.sym} 1280 1000 0 0 {name=l88 lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 1520 1000 0 0 {name=CI model=cap_cmim w=22e-6 l=22e-6 m=1 spiceprefix=X}
-T {0.73 pf miller, loop corner 190 to 550 khz over the corners} 1460 1045 0 0 0.15 0.15 {}
+T {0.73 pf miller, loop corner 185 to 525 khz over the corners} 1460 1045 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1520 970 0 0 {name=l89 lab=int_y}
 C {lab_pin.sym} 1520 1030 0 0 {name=l90 lab=int_z}
 C {sg13g2_pr/rhigh.sym} 1780 1000 0 0 {name=RZ w=0.5e-6 l=30e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
@@ -173,7 +173,7 @@ C {lab_pin.sym} 500 1430 0 0 {name=l103 lab=dg_a}
 C {lab_pin.sym} 500 1400 0 0 {name=l104 lab=VDD}
 T {correction sinks} -420 1640 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 1800 0 0 {name=MDA l=3u w=4.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {1/6.8 of mca and 1/6 of mcb, so mca carries 29 ua or more at slow_hot} -360 1845 0 0 0.15 0.15 {}
+T {1/6.8 of mca and 1/6 of mcb, so mca carries about 30 ua at the slow corners, 25 ua of correction and some to spare} -360 1845 0 0 0.15 0.15 {}
 C {lab_pin.sym} -280 1770 0 0 {name=l105 lab=dg_a}
 C {lab_pin.sym} -320 1800 0 0 {name=l106 lab=dg_a}
 C {lab_pin.sym} -280 1830 0 0 {name=l107 lab=VSS}

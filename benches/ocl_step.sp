@@ -69,6 +69,7 @@ foreach window 0 1
 end
 
 let ocl_settle_us = settle * 1e6
+write ocl_step.raw time v(outp) v(outn) v(ocen)
 echo "ocl_settle_us = $&ocl_settle_us"
 .endc
 .end

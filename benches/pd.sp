@@ -13,7 +13,8 @@ vsense vdd vdd_ip 0
 vocen_b ocen_b 0 pwl(0 {vdd} {t_light} {vdd} {t_light + edge} 0)
 vpd_b pd_b 0 pwl(0 {vdd} {t_sleep} {vdd} {t_sleep + edge} 0 {t_wake} 0 {t_wake + edge} {vdd}
 + {t_sleep2} {vdd} {t_sleep2 + edge} 0 {t_wake2} 0 {t_wake2 + edge} {vdd})
-iph in 0 pwl(0 0 {t_light} 0 {t_light + 1u} 50u)
+iph in light pwl(0 0 {t_light} 0 {t_light + 1u} 50u)
+vlight light 0 0
 xphotodiode in 0 photodiode
 xdut in outp outn ocen powerdown vdd_ip 0 patra
 xdrivers ocen powerdown ocen_b pd_b vdd 0 mode_drivers
@@ -21,7 +22,7 @@ xloads outp outn 0 loads
 
 .control
 set num_threads=1
-save v(vdd) i(vsense) v(powerdown) v(ocen) v(outp) v(outn) v(xdut.xcore.bg_s) v(xdut.xcore.bg_d) @n.xdut.xbias.xm1.nsg13_lv_nmos[ids]
+save v(vdd) i(vsense) i(vlight) v(powerdown) v(ocen) v(outp) v(outn) v(xdut.xcore.bg_s) v(xdut.xcore.bg_d) @n.xdut.xbias.xm1.nsg13_lv_nmos[ids]
 
 * operating point with PD low and bias check
 op
@@ -78,6 +79,19 @@ if idd_pd < 0
 end
 let idd_pd_ua = idd_pd*1e6
 
+* with 50 uA of light and OCEN high, the photocurrent flows from VDD through R1A and M1A in power-down
+let idd_light = -1
+let photocurrent = -1
+let lit = t_up2 - 2e-6
+meas tran idd_light avg i(vsense) from=$&lit to=$&t_up2
+meas tran photocurrent avg i(vlight) from=$&lit to=$&t_up2
+if (idd_light < 0) | (photocurrent < 0)
+  echo "Error: the power-down current with light could not be measured"
+  quit 1
+end
+let idd_pd_light_ua = idd_light*1e6
+let idd_pd_ocen_ua = (idd_light - photocurrent)*1e6
+
 * errors in units of their bands, and the largest of them as (a + b + |a - b|)/2
 let iref = @n.xdut.xbias.xm1.nsg13_lv_nmos[ids]
 let error_iref = abs(iref/$iref_op - 1)/0.05
@@ -131,6 +145,8 @@ else
 end
 
 echo "idd_pd_ua = $&idd_pd_ua"
+echo "idd_pd_light_ua = $&idd_pd_light_ua"
+echo "idd_pd_ocen_ua = $&idd_pd_ocen_ua"
 echo "wake_us = $&wake_us"
 echo "ocl_recover_us = $&ocl_recover_us"
 .endc

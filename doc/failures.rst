@@ -141,3 +141,8 @@ Hold after a slow supply ramp
 -----------------------------
 
 The booster-gate hold was first released by a timer that starts once the bias is live. On the startup bench's 10 us ramp the bias comes up at about 4.5 us, so the hold ended near 5 us while the supply was still rising, and the booster gates were 32 mV off their operating points when the ramp ended, with 2.6 to 5.2 us to the ready band. A capacitor from VDD into a small diode (CR, MR1) and its copy MR2 now keep the timer cleared while the supply rises, so the hold ends 1 to 2.5 us after the ramp, and ready_slow_ns is 0 at every corner (the gates are in their band when the supply reaches 95 %).
+
+Offset loop in power-down
+-------------------------
+
+With OCEN high, PD raised after the loop had run drew 118 uA beyond the photocurrent at tt (pd bench, second power-down with 50 uA of light, at commit 1885d7c), decaying only slowly. The park switch MYU pulls the integrator output int_y to VDD when the loop is disabled, and CI coupled that rise onto int_x, the gate of the output device M3, which then sank the park current. A first power-down with OCEN low never showed it, because int_x was already low. MXD now holds int_x at VSS while the loop is parked, the pd bench prints idd_pd_ocen_ua, the supply current in that second power-down less the photocurrent, and the project row idd_pd_ocen holds it at 10 uA or less (0.10 uA at tt and 2.92 uA at fast_hot after the fix). The loop now starts from its parked state after PD falls, so ocl_recover rose from 0.74 to 2.84 us at tt.

@@ -138,6 +138,12 @@ C {lab_pin.sym} 1020 1030 0 0 {name=l83 lab=int_y}
 C {lab_pin.sym} 1020 1000 0 0 {name=l84 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1000 0 0 {name=MYU l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {parks int_y at vdd, so mv is off} 1200 1045 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1200 0 0 {name=MXD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {holds int_x low while parked, or ci couples the park onto m3's gate and m3 fights myu} 1200 1245 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1280 1170 0 0 {name=l137 lab=int_x}
+C {lab_pin.sym} 1240 1200 0 0 {name=l138 lab=en_b}
+C {lab_pin.sym} 1280 1230 0 0 {name=l139 lab=VSS}
+C {lab_pin.sym} 1280 1200 0 0 {name=l140 lab=VSS}
 C {lab_pin.sym} 1280 970 0 0 {name=l85 lab=VDD}
 C {lab_pin.sym} 1240 1000 0 0 {name=l86 lab=en}
 C {lab_pin.sym} 1280 1030 0 0 {name=l87 lab=int_y}

@@ -70,7 +70,7 @@ The rows headroom and ripple of signoff/crossings.toml hold the eye run at all f
 Results
 -------
 
-The figures below were made by ``make -j3 crossings`` at commit d1c10ee, on the extracted core of the mirror-image drawing with the buffer and the bias as schematics. Every bench ran at every crossing and every figure with a limit met it. The dc bench also prints the largest mirror error of thirteen copies (the project's row mirror_error holds it at the five locked corners).
+The figures below were made by ``make -j3 crossings`` at commit f2b2684, on the extracted core with the buffer, the bias and the offset loop as schematics, and OCEN and PD low except where a bench of the modes sets them. Every bench ran at every crossing and every figure with a limit met it. The dc bench also prints the largest mirror error of thirteen copies (the project's row mirror_error holds it at the five locked corners).
 
 .. list-table::
    :header-rows: 1
@@ -90,75 +90,75 @@ The figures below were made by ``make -j3 crossings`` at commit d1c10ee, on the 
      - headroom (mV)
      - ripple (mV)
    * - slow_cold_lowres
-     - 57.3
-     - 1.63
+     - 57.2
+     - 1.60
      - 0.36
-     - 2.65
-     - 0.479
-     - 206
-     - 6.7
-     - 1.98
-     - 74.8
-     - 234
-     - 29.0
-     - 172
-     - 55.1
+     - 2.62
+     - 0.482
+     - 205
+     - 6.6
+     - 1.96
+     - 75.8
+     - 242
+     - 28.9
+     - 170.3
+     - 55.0
    * - slow_hot_lowres
      - 59.4
-     - 1.29
+     - 1.27
      - 0.30
-     - 2.71
-     - 0.467
-     - 151
+     - 2.68
+     - 0.470
+     - 150
      - 4.9
-     - 2.08
-     - 74.0
-     - 215
-     - 37.2
-     - 116
-     - 54.5
+     - 2.06
+     - 74.9
+     - 223
+     - 37.0
+     - 113.6
+     - 54.4
    * - fast_hot_lowsupply
      - 59.7
-     - 1.25
-     - 0.24
-     - 2.94
-     - 0.530
+     - 1.24
+     - 0.23
+     - 2.91
+     - 0.534
      - 104
      - 2.3
-     - 2.14
-     - 73.4
-     - 173
-     - 38.5
+     - 2.13
+     - 74.2
+     - 180
+     - 38.3
      - 97.5
-     - 62.2
+     - 62.0
    * - fast_cold_highres
-     - 60.3
-     - 1.34
-     - 0.65
-     - 2.19
-     - 0.563
+     - 60.2
+     - 1.32
+     - 0.66
+     - 2.17
+     - 0.565
      - 177
      - 2.2
-     - 2.25
-     - 69.1
-     - 75
-     - 41.0
-     - 170
-     - 62.9
+     - 2.24
+     - 69.8
+     - 87
+     - 40.9
+     - 170.0
+     - 62.8
    * - fast_hot_highres
-     - 62.4
+     - 62.3
      - 1.02
-     - 0.59
-     - 2.22
-     - 0.550
+     - 0.60
+     - 2.20
+     - 0.553
      - 97
-     - 3.3
-     - 2.31
-     - 70.4
-     - 156
-     - 51.7
+     - 3.4
+     - 2.30
+     - 71.1
+     - 167
+     - 51.4
      - 89.5
-     - 62.4
+     - 62.2
    * - limit
      - 56 or more
      - 0.9 or more
@@ -174,10 +174,75 @@ The figures below were made by ``make -j3 crossings`` at commit d1c10ee, on the 
      - 50 or more
      - 50 or more
 
-idd is the dc bench's mean supply current, and settle the slower of the two start-up ramps. pm is the smaller of the signal and dummy loops, whose booster gains agree within 0.003. sat_margin is the least saturation margin of M1 to M8 of both sides at zero photocurrent, where the core's devices are read from replicas that see their terminal voltages. The crossings are run without a mismatch draw, and the offset row with its 30 samples stays at the locked corners. The supply current after both start-up ramps was 2.22 mA or more (limit 1.0 mA).
+idd is the dc bench's mean supply current, and settle the slower of the two start-up ramps. pm is the smaller of the signal and dummy loops, whose booster gains agree within 0.003. sat_margin is the least saturation margin of M1 to M8 of both sides at zero photocurrent, where the core's devices are read from replicas that see their terminal voltages. The crossings are run without a mismatch draw, and the offset row with its 30 samples stays at the locked corners. The supply current after both start-up ramps was 2.20 mA or more (limit 1.0 mA).
 
-slow_cold_lowres gives the lowest transimpedance of any run, 57.3 dBOhm, 1.3 dB above the limit, and the smallest eye, 29.0 mV. Its mirror error of 6.7 % is the largest of any run. It is set by the PMOS leg M14, whose drain sits one booster diode and one cascode diode above VSS, and whose current is the largest at this crossing because the bias current goes as 1/RREF. A VBC diode at the cascodes' density left M14 10.9 % low and the booster gain at 1.99 (``make -j3 crossings`` at commit b845786), and the VBC diode M16 now runs at half the cascodes' density. The booster gain of 1.98 here and 2.08 at slow_hot_lowres are below the 2.1 to 2.5 window, and both loops keep 74 degrees or more. No row holds the gain itself.
+slow_cold_lowres gives the lowest transimpedance of any run, 57.2 dBOhm, 1.2 dB above the limit, and the smallest eye, 28.9 mV. Its mirror error of 6.6 % is the largest of any run. It is set by the PMOS leg M14, whose drain sits one booster diode and one cascode diode above VSS, and whose current is the largest at this crossing because the bias current goes as 1/RREF. A VBC diode at the cascodes' density left M14 10.9 % low and the booster gain at 1.99 (``make -j3 crossings`` at commit b845786), and the VBC diode M16 now runs at half the cascodes' density. The booster gain of 1.96 here and 2.06 at slow_hot_lowres are below the 2.1 to 2.5 window, and both loops keep 74 degrees or more. No row holds the gain itself.
 
 fast_hot_highres gives the least headroom over the eye run, 89.5 mV, and the least dc saturation margin, 97 mV, both set by the booster M2, whose drain sits near VBB, lowest at the fast, hot corners. Both are 40 mV or more above the row's 50 mV. Its bandwidth of 1.02 GHz is the lowest of the crossings, 13 % above the limit. fast_hot_lowsupply follows with 97.5 mV of headroom.
 
-fast_cold_highres has the smallest phase margin of any run, 69.1 degrees, and the highest peaking of the crossings, 0.65 dB.
+fast_cold_highres has the smallest phase margin of any run, 69.8 degrees, and the highest peaking of the crossings, 0.66 dB.
+
+The modes' benches ocl_dc and pd run at every crossing too, in the same run. ocl_dc has the loop on at 0, 50 and 100 uA of mean photocurrent, and pd powers down at zero photocurrent, wakes, and powers down again with OCEN high and 50 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - residual offset (mV)
+     - sink margin (mV)
+     - idd with the loop on (mA)
+     - idd_pd (uA)
+     - idd_pd_ocen (uA)
+     - wake (us)
+     - ocl_recover (us)
+   * - slow_cold_lowres
+     - 0.26
+     - 130.0
+     - 2.74
+     - 0.013
+     - 0.033
+     - 0.41
+     - 2.93
+   * - slow_hot_lowres
+     - 0.16
+     - 57.7
+     - 2.79
+     - 0.239
+     - 0.248
+     - 0.36
+     - 2.78
+   * - fast_hot_lowsupply
+     - 0.38
+     - 134.1
+     - 3.04
+     - 2.799
+     - 2.789
+     - 0.25
+     - 1.97
+   * - fast_cold_highres
+     - 0.13
+     - 224.8
+     - 2.27
+     - 0.096
+     - 0.114
+     - 0.30
+     - 3.12
+   * - fast_hot_highres
+     - 0.43
+     - 159.0
+     - 2.30
+     - 2.799
+     - 2.789
+     - 0.31
+     - 2.96
+   * - limit at the locked corners
+     - 5 or less
+     - 50 or more
+     - 3.3 or less at tt
+     - 10 or less
+     - 10 or less
+     - 2 or less
+     - 10 or less
+
+No mismatch is drawn at the crossings, and the rows of signoff/modes.toml hold these figures at the five locked corners only. The sinks' margin of 57.7 mV at slow_hot_lowres is the least of any run without mismatch. On the locked corners the least sample is 70.7 mV at slow_hot, and 10 mismatch samples there spread the margin by about 11 mV sigma, so a mismatch draw at slow_hot_lowres could fall under 50 mV. No row holds it there.
+

@@ -1,7 +1,7 @@
 PATRA datasheet
 ===============
 
-PATRA is a pseudo-differential regulated-cascode (RGC) transimpedance amplifier on IHP SG13G2 for the optical receiver of a 1.25 Gb/s chip-to-chip link. It turns the current of an 850 nm photodiode (0.24 pF) into a differential voltage of at least 56 dBOhm for the limiting stage that follows, from a 1.14 to 1.26 V rail shared with serializer logic, at 0 to 85 C. The photodiode drives the common-gate input of a signal RGC whose booster gate is AC-coupled to the input. A dummy RGC, loaded by a cap_cmim equal to the photodiode, sees the same supply ripple through matched loads and boosters, so the ripple leaves both RGC outputs as common mode. A differential common-source pair with capacitive source degeneration places a zero on the dominant pole at the RGC outputs, source followers drive the outputs, and a weak-inversion beta multiplier with a start-up biases the whole. The mean photocurrent appears as a differential offset, which the limiting stage's loop removes.
+PATRA is a pseudo-differential regulated-cascode (RGC) transimpedance amplifier on IHP SG13G2 for the optical receiver of a 1.25 Gb/s chip-to-chip link. It turns the current of an 850 nm photodiode (0.24 pF) into a differential voltage of at least 56 dBOhm for the limiting stage that follows, from a 1.14 to 1.26 V rail shared with serializer logic, at 0 to 85 C. The photodiode drives the common-gate input of a signal RGC whose booster gate is AC-coupled to the input. A dummy RGC, loaded by a cap_cmim equal to the photodiode, sees the same supply ripple through matched loads and boosters, so the ripple leaves both RGC outputs as common mode. A differential common-source pair with capacitive source degeneration places a zero on the dominant pole at the RGC outputs, source followers drive the outputs, and a weak-inversion beta multiplier with a start-up biases the whole. The mean photocurrent appears as a differential offset, which the limiting stage's loop removes, or PATRA's own offset-cancellation loop when OCEN is high. PD powers the whole down.
 
 Block diagram
 -------------
@@ -13,15 +13,19 @@ Block diagram
            dummy RGC (M1B, M2B with cascode M8B, R1B, CCB, RBB) ---+
            CD = 0.24 pF to VSS
                     ^ VBN (input sinks), VBT (tails), VBB and VBC (boosters)             ^ VBL (follower sinks)
-           patra_bias (weak-inversion beta multiplier on rsil, start-up)
+           patra_bias (weak-inversion beta multiplier on rsil, start-up, power-down, booster-gate hold)
+
+    OUTP - OUTN --> patra_offset (low-pass, integrator, converter) --> correction sinks on IN and IND (OCEN high)
 
 =============== ==================================================================================== =========================
 Cell            Contents                                                                             View
 =============== ==================================================================================== =========================
 patra_core      both RGCs with cascoded boosters, CD, the degenerated pair M3A/B with tails M4A/B,   xschem, drawn and extracted
-                loads R3A/B, RS and CS
+                loads R3A/B, RS and CS, the hold switches MHA/B across RB and the footers MFA/B
 patra_buffer    source followers M6A/B with sinks M7A/B                                              xschem
-patra_bias      beta multiplier, start-up, VBN, VBT, VBL, VBB and VBC with decoupling                xschem
+patra_bias      beta multiplier, start-up, VBN, VBT, VBL, VBB and VBC with decoupling, power-down,  xschem
+                the hold timer for HOLD and the footer enable EN
+patra_offset    offset-cancellation loop: sense low-pass, integrator, converter, correction sinks    xschem
 =============== ==================================================================================== =========================
 
 Each mirror copy is set by its width ratio to a diode in patra_bias with the same finger width. The booster M2 and its diode M15 see the same drain voltage through the cascode M8 and its diode M16, and the other diodes have their drains lifted toward their copies' by a resistor (RN, RT, RL) that a small second diode draws its current through, so no copy leaves its ratio by more than 10 % at any corner.
@@ -35,9 +39,13 @@ Pin     Direction Function
 IN      input     photodiode cathode, 0 to 100 uA flowing out of the pin
 OUTP    output    positive output, rises with photocurrent, 50 fF load
 OUTN    output    negative output, 50 fF load
+OCEN    input     offset-cancellation loop on when high, 1.2 V CMOS level
+PD      input     power-down when high, 1.2 V CMOS level
 VDD     supply    1.14 to 1.26 V, shared with logic
 VSS     ground    photodiode anode and bottom plate of CD
 ======= ========= ====================================================================
+
+OCEN and PD are static levels from the link die's configuration registers, and every bench drives them from a kit inverter (sg13g2_inv_1). With both low PATRA is the circuit that the specification's rows judge.
 
 Operating conditions
 --------------------
@@ -58,7 +66,7 @@ The five sign-off corners are tt (1.2 V, 27 C), slow_cold and slow_hot (ss, wcs 
 Electrical characteristics
 --------------------------
 
-Every figure below comes from ``signoff run signoff/patra.toml --only spec`` at commit d1c10ee, in which all 20 items passed. Each bench simulates the extracted core with the buffer and the bias as schematics, which signoff's table labels "on the schematic" because two of the three cells are schematics. The specification states the transimpedance, the noise and the offset on the schematic, so the extracted core is the stricter case for them. The worst value is taken over the five corners, and over the mismatch samples where a row has them (10 samples a corner for the supply gain, 30 at tt for the offset).
+Every figure below comes from ``signoff run signoff/patra.toml --only spec`` at commit f2b2684, in which all 21 items passed, with OCEN and PD low. Each bench simulates the extracted core with the buffer, the bias and the offset loop as schematics, which signoff's table labels "on the schematic" because three of the four cells are schematics. The specification states the transimpedance, the noise and the offset on the schematic, so the extracted core is the stricter case for them. The worst value is taken over the five corners, and over the mismatch samples where a row has them (10 samples a corner for the supply gain, 30 at tt for the offset).
 
 .. list-table::
    :header-rows: 1
@@ -77,44 +85,44 @@ Every figure below comes from ``signoff run signoff/patra.toml --only spec`` at 
      - extracted core, ac bench
    * - -3 dB bandwidth
      - 0.9 GHz or more
-     - 1.37 GHz
-     - 1.06 GHz
+     - 1.35 GHz
+     - 1.05 GHz
      - slow_hot
      - extracted core, ac bench
    * - Peaking
      - 1.5 dB or less
      - 0.50 dB
-     - 0.72 dB
+     - 0.73 dB
      - slow_cold
      - extracted core, ac bench
    * - Input-referred noise, 1 MHz to 1 GHz
      - 1.2 uA rms or less
-     - 0.512 uA
-     - 0.561 uA
+     - 0.516 uA
+     - 0.565 uA
      - fast_hot
      - extracted core, .noise
    * - VDD to differential output gain, 1 MHz to 1 GHz
      - -20 dB or less
-     - -36.6 dB (worst sample)
-     - -24.0 dB
-     - slow_cold, sample 7
+     - -35.4 dB (worst sample)
+     - -23.6 dB
+     - slow_cold, sample 3
      - extracted core, psrr bench
    * - Output offset at zero photocurrent, untrimmed
      - 15 mV or less
-     - 6.42 mV (worst sample)
-     - 6.42 mV
-     - tt, sample 23 of 30
+     - 7.00 mV (worst sample)
+     - 7.00 mV
+     - tt, sample 16 of 30
      - extracted core, dc bench
    * - Supply current at 1.2 V
      - 3.3 mA or less
-     - 2.47 mA
-     - 2.47 mA
+     - 2.45 mA
+     - 2.45 mA
      - tt
      - extracted core, dc bench
    * - Vertical eye opening, PRBS7 at 1.25 Gb/s beside switching logic
      - 15 mV or more
-     - 38.5 mV
-     - 30.9 mV
+     - 38.3 mV
+     - 30.7 mV
      - fast_cold
      - extracted core, eye bench
    * - Saturation margin of M1, M2, M8 and M5 over the eye run
@@ -125,72 +133,78 @@ Every figure below comes from ``signoff run signoff/patra.toml --only spec`` at 
      - extracted core, eye bench
    * - Supply ripple at the VDD pin during the eye run
      - 50 mV or more
-     - 63.3 mV
-     - 54.7 mV
+     - 63.1 mV
+     - 54.6 mV
      - slow_hot
      - extracted core, eye bench
    * - Phase margin of the signal booster loop
      - 45 degrees or more
+     - 71.9 degrees
      - 71.1 degrees
-     - 70.2 degrees
      - slow_cold
      - extracted core, loop bench
    * - Phase margin of the dummy booster loop
      - 45 degrees or more
-     - 71.1 degrees
-     - 70.5 degrees
+     - 71.9 degrees
+     - 71.4 degrees
      - slow_cold
      - extracted core, loop bench
    * - Start-up settling after the supply reaches 95 %
      - 1000 ns or less
-     - 127 ns
-     - 232 ns
+     - 134 ns
+     - 240 ns
      - slow_cold
      - extracted core, startup bench
    * - Supply current after start-up
      - 1.0 mA or more
-     - 2.46 mA
-     - 1.92 mA
+     - 2.45 mA
+     - 1.98 mA
      - slow_cold
      - extracted core, startup bench
    * - Largest mirror error against the ratio (project row)
      - 10 % or less
      - 2.4 %
-     - 6.0 %
-     - slow_cold
+     - 6.1 %
+     - fast_hot
      - extracted core, dc bench
    * - Model bandwidth error against the transistors
      - 10 % or less
      - 1.4 %
-     - 3.4 %
+     - 3.3 %
      - fast_hot
      - model against the extracted core, model bench
    * - Model bandwidth (project row)
      - 0.9 GHz or more
-     - 1.39 GHz
-     - 1.09 GHz
+     - 1.37 GHz
+     - 1.08 GHz
      - slow_hot
      - model, model bench
    * - Model noise error against .noise (project row)
      - 10 % or less
-     - 1.4 %
-     - 1.8 %
+     - 1.3 %
+     - 1.7 %
      - fast_cold
      - model against the extracted core, model bench
    * - Supply gain at tt without mismatch (project row supply_gain_matched)
      - -50 dB or less
-     - -51.9 dB
-     - -51.9 dB
+     - -51.8 dB
+     - -51.8 dB
      - tt
      - extracted core, psrr bench
    * - Core bandwidth from IN to DP and DN, buffer as load
      - 0.9 GHz or more
-     - 1.41 GHz
-     - 1.09 GHz
+     - 1.39 GHz
+     - 1.08 GHz
      - slow_hot
-     - extracted core alone, ``signoff sim signoff/patra_core.toml core_ac`` at commit d1c10ee
+     - extracted core alone, ``signoff run signoff/patra_core.toml`` at commit 1abb61d
+   * - Ready after start-up, reference within 5 % and booster gates within 5 mV, both ramps (project row ready)
+     - 2000 ns or less
+     - 244 ns
+     - 391 ns
+     - slow_cold
+     - extracted core, startup bench
 
-The stretch goals gate nothing. The supply gain at tt without mismatch is -51.9 dB against a goal of -34 dB, which is met, and the bandwidth at tt is 1.37 GHz against a goal of 1.5 GHz, which is missed. Up to 2 GHz the supply gain at tt peaks at -41.5 dB.
+The stretch goals gate nothing. The supply gain at tt without mismatch is -51.8 dB against a goal of -34 dB, which is met, and the bandwidth at tt is 1.35 GHz against a goal of 1.5 GHz, which is missed. Up to 2 GHz the supply gain at tt peaks at -43.8 dB.
 
 The drawn core passes DRC, LVS and extraction in signoff/patra_core.toml. The crossings of signoff/crossings.toml are given in doc/crossings.rst.
 
@@ -200,24 +214,156 @@ Other figures of the same run, at the five corners:
 Corner      Mirror error Booster gain Output common Supply        Ready, 10 ns   Ready, 10 us
                                       mode          current       ramp           ramp
 =========== ============ ============ ============= ============= ============== ==============
-tt          2.4 %        2.18         0.566 V       2.47 mA       0.13 us        4.2 us
-slow_cold   6.0 %        2.17         0.496 V       1.99 mA       5.2 us         3.1 us
-slow_hot    3.8 %        2.25         0.488 V       2.04 mA       3.8 us         4.4 us
-fast_cold   5.1 %        2.13         0.643 V       3.05 mA       2.0 us         3.2 us
-fast_hot    5.9 %        2.18         0.627 V       3.05 mA       1.9 us         2.6 us
+tt          2.4 %        2.17         0.568 V       2.45 mA       0.24 us        0
+slow_cold   6.0 %        2.15         0.499 V       1.98 mA       0.39 us        0
+slow_hot    3.8 %        2.23         0.490 V       2.02 mA       0.37 us        0
+fast_cold   5.1 %        2.12         0.646 V       3.02 mA       0.17 us        0
+fast_hot    6.1 %        2.17         0.630 V       3.03 mA       0.22 us        0
 =========== ============ ============ ============= ============= ============== ==============
 
-The mirror error is the largest of thirteen copies against their diodes (the input sinks, tails, boosters and buffer sinks, and the PMOS legs of the bias cell), the booster gain is the loop gain at 30 MHz (signal and dummy agree within 0.01), and the output common mode and supply current are those of the dc bench at zero photocurrent, at each corner's supply. The ready time runs from the supply reaching 95 % until the reference current is within 5 % and both booster gates within 5 mV of their operating points. The booster gates recharge through RB into CC inside the booster loop, so the circuit is ready microseconds after the bias has settled.
+The mirror error is the largest of thirteen copies against their diodes (the input sinks, tails, boosters and buffer sinks, and the PMOS legs of the bias cell), the booster gain is the loop gain at 30 MHz (signal and dummy agree within 0.01), and the output common mode and supply current are those of the dc bench at zero photocurrent, at each corner's supply. The ready time runs from the supply reaching 95 % until the reference current is within 5 % and both booster gates within 5 mV of their operating points. The booster gates recharge through RB into CC inside the booster loop, which takes microseconds, so the hold switches MHA and MHB short RB until the bias is up and the supply has stopped rising. On the 10 us ramp the gates are then in their band when the supply reaches 95 %, which gives a ready time of 0. Before the switches the ready time was 0.13 to 5.2 us (the same bench at commit d1c10ee).
 
 Interface
 ---------
 
 The outputs sit at 0.49 V (slow_hot) to 0.64 V (fast_cold), set by the followers' gate-source voltage below DP and DN. A DC-coupled limiting stage with an NMOS input pair at this common mode keeps only about 0.1 V for its tail at the slow corners, at 1.14 V. A PMOS input pair, or an AC-coupled input with its own bias, suits the range. The outputs are specified into 50 fF each.
 
+Modes
+-----
+
+=========== ========= ======================================================== ===============================================
+OCEN        PD        Mode                                                     Supply current at tt
+=========== ========= ======================================================== ===============================================
+low         low       normal operation, the mean photocurrent left as offset   2.45 mA
+high        low       offset-cancellation loop on                              2.56 mA at zero photocurrent
+either      high      power-down                                               0.09 uA at zero photocurrent (2.93 uA at fast_hot)
+=========== ========= ======================================================== ===============================================
+
+With OCEN high, patra_offset senses OUTP - OUTN through a low-pass of 100 kohm and 0.15 pF, integrates it in a PMOS-input Miller integrator, and converts the integrator's output into the current of the correction sink MCB on IND through a degenerated PMOS, while MCA draws a fixed 30 to 47 uA from IN. A 3 MHz filter on each sink's gate keeps the integrator's noise off the inputs. The loop sinks the mean photocurrent from IND as well, so both RGCs carry the same current and the ripple stays common mode at any mean photocurrent, and the followers' offset is inside the loop. With OCEN low the integrator output is parked at VDD, its inner node at VSS, the sinks' gates at VSS, and the cell draws no current.
+
+With PD high the bias lines go to their off rails (VBN, VBL, VBB, VBT and VBC to VSS, the PMOS mirror gates to VDD), the start-up and the loop are disabled, and the footers MFA and MFB under each side's input sink and tail are open, so the sinks' leakage stops. With light on the photodiode in power-down, M2 is off, R2 pulls M1A's gate to VDD, and the photocurrent is drawn from VDD through R1A and M1A. The supply current is then the photocurrent plus leakage: with 50 uA of light it is 50.10 uA at tt, 50.04 uA at slow_cold, 50.25 uA at slow_hot, 50.12 uA at fast_cold and 52.92 uA at fast_hot (pd bench, second power-down, in the run below).
+
+The booster gates recharge through RB into CC inside the booster loop, with a time constant of (1 + T) RB CC, 1.1 to 2.6 us. The switches MHA and MHB across RB are on while PD is high and for about 1 us after it falls, from a timer in patra_bias that starts once the bias is live and is held cleared while the supply still rises, so the gates follow VBB within well under 1 us after a wake and after a supply ramp.
+
+The figures below come from ``signoff run signoff/modes.toml --only spec`` at commit f2b2684, in which all 14 items passed, with the extracted core and the other cells as schematics. The worst value is taken over the five corners, and over 10 mismatch samples a corner for residual_offset and ocl_sink_margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Typical (tt)
+     - Worst
+     - Corner
+     - Bench
+   * - residual_offset, output with the loop on at 0, 50 and 100 uA
+     - 5 mV or less
+     - 1.51 mV (worst sample)
+     - 1.83 mV
+     - slow_cold, sample 6
+     - ocl_dc
+   * - ocl_sink_margin, saturation margin of the correction sinks
+     - 50 mV or more
+     - 193 mV (worst sample)
+     - 70.7 mV
+     - slow_hot, sample 8
+     - ocl_dc
+   * - ocl_corner_min, closed-loop high-pass corner at 0 and 100 uA
+     - 100 kHz or more
+     - 291 kHz
+     - 194 kHz
+     - slow_hot
+     - ocl_ac
+   * - ocl_corner_max
+     - 1 MHz or less
+     - 375 kHz
+     - 542 kHz
+     - fast_cold
+     - ocl_ac
+   * - ocl_pm, loop phase margin
+     - 45 degrees or more
+     - 82.1 degrees
+     - 78.7 degrees
+     - fast_hot
+     - ocl_ac
+   * - ocl_settle, within 5 mV after OCEN rises and after a 0 to 100 uA step
+     - 10 us or less
+     - 3.43 us
+     - 5.50 us
+     - slow_cold
+     - ocl_step
+   * - eye_ocl, eye at zero threshold, PRBS7 from 5 to 45 uA beside the logic
+     - 15 mV or more
+     - 32.9 mV
+     - 25.2 mV
+     - fast_cold
+     - ocl_eye
+   * - eye_ocl_high, the same from 80 to 120 uA
+     - 15 mV or more
+     - 31.0 mV
+     - 24.1 mV
+     - fast_cold
+     - ocl_eye
+   * - noise_ocl, input-referred noise from 1 MHz to 1 GHz with the loop on
+     - 0.65 uA or less
+     - 0.532 uA
+     - 0.582 uA
+     - fast_hot
+     - ocl_noise
+   * - idd_ocl, supply current with the loop on, zero photocurrent
+     - 3.3 mA or less
+     - 2.56 mA
+     - 2.56 mA
+     - tt
+     - ocl_dc
+   * - idd_pd, supply current in power-down, zero photocurrent
+     - 10 uA or less
+     - 0.085 uA
+     - 2.93 uA
+     - fast_hot
+     - pd
+   * - idd_pd_ocen, the same after a run with OCEN high, less the photocurrent
+     - 10 uA or less
+     - 0.10 uA
+     - 2.92 uA
+     - fast_hot
+     - pd
+   * - wake, PD falling to ready
+     - 2 us or less
+     - 0.312 us
+     - 0.505 us
+     - slow_cold
+     - pd
+   * - ocl_recover, PD falling to within 5 mV with OCEN high and 50 uA
+     - 10 us or less
+     - 2.84 us
+     - 4.39 us
+     - slow_cold
+     - pd
+
+The loop's corner and phase margin at each corner, from the ocl_ac runs of the same sign-off:
+
+=========== ============== ============== ============ ============ ============= =============
+Corner      Corner, 0 uA   Corner, 100 uA PM, 0 uA     PM, 100 uA   DC gain, 0 uA DC gain, 100 uA
+=========== ============== ============== ============ ============ ============= =============
+tt          291 kHz        375 kHz        82.7 deg     82.1 deg     696           718
+slow_cold   209 kHz        265 kHz        84.7 deg     84.5 deg     613           559
+slow_hot    194 kHz        269 kHz        84.1 deg     83.4 deg     514           540
+fast_cold   433 kHz        542 kHz        80.6 deg     79.8 deg     866           942
+fast_hot    382 kHz        519 kHz        80.4 deg     78.7 deg     498           707
+=========== ============== ============== ============ ============ ============= =============
+
+The eye with the loop on is taken at zero threshold, the vertical opening about 0 V at the best phase, because that is where the limiting stage slices once the loop has removed the offset. At the best threshold the same runs open 29.0 mV (5 to 45 uA) and 28.8 mV (80 to 120 uA) at fast_cold, so the zero threshold costs about 4 mV there. The loop's own input noise, taken as the root of the difference of the squares of noise_ocl and the noise with OCEN low, is 0.117 uA (slow_cold) to 0.147 uA (fast_cold) at the five corners, against a budget of 0.15 uA, from the noise_ocl figures of this run and the noise figures of ``signoff run signoff/patra.toml --only spec`` at the same commit.
+
+.. figure:: figures/ocl_step.png
+   :width: 80%
+
+   Differential output as the loop acquires: OCEN rises at 1 us, and the mean photocurrent steps from 0 to 100 uA at 13 us (ocl_step bench at tt, slow_hot and fast_cold).
+
 Typical curves
 --------------
 
-``make plots`` runs the benches behind these curves with ``signoff sim`` and draws them with doc/figures/figures.py. doc/figures/runs.txt lists the command and commit of every run. Each curve is of the extracted core with the buffer and the bias as schematics.
+``make plots`` runs the benches behind these curves with ``signoff sim`` and draws them with doc/figures/figures.py. doc/figures/runs.txt lists the command and commit of every run. Each curve is of the extracted core with the buffer, the bias and the offset loop as schematics, and OCEN and PD low except in the offset loop's curve.
 
 .. figure:: figures/zt_corners.png
    :width: 80%
@@ -237,7 +383,7 @@ Typical curves
 .. figure:: figures/supply_gain.png
    :width: 80%
 
-   Supply gain of PATRA beside that of a single-ended RGC built from the same signal-side devices (benches/rgc_single.sp), simulated in the same run at tt (benches/supply_compare.sp). Referred to the input, PATRA's supply gain is 63.4 dB under the single RGC's at 100 MHz and at least 53.9 dB under it from 1 MHz to 1 GHz.
+   Supply gain of PATRA beside that of a single-ended RGC built from the same signal-side devices (benches/rgc_single.sp), simulated in the same run at tt (benches/supply_compare.sp). Referred to the input, PATRA's supply gain is 63.2 dB under the single RGC's at 100 MHz and at least 53.9 dB under it from 1 MHz to 1 GHz.
 
 .. figure:: figures/noise_density.png
    :width: 80%
@@ -271,7 +417,7 @@ The Q-factor estimates are far beyond what 254,000 bits can show, and below abou
 Layout
 ------
 
-The core is drawn by layout/patra_core.tcl in Magic and measures 79.9 x 86.0 um, with a band of about 80 x 18 um at the top kept free for the range capacitors and switches. Its two sides are drawn as electrical mirror images: every matched track pair lies between VSS tracks with equal lengths and neighbours, the resistor joints of both halves are equally long, no VDD lies under a CC unit, the booster gates are joined by mirrored metal4 runs, and CD sits between the halves of CS at the photodiode's 0.24 pF. The two RGCs, the pair, its tails and the resistors are in common-centroid rows with dummies, CS is split into two halves mirrored about the axis, and CC is four units with A and B on the diagonals. At tt without mismatch the extracted core's supply gain is -51.9 dB, against -74.1 dB on the schematic, held by the project's row supply_gain_matched at -50 dB or less. Every row of the sign-off simulates the extracted core, with the buffer and the bias as schematics.
+The core is drawn by layout/patra_core.tcl in Magic and measures 79.9 x 89.0 um, with a band of about 80 x 18 um at the top kept free for the range capacitors and switches of the low bandwidth range. The hold switches MHA and MHB and the footers MFA and MFB are drawn as mirror images like the rest. Its two sides are drawn as electrical mirror images: every matched track pair lies between VSS tracks with equal lengths and neighbours, the resistor joints of both halves are equally long, no VDD lies under a CC unit, the booster gates are joined by mirrored metal4 runs, and CD sits between the halves of CS at the photodiode's 0.24 pF. The two RGCs, the pair, its tails and the resistors are in common-centroid rows with dummies, CS is split into two halves mirrored about the axis, and CC is four units with A and B on the diagonals. At tt without mismatch the extracted core's supply gain is -51.9 dB, against -74.1 dB on the schematic, held by the project's row supply_gain_matched at -50 dB or less. Every row of the sign-off simulates the extracted core, with the buffer and the bias as schematics.
 
 .. image:: patra_core_layout.png
    :width: 60%

@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The booster loop has about 40 degrees of phase margin with a booster gain near 6.
      - serious
      - Booster gain of 2 to 3, input pair budgeted at 4 GHz with damping of 0.5 or more.
-     - Rows pm_signal and pm_dummy at the five corners (70.2 to 72.6 degrees, booster gain 2.13 to 2.25).
+     - Rows pm_signal and pm_dummy at the five corners (71.1 to 73.4 degrees, booster gain 2.12 to 2.24).
    * - 3
      - The pair leaves saturation at fast_hot with a strong-inversion bias.
      - serious
@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - One bias line cannot serve the input sinks and the buffer sinks, and the outputs fall below their range.
      - serious
      - A second low-overdrive line VBL for the buffer sinks (the boosters now have their own line VBB), M6 wide at L = 0.3 um, vocm_v printed.
-     - vocm_v and sat_margin_mv of the dc bench at every corner (0.49 to 0.64 V), and the fast, hot, low-supply crossing of ``make crossings`` (0.53 V, 104 mV).
+     - vocm_v and sat_margin_mv of the dc bench at every corner (0.49 to 0.65 V), and the fast, hot, low-supply crossing of ``make crossings`` (0.53 V, 104 mV).
    * - 5
      - A dead bias passes rows idd, offset and psrr.
      - serious
@@ -61,32 +61,32 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Headroom is worst with slow transistors and low resistors (ss, 0 C, 1.14 V, bcs rsil), which no budget or row covered.
      - serious
      - Headroom is budgeted at slow_cold_lowres with 65 mV or more.
-     - Rows headroom and ripple of signoff/crossings.toml at slow_cold_lowres, on the eye run (172 mV and 55.1 mV).
+     - Rows headroom and ripple of signoff/crossings.toml at slow_cold_lowres, on the eye run (170 mV and 55.0 mV).
    * - 11
      - Headroom is worse at the hot end of the slow corner than at the cold end, because the drop across R2 is PTAT and M5's saturation voltage grows when hot.
      - serious
      - The stack is budgeted at 65 mV or more at slow_hot_lowres too, with the photocurrent flowing.
-     - Row headroom at slow_hot (150 mV, set by M5A), and rows headroom and ripple of signoff/crossings.toml at slow_hot_lowres (116 mV and 54.5 mV). Since the boosters were cascoded, the least headroom of any run is that of M2 at the fast, hot corners (104 mV at fast_hot, 89.5 mV at fast_hot_highres), where VBB is lowest.
+     - Row headroom at slow_hot (149 mV, set by M5A), and rows headroom and ripple of signoff/crossings.toml at slow_hot_lowres (114 mV and 54.4 mV). Since the boosters were cascoded, the least headroom of any run is that of M2 at the fast, hot corners (104 mV at fast_hot, 89.5 mV at fast_hot_highres), where VBB is lowest.
    * - 12
      - The booster's operating point was over-determined, because a weak-inversion M2 with a 0.2 V drop gives a loop gain of 6 to 7.
      - serious
      - M2 in moderate inversion on its own bias line VBB, its gain set by gm/ID and drop together, CC sized against Cgs2 + (1 + A) Cgd2.
-     - The loop bench prints booster_gain at every corner (2.13 to 2.25 with M2 cascoded), and rows pm_signal and pm_dummy hold the margin. At the crossings the gain spreads from 1.98 to 2.31 at 1.14 V, and it reached 2.39 at 1.26 V with high passives on the drawing before the redraw (doc/crossings.rst).
+     - The loop bench prints booster_gain at every corner (2.12 to 2.24 with M2 cascoded), and rows pm_signal and pm_dummy hold the margin. At the crossings the gain spreads from 1.96 to 2.30 at 1.14 V, and it reached 2.39 at 1.26 V with high passives on the drawing before the redraw (doc/crossings.rst).
    * - 13
      - The drawn core gives back most of the supply rejection: -74.1 dB on the schematic against -35.4 dB on the extracted core at tt without mismatch, because the two sides' wiring differs (VDD and other sides' nets under the CC plates, unequal joints and track orders).
      - serious
      - The core is redrawn so that each matched net pair has the same length, layers and neighbours: matched tracks between VSS tracks, equal resistor joints, a VSS shield under CCA1 and CCB1, the gate tracks as one stack under it, the right-hand columns in mirror order, and CD between CS1 and CS2 at the photodiode's 0.24 pF.
-     - Project row supply_gain_matched, -50 dB or less at tt without mismatch on the extracted core (-51.9 dB with CD at the photodiode's 0.24 pF, against -35.4 dB before the redraw), and row psrr over its mismatch samples (-24.0 dB worst, slow_cold), doc/failures.rst keeps each step of the redraw.
+     - Project row supply_gain_matched, -50 dB or less at tt without mismatch on the extracted core (-51.8 dB with CD at the photodiode's 0.24 pF and the hold switches and footers drawn, against -35.4 dB before the redraw), and row psrr over its mismatch samples (-23.6 dB worst, slow_cold), doc/failures.rst keeps each step of the redraw.
    * - 14
      - The mirror currents follow drain-induced barrier lowering. The diodes sat at 0.32 to 0.41 V and their copies at 0.34 to 1.0 V, so the booster carried 1.65 times its ratio and the other copies 1.15 to 1.34 times, the booster gain and drop followed the supply, and the supply current reached 3.30 mA at fast_cold.
      - serious
      - Each booster M2 is cascoded by M8, whose gate VBC sits one diode above VBB, so M2 and its diode M15 see the same drain voltage. The tails have their own line VBT. Every other diode has its copies' finger width and a drain lifted toward theirs by a resistor and a small second diode (RN, RT, RL). The buffer sinks are 44/0.5 um.
-     - Project row mirror_error at 10 % or less at the five corners (2.4 to 6.0 %, largest at slow_cold), printed by the dc bench over thirteen copies, and 6.7 % at slow_cold_lowres (doc/crossings.rst). The booster gain is 2.13 to 2.25, and the supply current 2.47 mA at tt and 3.05 mA at fast_cold.
+     - Project row mirror_error at 10 % or less at the five corners (2.4 to 6.1 %, largest at fast_hot), printed by the dc bench over thirteen copies, and 6.6 % at slow_cold_lowres (doc/crossings.rst). The booster gain is 2.12 to 2.24, and the supply current 2.45 mA at tt and 3.02 mA at fast_cold.
    * - 15
      - The circuit is not ready when the start-up rows say so, because the booster gates recharge through RB into CC inside the booster loop for several microseconds after the bias settles.
      - serious
-     - The startup bench prints ready_fast_ns and ready_slow_ns, the time after the supply reaches 95 % until the reference current is within 5 % and both booster gates within 5 mV of their operating points. The switch across RB that shortens it belongs to the power-down.
-     - ready_fast_ns and ready_slow_ns at the five corners, given in the datasheet (0.13 to 5.2 us). No row holds them yet.
+     - The startup bench prints ready_fast_ns, ready_slow_ns and the longer of them, ready_ns, the time after the supply reaches 95 % until the reference current is within 5 % and both booster gates within 5 mV of their operating points. The hold switches across RB (finding 18) shorten it.
+     - The project row ready, 2000 ns or less at the five corners (169 to 391 ns, against 0.13 to 5.2 us before the hold switches).
    * - 16
      - The model's supply coupling and noise are unjudged, and a card parameter that the model does not know runs at its default.
      - serious
@@ -101,17 +101,17 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Wake took 5 to 7 us against its budget, because the booster loop multiplies RB CC by 1 + T, so the booster gates released from VSS recharge slowly after the bias is back.
      - serious
      - A matched switch across each RB (MHA, MHB in patra_core, 1/0.13 um, about 4 kohm at slow_cold) is on while PD is high and for about 1 us after it falls, from a timer in patra_bias that starts once the bias is live and is held cleared while the supply still rises, so it also runs after a supply ramp.
-     - Row wake of signoff/modes.toml, 2 us or less (0.51 us worst, slow_cold), row ocl_recover (1.14 us worst, slow_cold), and the project row ready of signoff/patra.toml, 2000 ns or less on both ramps (391 ns worst, slow_cold, against 5.2 us before the switches).
+     - Row wake of signoff/modes.toml, 2 us or less (0.51 us worst, slow_cold), row ocl_recover (4.39 us worst, slow_cold), and the project row ready of signoff/patra.toml, 2000 ns or less on both ramps (391 ns worst, slow_cold, against 5.2 us before the switches).
    * - 21
      - In power-down with light on the photodiode, M2 is off, R2 pulls M1A's gate to VDD and the photocurrent is drawn from VDD through R1A and M1A, up to 100 uA against a 10 uA row.
      - serious
      - idd_pd is stated at zero photocurrent and the pd bench starts from an operating point with PD low, so the bias check holds. The datasheet states that the photocurrent flows in power-down. At fast_hot the input sinks and tails also leaked 13.8 uA with their gates at VSS, so each side's M5 and M4 now sit on a footer switch (MFA, MFB) that PD turns off, with a footer of the same density under the bias diodes M7 and M18.
-     - Row idd_pd of signoff/modes.toml, 10 uA or less at zero photocurrent (2.95 uA worst, fast_hot), and fault startup_ungated, which the row catches.
+     - Rows idd_pd and idd_pd_ocen of signoff/modes.toml, 10 uA or less at zero photocurrent and after a run with OCEN high less the photocurrent (2.93 and 2.92 uA worst, fast_hot), and fault startup_ungated, which row idd_pd catches.
    * - 22
      - The offset loop settled too slowly at the low end of its corner budget, because a 100 uA step is 112 mV at slow_hot, which a first-order loop needs 3.1 time constants to bring within 5 mV.
      - serious
      - The loop's closed-loop high-pass corner is held between 100 kHz and 1 MHz at every corner at 0 and 100 uA, with a converter whose gain stays nearly linear from 0 to 125 uA of correction, so the corner moves only about 1.4 times between 0 and 100 uA.
-     - Rows ocl_corner_min and ocl_corner_max of signoff/modes.toml (194 kHz at slow_hot to 542 kHz at fast_cold) and row ocl_settle (5.45 us worst, slow_hot).
+     - Rows ocl_corner_min and ocl_corner_max of signoff/modes.toml (194 kHz at slow_hot to 542 kHz at fast_cold) and row ocl_settle (5.50 us worst, slow_cold).
    * - minor
      - The outputs sit at 0.49 to 0.64 V, which leaves an NMOS-input limiting stage about 0.1 V for its tail at the slow corners.
      - minor

@@ -142,6 +142,11 @@ Hold after a slow supply ramp
 
 The booster-gate hold was first released by a timer that starts once the bias is live. On the startup bench's 10 us ramp the bias comes up at about 4.5 us, so the hold ended near 5 us while the supply was still rising, and the booster gates were 32 mV off their operating points when the ramp ended, with 2.6 to 5.2 us to the ready band. A capacitor from VDD into a small diode (CR, MR1) and its copy MR2 now keep the timer cleared while the supply rises, so the hold ends 1 to 2.5 us after the ramp, and ready_slow_ns is 0 at every corner (the gates are in their band when the supply reaches 95 %).
 
+Offset loop margin and noise
+----------------------------
+
+The first cut of patra_offset met its loop figures at the five corners on the schematic core (corner 224 to 573 kHz, phase margin 62.7 to 74.0 degrees), but on the extracted core the correction sinks' saturation margin was 60.1 mV at slow_hot and 44.5 mV on the worst of 10 mismatch samples, against the 50 mV budget, and the loop added 0.156 uA of input noise at fast_cold, against 0.15 uA (``signoff sim signoff/modes.toml ocl_dc`` and the two noise benches, at commit 319878e). The margin's spread came from V(IN) and V(IND), about 10 mV sigma from the core's own mismatch, and not from the sinks (1.4 mV). The noise was the sinks' channel noise, about 2.2 pA/sqrt(Hz) each, the 50 kohm resistors of the sinks' gate filters below their 10 MHz pole, and the integrator's output stage. MCB was shortened to 1.5 um for a lower saturation voltage at its 127 uA, MCA lengthened to 3 um, the gate filters moved to 20 kohm and 1.5 pF (3 MHz), CI enlarged to 0.73 pF and the output stage strengthened. The worst sample's margin is now 70.7 mV at slow_hot (row ocl_sink_margin) and the added noise 0.147 uA at fast_cold, from ``signoff run`` of signoff/modes.toml and signoff/patra.toml with ``--only spec`` at commit f2b2684. MCA's fixed current still moves from 30 to 47 uA between the slow and fast corners, as every copy of VBN does, and it sets the noise at the fast corners.
+
 Offset loop in power-down
 -------------------------
 

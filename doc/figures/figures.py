@@ -140,7 +140,7 @@ def new_figure(pyplot, columns=1, rows=1, **options):
 def footnote(figure, runs):
     corners = ", ".join(run.corner for run in runs)
     benches = sorted({run.bench for run in runs})
-    text = f"bench {', '.join(benches)} at {corners}, extracted core with buffer and bias as schematics (signoff sim)"
+    text = f"bench {', '.join(benches)} at {corners}, extracted core, other cells as schematics (signoff sim)"
     figure.text(0.01, 0.01, text, fontsize=7, color="0.35")
 
 

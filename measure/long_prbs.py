@@ -17,14 +17,13 @@ from scipy import signal
 
 from measure import long_eye, prbs
 from measure.raw import MeasureError, RawError, read
-from model.bench import log_problems
+from model.bench import STDCELLS, log_problems
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "patra.limits.toml"
 OSDI = ROOT / "build" / "model" / "patra.osdi"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 SPICEINIT = KIT / "libs.tech" / "ngspice" / ".spiceinit"
-STDCELLS = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 LOGIC = ROOT / "benches" / "logic.sp"
 RAIL = ROOT / "benches" / "supply.sp"
 

@@ -13,19 +13,15 @@ from measure.raw import output_transient, print_figures
 RUNS = {"eye_ocl.raw": "eye_ocl_mv", "eye_ocl_high.raw": "eye_ocl_high_mv"}
 
 
-def opening(path, zero_threshold):
-    _, time, differential = output_transient(path)
-    bits = prbs.prbs7(prbs.bit_count())
-    return 1e3 * eye_opening(time, differential, bits, path, zero_threshold=zero_threshold)
-
-
 def measure(folder):
     """Zero-threshold eye of each run, and the best-threshold eye beside it for the record."""
+    bits = prbs.prbs7(prbs.bit_count())
     figures = {}
     for name, figure in RUNS.items():
         path = Path(folder) / name
-        figures[figure] = opening(path, zero_threshold=True)
-        figures[figure.replace("_mv", "_best_mv")] = opening(path, zero_threshold=False)
+        _, time, differential = output_transient(path)
+        figures[figure] = 1e3 * eye_opening(time, differential, bits, path, zero_threshold=True)
+        figures[figure.replace("_mv", "_best_mv")] = 1e3 * eye_opening(time, differential, bits, path)
     return figures
 
 

@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "patra.osdi"
 SOURCE = ROOT / "model" / "patra.va"
 KIT_SPICEINIT = "libs.tech/ngspice/.spiceinit"
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 TIMEOUT = 600
 
@@ -52,12 +53,11 @@ def prepare(folder, header, netlist, vdd):
     if not kit.is_file():
         raise BenchError(f"the kit's ngspice start-up file {kit} is missing")
     (folder / ".spiceinit").write_text(kit.read_text() + f"\nosdi '{OSDI}'\n")
-    stdcells = kit.parents[2] / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
-    if not stdcells.is_file():
-        raise BenchError(f"the kit's standard cells {stdcells} are missing")
+    if not STDCELLS.is_file():
+        raise BenchError(f"the kit's standard cells {STDCELLS} are missing")
     benches = ROOT / "benches"
     (folder / "design.inc").write_text(
-        f".include {header}\n.include {netlist}\n.include {stdcells}\n.include {ROOT / 'spice' / 'patra.spice'}\n"
+        f".include {header}\n.include {netlist}\n.include {STDCELLS}\n.include {ROOT / 'spice' / 'patra.spice'}\n"
         f".include {benches / 'photodiode.sp'}\n.include {benches / 'loads.sp'}\n.include {benches / 'modes.sp'}\n"
     )
     (folder / "model.inc").write_text(

@@ -239,6 +239,8 @@ high        low       offset-cancellation loop on                              2
 either      high      power-down                                               0.09 uA at zero photocurrent (2.93 uA at fast_hot)
 =========== ========= ======================================================== ===============================================
 
+The supply currents are those of the dc, ocl_dc and pd benches on the extracted core, from ``signoff run --only spec`` of signoff/patra.toml and signoff/modes.toml at commit f2b2684.
+
 With OCEN high, patra_offset senses OUTP - OUTN through a low-pass of 100 kohm and 0.15 pF, integrates it in a PMOS-input Miller integrator, and converts the integrator's output into the current of the correction sink MCB on IND through a degenerated PMOS, while MCA draws a fixed 30 to 47 uA from IN. A 3 MHz filter on each sink's gate keeps the integrator's noise off the inputs. The loop sinks the mean photocurrent from IND as well, so both RGCs carry the same current and the ripple stays common mode at any mean photocurrent, and the followers' offset is inside the loop. With OCEN low the integrator output is parked at VDD, its inner node at VSS, the sinks' gates at VSS, and the cell draws no current.
 
 With PD high the bias lines go to their off rails (VBN, VBL, VBB, VBT and VBC to VSS, the PMOS mirror gates to VDD), the start-up and the loop are disabled, and the footers MFA and MFB under each side's input sink and tail are open, so the sinks' leakage stops. With light on the photodiode in power-down, M2 is off, R2 pulls M1A's gate to VDD, and the photocurrent is drawn from VDD through R1A and M1A. The supply current is then the photocurrent plus leakage: with 50 uA of light it is 50.10 uA at tt, 50.04 uA at slow_cold, 50.25 uA at slow_hot, 50.12 uA at fast_cold and 52.92 uA at fast_hot (pd bench, second power-down, in the run below).

@@ -76,6 +76,8 @@ Two static pins set PATRA's modes. With both low it is the circuit that the spec
 | high | low | offset-cancellation loop on, the output centred within 5 mV at any mean photocurrent | 2.56 mA at tt, zero photocurrent |
 | either | high | power-down | 2.93 uA or less at zero photocurrent, plus the photocurrent with light |
 
+The supply currents are those of the dc, ocl_dc and pd benches on the extracted core, in the spec runs of signoff/patra.toml and signoff/modes.toml at commit f2b2684 named below.
+
 With OCEN high, patra_offset senses OUTP - OUTN through a 100 kohm and 0.15 pF low-pass, integrates it in a PMOS-input Miller integrator, and converts the integrator's output into the current of the correction sink MCB on IND through a degenerated PMOS, while MCA draws a fixed current of about 30 to 47 uA from IN. Each sink's gate is filtered at about 3 MHz, so the integrator's own noise stays off the inputs. The correction, IND less IN, spans -25 to +125 uA, so both RGCs carry the same current at any mean photocurrent and the supply ripple stays common mode. With -25 and +125 uA of mean photocurrent the output stayed within 0.6 mV of zero at the five corners, in runs of a scratch copy of the ocl_dc deck at commit 3826070 that are not part of the sign-off. The loop is first order, and its closed-loop high-pass corner lies between 194 and 542 kHz. With OCEN low the integrator is parked, the sinks' gates are held at VSS and the cell draws no current.
 
 With PD high, every bias line goes to its off rail, the start-up and the loop are disabled, and the footers MFA and MFB under each side's input sink and tail open, so their leakage stops. With light on the photodiode in power-down, M2 is off, R2 pulls M1A's gate to VDD, and the photocurrent is drawn from VDD through R1A and M1A, so the supply current is the photocurrent plus leakage (50.1 uA at tt and 52.9 uA at fast_hot with 50 uA of light). After PD falls or the supply ramps up, the switches MHA and MHB short each RB for about 1 us from the moment the bias is live, and longer while the supply still rises, so the booster gates recharge in well under 1 us instead of 5 to 7 us.

@@ -66,7 +66,7 @@ build/layout/patra_core.gds: layout/patra_core.tcl layout/rhigh_layers.py | $(VE
 doc/patra_core_layout.png: build/layout/patra_core.gds layout/plot.py | $(VENV_STAMP)
 	$(PYTHON) layout/plot.py $< $@
 
-stimulus: build/bench/prbs7.inc build/bench/prbs7_symbols.inc
+stimulus: build/bench/prbs7.inc build/bench/prbs7_symbols.inc build/bench/prbs7_half.inc
 
 build/bench/prbs7.inc: measure/prbs.py | $(VENV_STAMP)
 	mkdir -p build/bench
@@ -75,6 +75,10 @@ build/bench/prbs7.inc: measure/prbs.py | $(VENV_STAMP)
 build/bench/prbs7_symbols.inc: measure/prbs.py | $(VENV_STAMP)
 	mkdir -p build/bench
 	$(PYTHON) -m measure.prbs --symbols --out $@
+
+build/bench/prbs7_half.inc: measure/prbs.py | $(VENV_STAMP)
+	mkdir -p build/bench
+	$(PYTHON) -m measure.prbs --half-rate --out $@
 
 # signoff passes a deck whose model card ngspice only warned about, so its logs are searched here
 NGSPICE_WARNINGS := Model issue|unrecognized parameter

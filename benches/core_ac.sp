@@ -10,8 +10,8 @@ PATRA core bandwidth, AC current into IN, read at DP and DN with the buffer as l
 vsupply vdd 0 {vdd}
 iph in 0 dc 0 ac 1
 xphotodiode in 0 photodiode
-xdut in outp outn ocen powerdown vdd 0 patra
-xmodes ocen powerdown vdd 0 mode_pins
+xdut in outp outn ocen bwlo powerdown vdd 0 patra
+xmodes ocen bwlo powerdown vdd 0 mode_pins
 xloads outp outn 0 loads
 
 .control

@@ -7,8 +7,8 @@ PATRA offset, supply current and saturation margins at zero photocurrent
 
 vsupply vdd 0 {vdd}
 xphotodiode in 0 photodiode
-xdut in outp outn ocen powerdown vdd 0 patra
-xmodes ocen powerdown vdd 0 mode_pins
+xdut in outp outn ocen bwlo powerdown vdd 0 patra
+xmodes ocen bwlo powerdown vdd 0 mode_pins
 xloads outp outn 0 loads
 xprobe in xdut.ind xdut.vbn xdut.vbt xdut.vbc xdut.dp xdut.dn xdut.xcore.ro_s xdut.xcore.ro_d xdut.xcore.cg_s xdut.xcore.cg_d
 + xdut.xcore.bo_s xdut.xcore.bo_d xdut.xcore.bc_s xdut.xcore.bc_d xdut.xcore.bg_s xdut.xcore.bg_d xdut.xcore.sp xdut.xcore.sn

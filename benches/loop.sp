@@ -11,8 +11,8 @@ vsupply vdd 0 {vdd}
 * the photocurrent source of benches/ac.sp, with no AC drive: the injections excite the loop
 iph in 0 dc 0
 xphotodiode in 0 photodiode
-xdut in outp outn ocen powerdown vdd 0 patra
-xmodes ocen powerdown vdd 0 mode_pins
+xdut in outp outn ocen bwlo powerdown vdd 0 patra
+xmodes ocen bwlo powerdown vdd 0 mode_pins
 xloads outp outn 0 loads
 
 * voltage injections (Norton of a series source in RG) and current injections

@@ -6,8 +6,8 @@
 vsupply vdd 0 {vdd}
 iph in 0 dc 0 ac 1
 xphotodiode in 0 photodiode
-xdut in outp outn ocen powerdown vdd 0 patra
-xmodes ocen powerdown vdd 0 mode_pins ocen_level={ocen}
+xdut in outp outn ocen bwlo powerdown vdd 0 patra
+xmodes ocen bwlo powerdown vdd 0 mode_pins ocen_level={ocen}
 xloads outp outn 0 loads
 
 .control

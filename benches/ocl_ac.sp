@@ -10,8 +10,8 @@ PATRA offset loop, closed-loop high-pass corner and loop gain at 0 and 100 uA
 vsupply vdd 0 {vdd}
 iph in 0 dc 0 ac 0
 xphotodiode in 0 photodiode
-xdut in outp outn ocen powerdown vdd 0 patra
-xmodes ocen powerdown vdd 0 mode_pins ocen_level=1
+xdut in outp outn ocen bwlo powerdown vdd 0 patra
+xmodes ocen bwlo powerdown vdd 0 mode_pins ocen_level=1
 xloads outp outn 0 loads
 
 iv xdut.xoffset.int_y xdut.xoffset.mv_g dc 0 ac 0

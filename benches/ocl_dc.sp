@@ -7,8 +7,8 @@ PATRA offset loop, residual offset and correction sink margin at 0, 50 and 100 u
 vsupply vdd 0 {vdd}
 iph in 0 dc 0
 xphotodiode in 0 photodiode
-xdut in outp outn ocen powerdown vdd 0 patra
-xmodes ocen powerdown vdd 0 mode_pins ocen_level=1
+xdut in outp outn ocen bwlo powerdown vdd 0 patra
+xmodes ocen bwlo powerdown vdd 0 mode_pins ocen_level=1
 xloads outp outn 0 loads
 
 .control

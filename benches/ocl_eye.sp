@@ -17,8 +17,8 @@ xlogic vdd 0 logic
 iph in 0 dc {mean}
 gsymbols in 0 bits 0 {swing/2}
 xphotodiode in 0 photodiode
-xdut in outp outn ocen powerdown vdd 0 patra
-xmodes ocen powerdown vdd 0 mode_pins ocen_level=1
+xdut in outp outn ocen bwlo powerdown vdd 0 patra
+xmodes ocen bwlo powerdown vdd 0 mode_pins ocen_level=1
 xloads outp outn 0 loads
 
 .control

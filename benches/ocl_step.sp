@@ -7,10 +7,11 @@ PATRA offset loop, settling after OCEN rises and after a 0 to 100 uA step of mea
 vsupply vdd 0 {vdd}
 iph in 0 pwl(0 0 13u 0 13.001u 100u)
 xphotodiode in 0 photodiode
-xdut in outp outn ocen powerdown vdd 0 patra
-xdrivers ocen powerdown ocen_b pd_b vdd 0 mode_drivers
+xdut in outp outn ocen bwlo powerdown vdd 0 patra
+xdrivers ocen bwlo powerdown ocen_b bwlo_b pd_b vdd 0 mode_drivers
 vocen_b ocen_b 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 vpd_b pd_b 0 {vdd}
+vbwlo_b bwlo_b 0 {vdd}
 xloads outp outn 0 loads
 
 .control

@@ -10,14 +10,16 @@ PATRA power-down current, wake and offset recovery
 
 vdd vdd 0 {vdd}
 vsense vdd vdd_ip 0
+* the full range throughout
+vbwlo_b bwlo_b 0 {vdd}
 vocen_b ocen_b 0 pwl(0 {vdd} {t_light} {vdd} {t_light + edge} 0)
 vpd_b pd_b 0 pwl(0 {vdd} {t_sleep} {vdd} {t_sleep + edge} 0 {t_wake} 0 {t_wake + edge} {vdd}
 + {t_sleep2} {vdd} {t_sleep2 + edge} 0 {t_wake2} 0 {t_wake2 + edge} {vdd})
 iph in light pwl(0 0 {t_light} 0 {t_light + 1u} 50u)
 vlight light 0 0
 xphotodiode in 0 photodiode
-xdut in outp outn ocen powerdown vdd_ip 0 patra
-xdrivers ocen powerdown ocen_b pd_b vdd 0 mode_drivers
+xdut in outp outn ocen bwlo powerdown vdd_ip 0 patra
+xdrivers ocen bwlo powerdown ocen_b bwlo_b pd_b vdd 0 mode_drivers
 xloads outp outn 0 loads
 
 .control

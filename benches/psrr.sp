@@ -9,8 +9,8 @@ vsupply source 0 {vdd} ac 1
 xsupply source vdd 0 supply
 
 xphotodiode in 0 photodiode
-xdut in outp outn ocen powerdown vdd 0 patra
-xmodes ocen powerdown vdd 0 mode_pins
+xdut in outp outn ocen bwlo powerdown vdd 0 patra
+xmodes ocen bwlo powerdown vdd 0 mode_pins
 xloads outp outn 0 loads
 
 .control

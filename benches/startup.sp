@@ -11,8 +11,8 @@ PATRA start-up from a dead supply, fast and slow ramps
 vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 iph in 0 0
 xphotodiode in 0 photodiode
-xdut in outp outn ocen powerdown vdd 0 patra
-xmodes ocen powerdown vdd 0 mode_pins
+xdut in outp outn ocen bwlo powerdown vdd 0 patra
+xmodes ocen bwlo powerdown vdd 0 mode_pins
 xloads outp outn 0 loads
 
 .control

@@ -8,8 +8,8 @@ PATRA against a single-ended RGC of the same devices, supply gain and transimped
 vsupply vdd 0 {vdd} ac 0
 iph in 0 dc 0 ac 0
 xphotodiode in 0 photodiode
-xdut in outp outn ocen powerdown vdd 0 patra
-xmodes ocen powerdown vdd 0 mode_pins
+xdut in outp outn ocen bwlo powerdown vdd 0 patra
+xmodes ocen bwlo powerdown vdd 0 mode_pins
 xloads outp outn 0 loads
 
 * the single RGC takes PATRA's own bias lines through ideal buffers, because connected

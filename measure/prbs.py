@@ -13,6 +13,14 @@ EDGE = 100e-12
 LOW = 5e-6
 HIGH = 45e-6
 
+# the low bandwidth range serves the link's half rate, with 10 to 30 uA of photocurrent;
+# one PRBS7 period at the half rate lasts as long as two at the full rate
+HALF_RATE = BIT_RATE / 2
+HALF_UNIT_INTERVAL = 1.0 / HALF_RATE
+HALF_LOW = 10e-6
+HALF_HIGH = 30e-6
+HALF_PERIODS = 1
+
 
 def prbs7(count, seed=0x7F):
     """Bits of x^7 + x^6 + 1, starting from a non-zero seed."""
@@ -27,12 +35,14 @@ def prbs7(count, seed=0x7F):
     return bits
 
 
-def bit_count(settle=SETTLE, periods=2):
+def bit_count(settle=SETTLE, periods=2, unit_interval=UNIT_INTERVAL):
     """Bits that fill the settling time and the measured PRBS7 periods."""
-    return int(np.ceil(settle / UNIT_INTERVAL)) + periods * PERIOD_BITS
+    if unit_interval <= 0:
+        raise ValueError(f"the unit interval must be positive, got {unit_interval}")
+    return int(np.ceil(settle / unit_interval - 1e-9)) + periods * PERIOD_BITS
 
 
-def pwl_points(bits, low=LOW, high=HIGH, edge=EDGE, start=None):
+def pwl_points(bits, low=LOW, high=HIGH, edge=EDGE, start=None, unit_interval=UNIT_INTERVAL):
     """Corner points of the current, each edge a ramp starting at the bit boundary.
 
     With a start value the waveform begins there and ramps to the first bit over one edge.
@@ -46,10 +56,10 @@ def pwl_points(bits, low=LOW, high=HIGH, edge=EDGE, start=None):
     for index in range(1, len(bits)):
         if bits[index] == bits[index - 1]:
             continue
-        start = index * UNIT_INTERVAL
+        start = index * unit_interval
         times += [start, start + edge]
         values += [values[-1], high if bits[index] else low]
-    times.append(len(bits) * UNIT_INTERVAL)
+    times.append(len(bits) * unit_interval)
     values.append(values[-1])
     return np.array(times), np.array(values)
 
@@ -69,6 +79,14 @@ def write_source(path, name="iph", plus="in", minus="0"):
     write_pwl(path, name, plus, minus, times, values, "PRBS7 photocurrent, written by python3 -m measure.prbs")
 
 
+def write_half_rate_source(path, name="iph", plus="in", minus="0"):
+    # the low range's stimulus: 10 to 30 uA at 625 Mb/s, settling and one period
+    bits = prbs7(bit_count(periods=HALF_PERIODS, unit_interval=HALF_UNIT_INTERVAL))
+    times, values = pwl_points(bits, low=HALF_LOW, high=HALF_HIGH, unit_interval=HALF_UNIT_INTERVAL)
+    write_pwl(path, name, plus, minus, times, values,
+              "PRBS7 photocurrent at the half rate, written by python3 -m measure.prbs --half-rate")
+
+
 def write_symbols(path, name="vbits", plus="bits", minus="0"):
     # +1 V for a one and -1 V for a zero from 0 V at the start, so the operating point
     # sees the pattern's mean and a bench scales it to a swing about its own mean current
@@ -79,10 +97,14 @@ def write_symbols(path, name="vbits", plus="bits", minus="0"):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", required=True, help="SPICE include file to write")
-    parser.add_argument("--symbols", action="store_true", help="a voltage of +-1 V about 0 V in place of the current")
+    kind = parser.add_mutually_exclusive_group()
+    kind.add_argument("--symbols", action="store_true", help="a voltage of +-1 V about 0 V in place of the current")
+    kind.add_argument("--half-rate", action="store_true", help="10 to 30 uA at 625 Mb/s for the low range")
     args = parser.parse_args(argv)
     if args.symbols:
         write_symbols(args.out)
+    elif args.half_rate:
+        write_half_rate_source(args.out)
     else:
         write_source(args.out)
     return 0

@@ -17,7 +17,7 @@ STUB = """.param vdd=1.2
 .param gate_d_step={gate_d_step} gate_d_tau={gate_d_tau} gate_d_end={gate_d_end}
 .param iref_tau={iref_tau}
 
-.subckt patra in outp outn ocen pd vdd vss
+.subckt patra in outp outn ocen bwlo pd vdd vss
 xcore vss core
 xbias vbn vss bias
 rload vdd vss 1k
@@ -40,7 +40,7 @@ vm1 mid vss 0
 .subckt loads outp outn vss
 .ends
 
-.subckt mode_pins ocen pd vdd vss
+.subckt mode_pins ocen bwlo pd vdd vss
 .ends
 """
 DUMMY_GATE = "vgate_d bg_d vss dc 0.4 exp({gate_d_end} {0.4 + gate_d_step} 0 1p {ramp + 20n} {gate_d_tau})"

@@ -19,6 +19,7 @@ C {ipin.sym} -600 -320 0 0 {name=p10 lab=VBC}
 C {iopin.sym} -600 -300 0 0 {name=p11 lab=IND}
 C {ipin.sym} -600 -280 0 0 {name=p12 lab=HOLD}
 C {ipin.sym} -600 -260 0 0 {name=p13 lab=EN}
+C {ipin.sym} -600 -240 0 0 {name=p14 lab=BWLO}
 C {sg13g2_pr/rsil.sym} 0 -400 0 0 {name=R2A w=1e-6 l=150e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 T {1.05 kohm, 0.21 v drop, loop gain near 2.4} 20 -420 0 0 0.15 0.15 {}
 C {lab_pin.sym} 0 -430 0 0 {name=l1 lab=VDD}
@@ -170,3 +171,28 @@ C {lab_pin.sym} 1020 270 0 0 {name=l212 lab=ft_d}
 C {lab_pin.sym} 980 300 0 0 {name=l213 lab=EN}
 C {lab_pin.sym} 1020 330 0 0 {name=l214 lab=VSS}
 C {lab_pin.sym} 1020 300 0 0 {name=l215 lab=VSS}
+T {low range} 1780 -560 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 -400 0 0 {name=CLA model=cap_cmim w=9.6e-6 l=9.6e-6 m=1 spiceprefix=X}
+T {138 ff on each rgc output, low range 0.48 to 0.82 ghz on the schematic} 1820 -420 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1800 -430 0 0 {name=l300 lab=ro_s}
+C {lab_pin.sym} 1800 -370 0 0 {name=l301 lab=rl_s}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1780 -300 0 0 {name=MLA l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {at the bottom plate, so no signal swing, and its drain junction costs 3 % of the full range} 1820 -280 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1800 -330 0 0 {name=l302 lab=rl_s}
+C {lab_pin.sym} 1760 -300 0 0 {name=l303 lab=BWLO}
+C {lab_pin.sym} 1800 -270 0 0 {name=l304 lab=VSS}
+C {lab_pin.sym} 1800 -300 0 0 {name=l305 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 2200 -400 0 0 {name=CLB model=cap_cmim w=9.6e-6 l=9.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2200 -430 0 0 {name=l306 lab=ro_d}
+C {lab_pin.sym} 2200 -370 0 0 {name=l307 lab=rl_d}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2180 -300 0 0 {name=MLB l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2200 -330 0 0 {name=l308 lab=rl_d}
+C {lab_pin.sym} 2160 -300 0 0 {name=l309 lab=BWLO}
+C {lab_pin.sym} 2200 -270 0 0 {name=l310 lab=VSS}
+C {lab_pin.sym} 2200 -300 0 0 {name=l311 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -60 0 0 {name=MRS l=1.0u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bypass of rs, about 2.2 db more pair gain, long so that its resistance rises at the slow hot end and narrows the corner spread} 2040 -40 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2020 -90 0 0 {name=l314 lab=sp}
+C {lab_pin.sym} 2020 -30 0 0 {name=l315 lab=sn}
+C {lab_pin.sym} 1980 -60 0 0 {name=l316 lab=BWLO}
+C {lab_pin.sym} 2020 -60 0 0 {name=l317 lab=VSS}

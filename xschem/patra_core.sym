@@ -41,6 +41,9 @@ T {HOLD} -55 34 0 0 0.2 0.2 {}
 B 5 -82.5 57.5 -77.5 62.5 {name=EN dir=in}
 L 4 -80 60 -60 60 {}
 T {EN} -55 54 0 0 0.2 0.2 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=BWLO dir=in}
+L 4 -80 80 -60 80 {}
+T {BWLO} -55 66 0 0 0.2 0.2 {}
 B 5 -2.5 -102.5 2.5 -97.5 {name=VDD dir=inout}
 L 4 0 -100 0 -80 {}
 T {VDD} 5 -78 0 0 0.2 0.2 {}

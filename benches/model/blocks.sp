@@ -5,8 +5,8 @@ vsupply vdd 0 dc {vdd} ac 0
 iph pd 0 dc 0 ac 1
 xphotodiode pd 0 photodiode
 vsense pd in 0
-xdut in outp outn ocen powerdown vdd 0 patra
-xmodes ocen powerdown vdd 0 mode_pins
+xdut in outp outn ocen bwlo powerdown vdd 0 patra
+xmodes ocen bwlo powerdown vdd 0 mode_pins
 xloads outp outn 0 loads
 
 * test currents into the pair's gates and the buffer's inputs

@@ -190,9 +190,14 @@ C {lab_pin.sym} 2200 -330 0 0 {name=l308 lab=rl_d}
 C {lab_pin.sym} 2160 -300 0 0 {name=l309 lab=BWLO}
 C {lab_pin.sym} 2200 -270 0 0 {name=l310 lab=VSS}
 C {lab_pin.sym} 2200 -300 0 0 {name=l311 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -60 0 0 {name=MRS l=1.0u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {bypass of rs, about 2.2 db more pair gain, long so that its resistance rises at the slow hot end and narrows the corner spread} 2040 -40 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2020 -90 0 0 {name=l314 lab=sp}
-C {lab_pin.sym} 2020 -30 0 0 {name=l315 lab=sn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -60 0 0 {name=MRSA l=1.0u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bypass of rs in two halves with drain and source swapped, so sp and sn carry the same junctions, about 2.2 db more pair gain, long so that its resistance rises at the slow hot end and narrows the corner spread} 2040 -40 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2020 -90 0 0 {name=l314 lab=sn}
+C {lab_pin.sym} 2020 -30 0 0 {name=l315 lab=sp}
 C {lab_pin.sym} 1980 -60 0 0 {name=l316 lab=BWLO}
 C {lab_pin.sym} 2020 -60 0 0 {name=l317 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 100 0 0 {name=MRSB l=1.0u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 70 0 0 {name=l318 lab=sp}
+C {lab_pin.sym} 2020 130 0 0 {name=l319 lab=sn}
+C {lab_pin.sym} 1980 100 0 0 {name=l320 lab=BWLO}
+C {lab_pin.sym} 2020 100 0 0 {name=l321 lab=VSS}

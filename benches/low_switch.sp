@@ -40,7 +40,7 @@ if rise <= 0 or fall <= rise
   quit 1
 end
 
-* each window settles to its own level, so the last crossing of 5 mV about the end value counts
+* each window settles to its own level, so the deviation is taken about its end value
 let settle = -1
 foreach window 0 1
   let start = rise
@@ -65,15 +65,12 @@ foreach window 0 1
     echo "Error: no deviation found in window $window"
     quit 1
   end
+  * the last point more than 5 mV away; a crossing search misses a glitch of a few steps
+  let inside = (time ge start) * (time le stop)
+  let last_away = vecmax(inside * (away gt 5e-3) * time)
   let taken = 0
-  if peak > 5e-3
-    let cross = -1
-    meas tran cross when away=5e-3 cross=last from=$&start to=$&stop
-    if cross < start
-      echo "Error: no crossing of 5 mV found in window $window"
-      quit 1
-    end
-    let taken = cross - start
+  if last_away > 0
+    let taken = last_away - start
   end
   echo "window $window: peak $&peak V about $&final V, settled after $&taken s"
   if taken > settle

@@ -46,3 +46,27 @@ def test_source_file_holds_every_point(tmp_path):
     assert lines[1] == "iph in 0 pwl("
     times, _ = prbs.pwl_points(prbs.prbs7(prbs.bit_count()))
     assert len(lines) == 2 + len(times) + 1
+
+
+def test_half_rate_edges_start_at_its_own_bit_boundary():
+    unit = prbs.HALF_UNIT_INTERVAL
+    assert unit == pytest.approx(1.6e-9, rel=1e-12)
+    times, values = prbs.pwl_points(np.array([1, 0, 0]), low=10e-6, high=30e-6, unit_interval=unit)
+    assert times.tolist() == pytest.approx([0, unit, unit + prbs.EDGE, 3 * unit])
+    assert values.tolist() == pytest.approx([30e-6, 30e-6, 10e-6, 10e-6])
+
+
+def test_half_rate_source_spans_10_to_30_ua(tmp_path):
+    path = tmp_path / "prbs7_half.inc"
+    prbs.write_half_rate_source(path)
+    lines = path.read_text().splitlines()
+    assert lines[1] == "iph in 0 pwl("
+    points = np.array([[float(field) for field in line[1:].split()] for line in lines[2:-1]])
+    assert points[:, 1].min() == pytest.approx(10e-6)
+    assert points[:, 1].max() == pytest.approx(30e-6)
+    assert points[-1, 0] == pytest.approx(224e-9, rel=1e-9)
+
+
+def test_bit_count_refuses_a_unit_interval_of_zero():
+    with pytest.raises(ValueError, match="unit interval"):
+        prbs.bit_count(unit_interval=0.0)

@@ -71,31 +71,33 @@ def replace(path, old, new):
     return path
 
 
-def eye_waveform(edge=0.25 * prbs.UNIT_INTERVAL, garbage=True):
+def eye_waveform(edge=None, garbage=True, unit_interval=prbs.UNIT_INTERVAL, periods=2):
     """Differential output of the pattern with one bit of memory.
 
     Bit k settles at MAIN * s(k) + TAIL * s(k - 1), where s is +1 for a one and -1
-    for a zero, reached LATENCY after the bit starts by a linear ramp of the given
-    length. The settled eye is therefore 2 * (MAIN - TAIL) exactly.
+    for a zero, reached 1.3 UI after the bit starts by a linear ramp of the given
+    length (a quarter UI by default). The settled eye is therefore 2 * (MAIN - TAIL) exactly.
     """
-    bits = prbs.prbs7(prbs.bit_count())
+    if edge is None:
+        edge = 0.25 * unit_interval
+    bits = prbs.prbs7(prbs.bit_count(periods=periods, unit_interval=unit_interval))
     signs = 2.0 * bits - 1.0
     levels = MAIN * signs + TAIL * np.concatenate([[-1.0], signs[:-1]])
 
-    starts = np.arange(len(bits)) * prbs.UNIT_INTERVAL + LATENCY
+    starts = np.arange(len(bits)) * unit_interval + LATENCY / prbs.UNIT_INTERVAL * unit_interval
     time = np.concatenate([[0.0], np.column_stack([starts, starts + edge]).ravel()])
     previous = np.concatenate([[levels[0]], levels[:-1]])
     values = np.concatenate([[levels[0]], np.column_stack([previous, levels]).ravel()])
 
     # the run ends with the pattern
-    end = len(bits) * prbs.UNIT_INTERVAL
+    end = len(bits) * unit_interval
     keep = time < end
     time = np.append(time[keep], end)
     values = np.append(values[keep], np.interp(end, time[:-1], values[keep]))
 
     # wrong levels during settling must not count
     if garbage:
-        values = np.where(time < prbs.SETTLE - prbs.UNIT_INTERVAL, -0.5 * values, values)
+        values = np.where(time < prbs.SETTLE - unit_interval, -0.5 * values, values)
     return time, values
 
 

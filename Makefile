@@ -99,7 +99,7 @@ test: $(VENV_STAMP)
 
 # crossing runs, outside CI
 CROSSING_CORNERS := slow_cold_lowres slow_hot_lowres fast_hot_lowsupply fast_cold_highres fast_hot_highres
-CROSSING_BENCHES := ac dc loop startup ocl_dc pd eye
+CROSSING_BENCHES := ac dc loop startup ocl_dc pd low_ac eye
 CROSSING_LOGS := $(foreach corner,$(CROSSING_CORNERS),$(CROSSING_BENCHES:%=build/crossings/$(corner)/%.log))
 
 crossings: netlists stimulus layout build/crossings/summary.txt

@@ -151,3 +151,16 @@ Offset loop in power-down
 -------------------------
 
 With OCEN high, PD raised after the loop had run drew 118 uA beyond the photocurrent at tt (pd bench, second power-down with 50 uA of light, at commit 1885d7c), decaying only slowly. The park switch MYU pulls the integrator output int_y to VDD when the loop is disabled, and CI coupled that rise onto int_x, the gate of the output device M3, which then sank the park current. A first power-down with OCEN low never showed it, because int_x was already low. MXD now holds int_x at VSS while the loop is parked, the pd bench prints idd_pd_ocen_ua, the supply current in that second power-down less the photocurrent, and the project row idd_pd_ocen holds it at 10 uA or less (0.10 uA at tt and 2.92 uA at fast_hot after the fix). The loop now starts from its parked state after PD falls, so ocl_recover rose from 0.74 to 2.84 us at tt.
+
+Low range corner spread
+-----------------------
+
+The low range's bandwidth window, 0.45 to 0.8 GHz, is 1.78 times wide, and a range capacitor on ro alone spreads the bandwidth about as much between slow_hot and fast_cold, because the pole is set by R1 (rsil, 6.02 to 7.98 ohm/sq and 3100 ppm/K) against the capacitor (cap_cmim, 10 % at its corners). Every figure below is from ``signoff sim`` of benches/low_ac.sp on the schematic core, in scratch netlists made while the range devices were sized (the tree of commit f023102 with other sizes), at slow_hot and fast_cold.
+
+1. An rsil bypass of RS in series with a 10/0.13 um switch (2 x 12 um of rsil) and 11 x 11 um capacitors: 0.470 to 0.839 GHz (1.79 times) with zt 58.45 dBOhm at fast_cold. With 2 x 6 um of rsil and a 20/0.13 um switch the zt rose to 59.14 dBOhm and the spread widened to 1.80 times (0.419 to 0.754 GHz), since each step of pair gain takes away some of the boost of CS's zero at every corner alike.
+2. A short MOS bypass alone (L = 0.13 um, 2 to 40 um wide): 1.75 to 1.82 times. The narrow ones spread least but gave only 0.4 dB of pair gain at fast_cold (57.5 dBOhm), and the wide ones gave the zt with the full spread.
+3. A long MOS bypass alone, whose resistance rises more than RS's at the slow, hot end because its overdrive is smallest there, so the step of pair gain is smaller at slow_hot and larger at fast_cold: 1.72 to 1.76 times at L = 0.5 to 2 um for 59.2 to 59.4 dBOhm at fast_cold, and with 9.6 x 9.6 um capacitors, where the fixed load on ro is a larger share, 1.72 times. This is the design (MRSA and MRSB, 16/1.0 um each, and CLA and CLB), at 0.469 to 0.807 GHz on the schematic (commit 4d4f8f6), so the extracted wiring must take 1 to 6 % off both ends.
+
+The switch at the capacitor's bottom plate made no difference to the spread (10/0.13 to 80/0.13 um), and a narrower one only lowered the band a little at every corner, so MLA and MLB are 10/0.13 um, whose off-state drain junctions take 2.8 % off the full range's bandwidth at slow_hot on the schematic, against 5.3 % for 20/0.13 um.
+
+The crossings of the passives against the transistors spread wider still, because the transistors then move against the passives that set the pole. On the same schematic, ``signoff sim signoff/crossings.toml low_ac`` gave 0.438 GHz at fast_hot_highres and 0.872 GHz with 58.6 dBOhm at slow_cold_lowres, 1.99 times, so the window cannot hold at every crossing with any one capacitor (signoff/pending).

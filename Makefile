@@ -124,9 +124,9 @@ build/crossings/%.log: $(NETLISTS) build/bench/prbs7.inc build/layout/patra_core
 # datasheet curves, outside CI
 PLOT_CORNERS := tt slow_cold slow_hot fast_cold fast_hot
 PLOT_RUNS := $(PLOT_CORNERS:%=ac/%) $(PLOT_CORNERS:%=noise/%) eye/tt eye/fast_cold startup/slow_cold supply_compare/tt \
-	ocl_step/tt ocl_step/slow_hot ocl_step/fast_cold
+	ocl_step/tt ocl_step/slow_hot ocl_step/fast_cold low_ac/tt low_ac/slow_hot
 PLOT_LOGS := $(PLOT_RUNS:%=build/plots/runs/%.log)
-FIGURES := zt_corners eye_tt eye_fast_cold supply_gain noise_density startup ocl_step
+FIGURES := zt_corners eye_tt eye_fast_cold supply_gain noise_density startup ocl_step zt_ranges
 FIGURE_FILES := $(FIGURES:%=doc/figures/%.png) doc/figures/runs.txt
 
 RAW_ac := ac.raw
@@ -135,10 +135,12 @@ RAW_eye := eye.raw
 RAW_startup := startup_fast.raw startup_slow.raw
 RAW_supply_compare := supply_compare.raw
 RAW_ocl_step := ocl_step.raw
+RAW_low_ac := ac.raw
 
 # the supply comparison is no sign-off row, so it runs from a configuration of its own
 CONFIG_supply_compare := build/plots/patra_plots.toml
 CONFIG_ocl_step := signoff/modes.toml
+CONFIG_low_ac := signoff/modes.toml
 plot_config = $(or $(CONFIG_$(1)),signoff/patra.toml)
 
 # the sub-make holds the runs to three cores whatever -j the caller gives

@@ -176,11 +176,15 @@ build/plots/runs/%.log: $(NETLISTS) build/bench/prbs7.inc build/layout/patra_cor
 	done
 	mv $@.part $@
 
-# long PRBS7 records on the behavioural model, outside CI
+# long PRBS7 records on the behavioural model, outside CI: the full range quiet and with ripple,
+# the low range and the offset loop each with ripple
 LONG_PRBS_CORNERS := tt slow_cold slow_hot fast_cold fast_hot
 LONG_PRBS_PERIODS := 2000
 LONG_PRBS_FITS := $(LONG_PRBS_CORNERS:%=build/long_prbs/%/fit.log)
-LONG_PRBS_REPORTS := $(LONG_PRBS_CORNERS:%=build/long_prbs/%/report.txt)
+LONG_PRBS_FULL := $(LONG_PRBS_CORNERS:%=build/long_prbs/%/report.txt)
+LONG_PRBS_LOW := $(LONG_PRBS_CORNERS:%=build/long_prbs/%/low/report.txt)
+LONG_PRBS_OCL := $(LONG_PRBS_CORNERS:%=build/long_prbs/%/ocl/report.txt)
+LONG_PRBS_REPORTS := $(LONG_PRBS_FULL) $(LONG_PRBS_LOW) $(LONG_PRBS_OCL)
 
 # the fits run one at a time and the records three at a time, so no more than three cores are busy
 long-prbs: netlists model layout $(VENV_STAMP)
@@ -188,7 +192,7 @@ long-prbs: netlists model layout $(VENV_STAMP)
 	status=0; \
 		$(MAKE) -k -j1 $(LONG_PRBS_FITS) || status=1; \
 		$(MAKE) -k -j3 $(LONG_PRBS_REPORTS) || status=1; \
-		$(PYTHON) -m measure.long_prbs summary --root build/long_prbs --out build/long_prbs/summary.txt || status=1; \
+		$(PYTHON) -m model.long_prbs summary --root build/long_prbs --out build/long_prbs/summary.txt || status=1; \
 		exit $$status
 
 build/long_prbs/%/fit.log: $(NETLISTS) build/layout/patra_core.gds build/model/patra.osdi FORCE | $(VENV_STAMP)
@@ -198,10 +202,23 @@ build/long_prbs/%/fit.log: $(NETLISTS) build/layout/patra_core.gds build/model/p
 		|| { cat $@.part; exit 1; }
 	mv $@.part $@
 
-# the record reads the card that the fit left, and fails without one
-build/long_prbs/%/report.txt: FORCE | $(VENV_STAMP)
-	$(PYTHON) -m measure.long_prbs run --corner $* --fit build/long_prbs/$*/fit/spec/model/$* \
-		--folder build/long_prbs/$* --periods $(LONG_PRBS_PERIODS) > $@.log 2>&1 || { cat $@.log; exit 1; }
+# each record reads the card that the fit left, and fails without one
+long_prbs_run = $(PYTHON) -m model.long_prbs run --corner $* --fit build/long_prbs/$*/fit/spec/model/$* \
+	--folder $(@D) --periods $(LONG_PRBS_PERIODS)
+
+$(LONG_PRBS_FULL): build/long_prbs/%/report.txt: FORCE | $(VENV_STAMP)
+	mkdir -p $(@D)
+	$(long_prbs_run) > $@.log 2>&1 || { cat $@.log; exit 1; }
+	test -s $@
+
+$(LONG_PRBS_LOW): build/long_prbs/%/low/report.txt: FORCE | $(VENV_STAMP)
+	mkdir -p $(@D)
+	$(long_prbs_run) --record low > $@.log 2>&1 || { cat $@.log; exit 1; }
+	test -s $@
+
+$(LONG_PRBS_OCL): build/long_prbs/%/ocl/report.txt: FORCE | $(VENV_STAMP)
+	mkdir -p $(@D)
+	$(long_prbs_run) --record ocl > $@.log 2>&1 || { cat $@.log; exit 1; }
 	test -s $@
 
 FORCE:

@@ -4,25 +4,17 @@ import json
 import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from measure.raw import RawError, read
-from model import fit
+from model import fit, ngspice
+from model.ngspice import OSDI, ROOT, SPICEINIT, STDCELLS, log_problems
 
-ROOT = Path(__file__).resolve().parent.parent
-OSDI = ROOT / "build" / "model" / "patra.osdi"
 SOURCE = ROOT / "model" / "patra.va"
-KIT_SPICEINIT = "libs.tech/ngspice/.spiceinit"
-STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
-TIMEOUT = 600
-
-# ngspice only warns of a card parameter that a model does not know and runs on with its default
-PROBLEM = re.compile(r"^\s*(error|fatal)\b|unrecognized parameter|model issue|simulation\(s\) aborted", re.IGNORECASE)
 
 
 class BenchError(Exception):
@@ -49,10 +41,9 @@ def environment():
 
 def prepare(folder, header, netlist, vdd):
     """The kit's ngspice start-up with the model added, and the includes that the decks name."""
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / KIT_SPICEINIT
-    if not kit.is_file():
-        raise BenchError(f"the kit's ngspice start-up file {kit} is missing")
-    (folder / ".spiceinit").write_text(kit.read_text() + f"\nosdi '{OSDI}'\n")
+    if not SPICEINIT.is_file():
+        raise BenchError(f"the kit's ngspice start-up file {SPICEINIT} is missing")
+    (folder / ".spiceinit").write_text(SPICEINIT.read_text() + f"\nosdi '{OSDI}'\n")
     if not STDCELLS.is_file():
         raise BenchError(f"the kit's standard cells {STDCELLS} are missing")
     benches = ROOT / "benches"
@@ -66,11 +57,6 @@ def prepare(folder, header, netlist, vdd):
     )
 
 
-def log_problems(text):
-    """Lines of an ngspice log that void the run: errors, aborts and model cards that were not taken whole."""
-    return [line.strip() for line in text.splitlines() if PROBLEM.search(line)]
-
-
 def model_parameters(source=SOURCE):
     names = re.findall(r"^\s*parameter\s+real\s+(\w+)", Path(source).read_text(), re.MULTILINE)
     if not names:
@@ -81,20 +67,9 @@ def model_parameters(source=SOURCE):
 def simulate(folder, deck):
     """Runs one deck in the folder and returns the figures that it echoed."""
     shutil.copy(ROOT / "benches" / "model" / deck, folder / deck)
-    log = folder / (Path(deck).stem + ".log")
-    environment_vars = dict(os.environ, PDK="ihp-sg13g2")
-    try:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
-                                timeout=TIMEOUT, env=environment_vars)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{deck} did not finish within {TIMEOUT} s") from None
-    log.write_text(result.stdout + result.stderr)
-    errors = log_problems(result.stdout + result.stderr)
-    if result.returncode != 0 or errors:
-        detail = " / ".join(errors[:3]) if errors else f"exit status {result.returncode}"
-        raise BenchError(f"{deck} failed ({detail}); see {log}")
+    output, _ = ngspice.run(folder / deck)
     figures = {}
-    for line in result.stdout.splitlines():
+    for line in output.splitlines():
         match = FIGURE.match(line.strip())
         if match:
             try:
@@ -140,6 +115,54 @@ def block_responses(folder):
     blocks["noise_frequency"] = np.real(noise.vector("frequency"))
     blocks["noise_density"] = np.real(noise.vector("inoise_spectrum"))
     return blocks
+
+
+def mode_responses(folder, frequency):
+    """The low range's RGC output, pair and whole transimpedance, and the closed-loop transimpedance with the loop on."""
+    low = read(folder / "low_rgc.raw")
+    current = low.vector("i(vsense)")
+    responses = {
+        "low_rgc": differential(low, "v(xdut.xcore.ro_s)", "v(xdut.xcore.ro_d)") / current,
+        "low_whole": differential(low, "v(outp)", "v(outn)"),
+    }
+    pair = read(folder / "low_pair.raw")
+    responses["low_pair"] = differential(pair, "v(xdut.dp)", "v(xdut.dn)") / differential(
+        pair, "v(xdut.xcore.ro_s)", "v(xdut.xcore.ro_d)")
+    for name, plot in [("low_rgc", low), ("low_pair", pair)]:
+        other = np.real(plot.vector("frequency"))
+        if other.shape != frequency.shape or not np.allclose(other, frequency):
+            raise BenchError(f"{name}.raw is not swept over the same frequencies as rgc.raw")
+    loop = read(folder / "ocl.raw")
+    responses["loop_frequency"] = np.real(loop.vector("frequency"))
+    responses["loop"] = differential(loop, "v(outp)", "v(outn)")
+    return responses
+
+
+def fit_modes(blocks, modes, parameters):
+    """The sections that each mode changes, fitted with the full range's others kept."""
+    frequency = blocks["frequency"]
+    network = [parameters[name] for name in fit.INPUT_NAMES]
+    fitted = fit.fit_range(frequency, modes["low_rgc"], network)
+    fitted.update(fit.fit_pair_low(frequency, modes["low_pair"], parameters["pair_pole_hz"],
+                                   parameters["pair_high_pole_hz"]))
+    fitted.update(fit.fit_loop(modes["loop_frequency"], modes["loop"]))
+    return fitted
+
+
+def mode_figures(blocks, modes, low_frequency, low_model, loop_frequency, loop_model):
+    """Bandwidth in the low range and high-pass corner with the loop on, of the model against the transistors."""
+    _, low_hz, _ = fit.bandwidth(low_frequency, low_model)
+    _, transistor_low_hz, _ = fit.bandwidth(blocks["frequency"], modes["low_whole"])
+    corner_hz = fit.highpass_corner(loop_frequency, loop_model)
+    transistor_corner_hz = fit.highpass_corner(modes["loop_frequency"], modes["loop"])
+    return {
+        "bw_low_error_pct": abs(low_hz - transistor_low_hz) / transistor_low_hz * 100,
+        "bw_low_ghz": low_hz / 1e9,
+        "transistor_bw_low_ghz": transistor_low_hz / 1e9,
+        "hp_corner_error_pct": abs(corner_hz - transistor_corner_hz) / transistor_corner_hz * 100,
+        "hp_corner_khz": corner_hz / 1e3,
+        "transistor_hp_corner_khz": transistor_corner_hz / 1e3,
+    }
 
 
 def photodiode_capacitance(frequency, admittance):
@@ -217,11 +240,15 @@ def main():
         prepare(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_VDD"])
 
         operating = simulate(folder, "blocks.sp")
-        for name in ["input_voltage", "common_mode", "in_rms_ua"]:
+        operating.update(simulate(folder, "blocks_low.sp"))
+        operating.update(simulate(folder, "blocks_ocl.sp"))
+        for name in ["input_voltage", "common_mode", "in_rms_ua", "low_in_rms_ua", "ocl_in_rms_ua"]:
             if name not in operating:
-                raise BenchError(f"blocks.sp printed no {name}")
+                raise BenchError(f"the block decks printed no {name}")
         blocks = block_responses(folder)
+        modes = mode_responses(folder, blocks["frequency"])
         parameters = fit_all(blocks, operating, env["SIGNOFF_VDD"])
+        parameters.update(fit_modes(blocks, modes, parameters))
         record = {"corner": env["SIGNOFF_CORNER"], "parameters": parameters}
         (folder / "fit.json").write_text(json.dumps(record, indent=2) + "\n")
         fit.judge(parameters)
@@ -244,7 +271,16 @@ def main():
         if not results["supply_error_db"] <= bound:
             raise BenchError(f"supply: the simulated model is {results['supply_error_db']:.2f} dB off the "
                              f"transistors' supply gain, over its bound of {bound:g} dB")
-    except (BenchError, RawError, fit.FitError, OSError) as error:
+
+        simulate(folder, "behaviour_modes.sp")
+        low = read(folder / "behaviour_low.raw")
+        loop = read(folder / "behaviour_ocl.raw")
+        results.update(mode_figures(blocks, modes, np.real(low.vector("frequency")),
+                                    differential(low, "v(low_outp)", "v(low_outn)"),
+                                    np.real(loop.vector("frequency")), differential(loop, "v(ocl_outp)", "v(ocl_outn)")))
+        results["low_in_rms_ua"] = operating["low_in_rms_ua"]
+        results["ocl_in_rms_ua"] = operating["ocl_in_rms_ua"]
+    except (BenchError, RawError, fit.FitError, ngspice.RunError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
 

@@ -19,6 +19,9 @@ BOUNDS = {
     "buffer": (1.0, 10e6, 3e9),
     "supply": (3.0, 1e6, 1e9),
     "noise": (3.0, 1e6, 1e9),
+    "range": (1.0, 10e6, 3e9),
+    "pair_low": (1.0, 10e6, 3e9),
+    "loop": (1.0, 10e3, 10e6),
 }
 
 
@@ -102,10 +105,11 @@ def section_error_db(section, frequency, model, measured):
     return worst_error_db(np.asarray(model)[mask], np.asarray(measured)[mask])
 
 
-def judge(parameters):
+def judge(parameters, sections=tuple(BOUNDS)):
     """Fails on every section whose worst error in its band is over its bound."""
     failures = []
-    for section, (bound, low, high) in BOUNDS.items():
+    for section in sections:
+        bound, low, high = BOUNDS[section]
         name = f"{section}_fit_error_db"
         if name not in parameters:
             failures.append(f"{section}: no fit error was computed")
@@ -251,14 +255,18 @@ def _quadratic(s, frequency_hz, q):
 
 
 def supply_response(frequency, gain, low_hz, low_q, notch_hz, notch_q, upper_notch_hz, upper_notch_q, pole_hz, pole_q,
-                    high_pole_hz, high_pole_q, top_pole_hz):
-    """Band-pass low resonance with its zero at DC, two pairs of zeros over two resonances, and one real pole.
+                    high_pole_hz, high_pole_q, top_pole_hz, zero_hz=0.0):
+    """Low resonance with one real zero, two pairs of zeros over two resonances, and one real pole.
+
+    The low resonance's zero sits at zero_hz, near DC where the halves cancel there and above the
+    resonance where one half's DC supply gain is the larger. The magnitude alone can't tell a zero
+    in the left half-plane from one in the right, so either sign of that DC gain is covered.
 
     The differential supply gain is the difference of the two halves' gains, so its zeros lie where the halves cancel.
     A pair of zeros with Q over 0.5 is a notch where the two halves cross, and one under 0.5 is two real zeros.
     """
     s = _s(frequency)
-    band_pass = s / (2 * np.pi * low_hz) / _quadratic(s, low_hz, low_q)
+    band_pass = (s + 2 * np.pi * zero_hz) / (2 * np.pi * low_hz) / _quadratic(s, low_hz, low_q)
     zeros = _quadratic(s, notch_hz, notch_q) * _quadratic(s, upper_notch_hz, upper_notch_q)
     resonances = _quadratic(s, pole_hz, pole_q) * _quadratic(s, high_pole_hz, high_pole_q)
     poles = resonances * (1 + s / (2 * np.pi * top_pole_hz))
@@ -267,7 +275,7 @@ def supply_response(frequency, gain, low_hz, low_q, notch_hz, notch_q, upper_not
 
 SUPPLY_NAMES = ["supply_gain", "supply_low_hz", "supply_low_q", "supply_notch_hz", "supply_notch_q",
                 "supply_upper_notch_hz", "supply_upper_notch_q", "supply_pole_hz", "supply_pole_q",
-                "supply_high_pole_hz", "supply_high_pole_q", "supply_top_pole_hz"]
+                "supply_high_pole_hz", "supply_high_pole_q", "supply_top_pole_hz", "supply_zero_hz"]
 
 
 def _in_rising_order(values):
@@ -301,17 +309,111 @@ def fit_supply(frequency, response, high=FIT_HIGH):
     def residual(x):
         return np.log(np.abs(supply_response(f, *np.exp(x))) / h)
 
-    # the upper zeros start once as two real zeros and once as a notch, each at three places under the peak
+    # the upper zeros start once as two real zeros and once as a notch, each at three places under the peak,
+    # and the low zero at DC where the gain rises from the sweep's start and under the resonance where it is flat
+    rising = h[0] < 0.5 * h[np.argmin(np.abs(f - 10 * f[0]))]
+    low_zero_hz = 1.0 if rising else 0.5 * low_hz
     starts = []
     for zero_share in (0.2, 0.5, 1.0):
         for zero_q in (0.3, 2.0):
             start = np.array([1.0, low_hz, 1.0, notch_hz, 1.0, zero_share * peak_hz, zero_q, peak_hz, 0.7,
-                              2 * peak_hz, 0.7, 3 * peak_hz])
+                              2 * peak_hz, 0.7, 3 * peak_hz, low_zero_hz])
             start[0] = h[np.argmin(np.abs(f - low_hz))] / abs(supply_response(np.array([low_hz]), *start)[0])
             starts.append(start)
     values = _in_rising_order(_best_of(residual, starts, "supply"))
     parameters = dict(zip(SUPPLY_NAMES, map(float, values)))
     parameters["supply_fit_error_db"] = section_error_db("supply", f, np.abs(supply_response(f, *values)), h)
+    return parameters
+
+
+# low range
+
+def range_response(frequency, rgc_pole_hz, range_pole_hz, range_zero_hz):
+    """Share of the RGC output left with the range capacitor C and its switch Rsw on R1.
+
+    R1 C sets range_pole_hz and Rsw C range_zero_hz, and the full range's output pole stays beside them.
+    """
+    s = _s(frequency)
+    own = 1 + s / (2 * np.pi * rgc_pole_hz)
+    branch = s / (2 * np.pi * range_pole_hz) / (1 + s / (2 * np.pi * range_zero_hz))
+    return own / (own + branch)
+
+
+RANGE_NAMES = ["range_pole_hz", "range_zero_hz"]
+
+
+def fit_range(frequency, rgc, network, low=FIT_LOW, high=FIT_HIGH):
+    """The range network from the RGC output in the low range, with the full range's input network kept."""
+    frequency, (rgc,) = _checked(frequency, rgc, name="range")
+    if len(network) != len(INPUT_NAMES):
+        raise FitError(f"range: the input network needs {len(INPUT_NAMES)} values, got {len(network)}")
+    mask = _band(frequency, low, high, name="range")
+    f, r = frequency[mask], rgc[mask]
+    full = rgc_response(f, *network)
+
+    def residual(x):
+        return _log_error(full * range_response(f, network[-1], *np.exp(x)), r)
+
+    # the pole starts near the band's fall and the switch's zero a decade above it
+    values = _best_of(residual, [np.array([1e9, 10e9]), np.array([0.3e9, 3e9])], "range")
+    parameters = dict(zip(RANGE_NAMES, map(float, values)))
+    parameters["range_fit_error_db"] = section_error_db("range", f, full * range_response(f, network[-1], *values), r)
+    return parameters
+
+
+PAIR_LOW_NAMES = ["pair_low_gain", "degeneration_low_zero_hz", "degeneration_low_pole_hz"]
+
+
+def fit_pair_low(frequency, response, output_pole_hz, high_pole_hz, low=FIT_LOW, high=FIT_HIGH):
+    """Gain, degeneration zero and pole with RS bypassed, the pair's two upper poles kept from the full range."""
+    frequency, (response,) = _checked(frequency, response, name="pair_low")
+    mask = _band(frequency, low, high, name="pair_low")
+    f, h = frequency[mask], response[mask]
+    if h[0].real >= 0:
+        raise FitError("pair_low: the gain at the low end is not inverting")
+
+    def residual(x):
+        return _log_error(pair_response(f, *np.exp(x), output_pole_hz, high_pole_hz), h)
+
+    values = _solve(residual, np.array([abs(h[0]), 0.5e9, 1e9]), "pair_low")
+    parameters = dict(zip(PAIR_LOW_NAMES, map(float, values)))
+    parameters["pair_low_fit_error_db"] = section_error_db(
+        "pair_low", f, pair_response(f, *values, output_pole_hz, high_pole_hz), h)
+    return parameters
+
+
+# offset loop
+
+def loop_response(frequency, gain, unity_hz, sense_pole_hz):
+    """Closed-loop transimpedance of an integrator behind a sense low-pass: gain s (1 + s/ws) / (s (1 + s/ws) + wu)."""
+    s = _s(frequency)
+    open_path = s * (1 + s / (2 * np.pi * sense_pole_hz))
+    return gain * open_path / (open_path + 2 * np.pi * unity_hz)
+
+
+LOOP_NAMES = ["loop_unity_hz", "loop_sense_pole_hz"]
+LOOP_LOW, LOOP_HIGH = BOUNDS["loop"][1:]
+
+
+def fit_loop(frequency, transimpedance, low=LOOP_LOW, high=LOOP_HIGH):
+    """Unity-gain frequency and sense pole of the offset loop from the closed-loop transimpedance.
+
+    The band stops at 10 MHz, under which the transimpedance itself is flat, and starts at 10 kHz, above
+    the floor that the loop's finite gain at DC leaves.
+    """
+    frequency, (transimpedance,) = _checked(frequency, transimpedance, name="loop")
+    mask = _band(frequency, low, high, name="loop")
+    f, h = frequency[mask], transimpedance[mask]
+    if abs(h[0]) >= abs(h[-1]):
+        raise FitError("loop: the transimpedance does not rise from the band's low end, so there is no high-pass")
+    corner = f[np.argmin(np.abs(np.abs(h) - abs(h[-1]) / np.sqrt(2)))]
+
+    def residual(x):
+        return _log_error(loop_response(f, *np.exp(x)), h)
+
+    values = _solve(residual, np.array([abs(h[-1]), corner, 10 * corner]), "loop")
+    parameters = dict(zip(LOOP_NAMES, map(float, values[1:])))
+    parameters["loop_fit_error_db"] = section_error_db("loop", f, loop_response(f, *values), h)
     return parameters
 
 
@@ -368,3 +470,18 @@ def bandwidth(frequency, transimpedance, reference=REFERENCE):
     share = (gain[k] - edge) / (gain[k] - gain[k + 1])
     corner = float(frequency[k] + share * (frequency[k + 1] - frequency[k]))
     return at_reference, corner, float(gain.max() - at_reference)
+
+
+def highpass_corner(frequency, transimpedance, reference=REFERENCE):
+    """First rise through 3 dB under the gain at the reference, in Hz, interpolated linearly in frequency."""
+    frequency, (transimpedance,) = _checked(frequency, transimpedance, name="transimpedance")
+    gain = 20 * np.log10(np.abs(transimpedance))
+    if not frequency[0] <= reference <= frequency[-1]:
+        raise FitError(f"transimpedance: the reference {reference:.3g} Hz is outside the sweep")
+    edge = float(np.interp(reference, frequency, gain)) - 3
+    rises = np.nonzero((gain[:-1] < edge) & (gain[1:] >= edge))[0]
+    if not len(rises) or frequency[rises[0]] > reference:
+        raise FitError("transimpedance: never rises through 3 dB under its reference value below the reference")
+    k = rises[0]
+    share = (edge - gain[k]) / (gain[k + 1] - gain[k])
+    return float(frequency[k] + share * (frequency[k + 1] - frequency[k]))

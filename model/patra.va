@@ -7,7 +7,11 @@ module patra(in, outp, outn, vdd, vss);
     inout in, outp, outn, vdd, vss;
     electrical in, outp, outn, vdd, vss;
     electrical source, cascode, booster, rgc, degenerated, pair, pair_high, buffer;
-    electrical low_y, low_z, upper_y, upper_z, high_y, high_z, supply;
+    electrical low_y, low_z, upper_y, upper_z, high_y, high_z, supply, range, sense, correction;
+
+    // modes, set on the instance as the pins are strapped
+    (*type="instance"*) parameter integer bwlo = 0 from [0:1];
+    (*type="instance"*) parameter integer ocen = 0 from [0:1];
 
     // input impedance
     parameter real input_voltage = 0.3 from [0:inf);
@@ -31,11 +35,23 @@ module patra(in, outp, outn, vdd, vss);
     parameter real buffer_zero_hz = 9G from (0:inf);
     parameter real buffer_pole_hz = 4.6G from (0:inf);
 
+    // low range: range capacitor and its switch on the RGC output, RS bypassed
+    parameter real range_pole_hz = 1.7G from (0:inf);
+    parameter real range_zero_hz = 17G from (0:inf);
+    parameter real pair_low_gain = 2.1 from (0:inf);
+    parameter real degeneration_low_zero_hz = 1.2G from (0:inf);
+    parameter real degeneration_low_pole_hz = 1.4G from (0:inf);
+
+    // offset loop: integrator unity-gain frequency and sense low-pass
+    parameter real loop_unity_hz = 300k from (0:inf);
+    parameter real loop_sense_pole_hz = 2.5M from (0:inf);
+
     // supply coupling and output common mode
     parameter real supply_nominal = 1.2 from (0:inf);
     parameter real supply_gain = 1u;
     parameter real supply_low_hz = 100k from (0:inf);
     parameter real supply_low_q = 0.5 from (0:inf);
+    parameter real supply_zero_hz = 1 from (0:inf);
     parameter real supply_notch_hz = 1M from (0:inf);
     parameter real supply_notch_q = 0.5 from (0:inf);
     parameter real supply_upper_notch_hz = 1G from (0:inf);
@@ -52,7 +68,8 @@ module patra(in, outp, outn, vdd, vss);
     parameter real noise_current = 10p from [0:inf);
     parameter real noise_voltage = 1n from [0:inf);
 
-    real loop_voltage, signal_current, ripple, low_omega, upper_omega, high_omega, notched, upper_notched, differential;
+    real loop_voltage, signal_current, ripple, low_omega, upper_omega, high_omega, low_band, notched, upper_notched;
+    real differential, gain, zero_hz, pole_hz, transimpedance;
 
     analog begin
         // input: the common gate sees its source less the booster's output on its gate
@@ -74,10 +91,25 @@ module patra(in, outp, outn, vdd, vss);
         I(rgc, vss) <+ V(rgc, vss) + ddt(V(rgc, vss)) / (`M_TWO_PI * rgc_pole_hz)
             - rgc_transresistance * (signal_current + feedthrough_capacitance * ddt(V(source, vss)));
 
+        // range capacitor R1 C in series with its switch Rsw C, both scaled to R1
+        I(range, vss) <+ ddt(V(range, vss)) / (`M_TWO_PI * range_pole_hz)
+            - (V(rgc, vss) - V(range, vss)) * range_zero_hz / range_pole_hz;
+        if (bwlo)
+            I(rgc, vss) <+ (V(rgc, vss) - V(range, vss)) * range_zero_hz / range_pole_hz;
+
         // pair: degeneration zero and pole, the inverting gain with its output pole, one higher pole
-        I(degenerated, vss) <+ V(degenerated, vss) + ddt(V(degenerated, vss)) / (`M_TWO_PI * degeneration_pole_hz)
-            - V(rgc, vss) - ddt(V(rgc, vss)) / (`M_TWO_PI * degeneration_zero_hz);
-        I(pair, vss) <+ V(pair, vss) + pair_gain * V(degenerated, vss)
+        if (bwlo) begin
+            gain = pair_low_gain;
+            zero_hz = degeneration_low_zero_hz;
+            pole_hz = degeneration_low_pole_hz;
+        end else begin
+            gain = pair_gain;
+            zero_hz = degeneration_zero_hz;
+            pole_hz = degeneration_pole_hz;
+        end
+        I(degenerated, vss) <+ V(degenerated, vss) + ddt(V(degenerated, vss)) / (`M_TWO_PI * pole_hz)
+            - V(rgc, vss) - ddt(V(rgc, vss)) / (`M_TWO_PI * zero_hz);
+        I(pair, vss) <+ V(pair, vss) + gain * V(degenerated, vss)
             + ddt(V(pair, vss)) / (`M_TWO_PI * pair_pole_hz);
         I(pair_high, vss) <+ V(pair_high, vss) - V(pair, vss)
             + ddt(V(pair_high, vss)) / (`M_TWO_PI * pair_high_pole_hz);
@@ -96,13 +128,14 @@ module patra(in, outp, outn, vdd, vss);
         // low resonance, band-pass with its zero at DC
         I(low_y, vss) <+ ddt(V(low_y, vss)) / low_omega - V(low_z, vss);
         I(low_z, vss) <+ ddt(V(low_z, vss)) / low_omega - ripple + V(low_y, vss) + V(low_z, vss) / supply_low_q;
+        low_band = V(low_z, vss) + V(low_y, vss) * supply_zero_hz / supply_low_hz;
 
         // notch over the upper resonance
         I(upper_y, vss) <+ ddt(V(upper_y, vss)) / upper_omega - V(upper_z, vss);
-        I(upper_z, vss) <+ ddt(V(upper_z, vss)) / upper_omega - V(low_z, vss) + V(upper_y, vss)
+        I(upper_z, vss) <+ ddt(V(upper_z, vss)) / upper_omega - low_band + V(upper_y, vss)
             + V(upper_z, vss) / supply_pole_q;
         notched = V(upper_y, vss) + V(upper_z, vss) * supply_pole_hz / (supply_notch_q * supply_notch_hz)
-            + (V(low_z, vss) - V(upper_y, vss) - V(upper_z, vss) / supply_pole_q)
+            + (low_band - V(upper_y, vss) - V(upper_z, vss) / supply_pole_q)
             * (supply_pole_hz / supply_notch_hz) * (supply_pole_hz / supply_notch_hz);
 
         // upper notch over the high resonance
@@ -119,8 +152,19 @@ module patra(in, outp, outn, vdd, vss);
         I(supply, vss) <+ V(supply, vss) + ddt(V(supply, vss)) / (`M_TWO_PI * supply_top_pole_hz)
             - supply_gain * upper_notched;
 
-        // outputs
+        // offset loop: the sense low-pass of the output referred to the input, integrated into a correction
+        // current that IN sinks beside the photocurrent, so the transimpedance gains a high-pass
         differential = V(buffer, vss) + V(supply, vss);
+        transimpedance = rgc_transresistance * gain * buffer_gain;
+        I(sense, vss) <+ V(sense, vss) + ddt(V(sense, vss)) / (`M_TWO_PI * loop_sense_pole_hz)
+            - differential / transimpedance;
+        if (ocen) begin
+            I(correction, vss) <+ ddt(V(correction, vss)) / (`M_TWO_PI * loop_unity_hz) + V(sense, vss);
+            I(in, vss) <+ V(correction, vss);
+        end else
+            I(correction, vss) <+ V(correction, vss);
+
+        // outputs
         V(outp, vss) <+ common_mode + common_mode_supply_gain * ripple + differential / 2;
         V(outn, vss) <+ common_mode + common_mode_supply_gain * ripple - differential / 2;
     end

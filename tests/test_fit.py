@@ -349,3 +349,85 @@ def test_noise_with_a_negative_density_fails():
     density[5] = -density[5]
     with pytest.raises(fit.FitError):
         fit.fit_noise(frequency, density, 0.58e-12)
+
+
+# the modes' sections
+
+def test_range_network_is_recovered():
+    full = fit.rgc_response(FREQUENCY, *NETWORK)
+    found = fit.fit_range(FREQUENCY, full * fit.range_response(FREQUENCY, INPUT["pole_hz"], 1.7e9, 17e9), NETWORK)
+    assert relative(found["range_pole_hz"], 1.7e9) < 0.02
+    assert relative(found["range_zero_hz"], 17e9) < 0.02
+    assert found["range_fit_error_db"] < 0.01
+
+    # twice the capacitance halves both the pole and the switch's zero
+    doubled = fit.fit_range(FREQUENCY, full * fit.range_response(FREQUENCY, INPUT["pole_hz"], 0.85e9, 8.5e9), NETWORK)
+    assert relative(doubled["range_pole_hz"], 0.85e9) < 0.02
+
+
+def test_range_response_at_its_pole():
+    # without the output's own pole or the switch, R1 against the range capacitor alone: 1 / (1 + j) at its pole
+    share = fit.range_response(np.array([1e9]), 1e18, 1e9, 1e18)[0]
+    assert share == pytest.approx(1 / (1 + 1j), rel=1e-6)
+
+
+def test_range_with_a_garbled_response_fails():
+    rgc = fit.rgc_response(FREQUENCY, *NETWORK)
+    rgc[40] = np.nan
+    with pytest.raises(fit.FitError, match="range"):
+        fit.fit_range(FREQUENCY, rgc, NETWORK)
+    with pytest.raises(fit.FitError, match="input network"):
+        fit.fit_range(FREQUENCY, fit.rgc_response(FREQUENCY, *NETWORK), NETWORK[:-1])
+
+
+def test_pair_in_the_low_range_is_recovered():
+    response = fit.pair_response(FREQUENCY, 2.07, 1.16e9, 1.4e9, PAIR["output_pole_hz"], PAIR["high_pole_hz"])
+    found = fit.fit_pair_low(FREQUENCY, response, PAIR["output_pole_hz"], PAIR["high_pole_hz"])
+    assert relative(found["pair_low_gain"], 2.07) < 0.01
+    assert relative(found["degeneration_low_zero_hz"], 1.16e9) < 0.02
+    assert relative(found["degeneration_low_pole_hz"], 1.4e9) < 0.02
+    with pytest.raises(fit.FitError, match="not inverting"):
+        fit.fit_pair_low(FREQUENCY, -response, PAIR["output_pole_hz"], PAIR["high_pole_hz"])
+
+
+LOOP_FREQUENCY = np.logspace(3, 8, 201)
+
+
+def test_loop_is_recovered():
+    response = fit.loop_response(LOOP_FREQUENCY, 900.0, 300e3, 2.5e6)
+    found = fit.fit_loop(LOOP_FREQUENCY, response)
+    assert relative(found["loop_unity_hz"], 300e3) < 0.01
+    assert relative(found["loop_sense_pole_hz"], 2.5e6) < 0.02
+    assert found["loop_fit_error_db"] < 0.01
+
+
+def test_loop_that_does_not_rise_fails():
+    # a low-pass, the high-pass with its sign of frequency turned over, is no loop
+    falling = 900.0 / (1 + 1j * LOOP_FREQUENCY / 300e3)
+    with pytest.raises(fit.FitError, match="no high-pass"):
+        fit.fit_loop(LOOP_FREQUENCY, falling)
+    with pytest.raises(fit.FitError, match="never rises"):
+        fit.highpass_corner(LOOP_FREQUENCY, falling)
+
+
+@pytest.mark.parametrize("corner_hz", [150e3, 300e3, 600e3])
+def test_highpass_corner_of_a_first_order_loop(corner_hz):
+    s = 2j * np.pi * LOOP_FREQUENCY
+    response = 900.0 * s / (s + 2 * np.pi * corner_hz)
+    assert fit.highpass_corner(LOOP_FREQUENCY, response) == pytest.approx(corner_hz, rel=0.01)
+
+
+def test_highpass_corner_needs_its_reference():
+    s = 2j * np.pi * LOOP_FREQUENCY
+    with pytest.raises(fit.FitError, match="outside the sweep"):
+        fit.highpass_corner(LOOP_FREQUENCY[:100], (s / (s + 2e6))[:100])
+
+
+def test_supply_with_a_floor_at_dc_is_recovered():
+    # one half's DC supply gain leaves a floor under the low resonance, and the zero moves up from DC
+    floored = dict(SUPPLY, zero_hz=200e3)
+    response = fit.supply_response(SUPPLY_FREQUENCY, **floored)
+    assert abs(response[0]) == pytest.approx(abs(response[1]), rel=0.01)
+    found = fit.fit_supply(SUPPLY_FREQUENCY, response)
+    assert found["supply_fit_error_db"] < 0.3
+    assert relative(found["supply_zero_hz"], 200e3) < 0.2

@@ -5,8 +5,9 @@ import pytest
 from scipy import special
 
 from cases import long_records
-from measure import long_eye, prbs
+from measure import prbs
 from measure.raw import MeasureError, RawError
+from model import long_eye
 
 PERIODS = 40
 
@@ -104,7 +105,7 @@ def test_short_record_fails(tmp_path):
 
 
 def test_command_fails_on_a_missing_file(tmp_path, run_module):
-    result = run_module("measure.long_eye", tmp_path / "long.raw", "--periods", PERIODS)
+    result = run_module("model.long_eye", tmp_path / "long.raw", "--periods", PERIODS)
     assert result.returncode != 0
     assert result.stdout == ""
     assert "long.raw: can't be read" in result.stderr
@@ -113,10 +114,72 @@ def test_command_fails_on_a_missing_file(tmp_path, run_module):
 def test_command_prints_the_figures(tmp_path, run_module):
     bits, values = long_records.levels(PERIODS)
     path = long_records.long_raw(tmp_path / "long.raw", PERIODS, values)
-    result = run_module("measure.long_eye", path, "--periods", PERIODS)
+    result = run_module("model.long_eye", path, "--periods", PERIODS)
     assert result.returncode == 0, result.stderr
     printed = dict(line.split(" = ") for line in result.stdout.splitlines())
     opening, q = expected(bits, values)
     assert float(printed["eye_mv"]) == pytest.approx(1e3 * opening, rel=1e-5)
     assert float(printed["q"]) == pytest.approx(q, rel=1e-5)
     assert float(printed["ber"]) == pytest.approx(0.5 * special.erfc(q / math.sqrt(2)), rel=0.01)
+
+
+# the low range's half rate and the offset loop's zero threshold
+
+def test_half_rate_record_of_known_levels(tmp_path):
+    values = long_records.levels(PERIODS, noise=1e-5, unit_interval=prbs.HALF_UNIT_INTERVAL)[1]
+    path = long_records.long_raw(tmp_path / "half.raw", PERIODS, values, unit_interval=prbs.HALF_UNIT_INTERVAL)
+    figures = long_eye.measure(path, PERIODS, unit_interval=prbs.HALF_UNIT_INTERVAL)
+    assert figures["eye_mv"] == pytest.approx(40.0, abs=0.2)
+    assert figures["bits"] == PERIODS * prbs.PERIOD_BITS
+    assert long_eye.settle_bits(prbs.HALF_UNIT_INTERVAL) == 13
+
+    # read at the full rate, the same record's bits no longer line up with the pattern
+    assert closed(lambda: long_eye.measure(path, 2 * PERIODS))
+
+
+def closed(measurement):
+    """A closed eye either measures negative or puts its best phase at the edge of the span, which fails."""
+    try:
+        return measurement()["eye_mv"] < 0
+    except MeasureError as error:
+        return "edge of the searched span" in str(error)
+
+
+@pytest.mark.parametrize("offset, expected", [(0.005, 30.0), (-0.005, 30.0), (0.010, 20.0), (0.0, 40.0)])
+def test_zero_threshold_eye_loses_its_offset(tmp_path, offset, expected):
+    values = long_records.levels(PERIODS, noise=1e-5, offset=offset)[1]
+    path = long_records.long_raw(tmp_path / "offset.raw", PERIODS, values)
+    figures = long_eye.measure(path, PERIODS, zero_threshold=True)
+    assert figures["eye_mv"] == pytest.approx(expected, abs=0.2)
+    assert figures["threshold_mv"] == 0.0
+    assert long_eye.measure(path, PERIODS)["eye_mv"] == pytest.approx(40.0, abs=0.2)
+
+
+def test_zero_threshold_eye_of_a_swapped_pair_is_negative(tmp_path):
+    path = long_records.long_raw(tmp_path / "swapped.raw", PERIODS, swapped=True)
+    assert closed(lambda: long_eye.measure(path, PERIODS, zero_threshold=True))
+
+
+def test_zero_threshold_q_takes_the_worse_side(tmp_path):
+    bits, values = long_records.levels(PERIODS, noise=0.0, offset=0.005)
+    spread = np.random.default_rng(3).normal(0.0, 1.0, bits.size)
+    values = values + np.where(bits == 1, 0.004, 0.001) * spread
+    figures = long_eye.measure(long_records.long_raw(tmp_path / "q.raw", PERIODS, values), PERIODS, zero_threshold=True)
+    q_one = figures["mean_one_mv"] / figures["sigma_one_mv"]
+    q_zero = -figures["mean_zero_mv"] / figures["sigma_zero_mv"]
+    assert q_one == pytest.approx(25 / 4, rel=0.1)
+    assert q_zero == pytest.approx(15 / 1, rel=0.1)
+    assert figures["q"] == pytest.approx(min(q_one, q_zero))
+
+
+def test_zero_threshold_error_ratio():
+    # equal sides give the one-sided tail, and a far better side halves it
+    for q in [1.0, 3.0, 7.0]:
+        assert 10 ** long_eye.zero_threshold_log10_ber(q, q) == pytest.approx(0.5 * special.erfc(q / math.sqrt(2)), rel=1e-9)
+        assert 10 ** long_eye.zero_threshold_log10_ber(q, 40.0) == pytest.approx(0.25 * special.erfc(q / math.sqrt(2)),
+                                                                                   rel=1e-9)
+
+
+def test_unit_interval_must_be_positive():
+    with pytest.raises(MeasureError, match="unit interval"):
+        long_eye.settle_bits(0.0)

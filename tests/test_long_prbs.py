@@ -9,9 +9,9 @@ import pytest
 from scipy import signal
 
 from cases import model_card
-from measure import long_eye, long_prbs, prbs
+from measure import prbs
 from measure.raw import MeasureError, read
-from model import bench, fit
+from model import bench, fit, long_eye, long_prbs
 
 IN_RMS = 0.55e-6
 NOISE_RUN = 8e-6
@@ -157,40 +157,85 @@ def test_bad_fit_fails(tmp_path, arguments, message):
         long_prbs.read_fit(write_fit(tmp_path, **arguments), "tt")
 
 
+@pytest.mark.parametrize("record, figure", [("low", "low_in_rms_ua"), ("ocl", "ocl_in_rms_ua")])
+def test_mode_noise_is_read_from_its_own_figure(tmp_path, record, figure):
+    folder = write_fit(tmp_path, figures={"in_rms_ua": 0.55, figure: 0.47})
+    _, in_rms = long_prbs.read_fit(folder, "tt", long_prbs.RECORDS[record].noise_figure)
+    assert in_rms == pytest.approx(0.47e-6)
+    with pytest.raises(long_prbs.FlowError, match=f"figures.{figure}"):
+        long_prbs.read_fit(write_fit(tmp_path / "other"), "tt", figure)
+
+
+def test_low_range_stimulus_runs_at_the_half_rate():
+    times, values, repeat = long_prbs.period_pwl(long_prbs.RECORDS["low"])
+    assert repeat == pytest.approx(13 * prbs.HALF_UNIT_INTERVAL)
+    assert times[-1] == pytest.approx((13 + prbs.PERIOD_BITS) * prbs.HALF_UNIT_INTERVAL)
+    assert set(np.round(values * 1e6, 6)) == {10.0, 30.0}
+    edges = times[1:-1:2]
+    assert np.allclose(np.round(edges / prbs.HALF_UNIT_INTERVAL), edges / prbs.HALF_UNIT_INTERVAL, atol=1e-6)
+
+
+def test_loop_stimulus_starts_at_its_mean():
+    times, values, _ = long_prbs.period_pwl(long_prbs.RECORDS["ocl"])
+    assert values[0] == pytest.approx(100e-6)
+    assert set(np.round(values[1:] * 1e6, 6)) == {80.0, 120.0}
+
+
+def test_mode_decks_set_the_mode_on_the_instance(tmp_path):
+    for record, instance, unit_interval in [("low", "bwlo=1", prbs.HALF_UNIT_INTERVAL), ("ocl", "ocen=1", prbs.UNIT_INTERVAL)]:
+        deck = long_prbs.write_deck(tmp_path / record, "tt", tmp_path / "card.inc", 1.2, IN_RMS, 3, name=f"long_prbs_{record}",
+                                    record=long_prbs.RECORDS[record])
+        text = deck.read_text()
+        assert f"ndut in outp outn vdd 0 patra_fitted {instance}\n" in text
+        assert f"tran 2.500000e-11 {long_eye.record_end(3, unit_interval):.6e} 0 2.500000e-11" in text
+
+
 @pytest.mark.parametrize("corner, vdd", [("tt", 1.2), ("slow_cold", 1.14), ("slow_hot", 1.14), ("fast_cold", 1.26), ("fast_hot", 1.26)])
 def test_corner_supply(corner, vdd):
     assert long_prbs.corner_supply(corner) == pytest.approx(vdd)
 
 
-def report(folder, corner, **changes):
+def report(folder, corner, mode="", **changes):
     values = {"periods": "2000", "eye_mv": "30.1", "q": "12.0", "ber": "1.78e-33", "ripple_mv": "52.10",
               "ripple_eye_mv": "27.3", "ripple_q": "10.5", "ripple_ber": "4.30e-26", "noise_density_pa": "17.4",
               "cpu_s": "300.0"}
     values.update(changes)
-    (folder / corner).mkdir(parents=True)
-    (folder / corner / "report.txt").write_text("".join(f"{name} = {value}\n" for name, value in values.items()))
+    (folder / corner / mode).mkdir(parents=True, exist_ok=True)
+    (folder / corner / mode / "report.txt").write_text("".join(f"{name} = {value}\n" for name, value in values.items()))
+
+
+def reports(folder, corners):
+    for corner in corners:
+        report(folder, corner)
+        report(folder, corner, "low", eye_mv="20.4")
+        report(folder, corner, "ocl", eye_mv="32.7")
 
 
 def test_summary_lists_every_corner(tmp_path):
-    for corner in long_prbs.CORNERS:
-        report(tmp_path, corner)
+    reports(tmp_path, long_prbs.CORNERS)
     lines, failed = long_prbs.summary(tmp_path, long_prbs.CORNERS)
     assert failed == []
-    assert len(lines) == 2 + len(long_prbs.CORNERS)
+    assert len(lines) == 4 + len(long_prbs.CORNERS) + 2 * (3 + len(long_prbs.CORNERS))
     assert lines[0] == "noise: estimate from .noise: a white current with the transistor circuit's in_rms_ua over 1 MHz to 1 GHz"
-    assert lines[1].split()[:5] == ["corner", "periods", "eye_mv", "q", "ber"]
-    assert lines[2].split() == ["tt", "2000", "30.1", "12.0", "1.78e-33", "52.10", "27.3", "10.5", "4.30e-26", "17.4", "300.0"]
+    assert lines[3].split()[:5] == ["corner", "periods", "eye_mv", "q", "ber"]
+    assert lines[4].split() == ["tt", "2000", "30.1", "12.0", "1.78e-33", "52.10", "27.3", "10.5", "4.30e-26", "17.4", "300.0"]
+    low = lines.index(next(line for line in lines if line.startswith("low range")))
+    assert lines[low + 2].split() == ["tt", "2000", "20.4", "12.0", "1.78e-33", "52.10", "17.4", "300.0"]
+    ocl = lines.index(next(line for line in lines if line.startswith("offset loop on")))
+    assert "zero threshold" in lines[ocl]
+    assert lines[ocl + 2].split()[:3] == ["tt", "2000", "32.7"]
 
 
 def test_summary_fails_on_a_missing_or_unparsed_report(tmp_path, run_module):
-    for corner in long_prbs.CORNERS[:3]:
-        report(tmp_path, corner)
+    reports(tmp_path, long_prbs.CORNERS[:3])
     report(tmp_path, "fast_cold", ripple_q="nan")
+    report(tmp_path, "fast_cold", "low")
+    report(tmp_path, "fast_cold", "ocl", eye_mv="n/a")
     lines, failed = long_prbs.summary(tmp_path, long_prbs.CORNERS)
-    assert failed == ["fast_cold", "fast_hot"]
+    assert failed == ["fast_cold", "fast_hot", "fast_hot/low", "fast_cold/ocl", "fast_hot/ocl"]
     assert "failed:" in lines[-1]
 
-    result = run_module("measure.long_prbs", "summary", "--root", tmp_path, "--out", tmp_path / "summary.txt")
+    result = run_module("model.long_prbs", "summary", "--root", tmp_path, "--out", tmp_path / "summary.txt")
     assert result.returncode != 0
     assert "no report at fast_cold, fast_hot" in result.stderr
 

@@ -186,6 +186,17 @@ def test_log_problems(text, count):
     assert len(bench.log_problems(text)) == count
 
 
+def test_unknown_mode_or_mode_out_of_range_fails(model_run, tmp_path):
+    folder, _ = model_run
+    shutil.copy(folder / "patra.osdi", tmp_path / "patra.osdi")
+    shutil.copy(folder / "card.inc", tmp_path / "card.inc")
+    for instance in ["bwlo=2", "range=1"]:
+        (tmp_path / "model.sp").write_text(DECK.format(benches=ROOT / "benches").replace(
+            "patra_fitted\n", f"patra_fitted {instance}\n", 1))
+        result = subprocess.run(["ngspice", "-b", "model.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+        assert bench.log_problems(result.stdout + result.stderr), instance
+
+
 def test_ngspice_flags_an_unknown_card_parameter(model_run, tmp_path):
     folder, _ = model_run
     renamed = bench.model_card(PARAMETERS).replace("degeneration_zero_hz=", "degeneration_zero_freq=")
@@ -247,6 +258,10 @@ def test_supply_error_of_the_simulated_model():
 
 NOISE_CURRENT = 14e-12
 NOISE_VOLTAGE = 1.6e-9
+RANGE = [1.5e9, 15e9]
+PAIR_LOW = [2.1, 1.1e9, 1.35e9]
+LOOP = [250e3, 2.2e6]
+LOOP_FREQUENCY = np.logspace(3, 8, 201)
 
 
 def write_blocks(folder, photodiode=PHOTODIODE):
@@ -280,6 +295,21 @@ def write_blocks(folder, photodiode=PHOTODIODE):
     rawfiles.write_raw(folder / "noise.raw", {
         "frequency": noise_frequency, "inoise_spectrum": density, "onoise_spectrum": density * 1e3},
         plotname="Noise Spectral Density Curves")
+
+    # the low range and the loop, from the same sections
+    low_rgc = rgc * fit.range_response(frequency, p["rgc_pole_hz"], *RANGE)
+    low_pair = fit.pair_response(frequency, *PAIR_LOW, p["pair_pole_hz"], p["pair_high_pole_hz"])
+    rawfiles.write_raw(folder / "low_rgc.raw", {
+        "frequency": frequency + 0j, "v(in)": voltage, "i(vsense)": current, "v(xdut.xcore.ro_s)": low_rgc / 2,
+        "v(xdut.xcore.ro_d)": -low_rgc / 2, "v(outp)": low_rgc * low_pair * buffer / 2,
+        "v(outn)": -low_rgc * low_pair * buffer / 2}, plotname="AC Analysis")
+    rawfiles.write_raw(folder / "low_pair.raw", {
+        "frequency": frequency + 0j, "v(xdut.xcore.ro_s)": np.full(174, 0.5 + 0j),
+        "v(xdut.xcore.ro_d)": np.full(174, -0.5 + 0j), "v(xdut.dp)": low_pair / 2, "v(xdut.dn)": -low_pair / 2},
+        plotname="AC Analysis")
+    loop = fit.loop_response(LOOP_FREQUENCY, 900.0, *LOOP)
+    rawfiles.write_raw(folder / "ocl.raw", {"frequency": LOOP_FREQUENCY + 0j, "v(outp)": loop / 2, "v(outn)": -loop / 2},
+                       plotname="AC Analysis")
     return folder
 
 
@@ -287,7 +317,11 @@ def test_fit_of_known_blocks(tmp_path):
     blocks = bench.block_responses(write_blocks(tmp_path))
     assert bench.photodiode_capacitance(blocks["frequency"], blocks["photodiode"]) == pytest.approx(PHOTODIODE, rel=1e-6)
     parameters = bench.fit_all(blocks, {"input_voltage": 0.41, "common_mode": 0.55}, 1.2)
+    modes = bench.mode_responses(tmp_path, blocks["frequency"])
+    parameters.update(bench.fit_modes(blocks, modes, parameters))
     fit.judge(parameters)
+    for name, value in zip(fit.RANGE_NAMES + fit.PAIR_LOW_NAMES + fit.LOOP_NAMES, RANGE + PAIR_LOW + LOOP):
+        assert parameters[name] == pytest.approx(value, rel=0.03), name
     for name in ["input_capacitance", "cascode_pole_hz", "gate_capacitance", "feedthrough_capacitance",
                  "rgc_transresistance", "pair_gain", "degeneration_zero_hz", "buffer_zero_hz", "buffer_pole_hz",
                  "supply_low_hz", "supply_notch_hz", "supply_upper_notch_hz"]:
@@ -305,3 +339,108 @@ def test_fit_of_blocks_with_twice_the_photodiode(tmp_path):
     assert bench.photodiode_capacitance(blocks["frequency"], blocks["photodiode"]) == pytest.approx(2 * PHOTODIODE, rel=1e-6)
     parameters = bench.fit_all(blocks, {"input_voltage": 0.41, "common_mode": 0.55}, 1.2)
     assert parameters["noise_voltage"] < 0.8 * NOISE_VOLTAGE
+
+
+# the modes
+
+MODES_DECK = """PATRA behavioural model in its modes against its equations
+.include {benches}/photodiode.sp
+.include {benches}/loads.sp
+.include card.inc
+vsupply vdd 0 dc 1.2 ac 0
+iph_low low_in 0 dc 0 ac 1
+xphotodiode_low low_in 0 photodiode
+nlow low_in low_outp low_outn vdd 0 patra_fitted bwlo=1
+xloads_low low_outp low_outn 0 loads
+iph_ocl ocl_in 0 dc 40u ac 1
+xphotodiode_ocl ocl_in 0 photodiode
+nocl ocl_in ocl_outp ocl_outn vdd 0 patra_fitted ocen=1
+xloads_ocl ocl_outp ocl_outn 0 loads
+.control
+pre_osdi patra.osdi
+set num_threads=1
+op
+let offset = v(ocl_outp) - v(ocl_outn)
+echo "ocl_offset = $&offset"
+ac dec 40 1k 10g
+write modes.raw frequency v(low_outp) v(low_outn) v(ocl_outp) v(ocl_outn)
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def modes_run(model_run):
+    folder, _ = model_run
+    (folder / "modes.sp").write_text(MODES_DECK.format(benches=ROOT / "benches"))
+    result = subprocess.run(["ngspice", "-b", "modes.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert bench.log_problems(result.stdout + result.stderr) == [], result.stdout + result.stderr
+    return read(folder / "modes.raw"), result.stdout
+
+
+def test_model_low_range_follows_its_equations(modes_run):
+    plot, _ = modes_run
+    frequency = np.real(plot.vector("frequency"))
+    simulated = plot.vector("v(low_outp)") - plot.vector("v(low_outn)")
+    p = PARAMETERS
+    impedance = fit.input_impedance(frequency, *NETWORK[:fit.INPUT_NETWORK])
+    photodiode = 1 / (2j * np.pi * frequency * PHOTODIODE)
+    rgc = fit.rgc_response(frequency, *NETWORK) * fit.range_response(frequency, p["rgc_pole_hz"], p["range_pole_hz"],
+                                                                      p["range_zero_hz"])
+    pair = fit.pair_response(frequency, p["pair_low_gain"], p["degeneration_low_zero_hz"],
+                             p["degeneration_low_pole_hz"], p["pair_pole_hz"], p["pair_high_pole_hz"])
+    expected = -photodiode / (photodiode + impedance) * rgc * pair * fit.buffer_response(frequency, *BUFFER)
+    assert np.max(np.abs(20 * np.log10(np.abs(simulated / expected)))) < 0.01
+    assert np.max(np.abs(np.angle(simulated / expected, deg=True))) < 0.1
+    assert 20 * np.log10(abs(simulated[0])) == pytest.approx(20 * np.log10(711 * 2.07 * 0.857), abs=0.05)
+
+
+def test_model_loop_follows_its_equations(modes_run):
+    plot, output = modes_run
+    frequency = np.real(plot.vector("frequency"))
+    simulated = plot.vector("v(ocl_outp)") - plot.vector("v(ocl_outn)")
+    whole = expected_transimpedance(frequency)
+    loop = 2 * np.pi * PARAMETERS["loop_unity_hz"] / (
+        2j * np.pi * frequency * (1 + 1j * frequency / PARAMETERS["loop_sense_pole_hz"]))
+    expected = whole / (1 + loop * whole / (711 * 1.61 * 0.857))
+    assert np.max(np.abs(20 * np.log10(np.abs(simulated / expected)))) < 0.01
+    corner = fit.highpass_corner(frequency, simulated)
+    assert corner == pytest.approx(fit.highpass_corner(frequency, fit.loop_response(frequency, 1.0, 300e3, 2.5e6)),
+                                   rel=0.02)
+
+    # the loop takes the 40 uA of mean photocurrent, so no offset is left at the outputs
+    matches = [bench.FIGURE.match(line.strip()) for line in output.splitlines()]
+    figures = {match.group(1): float(match.group(2)) for match in matches if match}
+    assert abs(figures["ocl_offset"]) < 1e-9
+
+
+@pytest.mark.parametrize("model_hz, model_corner", [(0.66e9, 330e3), (0.54e9, 270e3)])
+def test_mode_figures_of_a_known_model(model_hz, model_corner):
+    frequency = np.logspace(6, np.log10(20e9), 174)
+    s = 2j * np.pi * LOOP_FREQUENCY
+    modes = {"low_whole": single_pole(frequency, 0.6e9), "loop_frequency": LOOP_FREQUENCY,
+             "loop": 900 * s / (s + 2 * np.pi * 300e3)}
+    model_loop = 900 * s / (s + 2 * np.pi * model_corner)
+    results = bench.mode_figures({"frequency": frequency}, modes, frequency, single_pole(frequency, model_hz),
+                                 LOOP_FREQUENCY, model_loop)
+    assert results["bw_low_error_pct"] == pytest.approx(10, abs=0.3)
+    assert results["transistor_bw_low_ghz"] == pytest.approx(0.6, rel=0.01)
+    assert results["hp_corner_error_pct"] == pytest.approx(10, abs=0.3)
+    assert results["hp_corner_khz"] == pytest.approx(model_corner / 1e3, rel=0.01)
+
+
+def test_mode_figures_without_a_high_pass_fail():
+    frequency = np.logspace(6, np.log10(20e9), 174)
+    flat = np.full(LOOP_FREQUENCY.shape, 900.0 + 0j)
+    modes = {"low_whole": single_pole(frequency, 0.6e9), "loop_frequency": LOOP_FREQUENCY, "loop": flat}
+    with pytest.raises(fit.FitError, match="never rises"):
+        bench.mode_figures({"frequency": frequency}, modes, frequency, single_pole(frequency, 0.6e9), LOOP_FREQUENCY, flat)
+
+
+def test_missing_mode_raw_fails(tmp_path):
+    write_blocks(tmp_path)
+    (tmp_path / "ocl.raw").unlink()
+    blocks = bench.block_responses(tmp_path)
+    with pytest.raises((RawError, OSError)):
+        bench.mode_responses(tmp_path, blocks["frequency"])

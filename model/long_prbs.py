@@ -3,27 +3,22 @@
 import argparse
 import json
 import math
-import os
 import re
-import resource
 import shutil
-import subprocess
 import sys
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 from scipy import signal
 
-from measure import long_eye, prbs
+from measure import prbs
 from measure.raw import MeasureError, RawError, read
-from model.bench import STDCELLS, log_problems
+from model import long_eye, ngspice
+from model.ngspice import OSDI, ROOT, SPICEINIT, STDCELLS, RunError
 
-ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "patra.limits.toml"
-OSDI = ROOT / "build" / "model" / "patra.osdi"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-SPICEINIT = KIT / "libs.tech" / "ngspice" / ".spiceinit"
 LOGIC = ROOT / "benches" / "logic.sp"
 RAIL = ROOT / "benches" / "supply.sp"
 
@@ -34,6 +29,35 @@ SEED = 1
 NOISE_TOLERANCE = 0.05
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
 NOISE_NOTE = "estimate from .noise: a white current with the transistor circuit's in_rms_ua over 1 MHz to 1 GHz"
+
+# a 2,000-period record takes about 8 CPU minutes, so the limit is generous
+RECORD_TIMEOUT = 4 * 3600
+
+
+@dataclass(frozen=True)
+class Record:
+    """What sets a kind of record apart: the mode on the instance, the stimulus, the slicer and the noise figure."""
+
+    name: str
+    instance: str
+    unit_interval: float
+    low: float
+    high: float
+    zero_threshold: bool
+    noise_figure: str
+    start_at_mean: bool = False
+
+    @property
+    def start(self):
+        # the operating point sits at the pattern's mean, so the loop starts settled
+        return (self.low + self.high) / 2 if self.start_at_mean else None
+
+
+RECORDS = {
+    "full": Record("full", "", prbs.UNIT_INTERVAL, prbs.LOW, prbs.HIGH, False, "in_rms_ua"),
+    "low": Record("low", "bwlo=1", prbs.HALF_UNIT_INTERVAL, prbs.HALF_LOW, prbs.HALF_HIGH, False, "low_in_rms_ua"),
+    "ocl": Record("ocl", "ocen=1", prbs.UNIT_INTERVAL, 80e-6, 120e-6, True, "ocl_in_rms_ua", start_at_mean=True),
+}
 
 # ripple of the eye bench's logic: clock periods simulated, the one repeated, and its grid
 RIPPLE_PERIODS = 4
@@ -50,7 +74,7 @@ DECK = """PATRA long PRBS7 record on the behavioural model, corner {corner}{titl
 
 {supply}
 xphotodiode in 0 photodiode
-ndut in outp outn vdd 0 patra_fitted
+ndut in outp outn vdd 0 patra_fitted {instance}
 xloads outp outn 0 loads
 
 * input-referred noise of the transistor circuit
@@ -156,13 +180,15 @@ def check_noise(folder, sigma, target, seed=SEED, stop=8e-6):
     return band_density(plot.vector("time"), plot.vector("v(current)")) / target
 
 
-def period_pwl():
+def period_pwl(record=RECORDS["full"]):
     """Points of the settling bits and one PRBS7 period, and the time from which ngspice repeats them."""
-    bits = prbs.prbs7(long_eye.SETTLE_BITS + prbs.PERIOD_BITS)
-    times, values = prbs.pwl_points(bits)
+    settling = long_eye.settle_bits(record.unit_interval)
+    bits = prbs.prbs7(settling + prbs.PERIOD_BITS)
+    times, values = prbs.pwl_points(bits, low=record.low, high=record.high, start=record.start,
+                                    unit_interval=record.unit_interval)
 
     # the repeat must start on a point, so one is added where no edge starts
-    repeat = long_eye.SETTLE_BITS * prbs.UNIT_INTERVAL
+    repeat = settling * record.unit_interval
     if not np.isclose(times, repeat, rtol=0, atol=1e-15).any():
         position = np.searchsorted(times, repeat)
         times = np.insert(times, position, repeat)
@@ -177,9 +203,9 @@ def repeated(times, values, repeat, instants):
     return np.interp(folded, times, values)
 
 
-def write_stimulus(path):
+def write_stimulus(path, record=RECORDS["full"]):
     # ngspice 45 takes r= on a voltage source only, so the PWL drives a 1 S transconductance
-    times, values, repeat = period_pwl()
+    times, values, repeat = period_pwl(record)
     with open(path, "w") as out:
         out.write("vstimulus stimulus 0 pwl(\n")
         for time, value in zip(times, values):
@@ -196,8 +222,8 @@ def corner_supply(corner, limits=LIMITS):
     return float(corners[corner]["vdd"])
 
 
-def read_fit(folder, corner):
-    """The model card and the input-referred noise that the model bench left for the corner."""
+def read_fit(folder, corner, noise_figure="in_rms_ua"):
+    """The model card and the input-referred noise of the record's mode that the model bench left for the corner."""
     folder = Path(folder)
     card = folder / "patra_fitted.inc"
     summary = folder / "fit.json"
@@ -209,13 +235,13 @@ def read_fit(folder, corner):
     try:
         fit = json.loads(summary.read_text())
         fitted_corner = fit["corner"]
-        in_rms = float(fit["figures"]["in_rms_ua"]) * 1e-6
+        in_rms = float(fit["figures"][noise_figure]) * 1e-6
     except (ValueError, KeyError, TypeError) as error:
-        raise FlowError(f"{summary}: no corner or figures.in_rms_ua can be read ({error})") from None
+        raise FlowError(f"{summary}: no corner or figures.{noise_figure} can be read ({error})") from None
     if fitted_corner != corner:
         raise FlowError(f"{summary}: fitted at corner {fitted_corner}, not {corner}")
     if not math.isfinite(in_rms) or in_rms <= 0:
-        raise FlowError(f"{summary}: in_rms_ua is {in_rms * 1e6}, not a positive noise")
+        raise FlowError(f"{summary}: {noise_figure} is {in_rms * 1e6}, not a positive noise")
     return card.resolve(), in_rms
 
 
@@ -291,14 +317,17 @@ def eye_ripple(folder, corner, header):
     return deck.parent / "ripple.inc", float(np.ptp(rail)), cpu
 
 
-def write_deck(folder, corner, card, vdd, in_rms, periods, seed=SEED, ripple=None, osdi=OSDI, name="long_prbs"):
-    """The record's deck: the model on a quiet supply of vdd, or on the rail of the ripple source."""
+def write_deck(folder, corner, card, vdd, in_rms, periods, seed=SEED, ripple=None, osdi=OSDI, name="long_prbs",
+               record=RECORDS["full"]):
+    """The record's deck: the model in the record's mode on a quiet supply of vdd, or on the rail of the ripple source."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    write_stimulus(folder / "stimulus.inc")
+    write_stimulus(folder / "stimulus.inc", record)
+    mode = {"low": ", low range", "ocl": ", offset loop on"}.get(record.name, "")
     text = DECK.format(
         corner=corner,
-        title="" if ripple is None else ", with the eye bench's supply ripple",
+        title=mode + ("" if ripple is None else ", with the eye bench's supply ripple"),
+        instance=record.instance,
         card=card,
         photodiode=ROOT / "benches" / "photodiode.sp",
         loads=ROOT / "benches" / "loads.sp",
@@ -307,7 +336,7 @@ def write_deck(folder, corner, card, vdd, in_rms, periods, seed=SEED, ripple=Non
         osdi=osdi,
         seed=seed,
         output_step=OUTPUT_STEP,
-        stop=long_eye.record_end(periods),
+        stop=long_eye.record_end(periods, record.unit_interval),
         name=name,
     )
     (folder / f"{name}.sp").write_text(text)
@@ -317,23 +346,16 @@ def write_deck(folder, corner, card, vdd, in_rms, periods, seed=SEED, ripple=Non
 
 def simulate(deck, name="long_prbs"):
     """Run ngspice on the deck in its own folder and return the CPU time it took, in seconds."""
-    folder = deck.parent
-    raw = folder / f"{name}.raw"
-    log_path = folder / f"{name}.log"
+    deck = Path(deck)
+    raw = deck.parent / f"{name}.raw"
     raw.unlink(missing_ok=True)
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, stdout=log, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    if result.returncode != 0:
-        raise FlowError(f"{deck}: ngspice exited with {result.returncode}, see {log_path}")
-    problems = log_problems(log_path.read_text(errors="replace"))
-    if problems:
-        raise FlowError(f"{deck}: ngspice reported '{problems[0]}', see {log_path}")
+    try:
+        _, cpu = ngspice.run(deck, timeout=RECORD_TIMEOUT)
+    except RunError as error:
+        raise FlowError(str(error)) from None
     if not raw.is_file():
         raise FlowError(f"{deck}: ngspice wrote no {raw.name}")
-    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return cpu
 
 
 def report_lines(corner, periods, in_rms, vdd, seed, quiet, rippled, ripple_mv, cpu, ratio):
@@ -371,8 +393,49 @@ def report_lines(corner, periods, in_rms, vdd, seed, quiet, rippled, ripple_mv, 
     return [f"{name} = {value}" for name, value in values]
 
 
-def run(corner, fit, folder, periods, seed=SEED):
-    card, in_rms = read_fit(fit, corner)
+def mode_report_lines(corner, record, periods, in_rms, vdd, seed, figures, ripple_mv, cpu, ratio):
+    """Report of a record in a mode, which runs with the eye bench's ripple alone."""
+    density = noise_density(in_rms)
+    values = [
+        ("corner", corner),
+        ("source", f"behavioural model, {MODE_TITLES[record.name]}, with the eye bench's supply ripple"),
+        ("noise", NOISE_NOTE.replace("in_rms_ua", record.noise_figure)),
+        ("record", record.name),
+        ("bit_rate_gbps", f"{1e-9 / record.unit_interval:g}"),
+        ("photocurrent_ua", f"{record.low * 1e6:g} to {record.high * 1e6:g}"),
+        ("threshold", "zero" if record.zero_threshold else "best"),
+        ("periods", periods),
+        ("bits", figures["bits"]),
+        ("vdd_v", f"{vdd:.3f}"),
+        ("in_rms_ua", f"{in_rms * 1e6:.4g}"),
+        ("noise_density_pa", f"{density * 1e12:.4g}"),
+        ("noise_step_ps", f"{NOISE_STEP * 1e12:g}"),
+        ("noise_sigma_ua", f"{noise_sigma(density) * 1e6:.4g}"),
+        ("seed", seed),
+        ("noise_check_ratio", f"{ratio:.4f}"),
+        ("ripple_mv", f"{ripple_mv:.2f}"),
+        ("eye_mv", f"{figures['eye_mv']:.3f}"),
+        ("phase_ui", f"{figures['phase_ui']:.4f}"),
+        ("threshold_mv", f"{figures['threshold_mv']:.3f}"),
+        ("mean_one_mv", f"{figures['mean_one_mv']:.3f}"),
+        ("mean_zero_mv", f"{figures['mean_zero_mv']:.3f}"),
+        ("sigma_one_mv", f"{figures['sigma_one_mv']:.4f}"),
+        ("sigma_zero_mv", f"{figures['sigma_zero_mv']:.4f}"),
+        ("q", f"{figures['q']:.3f}"),
+        ("log10_ber", f"{figures['log10_ber']:.2f}"),
+        ("ber", long_eye.format_ber(figures["log10_ber"])),
+        ("cpu_s", f"{cpu:.1f}"),
+    ]
+    return [f"{name} = {value}" for name, value in values]
+
+
+MODE_TITLES = {"low": "low range (BWLO high), PRBS7 at 625 Mb/s from 10 to 30 uA, best threshold",
+               "ocl": "offset loop on (OCEN high), PRBS7 at 1.25 Gb/s from 80 to 120 uA, zero threshold"}
+
+
+def run(corner, fit, folder, periods, seed=SEED, record="full"):
+    kind = RECORDS[record]
+    card, in_rms = read_fit(fit, corner, kind.noise_figure)
     vdd = corner_supply(corner)
     if not OSDI.is_file():
         raise FlowError(f"{OSDI}: the model is not compiled")
@@ -391,31 +454,37 @@ def run(corner, fit, folder, periods, seed=SEED):
     # the ripple comes from the logic at the corner of the fit, from the header that the model bench was given
     ripple, swing, cpu = eye_ripple(folder, corner, Path(fit) / "header.spice")
 
+    runs = [("long_prbs", None), ("long_prbs_ripple", ripple)] if record == "full" else [(f"long_prbs_{record}", ripple)]
     records = {}
-    for name, source in [("long_prbs", None), ("long_prbs_ripple", ripple)]:
-        deck = write_deck(folder, corner, card, vdd, in_rms, periods, seed, ripple=source, name=name)
+    for name, source in runs:
+        deck = write_deck(folder, corner, card, vdd, in_rms, periods, seed, ripple=source, name=name, record=kind)
         cpu += simulate(deck, name)
-        records[name] = long_eye.measure(folder / f"{name}.raw", periods)
-    lines = report_lines(corner, periods, in_rms, vdd, seed, records["long_prbs"], records["long_prbs_ripple"],
-                         swing * 1e3, cpu, ratio)
+        records[name] = long_eye.measure(folder / f"{name}.raw", periods, kind.zero_threshold, kind.unit_interval)
+    if record == "full":
+        lines = report_lines(corner, periods, in_rms, vdd, seed, records["long_prbs"], records["long_prbs_ripple"],
+                             swing * 1e3, cpu, ratio)
+    else:
+        lines = mode_report_lines(corner, kind, periods, in_rms, vdd, seed, records[f"long_prbs_{record}"],
+                                  swing * 1e3, cpu, ratio)
     (folder / "report.txt").write_text("\n".join(lines) + "\n")
     return lines
 
 
 SUMMARY_FIELDS = ["periods", "eye_mv", "q", "ber", "ripple_mv", "ripple_eye_mv", "ripple_q", "ripple_ber",
                   "noise_density_pa", "cpu_s"]
+MODE_SUMMARY_FIELDS = ["periods", "eye_mv", "q", "ber", "ripple_mv", "noise_density_pa", "cpu_s"]
 
 
-def read_report(path):
+def read_report(path, fields=SUMMARY_FIELDS):
     values = {}
     for line in Path(path).read_text().splitlines():
         name, separator, value = line.partition(" = ")
         if separator:
             values[name.strip()] = value.strip()
-    missing = [name for name in SUMMARY_FIELDS if name not in values]
+    missing = [name for name in fields if name not in values]
     if missing:
         raise FlowError(f"{path}: no {', '.join(missing)}")
-    for name in SUMMARY_FIELDS:
+    for name in fields:
         try:
             number = float(values[name])
         except ValueError:
@@ -425,23 +494,34 @@ def read_report(path):
     return values
 
 
-def summary(root, corners):
-    """Table of every corner's report; a corner without one is listed as failed."""
-    header = ["corner"] + SUMMARY_FIELDS
+def table(root, corners, subfolder, fields):
+    """One table over the corners; a corner without a report is listed as failed."""
+    header = ["corner"] + fields
     rows = [header]
     failed = []
     for corner in corners:
-        path = Path(root) / corner / "report.txt"
+        path = Path(root) / corner / subfolder / "report.txt"
         try:
-            values = read_report(path)
+            values = read_report(path, fields)
         except (OSError, FlowError) as error:
-            failed.append(corner)
+            failed.append(f"{corner}/{subfolder}" if subfolder else corner)
             rows.append([corner, "failed:", str(error)])
             continue
-        rows.append([corner] + [values[name] for name in SUMMARY_FIELDS])
+        rows.append([corner] + [values[name] for name in fields])
     widths = [max(len(row[index]) for row in rows if index < len(row)) for index in range(len(header))]
     lines = ["  ".join(cell.ljust(widths[index]) for index, cell in enumerate(row[: len(header)])).rstrip() for row in rows]
-    return [f"noise: {NOISE_NOTE}"] + lines, failed
+    return lines, failed
+
+
+def summary(root, corners):
+    """Tables of every corner's reports, the full range's first and each mode's after it."""
+    lines, failed = table(root, corners, "", SUMMARY_FIELDS)
+    lines = [f"noise: {NOISE_NOTE}", "", "full range, quiet and with the eye bench's supply ripple"] + lines
+    for mode, title in MODE_TITLES.items():
+        mode_lines, mode_failed = table(root, corners, mode, MODE_SUMMARY_FIELDS)
+        lines += ["", f"{title}, with the eye bench's supply ripple"] + mode_lines
+        failed += mode_failed
+    return lines, failed
 
 
 def main(argv=None):
@@ -453,14 +533,16 @@ def main(argv=None):
     record.add_argument("--folder", required=True, help="folder for the deck, the raw file and report.txt")
     record.add_argument("--periods", type=int, required=True)
     record.add_argument("--seed", type=int, default=SEED)
-    table = commands.add_parser("summary", help="table of the corners' reports")
-    table.add_argument("--root", required=True)
-    table.add_argument("--out", required=True)
+    record.add_argument("--record", choices=sorted(RECORDS), default="full",
+                        help="full range quiet and with ripple (default), low range, or offset loop on")
+    tables = commands.add_parser("summary", help="tables of the corners' reports")
+    tables.add_argument("--root", required=True)
+    tables.add_argument("--out", required=True)
     args = parser.parse_args(argv)
 
     try:
         if args.command == "run":
-            lines = run(args.corner, args.fit, args.folder, args.periods, args.seed)
+            lines = run(args.corner, args.fit, args.folder, args.periods, args.seed, args.record)
             print("\n".join(lines))
             return 0
         lines, failed = summary(args.root, CORNERS)

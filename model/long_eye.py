@@ -10,23 +10,32 @@ from scipy import special
 from measure import prbs
 from measure.raw import MeasureError, RawError, output_transient
 
-SETTLE_BITS = math.ceil(prbs.SETTLE / prbs.UNIT_INTERVAL - 1e-9)
 PHASE_STEPS = 64
 
 # sampling delays searched from each bit's start, in unit intervals
 SPAN_BITS = 4
 
 
-def pattern(periods):
+def settle_bits(unit_interval=prbs.UNIT_INTERVAL):
+    """Whole bits that fill the settling time."""
+    if not unit_interval > 0:
+        raise MeasureError(f"the unit interval must be positive, got {unit_interval}")
+    return math.ceil(prbs.SETTLE / unit_interval - 1e-9)
+
+
+SETTLE_BITS = settle_bits()
+
+
+def pattern(periods, unit_interval=prbs.UNIT_INTERVAL):
     """Bits of the record: the settling bits, then whole PRBS7 periods."""
     if periods < 1:
         raise MeasureError(f"a record needs at least one PRBS7 period, got {periods}")
-    return prbs.prbs7(SETTLE_BITS + periods * prbs.PERIOD_BITS)
+    return prbs.prbs7(settle_bits(unit_interval) + periods * prbs.PERIOD_BITS)
 
 
-def record_end(periods):
+def record_end(periods, unit_interval=prbs.UNIT_INTERVAL):
     """Time that a record must reach, so that the last bit is sampled over the whole span."""
-    return (SETTLE_BITS + periods * prbs.PERIOD_BITS + SPAN_BITS) * prbs.UNIT_INTERVAL
+    return (settle_bits(unit_interval) + periods * prbs.PERIOD_BITS + SPAN_BITS) * unit_interval
 
 
 def log10_ber(q):
@@ -42,10 +51,15 @@ def format_ber(logarithm):
     return f"{mantissa:.2f}e{exponent:+03d}"
 
 
-def check_record(time, periods, path="waveform"):
+def zero_threshold_log10_ber(q_one, q_zero):
+    """log10 of the error ratio at zero threshold, half the ones' tail under 0 V and half the zeros' over it."""
+    return float(np.logaddexp(special.log_ndtr(-q_one), special.log_ndtr(-q_zero)) / math.log(10) - math.log10(2))
+
+
+def check_record(time, periods, path="waveform", unit_interval=prbs.UNIT_INTERVAL):
     if time.size < 2 or np.any(np.diff(time) <= 0):
         raise MeasureError(f"{path}: time is not strictly rising")
-    end = record_end(periods)
+    end = record_end(periods, unit_interval)
     if time[-1] < end * (1 - 1e-9):
         raise MeasureError(
             f"{path}: the run ends at {time[-1] * 1e9:.3f} ns, before the {periods} PRBS7 periods "
@@ -53,23 +67,32 @@ def check_record(time, periods, path="waveform"):
         )
 
 
-def eye(time, differential, periods, path="waveform"):
-    """Opening at the best delay over every bit after settling, and the level statistics there."""
-    check_record(time, periods, path)
-    bits = pattern(periods)[SETTLE_BITS:]
+def eye(time, differential, periods, path="waveform", zero_threshold=False, unit_interval=prbs.UNIT_INTERVAL):
+    """Opening at the best delay over every bit after settling, and the level statistics there.
+
+    At zero threshold the opening is twice the smaller of the lowest one and the negated highest zero,
+    as measure.eye takes it, and Q is the smaller of the ones' and the zeros' distance from 0 V in
+    their own standard deviations.
+    """
+    check_record(time, periods, path, unit_interval)
+    settling = settle_bits(unit_interval)
+    bits = pattern(periods, unit_interval)[settling:]
     ones = bits == 1
     zeros = bits == 0
-    starts = (SETTLE_BITS + np.arange(bits.size)) * prbs.UNIT_INTERVAL
+    starts = (settling + np.arange(bits.size)) * unit_interval
     delays = np.arange(SPAN_BITS * PHASE_STEPS + 1) / PHASE_STEPS
 
     def sampled(delay):
-        return np.interp(starts + delay * prbs.UNIT_INTERVAL, time, differential)
+        return np.interp(starts + delay * unit_interval, time, differential)
 
     # one delay at a time, because every delay at once would not fit in memory
     openings = np.empty(delays.size)
     for index, delay in enumerate(delays):
         samples = sampled(delay)
-        openings[index] = samples[ones].min() - samples[zeros].max()
+        if zero_threshold:
+            openings[index] = 2 * min(samples[ones].min(), -samples[zeros].max())
+        else:
+            openings[index] = samples[ones].min() - samples[zeros].max()
 
     # a best delay at the end of the span may be cut off by it
     best = int(np.argmax(openings))
@@ -84,35 +107,45 @@ def eye(time, differential, periods, path="waveform"):
     highest_zero = samples[zeros].max()
     mean_one, mean_zero = samples[ones].mean(), samples[zeros].mean()
     sigma_one, sigma_zero = samples[ones].std(), samples[zeros].std()
-    if sigma_one + sigma_zero == 0:
-        raise MeasureError(f"{path}: ones and zeros have no spread at the best phase, so Q is undefined")
-    q = (mean_one - mean_zero) / (sigma_one + sigma_zero)
+    if zero_threshold:
+        if sigma_one == 0 or sigma_zero == 0:
+            raise MeasureError(f"{path}: ones or zeros have no spread at the best phase, so Q is undefined")
+        q_one, q_zero = mean_one / sigma_one, -mean_zero / sigma_zero
+        q, logarithm, threshold = min(q_one, q_zero), zero_threshold_log10_ber(q_one, q_zero), 0.0
+    else:
+        if sigma_one + sigma_zero == 0:
+            raise MeasureError(f"{path}: ones and zeros have no spread at the best phase, so Q is undefined")
+        q = (mean_one - mean_zero) / (sigma_one + sigma_zero)
+        logarithm, threshold = log10_ber(q), (lowest_one + highest_zero) / 2
     return {
         "bits": int(bits.size),
-        "eye_mv": float(1e3 * (lowest_one - highest_zero)),
+        "eye_mv": float(openings[best] * 1e3),
         "phase_ui": float(delays[best]),
-        "threshold_mv": float(1e3 * (lowest_one + highest_zero) / 2),
+        "threshold_mv": float(1e3 * threshold),
         "mean_one_mv": float(1e3 * mean_one),
         "mean_zero_mv": float(1e3 * mean_zero),
         "sigma_one_mv": float(1e3 * sigma_one),
         "sigma_zero_mv": float(1e3 * sigma_zero),
         "q": float(q),
-        "log10_ber": log10_ber(q),
+        "log10_ber": float(logarithm),
     }
 
 
-def measure(path, periods):
+def measure(path, periods, zero_threshold=False, unit_interval=prbs.UNIT_INTERVAL):
     _, time, differential = output_transient(path)
-    return eye(time, differential, periods, path)
+    return eye(time, differential, periods, path, zero_threshold, unit_interval)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("raw", help="raw file of the long record")
     parser.add_argument("--periods", type=int, required=True, help="PRBS7 periods after the settling bits")
+    parser.add_argument("--half-rate", action="store_true", help="the low range's 625 Mb/s in place of 1.25 Gb/s")
+    parser.add_argument("--zero-threshold", action="store_true", help="slice at 0 V, as behind the offset loop")
     args = parser.parse_args(argv)
+    unit_interval = prbs.HALF_UNIT_INTERVAL if args.half_rate else prbs.UNIT_INTERVAL
     try:
-        figures = measure(args.raw, args.periods)
+        figures = measure(args.raw, args.periods, args.zero_threshold, unit_interval)
     except (RawError, MeasureError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1

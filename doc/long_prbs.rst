@@ -1,12 +1,12 @@
 Long PRBS7 records
 ==================
 
-The eye bench runs two PRBS7 periods on the transistor circuit, which is all that CI can afford. Long records run on the behavioural model instead (doc/model.rst), fitted at the same corner, with the input noise of the transistor circuit added as a seeded random current. ``make long-prbs`` makes two records at each of the five corners, one on a quiet supply and one with the eye bench's supply ripple on the model's VDD, and reports the eye opening and a Q-factor estimate of the bit error ratio of each. It is not part of CI.
+The eye bench runs two PRBS7 periods on the transistor circuit, which is all that CI can afford. Long records run on the behavioural model instead (doc/model.rst), fitted at the same corner, with the input noise of the transistor circuit added as a seeded random current. ``make long-prbs`` makes four records at each of the five corners, two in the full range (one on a quiet supply and one with the eye bench's supply ripple on the model's VDD), one in the low range and one with the offset loop on, and reports the eye opening and a Q-factor estimate of the bit error ratio of each. It is not part of CI.
 
 Records
 -------
 
-For each corner the flow runs the model bench (``signoff sim signoff/patra.toml model --corner CORNER --out build/long_prbs/CORNER/fit``) and reads the fitted card patra_fitted.inc and the transistor circuit's input-referred noise (in_rms_ua of fit.json) from its run folder. measure/long_prbs.py then writes the deck build/long_prbs/CORNER/long_prbs.sp, in which the model drives the 50 fF loads from the corner's supply (1.2 V at tt, 1.14 V at the slow corners, 1.26 V at the fast ones) with the photodiode (0.24 pF) on IN, and long_prbs_ripple.sp, the same deck with the rail of ripple.inc in place of the quiet supply.
+For each corner the flow runs the model bench (``signoff sim signoff/patra.toml model --corner CORNER --out build/long_prbs/CORNER/fit``) and reads the fitted card patra_fitted.inc and the transistor circuit's input-referred noise (in_rms_ua of fit.json) from its run folder. model/long_prbs.py then writes the deck build/long_prbs/CORNER/long_prbs.sp, in which the model drives the 50 fF loads from the corner's supply (1.2 V at tt, 1.14 V at the slow corners, 1.26 V at the fast ones) with the photodiode (0.24 pF) on IN, and long_prbs_ripple.sp, the same deck with the rail of ripple.inc in place of the quiet supply.
 
 The photocurrent is the PRBS7 pattern of the eye bench (5 to 45 uA at 1.25 Gb/s with 100 ps edges). Its PWL holds the 25 settling bits (20 ns) and one period, and ngspice repeats the period with ``r=``, so every record is 2,000 periods (254,000 measured bits) from a deck of a few kilobytes. ngspice 45 accepts ``r=`` only on a voltage source, so the PWL is a voltage that drives a 1 S transconductance from IN to ground. A test runs the repeated source over three periods and finds it within 1 pA of the PWL of the whole pattern at every point, the period boundaries included.
 
@@ -26,23 +26,52 @@ ngspice's devices, the model's white_noise sources included, are silent in a tra
 
 Both the report and the summary state that the noise is such an estimate. The current is a trrandom source across the photodiode: Gaussian values, each held for 25 ps, with seed 1 set by ``setseed`` before the transient. A value of standard deviation sigma held for a step T has the one-sided density 2 sigma^2 T sinc^2(f T), so sigma is the density divided by sqrt(2 T), and the density is 0.2 % low at 1 GHz. As with the photocurrent, the trrandom voltage drives a 1 S transconductance, because ngspice 45's current source never starts a delayed trrandom and steps only on exact breakpoints. The steps are delayed by half a step, which keeps their breakpoints clear of the PWL's.
 
-Before the records the flow runs the noise source alone into 1 ohm for 8 us and fails unless its density over 1 MHz to 1 GHz lies within 5 % of the target. The tests run the same source and find the density within 0.1 % and the integral over the band at 0.551 uA for 0.55 uA. The same seed gives identical records, and another seed gives different ones. A test also runs the record's own deck, as written by the flow, with the photocurrent held at 25 uA and a card of known sections, and finds the standard deviation of the differential output within 12 % of the input noise's density taken through the card's transimpedance and the sinc^2 of the held values (it gave 1.005 times), and the mean within 2 % of 25 uA times the card's transimpedance at low frequency. Every ngspice run of the flow and of its tests fails on an error, an abort, or a "Model issue" or "unrecognized parameter" line.
+Before the records the flow runs the noise source alone into 1 ohm for 8 us and fails unless its density over 1 MHz to 1 GHz lies within 5 % of the target. The tests run the same source and find the density within 0.1 % and the integral over the band at 0.551 uA for 0.55 uA. The same seed gives identical records, and another seed gives different ones. A test also runs the record's own deck, as written by the flow, with the photocurrent held at 25 uA and a card of known sections, and finds the standard deviation of the differential output within 12 % of the input noise's density taken through the card's transimpedance and the sinc^2 of the held values (it gave 1.005 times), and the mean within 2 % of 25 uA times the card's transimpedance at low frequency. Every ngspice run of the flow and of its tests fails on an error, an abort, or a "Model issue" or "unrecognized parameter" line. The model bench and the records share one runner for this (model/ngspice.py), which also refuses a deck that does not set ``num_threads=1``, and one path to the compiled model, build/model/patra.osdi.
 
 Measurement
 -----------
 
-measure/long_eye.py samples the differential output of every bit after the settling bits at delays of 0 to 4 UI from the bit's start, in steps of 1/64 UI. The eye opening is the largest, over the delays, of the lowest one less the highest zero, so it is taken at the best phase and threshold. A best delay at either end of the span fails the measurement. At that delay the means (mu1, mu0) and standard deviations (sigma1, sigma0) of the ones and zeros give::
+model/long_eye.py samples the differential output of every bit after the settling bits at delays of 0 to 4 UI from the bit's start, in steps of 1/64 UI. The eye opening is the largest, over the delays, of the lowest one less the highest zero, so it is taken at the best phase and threshold. A best delay at either end of the span fails the measurement. At that delay the means (mu1, mu0) and standard deviations (sigma1, sigma0) of the ones and zeros give::
 
     Q = (mu1 - mu0) / (sigma1 + sigma0),    BER = 0.5 erfc(Q / sqrt(2))
 
 The standard deviations hold the intersymbol interference as well as the noise, and both are taken as Gaussian. The estimate is printed from its logarithm, because it falls far below what a double can hold. Below about 1e-12 it only says that the eye has margin, since neither the Gaussian tails nor the white estimate of the noise is known that far out.
 
+Records in the modes
+--------------------
+
+Each mode has one record a corner, with the eye bench's ripple on the model's supply, and the mode set on the model's instance (doc/model.rst). Its noise is estimated as above from the transistor circuit's .noise in that mode, which the model bench prints as low_in_rms_ua and ocl_in_rms_ua.
+
+======== ==================================== ============ ============ ==========
+Record   Instance                             Bit rate     Photocurrent Threshold
+======== ==================================== ============ ============ ==========
+low      ``bwlo=1``                           625 Mb/s     10 to 30 uA  best
+ocl      ``ocen=1``                           1.25 Gb/s    80 to 120 uA zero
+======== ==================================== ============ ============ ==========
+
+The low range's record has 13 settling bits (20.8 ns) and runs twice as long as the full range's for the same 2,000 periods. The loop's stimulus starts at its mean of 100 uA and ramps to the first bit over one edge, so the operating point holds the loop at its settled correction, as in the ocl_eye bench. Its eye is taken at zero threshold over the whole record, so baseline wander over the pattern's runs shows. At zero threshold the opening is twice the smaller of the lowest one and the negated highest zero, as measure/eye.py takes it for the short runs, Q is the smaller of mu1/sigma1 and -mu0/sigma0, and the error ratio estimate is 0.25 erfc(mu1/(sigma1 sqrt 2)) + 0.25 erfc(-mu0/(sigma0 sqrt 2)).
+
+Each mode's report is build/long_prbs/CORNER/low/report.txt or build/long_prbs/CORNER/ocl/report.txt. It names the mode, the bit rate, the photocurrent and the threshold, states that the noise is an estimate from .noise in that mode, and gives the same figures as a ripple record without the prefix. ``python3 -m model.long_prbs run ... --record low`` or ``--record ocl`` makes one of them.
+
+A short run at tt, ``python3 -m model.long_prbs run --corner tt --fit FIT --folder FOLDER --periods 50 --record RECORD`` with FIT the run folder of ``signoff sim signoff/patra.toml model --corner tt --schematic --samples 0 -j 1`` on the working tree of commit 5f2e835 before its tests were written (schematic with the range switches), gave:
+
+======== ============= ========= ======== =================== =================== =========
+Record   Eye opening   Phase     Q        BER estimate        Noise density       CPU time
+======== ============= ========= ======== =================== =================== =========
+full     32.84 mV      0.531 UI  27.55    2.4e-167            15.70 pA/sqrt(Hz)   26 s
+ripple   32.84 mV      0.531 UI  27.46    2.4e-166            15.70 pA/sqrt(Hz)
+low      20.45 mV      0.891 UI  20.50    1.1e-93             16.00 pA/sqrt(Hz)   34 s
+ocl      32.68 mV      0.531 UI  26.60    2.7e-156            16.23 pA/sqrt(Hz)   19 s
+======== ============= ========= ======== =================== =================== =========
+
+The rail's ripple was 64.18 mV and the noise check 1.0009 in every run. The records at 2,000 periods in the modes have not been run.
+
 Report
 ------
 
-Each corner's build/long_prbs/CORNER/report.txt holds the noise statement, the noise figures and the noise check, then for the quiet record the eye opening (eye_mv), the sampling phase, the threshold, the level statistics, Q and the bit error ratio estimate, then the rail's peak-to-peak ripple (ripple_mv) and the same figures of the ripple record with the prefix ripple\_, and the CPU time of all three ngspice runs. build/long_prbs/summary.txt begins with the noise statement and tabulates periods, eye_mv, q, ber, ripple_mv, ripple_eye_mv, ripple_q, ripple_ber, noise_density_pa and cpu_s for every corner.
+Each corner's build/long_prbs/CORNER/report.txt holds the noise statement, the noise figures and the noise check, then for the quiet record the eye opening (eye_mv), the sampling phase, the threshold, the level statistics, Q and the bit error ratio estimate, then the rail's peak-to-peak ripple (ripple_mv) and the same figures of the ripple record with the prefix ripple\_, and the CPU time of all three ngspice runs. build/long_prbs/summary.txt begins with the noise statement and tabulates periods, eye_mv, q, ber, ripple_mv, ripple_eye_mv, ripple_q, ripple_ber, noise_density_pa and cpu_s for every corner, then each mode's periods, eye_mv, q, ber, ripple_mv, noise_density_pa and cpu_s, under a line that names the mode, its stimulus and its threshold. A corner or mode without a report is listed as failed, and the target fails.
 
-A short run at tt, ``python3 -m measure.long_prbs run --corner tt --fit FIT --folder FOLDER --periods 300`` with FIT the run folder of ``signoff sim signoff/patra.toml model --corner tt --samples 0 -j 1`` on the working tree at commit bb754c3 with the files of this page and of doc/model.rst in place, gave:
+A short run at tt, ``python3 -m measure.long_prbs run --corner tt --fit FIT --folder FOLDER --periods 300`` (the module now lives at model/long_prbs.py) with FIT the run folder of ``signoff sim signoff/patra.toml model --corner tt --samples 0 -j 1`` on the working tree at commit bb754c3 with the files of this page and of doc/model.rst in place, gave:
 
 ============ ============= ========= ======== ===================
 Record       Eye opening   Phase     Q        BER estimate

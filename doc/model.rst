@@ -1,7 +1,7 @@
 Behavioural model
 =================
 
-model/patra.va is a Verilog-A model of the whole IP, compiled by OpenVAF into build/model/patra.osdi with ``make model``. It is linear and small-signal, and carries the transimpedance with its poles and the degeneration zero, the input impedance that the photodiode sees, the supply coupling to the differential output, the input-referred noise and the output common mode. Its parameters are fitted at each corner from block responses of the transistor circuit, with the core extracted, and the model bench compares its bandwidth with that of the whole transistor circuit.
+model/patra.va is a Verilog-A model of the whole IP, compiled by OpenVAF into build/model/patra.osdi with ``make model``. It is linear and small-signal, and carries the transimpedance with its poles and the degeneration zero, the input impedance that the photodiode sees, the supply coupling to the differential output, the input-referred noise and the output common mode, in the full range and in the two signal modes (the low range and the offset-cancellation loop). Its parameters are fitted at each corner from block responses of the transistor circuit, with the core extracted, and the model bench compares its bandwidth with that of the whole transistor circuit.
 
 Equations
 ---------
@@ -35,6 +35,37 @@ The supply adds H(s) times the ripple to the differential output. Without mismat
 with the low resonance w_l, the low notch w_n, the upper pair of zeros w_un, two upper resonances w_u and w_h and one real pole w_t, which falls at 40 dB per decade above the resonances. An upper pair of zeros with Q_un over 0.5 is the notch where the halves cross, and one with Q_un under 0.5 is two real zeros, so the same form covers both cases. The two pairs of zeros are interchangeable, as are the two upper resonances, and each is named in rising order of frequency. Each resonance is a pair of internal nodes, y' = w z and z' = w (u - y - z/Q), so that z is the band-pass output and each pair of zeros is taken from the states of the resonance below it without a second derivative.
 
 The noise is referred to the input as a white current i_n across the input and a white voltage e_n in series with the common gate's source. Against the photodiode's capacitance Cpd, the input-referred density is sqrt(i_n^2 + (e_n w (Cpd + Cin))^2). Cgs and Cf are on the far side of e_n and do not enter it.
+
+On the schematic with the range switches in place, the differential supply gain no longer falls to zero at DC. It sits on a floor near -110 dB at tt up to about 30 kHz, so the low resonance carries a real zero at w_0 in place of its zero at DC, k (s + w_0)/w_l / Q2(s; w_l, Q_l). The magnitude cannot tell that zero from one in the right half-plane, so either sign of the floor is covered. It is taken from the resonance's states as z + (w_0/w_l) y, and on the extracted core, whose gain rises from DC, the fit puts w_0 far below the sweep.
+
+Modes
+-----
+
+The modes are instance parameters, as a pin strap would be, so one card serves every mode::
+
+    ndut in outp outn vdd 0 patra_fitted bwlo=1
+    ndut in outp outn vdd 0 patra_fitted ocen=1
+
+========= ========= ===================================================================
+Parameter Default   Effect when 1
+========= ========= ===================================================================
+bwlo      0         range capacitor and its switch on the RGC output, pair with RS bypassed
+ocen      0         offset-cancellation loop, which adds a high-pass to the transimpedance
+========= ========= ===================================================================
+
+Both are integers from 0 to 1. ngspice stops with an error on a value outside that range or on an unknown instance parameter, and every run of the model flow fails on that error.
+
+In the low range the range capacitor C with its switch Rsw loads R1 beside the output's own capacitance. Scaled to R1, the RGC output becomes
+
+    V(ro) / I = R1 (gm1 (1 + A(s)) + s Cf) / Y(s) / (1 + s/w_ro + (s/w_c) / (1 + s/w_sw))
+
+with w_c = 1/(R1 C) (range_pole_hz) and w_sw = 1/(Rsw C) (range_zero_hz). R1 itself, the input network and the buffer are those of the full range. The bypass of RS raises the pair's gain and moves its degeneration zero and pole, so the pair takes pair_low_gain, degeneration_low_zero_hz and degeneration_low_pole_hz, and keeps its output and higher poles.
+
+With the loop on, the differential output, referred to the input by the transimpedance at DC (Zt0 = R1 Ap Ab in the range in use), passes a sense low-pass at w_s and an integrator of unity-gain frequency w_u into a correction current that IN sinks beside the photocurrent:
+
+    i_c = -(w_u / s) / (1 + s/w_s) * V(out) / Zt0
+
+The closed-loop transimpedance is then Zt(s) / (1 + w_u Zt(s) / (Zt0 s (1 + s/w_s))), a high-pass near w_u inside the band where Zt(s) is flat. The loop holds the mean output at zero, so a transient can start from an operating point at any mean photocurrent. The correction stands for the difference of the two sinks on IN and IND, and the model's input voltage carries no common-mode shift from it.
 
 Parameters
 ----------
@@ -75,11 +106,21 @@ supply_pole_q               its Q_u                                             
 supply_high_pole_hz         second upper resonance w_h                               2.13 GHz
 supply_high_pole_q          its Q_h                                                  2.35
 supply_top_pole_hz          real pole w_t                                            2.22 GHz
+supply_zero_hz              real zero w_0 of the low resonance                       204 kHz
+range_pole_hz               w_c = 1/(R1 C) of the range capacitor                    1.72 GHz
+range_zero_hz               w_sw = 1/(Rsw C) of its switch                           17.4 GHz
+pair_low_gain               pair gain with RS bypassed                               2.07
+degeneration_low_zero_hz    degeneration zero with RS bypassed                       1.16 GHz
+degeneration_low_pole_hz    degeneration pole with RS bypassed                       1.40 GHz
+loop_unity_hz               integrator unity-gain frequency w_u                      307 kHz
+loop_sense_pole_hz          sense low-pass w_s                                       2.52 MHz
 common_mode                 output common mode                                       0.566 V
 common_mode_supply_gain     output common mode per volt of supply                    0.807
 noise_current               white input current noise i_n                            15.7 pA/rtHz
 noise_voltage               white series voltage noise e_n                           1.96 nV/rtHz
 =========================== ======================================================== ==========
+
+The last eight rows were added with the modes, and their values are those of the schematic run at tt in Results in the modes below.
 
 Over the five corners the booster gain is 3.86 to 4.83, the cascode pole 4.9 to 8.5 GHz, Cgs 43 to 50 fF and Cf 33 to 40 fF. Fitted to the block responses of the circuit without M8 (commit 5892ffb), the same form puts the cascode pole above 100 GHz, out of the way. Q_un is 0.14 to 0.22 at the four other corners, where the upper zeros are real.
 
@@ -96,6 +137,13 @@ The model bench is the command bench ``model`` of signoff/patra.toml (model/benc
 - AC on VDD from 1 kHz, giving the differential and common-mode supply gains;
 - .noise on OUTP less OUTN against the photodiode source.
 
+Two short decks then run the same circuit in each mode, with the mode pin set through ``xmodes ... mode_pins``:
+
+- benches/model/blocks_low.sp (``bwlo_level=1``): .noise, the AC current into IN for the RGC output and the whole transimpedance, and the pair driven at its gates;
+- benches/model/blocks_ocl.sp (``ocen_level=1``): .noise, and the closed-loop transimpedance from 1 kHz to 100 MHz.
+
+Only what a mode changes is fitted in it. The range network is fitted to the low range's RGC output with the full range's input network and R1 kept (two starts of its pole, 1 and 0.3 GHz), the pair's low-range gain, zero and pole with its two upper poles kept, and the loop's w_u and w_s, with a free in-band gain, to the closed-loop transimpedance from 10 kHz to 10 MHz, above the floor that the loop's finite gain at DC leaves and below the transimpedance's own fall. Each of these fits takes a few hundredths of a second.
+
 model/fit.py fits each section with scipy's least squares on the logarithms of the parameters, matching the logarithm of the magnitude and the phase from 10 MHz to 6 GHz. The input network and the RGC output are fitted together, because they share the input, from three starts of the cascode pole (2, 5 and 10 GHz), keeping the best. The photodiode's capacitance is read back from the current that bypasses the core. The supply coupling is fitted to the magnitude alone from 1 kHz to 6 GHz, because without mismatch the differential supply gain is the small residue of two nearly equal paths whose phase turns over within a decade. Its fit starts from the low peak, the notch and the upper peak of the measured gain, with the upper zeros at 0.2, 0.5 and 1 times the upper peak, each once as real zeros (Q of 0.3) and once as a notch (Q of 2), and keeps the best of the six results. The noise is fitted to the input-referred density from 1 MHz to 1 GHz.
 
 Each fit stops after 4000 evaluations and keeps its result, because a zero and a pole that cancel can drift together without changing the response, and its error is then judged like any other. On the supply of the circuit without M8 at fast_cold, every start ran to that limit at 0.55 dB.
@@ -111,6 +159,9 @@ pair        10 MHz to 3 GHz  1 dB
 buffer      10 MHz to 3 GHz  1 dB
 supply      1 MHz to 1 GHz   3 dB
 noise       1 MHz to 1 GHz   3 dB
+range       10 MHz to 3 GHz  1 dB
+pair_low    10 MHz to 3 GHz  1 dB
+loop        10 kHz to 10 MHz 1 dB
 =========== ================ ======
 
 The signal sections are judged up to 3 GHz, 2.4 times the bit rate, although they are fitted up to 6 GHz.
@@ -127,9 +178,17 @@ noise_error_pct       model's integrated input noise from 1 MHz to 1 GHz against
 supply_error_db       worst error of the simulated model's differential supply gain, 1 MHz to 1 GHz
 in_rms_ua             transistor circuit's integrated input noise
 model_in_rms_ua       model's integrated input noise
+bw_low_error_pct      model bandwidth in the low range against the transistor circuit's, in percent
+bw_low_ghz            model bandwidth in the low range
+hp_corner_error_pct   model's high-pass corner with the loop on against the transistor circuit's, in percent
+hp_corner_khz         model's high-pass corner with the loop on
+low_in_rms_ua         transistor circuit's integrated input noise in the low range
+ocl_in_rms_ua         transistor circuit's integrated input noise with the loop on
 ===================== ================================================================================
 
-The row model_bw holds bw_error_pct to 10 %, the project's row model_bandwidth holds bw_ghz to the specification's 0.9 GHz, and the project's row noise_error holds noise_error_pct to 10 %. The bench itself fails when supply_error_db is over the supply's bound of 3 dB, so that the compiled model, and not only the fitted equations, follows the transistors.
+The model in each mode runs in benches/model/behaviour_modes.sp. The high-pass corner is taken as ocl_ac takes it, at the first rise through 3 dB under the gain at 10 MHz, at zero mean photocurrent, where the model's corner does not depend on the photocurrent.
+
+The row model_bw holds bw_error_pct to 10 %, the project's row model_bandwidth holds bw_ghz to the specification's 0.9 GHz, and the project's row noise_error holds noise_error_pct to 10 %. The bench itself fails when supply_error_db is over the supply's bound of 3 dB, so that the compiled model, and not only the fitted equations, follows the transistors. signoff/modes.toml runs the same command as its bench ``model``, with its own cells, and its project row model_bw_low holds bw_low_error_pct to 10 % at every corner.
 
 Results
 -------
@@ -162,7 +221,25 @@ The former sections, a one-pole booster without Cgs and Cf, one real zero and tw
 
 The same fit, applied offline to the block responses that the model bench wrote at each corner on an export of commit 5892ffb, met every bound there as well (supply 0.13 to 0.70 dB, rgc 0.34 to 0.42 dB), with the model's bandwidth computed from the fitted equations 3.8 to 4.6 % above the transistors'.
 
+Results in the modes
+--------------------
+
+The figures below come from ``signoff sim signoff/modes.toml model --corner CORNER --schematic --samples 0 -j 1`` on the working tree of commit 5f2e835 before its tests were written (the model files differed only in how fit.judge is called), on the schematic with the range switches, while the core's layout was being redrawn. The bench took 12.9 s of CPU time at tt and 6.3 s at slow_hot and fast_cold, most of it in the supply fit.
+
+=========== ============== ========= =========== ============== ========= ============
+Corner      Low range,     Model     Error       High-pass,     Model     Error
+            transistors                          transistors
+=========== ============== ========= =========== ============== ========= ============
+tt          0.633 GHz      0.673 GHz 6.2 %       276.2 kHz      277.9 kHz 0.6 %
+slow_hot    0.469 GHz      0.507 GHz 8.1 %       185.0 kHz      185.2 kHz 0.1 %
+fast_cold   0.807 GHz      0.843 GHz 4.6 %       407.9 kHz      411.5 kHz 0.9 %
+=========== ============== ========= =========== ============== ========= ============
+
+The range fit's worst error was 0.38 dB at tt, 0.84 dB at slow_hot and 0.29 dB at fast_cold, the low-range pair's 0.09 to 0.15 dB and the loop's 0.07 to 0.10 dB. The full range on the same schematic gave bw_error_pct of 7.4 % at tt (1.794 against 1.670 GHz), noise_error_pct of 1.7 % and supply_error_db of 2.32 dB. The other corners have not been run.
+
 Limits of the model
 -------------------
+
+The range capacitor also loads the input through M1, which moves the transistors' input impedance by up to 1 dB near 1.8 GHz in the low range. The model keeps the full range's input network, so its low-range bandwidth is 5 to 8 % high. The model's noise sources are those of the full range in every mode, and the long records in a mode take their noise from .noise in that mode instead. The loop's finite gain at DC, which leaves a floor about 50 dB under the band at 1 kHz, is not modelled.
 
 The model's peaking is 0.24 to 0.67 dB against 0.32 to 0.80 dB on the transistors, and its bandwidth is 2 to 6 % high at every corner. Its transimpedance is within 0.6 dB of the transistors' up to 3 GHz, but 1.6 to 3.5 dB low at 6 GHz, where the pair's response falls faster than the fitted poles. The supply coupling matches the magnitude alone and is taken without mismatch, so its phase against the signal is not that of the transistors, and it is no substitute for the psrr bench. Since it is the small difference of the two halves, a change of the core's wiring symmetry moves its notches, or removes them, although the form covers both cases. The noise has no flicker term, and the model has no large-signal behaviour, so it does not clip or slew. Like every device in ngspice, it is silent in a transient, so long records add the input noise as a seeded random current (doc/long_prbs.rst).

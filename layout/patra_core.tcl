@@ -125,7 +125,7 @@ proc seg {name type w l x y} {
 
 # ring, drawn last
 set W 79.9
-# the band above the resistor row and CS2 is left free for the range capacitors and switches
+# the range capacitors and their switches sit in the band above the resistor row and CS2
 set H 89.0
 # everything up to the ports is drawn 3 um low and lifted over the footer row at the end
 set lift 3.0
@@ -659,6 +659,91 @@ foreach {name layer x y} [list \
     cg_s metal3 50.0 [gtrk cgs]  cg_d metal3 50.0 [gtrk cgd]  bg_s metal3 50.0 [rbtrk bgs]  bg_d metal3 50.0 [rbtrk bgd]] {
     pin $name $layer $x $y
 }
+
+# low range, mirrored about xl: CLA and CLB side by side over their switches MLA and MLB, and the
+# bypass of RS (MRSA, MRSB) under the facing halves of the two plates
+set side 7.52
+set xl 68.2
+proc mirror {x} { global xl; return [expr {2 * $xl - $x}] }
+
+# ro_s, ro_d, sp and sn step left from their columns by one distance, so each pair stays mirrored
+set shift [expr {([col sp] + [col sn]) / 2 - $xl}]
+
+# bypass of RS
+set ybw 67.6
+mos MRSA 8 1.0 2 62.4 $ybw
+mos MRSB 8 1.0 2 [mirror [right MRSA]] $ybw
+set ysp [expr {$ybw + 1.2}]
+set ysn [expr {$ybw + 2.4}]
+taps MRSA 1 $ysp
+taps MRSB 0 $ysp
+taps MRSA 0 $ysn
+taps MRSB 1 $ysn
+set xsp [expr {[col sp] - $shift}]
+set xsn [expr {[col sn] - $shift}]
+hwire metal3 $ysp $xsp [strip MRSB 2] 0.4
+hwire metal3 $ysn [strip MRSA 0] $xsn 0.4
+set yjs 66.6
+foreach name {sp sn} { column [col $name] [list $yjs] 66.1 }
+hwire metal3 $yjs $xsp [col sp] 0.4
+hwire metal3 $yjs $xsn [col sn] 0.4
+column $xsp [list $yjs $ysp] $ysn
+column $xsn [list $yjs $ysn] $ysp
+gates MRSA top
+gates MRSB top
+gatetrack MRSA MRSB top
+
+# range capacitors
+set ycap 74.8
+set foot [expr {$side + 1.2}]
+cap CLA $side $side [expr {$xl - 0.3 - $foot}] $ycap
+cap CLB $side $side [expr {$xl + 0.3}] $ycap
+
+# ro_s and ro_d up to tabs of the top plates; the TopMetal1 spacing keeps the landings 4 um apart,
+# so ro_d's step is carried on past its column to the length of ro_s's
+set yjr 65.0
+set yjd 65.8
+set ylr [expr {$ycap - 0.8}]
+set xrs [expr {$xl - 2.0}]
+set xrd [mirror $xrs]
+column [col ros] [list $yjr] 64.1
+column [col rod] [list $yjd] 64.1
+hwire metal3 $yjr $xrs [col ros] 0.4
+hwire metal3 $yjd $xrd [expr {$xrd + [col ros] - $xrs}] 0.4
+column $xrs [list $yjr] $ylr
+column $xrd [list $yjd] $ylr
+foreach x [list $xrs $xrd] {
+    landing $x $ylr
+    rect metal6 [expr {$x - 0.82}] $ylr [expr {$x + 0.82}] [expr {$ycap + 1.2}]
+}
+
+# range switches: VSS on the outer strips, the bottom plate on the inner one
+set yml 75.6
+mos MLA 5 0.13 2 59.0 $yml
+mos MLB 5 0.13 2 [mirror [right MLA]] $yml
+set ymv [expr {$yml + 1.2}]
+set yrl [expr {$yml + 4.2}]
+foreach name {MLA MLB} {
+    taps $name 0 $ymv
+    set x [strip $name 1]
+    rect metal3 [expr {$x - 0.16}] [expr {$yrl - 0.3}] [expr {$x + 0.16}] [expr {$yrl + 0.3}]
+    taps $name 1 $yrl
+    cut 3 $x $yrl 0.1
+    cut 4 $x $yrl
+    gates $name bottom
+}
+hwire metal3 $ymv 0.4 [strip MLA 2] 0.4
+stack 1 3 0.4 $ymv
+hwire metal3 $ymv [strip MLB 0] [expr {$W - 0.4}] 0.4
+stack 1 3 [expr {$W - 0.4}] $ymv
+
+# BWLO from the switches' gates to the right edge, joined to the bypass gates on the axis
+set ybwlo [gateside MLA bottom]
+rect metal3 [expr {[strip MLA 0] - 0.21}] [expr {$ybwlo - 0.21}] $W [expr {$ybwlo + 0.21}]
+rect metal3 [expr {$xl - 0.2}] $ybwlo [expr {$xl + 0.2}] [gateside MRSA top]
+pin BWLO metal3 79.7 $ybwlo
+pin rl_s metal3 [strip MLA 1] $yrl
+pin rl_d metal3 [strip MLB 1] $yrl
 
 # lift the core over the footer row
 # an area selection leaves the cell uses behind, so each use is moved by name

@@ -662,7 +662,7 @@ foreach {name layer x y} [list \
 
 # low range, mirrored about xl: CLA and CLB side by side over their switches MLA and MLB, and the
 # bypass of RS (MRSA, MRSB) under the facing halves of the two plates
-set side 7.52
+set side 7.55
 set xl 68.2
 proc mirror {x} { global xl; return [expr {2 * $xl - $x}] }
 
@@ -695,16 +695,17 @@ gatetrack MRSA MRSB top
 
 # range capacitors
 set ycap 74.8
+set gap 2.0
 set foot [expr {$side + 1.2}]
-cap CLA $side $side [expr {$xl - 0.3 - $foot}] $ycap
-cap CLB $side $side [expr {$xl + 0.3}] $ycap
+cap CLA $side $side [expr {$xl - $gap / 2 - $foot}] $ycap
+cap CLB $side $side [expr {$xl + $gap / 2}] $ycap
 
-# ro_s and ro_d up to tabs of the top plates; the TopMetal1 spacing keeps the landings 4 um apart,
-# so ro_d's step is carried on past its column to the length of ro_s's
+# ro_s and ro_d up to tabs at the plates' facing corners, ro_d's step carried on past its column
+# to the length of ro_s's
 set yjr 65.0
 set yjd 65.8
 set ylr [expr {$ycap - 0.8}]
-set xrs [expr {$xl - 2.0}]
+set xrs [expr {$xl - $gap / 2 - 1.62}]
 set xrd [mirror $xrs]
 column [col ros] [list $yjr] 64.1
 column [col rod] [list $yjd] 64.1

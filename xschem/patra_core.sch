@@ -172,8 +172,8 @@ C {lab_pin.sym} 980 300 0 0 {name=l213 lab=EN}
 C {lab_pin.sym} 1020 330 0 0 {name=l214 lab=VSS}
 C {lab_pin.sym} 1020 300 0 0 {name=l215 lab=VSS}
 T {low range} 1780 -560 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 -400 0 0 {name=CLA model=cap_cmim w=7.52e-6 l=7.52e-6 m=1 spiceprefix=X}
-T {85 ff on each rgc output, low range 0.46 to 0.78 ghz extracted, 0.57 to 0.94 ghz on the schematic without the wiring on ro} 1820 -420 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 -400 0 0 {name=CLA model=cap_cmim w=7.55e-6 l=7.55e-6 m=1 spiceprefix=X}
+T {86 ff on each rgc output, low range 0.46 to 0.78 ghz extracted, 0.56 to 0.94 ghz on the schematic without the wiring on ro} 1820 -420 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1800 -430 0 0 {name=l300 lab=ro_s}
 C {lab_pin.sym} 1800 -370 0 0 {name=l301 lab=rl_s}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1780 -300 0 0 {name=MLA l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -182,7 +182,7 @@ C {lab_pin.sym} 1800 -330 0 0 {name=l302 lab=rl_s}
 C {lab_pin.sym} 1760 -300 0 0 {name=l303 lab=BWLO}
 C {lab_pin.sym} 1800 -270 0 0 {name=l304 lab=VSS}
 C {lab_pin.sym} 1800 -300 0 0 {name=l305 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2200 -400 0 0 {name=CLB model=cap_cmim w=7.52e-6 l=7.52e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2200 -400 0 0 {name=CLB model=cap_cmim w=7.55e-6 l=7.55e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2200 -430 0 0 {name=l306 lab=ro_d}
 C {lab_pin.sym} 2200 -370 0 0 {name=l307 lab=rl_d}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2180 -300 0 0 {name=MLB l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}

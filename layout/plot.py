@@ -26,7 +26,7 @@ GROUPS = [
     ("CS1", 70.3, 3.5),
     ("CS2", 70.3, 54.0),
     ("CD", 70.3, 35.0),
-    ("room for the range capacitors and switches", 40.0, 78.0),
+    ("CLA  CLB", 68.2, 84.5),
 ]
 
 

@@ -177,7 +177,7 @@ T {86 ff on each rgc output, low range 0.46 to 0.78 ghz extracted, 0.56 to 0.94 
 C {lab_pin.sym} 1800 -430 0 0 {name=l300 lab=ro_s}
 C {lab_pin.sym} 1800 -370 0 0 {name=l301 lab=rl_s}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1780 -300 0 0 {name=MLA l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {at the bottom plate, so no signal swing, and its drain junction costs 3 % of the full range} 1820 -280 0 0 0.15 0.15 {}
+T {at the bottom plate, so no signal swing; its drain junction and the wiring on ro cost 4 % of the full range at slow hot} 1820 -280 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1800 -330 0 0 {name=l302 lab=rl_s}
 C {lab_pin.sym} 1760 -300 0 0 {name=l303 lab=BWLO}
 C {lab_pin.sym} 1800 -270 0 0 {name=l304 lab=VSS}

@@ -13,7 +13,7 @@ xloads outp outn 0 loads
 
 .control
 set num_threads=1
-save v(outp) v(outn) @n.xdut.xbias.xm1.nsg13_lv_nmos[ids]
+save v(outp) v(outn) i(vsupply) @n.xdut.xbias.xm1.nsg13_lv_nmos[ids]
 
 * bias check
 op
@@ -22,6 +22,8 @@ if iref < 10e-6
   echo "Error: bias reference current $&iref A is under half its nominal value"
   quit 1
 end
+let idd_low_ma = -i(vsupply) * 1e3
+echo "idd_low_ma = $&idd_low_ma"
 
 ac dec 40 1meg 20g
 write ac.raw frequency v(outp) v(outn)

@@ -142,7 +142,7 @@ def fit_modes(blocks, modes, parameters):
     """The sections that each mode changes, fitted with the full range's others kept."""
     frequency = blocks["frequency"]
     network = [parameters[name] for name in fit.INPUT_NAMES]
-    fitted = fit.fit_range(frequency, modes["low_rgc"], network)
+    fitted = fit.fit_range(frequency, modes["low_rgc"], network, parameters["degeneration_pole_hz"])
     fitted.update(fit.fit_pair_low(frequency, modes["low_pair"], parameters["pair_pole_hz"],
                                    parameters["pair_high_pole_hz"]))
     fitted.update(fit.fit_loop(modes["loop_frequency"], modes["loop"]))

@@ -328,36 +328,47 @@ def fit_supply(frequency, response, high=FIT_HIGH):
 
 # low range
 
-def range_response(frequency, rgc_pole_hz, range_pole_hz, range_zero_hz):
-    """Share of the RGC output left with the range capacitor C and its switch Rsw on R1.
+def range_response(frequency, rgc_pole_hz, degeneration_pole_hz, range_pole_hz, range_zero_hz, bootstrap_pole_hz):
+    """Share of the RGC output left when the low range loads R1 beside the output's own capacitance.
 
-    R1 C sets range_pole_hz and Rsw C range_zero_hz, and the full range's output pole stays beside them.
+    Two branches load it. The range capacitor C with its switch Rsw sets range_pole_hz (R1 C) and range_zero_hz
+    (Rsw C). In the full range RS bootstraps the share (A - 1) / A of the pair's gate capacitance, A = 1 + gm RS,
+    below the degeneration pole. With RS bypassed that share loads R1 too, as a capacitance Cb in series with a
+    resistance that sets the same pole, so R1 Cb sets bootstrap_pole_hz.
     """
     s = _s(frequency)
     own = 1 + s / (2 * np.pi * rgc_pole_hz)
-    branch = s / (2 * np.pi * range_pole_hz) / (1 + s / (2 * np.pi * range_zero_hz))
-    return own / (own + branch)
+    capacitor = s / (2 * np.pi * range_pole_hz) / (1 + s / (2 * np.pi * range_zero_hz))
+    bootstrap = s / (2 * np.pi * bootstrap_pole_hz) / (1 + s / (2 * np.pi * degeneration_pole_hz))
+    return own / (own + capacitor + bootstrap)
 
 
-RANGE_NAMES = ["range_pole_hz", "range_zero_hz"]
+RANGE_NAMES = ["range_pole_hz", "range_zero_hz", "bootstrap_pole_hz"]
 
 
-def fit_range(frequency, rgc, network, low=FIT_LOW, high=FIT_HIGH):
-    """The range network from the RGC output in the low range, with the full range's input network kept."""
+def fit_range(frequency, rgc, network, degeneration_pole_hz, low=FIT_LOW, high=FIT_HIGH):
+    """The low range's load on R1 from its RGC output, with the full range's input network and degeneration pole kept.
+
+    On the extracted core the switch's zero can lie far above the band, where the fit leaves it wherever it goes.
+    """
     frequency, (rgc,) = _checked(frequency, rgc, name="range")
     if len(network) != len(INPUT_NAMES):
         raise FitError(f"range: the input network needs {len(INPUT_NAMES)} values, got {len(network)}")
+    if not degeneration_pole_hz > 0:
+        raise FitError(f"range: the degeneration pole must be positive, got {degeneration_pole_hz}")
     mask = _band(frequency, low, high, name="range")
     f, r = frequency[mask], rgc[mask]
     full = rgc_response(f, *network)
+    fixed = (network[-1], degeneration_pole_hz)
 
     def residual(x):
-        return _log_error(full * range_response(f, network[-1], *np.exp(x)), r)
+        return _log_error(full * range_response(f, *fixed, *np.exp(x)), r)
 
-    # the pole starts near the band's fall and the switch's zero a decade above it
-    values = _best_of(residual, [np.array([1e9, 10e9]), np.array([0.3e9, 3e9])], "range")
+    # the capacitor's pole starts near the band's fall and its switch's zero a decade above it
+    starts = [np.array([pole_hz, 10 * pole_hz, bootstrap_hz]) for pole_hz in (1e9, 0.3e9) for bootstrap_hz in (3e9, 10e9)]
+    values = _best_of(residual, starts, "range")
     parameters = dict(zip(RANGE_NAMES, map(float, values)))
-    parameters["range_fit_error_db"] = section_error_db("range", f, full * range_response(f, network[-1], *values), r)
+    parameters["range_fit_error_db"] = section_error_db("range", f, full * range_response(f, *fixed, *values), r)
     return parameters
 
 

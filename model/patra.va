@@ -7,7 +7,7 @@ module patra(in, outp, outn, vdd, vss);
     inout in, outp, outn, vdd, vss;
     electrical in, outp, outn, vdd, vss;
     electrical source, cascode, booster, rgc, degenerated, pair, pair_high, buffer;
-    electrical low_y, low_z, upper_y, upper_z, high_y, high_z, supply, range, sense, correction;
+    electrical low_y, low_z, upper_y, upper_z, high_y, high_z, supply, range, bootstrap, sense, correction;
 
     // modes, set on the instance as the pins are strapped
     (*type="instance"*) parameter integer bwlo = 0 from [0:1];
@@ -38,6 +38,7 @@ module patra(in, outp, outn, vdd, vss);
     // low range: range capacitor and its switch on the RGC output, RS bypassed
     parameter real range_pole_hz = 1.7G from (0:inf);
     parameter real range_zero_hz = 17G from (0:inf);
+    parameter real bootstrap_pole_hz = 5G from (0:inf);
     parameter real pair_low_gain = 2.1 from (0:inf);
     parameter real degeneration_low_zero_hz = 1.2G from (0:inf);
     parameter real degeneration_low_pole_hz = 1.4G from (0:inf);
@@ -94,8 +95,18 @@ module patra(in, outp, outn, vdd, vss);
         // range capacitor R1 C in series with its switch Rsw C, both scaled to R1
         I(range, vss) <+ ddt(V(range, vss)) / (`M_TWO_PI * range_pole_hz)
             - (V(rgc, vss) - V(range, vss)) * range_zero_hz / range_pole_hz;
+
+        // share of the pair's gate capacitance that RS bootstraps, a capacitance up to the degeneration pole
+        I(bootstrap, vss) <+ ddt(V(bootstrap, vss)) / (`M_TWO_PI * bootstrap_pole_hz)
+            - (V(rgc, vss) - V(bootstrap, vss)) * degeneration_pole_hz / bootstrap_pole_hz;
+
+        // BWLO switches both onto R1. Each load has its own if statement, because OpenVAF-reloaded compiled
+        // them wrongly as two contributions in one block (the full range's supply gain 29 dB off at 1 GHz) and
+        // as one product with bwlo (the loop's high-pass corner 12 % off).
         if (bwlo)
             I(rgc, vss) <+ (V(rgc, vss) - V(range, vss)) * range_zero_hz / range_pole_hz;
+        if (bwlo)
+            I(rgc, vss) <+ (V(rgc, vss) - V(bootstrap, vss)) * degeneration_pole_hz / bootstrap_pole_hz;
 
         // pair: degeneration zero and pole, the inverting gain with its output pole, one higher pole
         if (bwlo) begin

@@ -355,29 +355,51 @@ def test_noise_with_a_negative_density_fails():
 
 def test_range_network_is_recovered():
     full = fit.rgc_response(FREQUENCY, *NETWORK)
-    found = fit.fit_range(FREQUENCY, full * fit.range_response(FREQUENCY, INPUT["pole_hz"], 1.7e9, 17e9), NETWORK)
+    fixed = (INPUT["pole_hz"], PAIR["pole_hz"])
+    found = fit.fit_range(FREQUENCY, full * fit.range_response(FREQUENCY, *fixed, 1.7e9, 17e9, 4.6e9), NETWORK,
+                          PAIR["pole_hz"])
     assert relative(found["range_pole_hz"], 1.7e9) < 0.02
     assert relative(found["range_zero_hz"], 17e9) < 0.02
+    assert relative(found["bootstrap_pole_hz"], 4.6e9) < 0.02
     assert found["range_fit_error_db"] < 0.01
 
     # twice the capacitance halves both the pole and the switch's zero
-    doubled = fit.fit_range(FREQUENCY, full * fit.range_response(FREQUENCY, INPUT["pole_hz"], 0.85e9, 8.5e9), NETWORK)
+    doubled = fit.fit_range(FREQUENCY, full * fit.range_response(FREQUENCY, *fixed, 0.85e9, 8.5e9, 4.6e9), NETWORK,
+                            PAIR["pole_hz"])
     assert relative(doubled["range_pole_hz"], 0.85e9) < 0.02
+    assert relative(doubled["bootstrap_pole_hz"], 4.6e9) < 0.02
+
+    # the two branches are told apart, so swapping their sizes is seen
+    swapped = fit.fit_range(FREQUENCY, full * fit.range_response(FREQUENCY, *fixed, 4.6e9, 17e9, 1.7e9), NETWORK,
+                            PAIR["pole_hz"])
+    assert relative(swapped["range_pole_hz"], 4.6e9) < 0.02
+    assert relative(swapped["bootstrap_pole_hz"], 1.7e9) < 0.02
 
 
 def test_range_response_at_its_pole():
-    # without the output's own pole or the switch, R1 against the range capacitor alone: 1 / (1 + j) at its pole
-    share = fit.range_response(np.array([1e9]), 1e18, 1e9, 1e18)[0]
+    # without the output's own pole, the switch or the bootstrapped share, R1 against C alone: 1 / (1 + j) at its pole
+    share = fit.range_response(np.array([1e9]), 1e18, 1e9, 1e9, 1e18, 1e18)[0]
     assert share == pytest.approx(1 / (1 + 1j), rel=1e-6)
+
+    # the bootstrapped share alone at its own pole, far under the degeneration pole, is the same
+    share = fit.range_response(np.array([1e9]), 1e18, 1e18, 1e18, 1e18, 1e9)[0]
+    assert share == pytest.approx(1 / (1 + 1j), rel=1e-6)
+
+    # far above the degeneration pole the share is a conductance, here equal to 1/R1, so R1 is halved
+    share = fit.range_response(np.array([100e9]), 1e18, 1e9, 1e18, 1e18, 1e9)[0]
+    assert share == pytest.approx(1 / (1 + 100j / (1 + 100j)), rel=1e-6)
+    assert abs(share) == pytest.approx(0.5, rel=1e-3)
 
 
 def test_range_with_a_garbled_response_fails():
     rgc = fit.rgc_response(FREQUENCY, *NETWORK)
     rgc[40] = np.nan
     with pytest.raises(fit.FitError, match="range"):
-        fit.fit_range(FREQUENCY, rgc, NETWORK)
+        fit.fit_range(FREQUENCY, rgc, NETWORK, PAIR["pole_hz"])
     with pytest.raises(fit.FitError, match="input network"):
-        fit.fit_range(FREQUENCY, fit.rgc_response(FREQUENCY, *NETWORK), NETWORK[:-1])
+        fit.fit_range(FREQUENCY, fit.rgc_response(FREQUENCY, *NETWORK), NETWORK[:-1], PAIR["pole_hz"])
+    with pytest.raises(fit.FitError, match="degeneration pole"):
+        fit.fit_range(FREQUENCY, fit.rgc_response(FREQUENCY, *NETWORK), NETWORK, 0.0)
 
 
 def test_pair_in_the_low_range_is_recovered():

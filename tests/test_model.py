@@ -258,7 +258,7 @@ def test_supply_error_of_the_simulated_model():
 
 NOISE_CURRENT = 14e-12
 NOISE_VOLTAGE = 1.6e-9
-RANGE = [1.5e9, 15e9]
+RANGE = [1.5e9, 15e9, 4e9]
 PAIR_LOW = [2.1, 1.1e9, 1.35e9]
 LOOP = [250e3, 2.2e6]
 LOOP_FREQUENCY = np.logspace(3, 8, 201)
@@ -297,7 +297,7 @@ def write_blocks(folder, photodiode=PHOTODIODE):
         plotname="Noise Spectral Density Curves")
 
     # the low range and the loop, from the same sections
-    low_rgc = rgc * fit.range_response(frequency, p["rgc_pole_hz"], *RANGE)
+    low_rgc = rgc * fit.range_response(frequency, p["rgc_pole_hz"], p["degeneration_pole_hz"], *RANGE)
     low_pair = fit.pair_response(frequency, *PAIR_LOW, p["pair_pole_hz"], p["pair_high_pole_hz"])
     rawfiles.write_raw(folder / "low_rgc.raw", {
         "frequency": frequency + 0j, "v(in)": voltage, "i(vsense)": current, "v(xdut.xcore.ro_s)": low_rgc / 2,
@@ -386,8 +386,8 @@ def test_model_low_range_follows_its_equations(modes_run):
     p = PARAMETERS
     impedance = fit.input_impedance(frequency, *NETWORK[:fit.INPUT_NETWORK])
     photodiode = 1 / (2j * np.pi * frequency * PHOTODIODE)
-    rgc = fit.rgc_response(frequency, *NETWORK) * fit.range_response(frequency, p["rgc_pole_hz"], p["range_pole_hz"],
-                                                                      p["range_zero_hz"])
+    rgc = fit.rgc_response(frequency, *NETWORK) * fit.range_response(
+        frequency, p["rgc_pole_hz"], p["degeneration_pole_hz"], *[p[name] for name in fit.RANGE_NAMES])
     pair = fit.pair_response(frequency, p["pair_low_gain"], p["degeneration_low_zero_hz"],
                              p["degeneration_low_pole_hz"], p["pair_pole_hz"], p["pair_high_pole_hz"])
     expected = -photodiode / (photodiode + impedance) * rgc * pair * fit.buffer_response(frequency, *BUFFER)

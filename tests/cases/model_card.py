@@ -8,6 +8,6 @@ CARD = dict(
     supply_notch_q=0.31, supply_upper_notch_hz=0.97e9, supply_upper_notch_q=7.7, supply_pole_hz=1.03e9,
     supply_pole_q=1.3, supply_high_pole_hz=2.15e9, supply_high_pole_q=2.3, supply_top_pole_hz=2.3e9, common_mode=0.55,
     common_mode_supply_gain=0.79, noise_current=15.7e-12, noise_voltage=1.54e-9, supply_zero_hz=1.0,
-    range_pole_hz=1.7e9, range_zero_hz=17e9, pair_low_gain=2.07, degeneration_low_zero_hz=1.16e9,
+    range_pole_hz=1.7e9, range_zero_hz=17e9, bootstrap_pole_hz=4.6e9, pair_low_gain=2.07, degeneration_low_zero_hz=1.16e9,
     degeneration_low_pole_hz=1.4e9, loop_unity_hz=300e3, loop_sense_pole_hz=2.5e6,
 )

@@ -55,11 +55,15 @@ ocen      0         offset-cancellation loop, which adds a high-pass to the tran
 
 Both are integers from 0 to 1. ngspice stops with an error on a value outside that range or on an unknown instance parameter, and every run of the model flow fails on that error.
 
-In the low range the range capacitor C with its switch Rsw loads R1 beside the output's own capacitance. Scaled to R1, the RGC output becomes
+In the low range two loads join R1 beside the output's own capacitance. The first is the range capacitor C with its switch Rsw. The second comes from the pair. In the full range RS bootstraps the pair's gate capacitance Cgs below the degeneration pole, so that the pair's input admittance is s Cgs (1 + s/w_z) / (Ad (1 + s/w_p)) with Ad = 1 + gm RS = w_p/w_z. With RS bypassed it is close to s Cgs, and the difference is
 
-    V(ro) / I = R1 (gm1 (1 + A(s)) + s Cf) / Y(s) / (1 + s/w_ro + (s/w_c) / (1 + s/w_sw))
+    s Cb / (1 + s/w_p),  Cb = Cgs (Ad - 1) / Ad
 
-with w_c = 1/(R1 C) (range_pole_hz) and w_sw = 1/(Rsw C) (range_zero_hz). R1 itself, the input network and the buffer are those of the full range. The bypass of RS raises the pair's gain and moves its degeneration zero and pole, so the pair takes pair_low_gain, degeneration_low_zero_hz and degeneration_low_pole_hz, and keeps its output and higher poles.
+a capacitance in series with a resistance that sets the full range's degeneration pole. Scaled to R1, the RGC output becomes
+
+    V(ro) / I = R1 (gm1 (1 + A(s)) + s Cf) / Y(s) / (1 + s/w_ro + (s/w_c) / (1 + s/w_sw) + (s/w_b) / (1 + s/w_p))
+
+with w_c = 1/(R1 C) (range_pole_hz), w_sw = 1/(Rsw C) (range_zero_hz) and w_b = 1/(R1 Cb) (bootstrap_pole_hz). R1 itself, the input network, w_p and the buffer are those of the full range. The pair decks drive ro_s and ro_d with currents, so they also give ro's impedance in each range. On the extracted core at tt (the run of commit c3e19b2 in Results in the modes), the low range adds 114 fF to ro at 10 MHz and 73 fF above 1 GHz, where a conductance of 0.13 to 0.22 mS up to 3 GHz appears beside it, as Cb's branch has above w_p. The bypass of RS raises the pair's gain and moves its degeneration zero and pole, so the pair takes pair_low_gain, degeneration_low_zero_hz and degeneration_low_pole_hz, and keeps its output and higher poles.
 
 With the loop on, the differential output, referred to the input by the transimpedance at DC (Zt0 = R1 Ap Ab in the range in use), passes a sense low-pass at w_s and an integrator of unity-gain frequency w_u into a correction current that IN sinks beside the photocurrent:
 
@@ -107,8 +111,9 @@ supply_high_pole_hz         second upper resonance w_h                          
 supply_high_pole_q          its Q_h                                                  2.35
 supply_top_pole_hz          real pole w_t                                            2.22 GHz
 supply_zero_hz              real zero w_0 of the low resonance                       204 kHz
-range_pole_hz               w_c = 1/(R1 C) of the range capacitor                    1.72 GHz
-range_zero_hz               w_sw = 1/(Rsw C) of its switch                           17.4 GHz
+range_pole_hz               w_c = 1/(R1 C) of the range capacitor                    3.57 GHz
+range_zero_hz               w_sw = 1/(Rsw C) of its switch                           1e16 Hz
+bootstrap_pole_hz           w_b = 1/(R1 Cb) of the share that RS bootstraps          4.61 GHz
 pair_low_gain               pair gain with RS bypassed                               2.07
 degeneration_low_zero_hz    degeneration zero with RS bypassed                       1.16 GHz
 degeneration_low_pole_hz    degeneration pole with RS bypassed                       1.40 GHz
@@ -120,7 +125,7 @@ noise_current               white input current noise i_n                       
 noise_voltage               white series voltage noise e_n                           1.96 nV/rtHz
 =========================== ======================================================== ==========
 
-The last eight rows were added with the modes, and their values are those of the schematic run at tt in Results in the modes below.
+The last nine rows were added with the modes. range_pole_hz, range_zero_hz and bootstrap_pole_hz are from the extracted run at tt in Results in the modes below, and the other six from the schematic run there. On the extracted core the fit leaves range_zero_hz at its bound, 10^6 times its start, at every corner, so the switch's resistance has no effect in the band.
 
 Over the five corners the booster gain is 3.86 to 4.83, the cascode pole 4.9 to 8.5 GHz, Cgs 43 to 50 fF and Cf 33 to 40 fF. Fitted to the block responses of the circuit without M8 (commit 5892ffb), the same form puts the cascode pole above 100 GHz, out of the way. Q_un is 0.14 to 0.22 at the four other corners, where the upper zeros are real.
 
@@ -142,7 +147,7 @@ Two short decks then run the same circuit in each mode, with the mode pin set th
 - benches/model/blocks_low.sp (``bwlo_level=1``): .noise, the AC current into IN for the RGC output and the whole transimpedance, and the pair driven at its gates;
 - benches/model/blocks_ocl.sp (``ocen_level=1``): .noise, and the closed-loop transimpedance from 1 kHz to 100 MHz.
 
-Only what a mode changes is fitted in it. The range network is fitted to the low range's RGC output with the full range's input network and R1 kept (two starts of its pole, 1 and 0.3 GHz), the pair's low-range gain, zero and pole with its two upper poles kept, and the loop's w_u and w_s, with a free in-band gain, to the closed-loop transimpedance from 10 kHz to 10 MHz, above the floor that the loop's finite gain at DC leaves and below the transimpedance's own fall. Each of these fits takes a few hundredths of a second.
+Only what a mode changes is fitted in it. The range network is fitted to the low range's RGC output with the full range's input network, R1 and degeneration pole kept (the capacitor's pole starts at 1 and 0.3 GHz with its switch's zero a decade above, and w_b at 3 and 10 GHz, the best of the four kept), the pair's low-range gain, zero and pole with its two upper poles kept, and the loop's w_u and w_s, with a free in-band gain, to the closed-loop transimpedance from 10 kHz to 10 MHz, above the floor that the loop's finite gain at DC leaves and below the transimpedance's own fall. Each of these fits takes a few hundredths of a second.
 
 model/fit.py fits each section with scipy's least squares on the logarithms of the parameters, matching the logarithm of the magnitude and the phase from 10 MHz to 6 GHz. The input network and the RGC output are fitted together, because they share the input, from three starts of the cascode pole (2, 5 and 10 GHz), keeping the best. The photodiode's capacitance is read back from the current that bypasses the core. The supply coupling is fitted to the magnitude alone from 1 kHz to 6 GHz, because without mismatch the differential supply gain is the small residue of two nearly equal paths whose phase turns over within a decade. Its fit starts from the low peak, the notch and the upper peak of the measured gain, with the upper zeros at 0.2, 0.5 and 1 times the upper peak, each once as real zeros (Q of 0.3) and once as a notch (Q of 2), and keeps the best of the six results. The noise is fitted to the input-referred density from 1 MHz to 1 GHz.
 
@@ -224,7 +229,22 @@ The same fit, applied offline to the block responses that the model bench wrote 
 Results in the modes
 --------------------
 
-The figures below come from ``signoff sim signoff/modes.toml model --corner CORNER --schematic --samples 0 -j 1`` on the working tree of commit 5f2e835 before its tests were written (the model files differed only in how fit.judge is called), on the schematic with the range switches, while the core's layout was being redrawn. The bench took 12.9 s of CPU time at tt and 6.3 s at slow_hot and fast_cold, most of it in the supply fit.
+The figures below come from ``signoff sim signoff/modes.toml model --corner CORNER --samples 0 -j 1`` on the working tree of commit bd8532d with the model files of commit ceaf5b0 in place (model/patra.va differed in one comment), on the extracted core.
+
+=========== ============== ========= =========== ============== ========= ============
+Corner      Low range,     Model     Error       High-pass,     Model     Error
+            transistors                          transistors
+=========== ============== ========= =========== ============== ========= ============
+tt          0.619 GHz      0.624 GHz 0.8 %       291.2 kHz      293.0 kHz 0.6 %
+slow_cold   0.612 GHz      0.623 GHz 1.8 %       209.4 kHz      210.4 kHz 0.5 %
+slow_hot    0.462 GHz      0.468 GHz 1.2 %       193.7 kHz      194.0 kHz 0.1 %
+fast_cold   0.779 GHz      0.782 GHz 0.3 %       433.4 kHz      437.4 kHz 0.9 %
+fast_hot    0.590 GHz      0.585 GHz 0.8 %       382.4 kHz      384.2 kHz 0.5 %
+=========== ============== ========= =========== ============== ========= ============
+
+The range fit's worst error was 0.27 to 0.41 dB, with w_c at 2.31 to 5.29 GHz and w_b at 3.53 to 5.54 GHz, the low-range pair's 0.07 to 0.25 dB and the loop's 0.07 to 0.10 dB. At tt the same runs gave bw_error_pct of 1.8 %, bw_ghz of 1.329 GHz and noise_error_pct of 1.3 %, as ``signoff sim signoff/patra.toml model --corner tt --samples 0 -j 1`` did. The former range section, the range capacitor and its switch alone, gave 11.3 to 13.3 % on the extracted core of commit c3e19b2, with the model high at every corner (0.698 against 0.619 GHz at tt). Its fit put w_c at 3.03 GHz at tt with a worst error of 0.55 dB, 0.5 dB high near 0.6 GHz. Composed offline from the fitted sections of that run, with the transistors' own low-range RGC output in place of the model's, the low-range bandwidth at tt came within 0.1 % of the transistors'. Fitted offline to the block responses of the same runs with the corner of Cb's branch free, the fit put that corner within 5 % of the degeneration pole at four corners (0.63 against 0.64 GHz at tt) and 10 % above it at slow_hot.
+
+The schematic figures below come from ``signoff sim signoff/modes.toml model --corner CORNER --schematic --samples 0 -j 1`` on the working tree of commit 5f2e835 before its tests were written (the model files differed only in how fit.judge is called), on the schematic with the range switches and the former range section, while the core's layout was being redrawn. The bench took 12.9 s of CPU time at tt and 6.3 s at slow_hot and fast_cold, most of it in the supply fit.
 
 =========== ============== ========= =========== ============== ========= ============
 Corner      Low range,     Model     Error       High-pass,     Model     Error
@@ -240,6 +260,6 @@ The range fit's worst error was 0.38 dB at tt, 0.84 dB at slow_hot and 0.29 dB a
 Limits of the model
 -------------------
 
-The range capacitor also loads the input through M1, which moves the transistors' input impedance by up to 1 dB near 1.8 GHz in the low range. The model keeps the full range's input network, so its low-range bandwidth is 5 to 8 % high. The model's noise sources are those of the full range in every mode, and the long records in a mode take their noise from .noise in that mode instead. The loop's finite gain at DC, which leaves a floor about 50 dB under the band at 1 kHz, is not modelled.
+The range capacitor also loads the input through M1, which on the extracted core at tt (the run of commit c3e19b2) lowers the transistors' input impedance from 128 to 120 ohm at 1 GHz in the low range. The model keeps the full range's input network. Composed offline from that run's fitted sections, with the transistors' own low-range input impedance in place of the model's, the low-range bandwidth at tt was 0.8 % lower. The model's noise sources are those of the full range in every mode, and the long records in a mode take their noise from .noise in that mode instead. The loop's finite gain at DC, which leaves a floor about 50 dB under the band at 1 kHz, is not modelled.
 
 The model's peaking is 0.24 to 0.67 dB against 0.32 to 0.80 dB on the transistors, and its bandwidth is 2 to 6 % high at every corner. Its transimpedance is within 0.6 dB of the transistors' up to 3 GHz, but 1.6 to 3.5 dB low at 6 GHz, where the pair's response falls faster than the fitted poles. The supply coupling matches the magnitude alone and is taken without mismatch, so its phase against the signal is not that of the transistors, and it is no substitute for the psrr bench. Since it is the small difference of the two halves, a change of the core's wiring symmetry moves its notches, or removes them, although the form covers both cases. The noise has no flicker term, and the model has no large-signal behaviour, so it does not clip or slew. Like every device in ngspice, it is silent in a transient, so long records add the input noise as a seeded random current (doc/long_prbs.rst).

@@ -100,10 +100,7 @@ def block_responses(folder):
         pair, "v(xdut.xcore.ro_s)", "v(xdut.xcore.ro_d)")
     buffer = read(folder / "buffer.raw")
     blocks["buffer"] = differential(buffer, "v(outp)", "v(outn)") / differential(buffer, "v(xdut.dp)", "v(xdut.dn)")
-    for name, plot in [("pair", pair), ("buffer", buffer)]:
-        other = np.real(plot.vector("frequency"))
-        if other.shape != frequency.shape or not np.allclose(other, frequency):
-            raise BenchError(f"{name}.raw is not swept over the same frequencies as rgc.raw")
+    same_sweep(frequency, pair=pair, buffer=buffer)
 
     # the supply is swept from further down, where its low resonance lies
     supply = read(folder / "supply.raw")
@@ -117,6 +114,13 @@ def block_responses(folder):
     return blocks
 
 
+def same_sweep(frequency, **plots):
+    for name, plot in plots.items():
+        other = np.real(plot.vector("frequency"))
+        if other.shape != frequency.shape or not np.allclose(other, frequency):
+            raise BenchError(f"{name}.raw is not swept over the same frequencies as rgc.raw")
+
+
 def mode_responses(folder, frequency):
     """The low range's RGC output, pair and whole transimpedance, and the closed-loop transimpedance with the loop on."""
     low = read(folder / "low_rgc.raw")
@@ -128,10 +132,7 @@ def mode_responses(folder, frequency):
     pair = read(folder / "low_pair.raw")
     responses["low_pair"] = differential(pair, "v(xdut.dp)", "v(xdut.dn)") / differential(
         pair, "v(xdut.xcore.ro_s)", "v(xdut.xcore.ro_d)")
-    for name, plot in [("low_rgc", low), ("low_pair", pair)]:
-        other = np.real(plot.vector("frequency"))
-        if other.shape != frequency.shape or not np.allclose(other, frequency):
-            raise BenchError(f"{name}.raw is not swept over the same frequencies as rgc.raw")
+    same_sweep(frequency, low_rgc=low, low_pair=pair)
     loop = read(folder / "ocl.raw")
     responses["loop_frequency"] = np.real(loop.vector("frequency"))
     responses["loop"] = differential(loop, "v(outp)", "v(outn)")

@@ -358,15 +358,9 @@ def simulate(deck, name="long_prbs"):
     return cpu
 
 
-def report_lines(corner, periods, in_rms, vdd, seed, quiet, rippled, ripple_mv, cpu, ratio):
+def noise_values(in_rms, seed, ratio):
     density = noise_density(in_rms)
-    values = [
-        ("corner", corner),
-        ("source", "behavioural model, quiet and with the eye bench's supply ripple"),
-        ("noise", NOISE_NOTE),
-        ("periods", periods),
-        ("bits", quiet["bits"]),
-        ("vdd_v", f"{vdd:.3f}"),
+    return [
         ("in_rms_ua", f"{in_rms * 1e6:.4g}"),
         ("noise_density_pa", f"{density * 1e12:.4g}"),
         ("noise_step_ps", f"{NOISE_STEP * 1e12:g}"),
@@ -374,28 +368,42 @@ def report_lines(corner, periods, in_rms, vdd, seed, quiet, rippled, ripple_mv, 
         ("seed", seed),
         ("noise_check_ratio", f"{ratio:.4f}"),
     ]
-    for prefix, figures in [("", quiet), ("ripple_", rippled)]:
-        if prefix:
-            values.append(("ripple_mv", f"{ripple_mv:.2f}"))
-        values += [
-            (f"{prefix}eye_mv", f"{figures['eye_mv']:.3f}"),
-            (f"{prefix}phase_ui", f"{figures['phase_ui']:.4f}"),
-            (f"{prefix}threshold_mv", f"{figures['threshold_mv']:.3f}"),
-            (f"{prefix}mean_one_mv", f"{figures['mean_one_mv']:.3f}"),
-            (f"{prefix}mean_zero_mv", f"{figures['mean_zero_mv']:.3f}"),
-            (f"{prefix}sigma_one_mv", f"{figures['sigma_one_mv']:.4f}"),
-            (f"{prefix}sigma_zero_mv", f"{figures['sigma_zero_mv']:.4f}"),
-            (f"{prefix}q", f"{figures['q']:.3f}"),
-            (f"{prefix}log10_ber", f"{figures['log10_ber']:.2f}"),
-            (f"{prefix}ber", long_eye.format_ber(figures["log10_ber"])),
-        ]
+
+
+def eye_values(figures, prefix=""):
+    return [
+        (f"{prefix}eye_mv", f"{figures['eye_mv']:.3f}"),
+        (f"{prefix}phase_ui", f"{figures['phase_ui']:.4f}"),
+        (f"{prefix}threshold_mv", f"{figures['threshold_mv']:.3f}"),
+        (f"{prefix}mean_one_mv", f"{figures['mean_one_mv']:.3f}"),
+        (f"{prefix}mean_zero_mv", f"{figures['mean_zero_mv']:.3f}"),
+        (f"{prefix}sigma_one_mv", f"{figures['sigma_one_mv']:.4f}"),
+        (f"{prefix}sigma_zero_mv", f"{figures['sigma_zero_mv']:.4f}"),
+        (f"{prefix}q", f"{figures['q']:.3f}"),
+        (f"{prefix}log10_ber", f"{figures['log10_ber']:.2f}"),
+        (f"{prefix}ber", long_eye.format_ber(figures["log10_ber"])),
+    ]
+
+
+def report_lines(corner, periods, in_rms, vdd, seed, quiet, rippled, ripple_mv, cpu, ratio):
+    values = [
+        ("corner", corner),
+        ("source", "behavioural model, quiet and with the eye bench's supply ripple"),
+        ("noise", NOISE_NOTE),
+        ("periods", periods),
+        ("bits", quiet["bits"]),
+        ("vdd_v", f"{vdd:.3f}"),
+    ]
+    values += noise_values(in_rms, seed, ratio)
+    values += eye_values(quiet)
+    values.append(("ripple_mv", f"{ripple_mv:.2f}"))
+    values += eye_values(rippled, "ripple_")
     values.append(("cpu_s", f"{cpu:.1f}"))
     return [f"{name} = {value}" for name, value in values]
 
 
 def mode_report_lines(corner, record, periods, in_rms, vdd, seed, figures, ripple_mv, cpu, ratio):
     """Report of a record in a mode, which runs with the eye bench's ripple alone."""
-    density = noise_density(in_rms)
     values = [
         ("corner", corner),
         ("source", f"behavioural model, {MODE_TITLES[record.name]}, with the eye bench's supply ripple"),
@@ -407,25 +415,11 @@ def mode_report_lines(corner, record, periods, in_rms, vdd, seed, figures, rippl
         ("periods", periods),
         ("bits", figures["bits"]),
         ("vdd_v", f"{vdd:.3f}"),
-        ("in_rms_ua", f"{in_rms * 1e6:.4g}"),
-        ("noise_density_pa", f"{density * 1e12:.4g}"),
-        ("noise_step_ps", f"{NOISE_STEP * 1e12:g}"),
-        ("noise_sigma_ua", f"{noise_sigma(density) * 1e6:.4g}"),
-        ("seed", seed),
-        ("noise_check_ratio", f"{ratio:.4f}"),
-        ("ripple_mv", f"{ripple_mv:.2f}"),
-        ("eye_mv", f"{figures['eye_mv']:.3f}"),
-        ("phase_ui", f"{figures['phase_ui']:.4f}"),
-        ("threshold_mv", f"{figures['threshold_mv']:.3f}"),
-        ("mean_one_mv", f"{figures['mean_one_mv']:.3f}"),
-        ("mean_zero_mv", f"{figures['mean_zero_mv']:.3f}"),
-        ("sigma_one_mv", f"{figures['sigma_one_mv']:.4f}"),
-        ("sigma_zero_mv", f"{figures['sigma_zero_mv']:.4f}"),
-        ("q", f"{figures['q']:.3f}"),
-        ("log10_ber", f"{figures['log10_ber']:.2f}"),
-        ("ber", long_eye.format_ber(figures["log10_ber"])),
-        ("cpu_s", f"{cpu:.1f}"),
     ]
+    values += noise_values(in_rms, seed, ratio)
+    values.append(("ripple_mv", f"{ripple_mv:.2f}"))
+    values += eye_values(figures)
+    values.append(("cpu_s", f"{cpu:.1f}"))
     return [f"{name} = {value}" for name, value in values]
 
 

@@ -58,6 +58,9 @@ Each block gets its shortest bench that shows whether it still works at a crossi
    * - patra_core and patra_buffer
      - dc
      - vos, idd, vocm, sat_margin (M1 to M8 of both sides), mirror error
+   * - patra_core, low range
+     - low_ac
+     - zt, bw, peaking with BWLO high
    * - patra_bias
      - startup
      - settle, and the supply current after both ramps
@@ -70,7 +73,7 @@ The rows headroom and ripple of signoff/crossings.toml hold the eye run at all f
 Results
 -------
 
-The figures below were made by ``make -j3 crossings`` at commit f2b2684, on the extracted core with the buffer, the bias and the offset loop as schematics, and OCEN and PD low except where a bench of the modes sets them. Every bench ran at every crossing and every figure with a limit met it. The dc bench also prints the largest mirror error of thirteen copies (the project's row mirror_error holds it at the five locked corners).
+The figures below were made by ``make -j2 crossings`` at commit bd8532d, on the extracted core with the buffer, the bias and the offset loop as schematics, and OCEN, BWLO and PD low except where a bench of the modes sets them. Every bench ran at every crossing, and every figure with a limit met it except the low range's bandwidth at two crossings (below). The dc bench also prints the largest mirror error of thirteen copies (the project's row mirror_error holds it at the five locked corners).
 
 .. list-table::
    :header-rows: 1
@@ -91,70 +94,70 @@ The figures below were made by ``make -j3 crossings`` at commit f2b2684, on the 
      - ripple (mV)
    * - slow_cold_lowres
      - 57.2
-     - 1.60
-     - 0.36
+     - 1.55
+     - 0.30
      - 2.62
      - 0.482
      - 205
      - 6.6
      - 1.96
-     - 75.8
+     - 76.4
      - 242
      - 28.9
      - 170.3
      - 55.0
    * - slow_hot_lowres
      - 59.4
-     - 1.27
-     - 0.30
+     - 1.23
+     - 0.24
      - 2.68
      - 0.470
      - 150
      - 4.9
      - 2.06
-     - 74.9
+     - 75.4
      - 223
-     - 37.0
+     - 36.9
      - 113.6
      - 54.4
    * - fast_hot_lowsupply
      - 59.7
-     - 1.24
-     - 0.23
+     - 1.19
+     - 0.19
      - 2.91
      - 0.534
      - 104
      - 2.3
      - 2.13
-     - 74.2
+     - 74.7
      - 180
      - 38.3
      - 97.5
      - 62.0
    * - fast_cold_highres
      - 60.2
-     - 1.32
-     - 0.66
+     - 1.28
+     - 0.58
      - 2.17
      - 0.565
      - 177
      - 2.2
      - 2.24
-     - 69.8
+     - 70.3
      - 87
      - 40.9
-     - 170.0
+     - 170.1
      - 62.8
    * - fast_hot_highres
      - 62.3
-     - 1.02
-     - 0.60
+     - 0.98
+     - 0.52
      - 2.20
      - 0.553
      - 97
      - 3.4
-     - 2.30
-     - 71.1
+     - 2.29
+     - 71.5
      - 167
      - 51.4
      - 89.5
@@ -178,9 +181,24 @@ idd is the dc bench's mean supply current, and settle the slower of the two star
 
 slow_cold_lowres gives the lowest transimpedance of any run, 57.2 dBOhm, 1.2 dB above the limit, and the smallest eye, 28.9 mV. Its mirror error of 6.6 % is the largest of any run. It is set by the PMOS leg M14, whose drain sits one booster diode and one cascode diode above VSS, and whose current is the largest at this crossing because the bias current goes as 1/RREF. A VBC diode at the cascodes' density left M14 10.9 % low and the booster gain at 1.99 (``make -j3 crossings`` at commit b845786), and the VBC diode M16 now runs at half the cascodes' density. The booster gain of 1.96 here and 2.06 at slow_hot_lowres are below the 2.1 to 2.5 window, and both loops keep 74 degrees or more. No row holds the gain itself.
 
-fast_hot_highres gives the least headroom over the eye run, 89.5 mV, and the least dc saturation margin, 97 mV, both set by the booster M2, whose drain sits near VBB, lowest at the fast, hot corners. Both are 40 mV or more above the row's 50 mV. Its bandwidth of 1.02 GHz is the lowest of the crossings, 13 % above the limit. fast_hot_lowsupply follows with 97.5 mV of headroom.
+fast_hot_highres gives the least headroom over the eye run, 89.5 mV, and the least dc saturation margin, 97 mV, both set by the booster M2, whose drain sits near VBB, lowest at the fast, hot corners. Both are 40 mV or more above the row's 50 mV. Its bandwidth of 0.976 GHz is the lowest of the crossings, 8 % above the limit (1.020 GHz at commit f2b2684, before the low range's switches and their wiring on ro). fast_hot_lowsupply follows with 97.5 mV of headroom.
 
-fast_cold_highres has the smallest phase margin of any run, 69.8 degrees, and the highest peaking of the crossings, 0.66 dB.
+fast_cold_highres has the smallest phase margin of any run, 70.3 degrees, and the highest peaking of the crossings, 0.58 dB.
+
+The low range's bench low_ac runs at every crossing too, in the same run. Its pole is R1 (rsil) against the range capacitor (cap_cmim), so it follows the passives and the temperature more than the transistors, and the crossings that set the passives against the transistors give the widest spread of any run.
+
+================== ============ ============== ============ ============
+Crossing           bw (GHz)     zt (dBOhm)     peaking (dB) idd (mA)
+================== ============ ============== ============ ============
+slow_cold_lowres   0.852        59.4           0.008        2.62
+slow_hot_lowres    0.641        61.5           0.012        2.68
+fast_hot_lowsupply 0.594        62.0           0.011        2.91
+fast_cold_highres  0.566        62.9           0.009        2.17
+fast_hot_highres   0.429        65.0           0.013        2.20
+limit              0.45 to 0.8  59 or more     1.5 or less
+================== ============ ============== ============ ============
+
+fast_hot_highres falls 4.6 % under the window's lower end and slow_cold_lowres lies 6.5 % over its upper end. The two are 1.98 times apart, against the window's 1.78, so no one capacitor holds both, and the five locked corners already fill the window to within 2.6 % at each end. signoff/pending lists the case, and doc/failures.rst records the sizing trials. A trimmed capacitor would be the repair. The transimpedance holds at every crossing, with 0.4 dB to spare at slow_cold_lowres.
 
 The modes' benches ocl_dc and pd run at every crossing too, in the same run. ocl_dc has the loop on at 0, 50 and 100 uA of mean photocurrent, and pd powers down at zero photocurrent, wakes, and powers down again with OCEN high and 50 uA.
 
@@ -216,7 +234,7 @@ The modes' benches ocl_dc and pd run at every crossing too, in the same run. ocl
      - 134.1
      - 3.04
      - 2.799
-     - 2.789
+     - 2.792
      - 0.25
      - 1.97
    * - fast_cold_highres
@@ -232,7 +250,7 @@ The modes' benches ocl_dc and pd run at every crossing too, in the same run. ocl
      - 159.0
      - 2.30
      - 2.799
-     - 2.789
+     - 2.795
      - 0.31
      - 2.96
    * - limit at the locked corners

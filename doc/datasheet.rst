@@ -1,7 +1,7 @@
 PATRA datasheet
 ===============
 
-PATRA is a pseudo-differential regulated-cascode (RGC) transimpedance amplifier on IHP SG13G2 for the optical receiver of a 1.25 Gb/s chip-to-chip link. It turns the current of an 850 nm photodiode (0.24 pF) into a differential voltage of at least 56 dBOhm for the limiting stage that follows, from a 1.14 to 1.26 V rail shared with serializer logic, at 0 to 85 C. The photodiode drives the common-gate input of a signal RGC whose booster gate is AC-coupled to the input. A dummy RGC, loaded by a cap_cmim equal to the photodiode, sees the same supply ripple through matched loads and boosters, so the ripple leaves both RGC outputs as common mode. A differential common-source pair with capacitive source degeneration places a zero on the dominant pole at the RGC outputs, source followers drive the outputs, and a weak-inversion beta multiplier with a start-up biases the whole. The mean photocurrent appears as a differential offset, which the limiting stage's loop removes, or PATRA's own offset-cancellation loop when OCEN is high. PD powers the whole down.
+PATRA is a pseudo-differential regulated-cascode (RGC) transimpedance amplifier on IHP SG13G2 for the optical receiver of a 1.25 Gb/s chip-to-chip link. It turns the current of an 850 nm photodiode (0.24 pF) into a differential voltage of at least 56 dBOhm for the limiting stage that follows, from a 1.14 to 1.26 V rail shared with serializer logic, at 0 to 85 C. The photodiode drives the common-gate input of a signal RGC whose booster gate is AC-coupled to the input. A dummy RGC, loaded by a cap_cmim equal to the photodiode, sees the same supply ripple through matched loads and boosters, so the ripple leaves both RGC outputs as common mode. A differential common-source pair with capacitive source degeneration places a zero on the dominant pole at the RGC outputs, source followers drive the outputs, and a weak-inversion beta multiplier with a start-up biases the whole. The mean photocurrent appears as a differential offset, which the limiting stage's loop removes, or PATRA's own offset-cancellation loop when OCEN is high. BWLO narrows the band for the link's half rate (625 Mb/s), and PD powers the whole down.
 
 Block diagram
 -------------
@@ -21,7 +21,8 @@ Block diagram
 Cell            Contents                                                                             View
 =============== ==================================================================================== =========================
 patra_core      both RGCs with cascoded boosters, CD, the degenerated pair M3A/B with tails M4A/B,   xschem, drawn and extracted
-                loads R3A/B, RS and CS, the hold switches MHA/B across RB and the footers MFA/B
+                loads R3A/B, RS and CS, the hold switches MHA/B across RB, the footers MFA/B,
+                and the low range's capacitors CLA/B, their switches MLA/B and the bypass MRSA/B
 patra_buffer    source followers M6A/B with sinks M7A/B                                              xschem
 patra_bias      beta multiplier, start-up, VBN, VBT, VBL, VBB and VBC with decoupling, power-down,  xschem
                 the hold timer for HOLD and the footer enable EN
@@ -40,12 +41,13 @@ IN      input     photodiode cathode, 0 to 100 uA flowing out of the pin
 OUTP    output    positive output, rises with photocurrent, 50 fF load
 OUTN    output    negative output, 50 fF load
 OCEN    input     offset-cancellation loop on when high, 1.2 V CMOS level
+BWLO    input     low bandwidth range (625 Mb/s) when high, 1.2 V CMOS level
 PD      input     power-down when high, 1.2 V CMOS level
 VDD     supply    1.14 to 1.26 V, shared with logic
 VSS     ground    photodiode anode and bottom plate of CD
 ======= ========= ====================================================================
 
-OCEN and PD are static levels from the link die's configuration registers, and every bench drives them from a kit inverter (sg13g2_inv_1). With both low PATRA is the circuit that the specification's rows judge.
+OCEN, BWLO and PD are static levels from the link die's configuration registers, and every bench drives them from a kit inverter (sg13g2_inv_1). With all three low PATRA is the circuit that the specification's rows judge.
 
 Operating conditions
 --------------------
@@ -66,7 +68,7 @@ The five sign-off corners are tt (1.2 V, 27 C), slow_cold and slow_hot (ss, wcs 
 Electrical characteristics
 --------------------------
 
-Every figure below comes from ``signoff run signoff/patra.toml --only spec`` at commit f2b2684, in which all 21 items passed, with OCEN and PD low. Each bench simulates the extracted core with the buffer, the bias and the offset loop as schematics, which signoff's table labels "on the schematic" because three of the four cells are schematics. The specification states the transimpedance, the noise and the offset on the schematic, so the extracted core is the stricter case for them. The worst value is taken over the five corners, and over the mismatch samples where a row has them (10 samples a corner for the supply gain, 30 at tt for the offset).
+Every figure below comes from ``signoff run signoff/patra.toml --only spec`` at commit c3e19b2, in which all 21 items passed, with OCEN, BWLO and PD low. Each bench simulates the extracted core with the buffer, the bias and the offset loop as schematics, which signoff's table labels "on the schematic" because three of the four cells are schematics. The specification states the transimpedance, the noise and the offset on the schematic, so the extracted core is the stricter case for them. The worst value is taken over the five corners, and over the mismatch samples where a row has them (10 samples a corner for the supply gain, 30 at tt for the offset).
 
 .. list-table::
    :header-rows: 1
@@ -85,33 +87,33 @@ Every figure below comes from ``signoff run signoff/patra.toml --only spec`` at 
      - extracted core, ac bench
    * - -3 dB bandwidth
      - 0.9 GHz or more
-     - 1.35 GHz
-     - 1.05 GHz
+     - 1.30 GHz
+     - 1.01 GHz
      - slow_hot
      - extracted core, ac bench
    * - Peaking
      - 1.5 dB or less
-     - 0.50 dB
-     - 0.73 dB
+     - 0.43 dB
+     - 0.65 dB
      - slow_cold
      - extracted core, ac bench
    * - Input-referred noise, 1 MHz to 1 GHz
      - 1.2 uA rms or less
-     - 0.516 uA
-     - 0.565 uA
+     - 0.517 uA
+     - 0.567 uA
      - fast_hot
      - extracted core, .noise
    * - VDD to differential output gain, 1 MHz to 1 GHz
      - -20 dB or less
-     - -35.4 dB (worst sample)
-     - -23.6 dB
-     - slow_cold, sample 3
+     - -30.3 dB (worst sample)
+     - -24.0 dB
+     - fast_hot, sample 8
      - extracted core, psrr bench
    * - Output offset at zero photocurrent, untrimmed
      - 15 mV or less
-     - 7.00 mV (worst sample)
-     - 7.00 mV
-     - tt, sample 16 of 30
+     - 8.03 mV (worst sample)
+     - 8.03 mV
+     - tt, sample 3 of 30
      - extracted core, dc bench
    * - Supply current at 1.2 V
      - 3.3 mA or less
@@ -134,19 +136,19 @@ Every figure below comes from ``signoff run signoff/patra.toml --only spec`` at 
    * - Supply ripple at the VDD pin during the eye run
      - 50 mV or more
      - 63.1 mV
-     - 54.6 mV
+     - 54.5 mV
      - slow_hot
      - extracted core, eye bench
    * - Phase margin of the signal booster loop
      - 45 degrees or more
-     - 71.9 degrees
-     - 71.1 degrees
+     - 72.4 degrees
+     - 71.6 degrees
      - slow_cold
      - extracted core, loop bench
    * - Phase margin of the dummy booster loop
      - 45 degrees or more
+     - 72.4 degrees
      - 71.9 degrees
-     - 71.4 degrees
      - slow_cold
      - extracted core, loop bench
    * - Start-up settling after the supply reaches 95 %
@@ -169,14 +171,14 @@ Every figure below comes from ``signoff run signoff/patra.toml --only spec`` at 
      - extracted core, dc bench
    * - Model bandwidth error against the transistors
      - 10 % or less
-     - 1.4 %
-     - 3.3 %
+     - 1.8 %
+     - 3.8 %
      - fast_hot
      - model against the extracted core, model bench
    * - Model bandwidth (project row)
      - 0.9 GHz or more
-     - 1.37 GHz
-     - 1.08 GHz
+     - 1.33 GHz
+     - 1.04 GHz
      - slow_hot
      - model, model bench
    * - Model noise error against .noise (project row)
@@ -187,16 +189,16 @@ Every figure below comes from ``signoff run signoff/patra.toml --only spec`` at 
      - model against the extracted core, model bench
    * - Supply gain at tt without mismatch (project row supply_gain_matched)
      - -50 dB or less
-     - -51.8 dB
-     - -51.8 dB
+     - -52.2 dB
+     - -52.2 dB
      - tt
      - extracted core, psrr bench
    * - Core bandwidth from IN to DP and DN, buffer as load
      - 0.9 GHz or more
-     - 1.39 GHz
-     - 1.08 GHz
+     - not run
+     - 1.04 GHz
      - slow_hot
-     - extracted core alone, ``signoff run signoff/patra_core.toml`` at commit 1abb61d
+     - extracted core alone, ``signoff run signoff/patra_core.toml`` on the drawing of commit 24b8f6a, which judges it at slow_hot only
    * - Ready after start-up, reference within 5 % and booster gates within 5 mV, both ramps (project row ready)
      - 2000 ns or less
      - 244 ns
@@ -204,7 +206,7 @@ Every figure below comes from ``signoff run signoff/patra.toml --only spec`` at 
      - slow_cold
      - extracted core, startup bench
 
-The stretch goals gate nothing. The supply gain at tt without mismatch is -51.8 dB against a goal of -34 dB, which is met, and the bandwidth at tt is 1.35 GHz against a goal of 1.5 GHz, which is missed. Up to 2 GHz the supply gain at tt peaks at -43.8 dB.
+The stretch goals gate nothing. The supply gain at tt without mismatch is -52.2 dB against a goal of -34 dB, which is met, and the bandwidth at tt is 1.30 GHz against a goal of 1.5 GHz, which is missed. Up to 2 GHz the supply gain at tt peaks at -44.0 dB.
 
 The drawn core passes DRC, LVS and extraction in signoff/patra_core.toml. The crossings of signoff/crossings.toml are given in doc/crossings.rst.
 
@@ -231,15 +233,16 @@ The outputs sit at 0.49 V (slow_hot) to 0.64 V (fast_cold), set by the followers
 Modes
 -----
 
-=========== ========= ======================================================== ===============================================
-OCEN        PD        Mode                                                     Supply current at tt
-=========== ========= ======================================================== ===============================================
-low         low       normal operation, the mean photocurrent left as offset   2.45 mA
-high        low       offset-cancellation loop on                              2.56 mA at zero photocurrent
-either      high      power-down                                               0.09 uA at zero photocurrent (2.93 uA at fast_hot)
-=========== ========= ======================================================== ===============================================
+=========== ========= ========= ======================================================== ===============================================
+OCEN        BWLO      PD        Mode                                                     Supply current at tt
+=========== ========= ========= ======================================================== ===============================================
+low         low       low       normal operation, the mean photocurrent left as offset   2.45 mA
+high        low       low       offset-cancellation loop on                              2.56 mA at zero photocurrent
+low         high      low       low bandwidth range for 625 Mb/s                         2.45 mA
+either      either    high      power-down                                               0.09 uA at zero photocurrent (2.93 uA at fast_hot)
+=========== ========= ========= ======================================================== ===============================================
 
-The supply currents are those of the dc, ocl_dc and pd benches on the extracted core, from ``signoff run --only spec`` of signoff/patra.toml and signoff/modes.toml at commit f2b2684.
+OCEN and BWLO may be high together. The supply currents are those of the dc, ocl_dc and pd benches on the extracted core, from ``signoff run signoff/patra.toml --only spec`` at commit c3e19b2 and ``signoff run signoff/modes.toml`` at commit 1b95419, and for the low range the operating point of ``signoff sim signoff/modes.toml low_ac --corner tt`` at commit bd8532d.
 
 With OCEN high, patra_offset senses OUTP - OUTN through a low-pass of 100 kohm and 0.15 pF, integrates it in a PMOS-input Miller integrator, and converts the integrator's output into the current of the correction sink MCB on IND through a degenerated PMOS, while MCA draws a fixed 30 to 47 uA from IN. A 3 MHz filter on each sink's gate keeps the integrator's noise off the inputs. The loop sinks the mean photocurrent from IND as well, so both RGCs carry the same current and the ripple stays common mode at any mean photocurrent, and the followers' offset is inside the loop. With OCEN low the integrator output is parked at VDD, its inner node at VSS, the sinks' gates at VSS, and the cell draws no current.
 
@@ -247,7 +250,11 @@ With PD high the bias lines go to their off rails (VBN, VBL, VBB, VBT and VBC to
 
 The booster gates recharge through RB into CC inside the booster loop, with a time constant of (1 + T) RB CC, 1.1 to 2.6 us. The switches MHA and MHB across RB are on while PD is high and for about 1 us after it falls, from a timer in patra_bias that starts once the bias is live and is held cleared while the supply still rises, so the gates follow VBB within well under 1 us after a wake and after a supply ramp.
 
-The figures below come from ``signoff run signoff/modes.toml --only spec`` at commit f2b2684, in which all 14 items passed, with the extracted core and the other cells as schematics. The worst value is taken over the five corners, and over 10 mismatch samples a corner for residual_offset and ocl_sink_margin.
+With BWLO high, the switches MLA and MLB (10/0.13 um) ground the bottom plates of the range capacitors CLA and CLB (7.55 x 7.55 um, 86 fF) on the RGC outputs ro_s and ro_d, and MRSA and MRSB (16/1.0 um each, drain and source swapped between the two) bypass RS for about 2.2 dB more pair gain. The switches see no signal swing, and both sides switch the same devices, so the supply ripple stays common mode. The bypass is long, so its resistance rises more than RS's at the slow, hot end, which gives less extra gain there and narrows the bandwidth's spread over the corners. The capacitor narrows the band of the input sinks' and R1's noise but not that of the pair and the followers. With BWLO low the switches' drain junctions and the wiring on ro take about 4 % off the full range's bandwidth (1.051 GHz at slow_hot at commit f2b2684, 1.011 GHz now).
+
+The low range's pole is R1 (rsil) against a cap_cmim, whose joint spread over the five corners nearly fills the window of 0.45 to 0.8 GHz. The capacitor is set so that slow_hot and fast_cold sit about 2.6 % inside either end. At the crossings of the passives against the transistors the spread is nearly twice, and the window is not held there (doc/crossings.rst, signoff/pending).
+
+The figures below come from ``signoff run signoff/modes.toml`` at commit 1b95419, in which all 23 rows passed, with the extracted core and the other cells as schematics (the next commit, b0e6643, which changed no figure, landed while it ran). The worst value is taken over the five corners, and over 10 mismatch samples a corner for residual_offset, ocl_sink_margin and psrr_low. The same run at commit c3e19b2, before the model's low range was mended, gave the same figures for every row of the circuit and failed model_bw_low at 11.3 to 13.3 % (doc/failures.rst).
 
 .. list-table::
    :header-rows: 1
@@ -260,15 +267,15 @@ The figures below come from ``signoff run signoff/modes.toml --only spec`` at co
      - Bench
    * - residual_offset, output with the loop on at 0, 50 and 100 uA
      - 5 mV or less
-     - 1.51 mV (worst sample)
-     - 1.83 mV
-     - slow_cold, sample 6
+     - 1.86 mV (worst sample)
+     - 2.17 mV
+     - fast_hot, sample 3
      - ocl_dc
    * - ocl_sink_margin, saturation margin of the correction sinks
      - 50 mV or more
-     - 193 mV (worst sample)
-     - 70.7 mV
-     - slow_hot, sample 8
+     - 190.6 mV (worst sample)
+     - 67.5 mV
+     - slow_hot, sample 5
      - ocl_dc
    * - ocl_corner_min, closed-loop high-pass corner at 0 and 100 uA
      - 100 kHz or more
@@ -296,20 +303,20 @@ The figures below come from ``signoff run signoff/modes.toml --only spec`` at co
      - ocl_step
    * - eye_ocl, eye at zero threshold, PRBS7 from 5 to 45 uA beside the logic
      - 15 mV or more
-     - 32.9 mV
-     - 25.2 mV
+     - 32.8 mV
+     - 25.1 mV
      - fast_cold
      - ocl_eye
    * - eye_ocl_high, the same from 80 to 120 uA
      - 15 mV or more
-     - 31.0 mV
+     - 30.9 mV
      - 24.1 mV
      - fast_cold
      - ocl_eye
    * - noise_ocl, input-referred noise from 1 MHz to 1 GHz with the loop on
      - 0.65 uA or less
-     - 0.532 uA
-     - 0.582 uA
+     - 0.534 uA
+     - 0.584 uA
      - fast_hot
      - ocl_noise
    * - idd_ocl, supply current with the loop on, zero photocurrent
@@ -320,20 +327,20 @@ The figures below come from ``signoff run signoff/modes.toml --only spec`` at co
      - ocl_dc
    * - idd_pd, supply current in power-down, zero photocurrent
      - 10 uA or less
-     - 0.085 uA
+     - 0.09 uA
      - 2.93 uA
      - fast_hot
      - pd
    * - idd_pd_ocen, the same after a run with OCEN high, less the photocurrent
      - 10 uA or less
      - 0.10 uA
-     - 2.92 uA
+     - 2.93 uA
      - fast_hot
      - pd
    * - wake, PD falling to ready
      - 2 us or less
      - 0.312 us
-     - 0.505 us
+     - 0.506 us
      - slow_cold
      - pd
    * - ocl_recover, PD falling to within 5 mV with OCEN high and 50 uA
@@ -342,6 +349,60 @@ The figures below come from ``signoff run signoff/modes.toml --only spec`` at co
      - 4.39 us
      - slow_cold
      - pd
+   * - bw_low, -3 dB bandwidth with BWLO high
+     - 0.45 GHz or more
+     - 0.619 GHz
+     - 0.462 GHz
+     - slow_hot
+     - low_ac
+   * - bw_low_max
+     - 0.8 GHz or less
+     - 0.619 GHz
+     - 0.779 GHz
+     - fast_cold
+     - low_ac
+   * - peaking_low
+     - 1.5 dB or less
+     - 0.010 dB
+     - 0.013 dB
+     - slow_hot
+     - low_ac
+   * - zt_low, transimpedance at 10 MHz with BWLO high
+     - 59 dBOhm or more
+     - 62.2 dBOhm
+     - 60.2 dBOhm
+     - fast_cold
+     - low_ac
+   * - noise_low, output noise from 1 MHz to 1 GHz over the transimpedance at 10 MHz
+     - 0.47 uA or less
+     - 0.389 uA
+     - 0.431 uA
+     - fast_cold
+     - low_noise
+   * - eye_low, PRBS7 at 625 Mb/s from 10 to 30 uA beside the logic, best threshold
+     - 15 mV or more
+     - 25.3 mV
+     - 20.3 mV
+     - fast_cold
+     - low_eye
+   * - psrr_low, VDD to differential output gain with BWLO high
+     - -20 dB or less
+     - -31.9 dB (worst sample)
+     - -25.4 dB
+     - fast_cold, sample 8
+     - low_psrr
+   * - low_settle, within 5 mV of the new level after BWLO rises and after it falls, 20 uA
+     - 1 us or less
+     - 0.0007 us
+     - 0.0010 us
+     - slow_hot
+     - low_switch
+   * - model_bw_low, model's bandwidth error in the low range
+     - 10 % or less
+     - 0.8 %
+     - 1.8 %
+     - slow_cold
+     - model
 
 The loop's corner and phase margin at each corner, from the ocl_ac runs of the same sign-off:
 
@@ -362,10 +423,45 @@ The eye with the loop on is taken at zero threshold, the vertical opening about 
 
    Differential output as the loop acquires: OCEN rises at 1 us, and the mean photocurrent steps from 0 to 100 uA at 13 us (ocl_step bench at tt, slow_hot and fast_cold).
 
+The low range at each corner, from the low_ac, low_noise and low_eye runs of the same run:
+
+=========== ============ ============== ============ ================
+Corner      Bandwidth    Zt at 10 MHz   Noise        Eye at 625 Mb/s
+=========== ============ ============== ============ ================
+tt          0.619 GHz    62.2 dBOhm     0.389 uA     25.3 mV
+slow_cold   0.612 GHz    62.4 dBOhm     0.363 uA     25.8 mV
+slow_hot    0.462 GHz    64.5 dBOhm     0.352 uA     32.3 mV
+fast_cold   0.779 GHz    60.2 dBOhm     0.431 uA     20.3 mV
+fast_hot    0.590 GHz    62.3 dBOhm     0.418 uA     25.5 mV
+=========== ============ ============== ============ ================
+
+The noise here is the output noise from 1 MHz to 1 GHz divided by the transimpedance at 10 MHz, the rms input noise current as receiver datasheets quote it. In the same terms the full range gives 0.482 uA (slow_hot) to 0.533 uA (fast_cold), from the noise and ac runs of ``signoff run signoff/patra.toml --only spec`` at commit c3e19b2. The low range's eye is taken at the best threshold, at 625 Mb/s with 13 bits of settling and one PRBS7 period (224 ns), as long as the full rate's two periods.
+
+Sensitivity
+~~~~~~~~~~~
+
+For a bit error rate of 1e-12 the eye needs Q = 7.03, so the optical modulation amplitude must be at least 2 Q times the input noise current over the photodiode's responsivity. The specification names no responsivity, and 0.5 A/W is taken here, a typical figure for a GaAs photodiode at 850 nm.
+
+=========== ================== ================= ============================
+Range       Input noise        OMA at 1e-12      Sensitivity (OMA)
+=========== ================== ================= ============================
+full, tt    0.505 uA           14.2 uW           -18.5 dBm
+full, worst 0.533 uA           15.0 uW           -18.2 dBm (fast_cold)
+low, tt     0.389 uA           11.0 uW           -19.6 dBm
+low, worst  0.431 uA           12.1 uW           -19.2 dBm (fast_cold)
+=========== ================== ================= ============================
+
+These take the noise as Gaussian and white over the band, and leave out intersymbol interference, supply ripple and the limiting stage's own noise, so they bound the sensitivity from the optimistic side.
+
+.. figure:: figures/zt_ranges.png
+   :width: 80%
+
+   Differential transimpedance in the full range and with BWLO high, at tt and slow_hot, the corner of the narrowest band in both (ac and low_ac benches).
+
 Typical curves
 --------------
 
-``make plots`` runs the benches behind these curves with ``signoff sim`` and draws them with doc/figures/figures.py. doc/figures/runs.txt lists the command and commit of every run. Each curve is of the extracted core with the buffer, the bias and the offset loop as schematics, and OCEN and PD low except in the offset loop's curve.
+``make plots`` runs the benches behind these curves with ``signoff sim`` and draws them with doc/figures/figures.py. doc/figures/runs.txt lists the command and commit of every run. Each curve is of the extracted core with the buffer, the bias and the offset loop as schematics, and OCEN, BWLO and PD low except in the offset loop's curve and the low range's.
 
 .. figure:: figures/zt_corners.png
    :width: 80%
@@ -400,7 +496,7 @@ Typical curves
 Behavioural model
 -----------------
 
-model/patra.va carries the transimpedance with its poles and the degeneration zero, the input impedance, the supply coupling, the input-referred noise and the output common mode. It is fitted at each corner from block responses of the transistor circuit with the core extracted, and its bandwidth agrees with the transistors' within 2.2 to 5.8 %. doc/model.rst gives its equations, parameters and fit.
+model/patra.va carries the transimpedance with its poles and the degeneration zero, the input impedance, the supply coupling, the input-referred noise and the output common mode, and the two signal modes as instance parameters: bwlo=1 switches the range capacitor and the bypassed pair onto the RGC output, and ocen=1 closes the offset loop's high-pass. It is fitted at each corner from block responses of the transistor circuit with the core extracted, in each mode for what that mode changes. Its bandwidth agrees with the transistors' within 0.95 to 3.8 % in the full range (the spec run of commit c3e19b2) and 0.3 to 1.8 % in the low range, and its high-pass corner with the loop on within 0.15 to 0.90 % (the modes run of commit 1b95419). doc/model.rst gives its equations, parameters and fit.
 
 Long PRBS7 records run on the model fitted at each corner, for 2,000 periods (254,000 bits), once on a quiet supply and once with the eye bench's ripple on the model's supply, with the input noise added as a seeded random current whose density is an estimate from .noise (``make long-prbs`` on the circuit and model of commit b0a4e44, before the core was redrawn, doc/long_prbs.rst). These figures come from the model, not from the transistors. A run on the redrawn core failed at two corners, where the ripple record stopped with a timestep too small, and is described in doc/long_prbs.rst.
 
@@ -419,7 +515,7 @@ The Q-factor estimates are far beyond what 254,000 bits can show, and below abou
 Layout
 ------
 
-The core is drawn by layout/patra_core.tcl in Magic and measures 79.9 x 89.0 um, with a band of about 80 x 18 um at the top kept free for the range capacitors and switches of the low bandwidth range. The hold switches MHA and MHB and the footers MFA and MFB are drawn as mirror images like the rest. Its two sides are drawn as electrical mirror images: every matched track pair lies between VSS tracks with equal lengths and neighbours, the resistor joints of both halves are equally long, no VDD lies under a CC unit, the booster gates are joined by mirrored metal4 runs, and CD sits between the halves of CS at the photodiode's 0.24 pF. The two RGCs, the pair, its tails and the resistors are in common-centroid rows with dummies, CS is split into two halves mirrored about the axis, and CC is four units with A and B on the diagonals. At tt without mismatch the extracted core's supply gain is -51.9 dB, against -74.1 dB on the schematic, held by the project's row supply_gain_matched at -50 dB or less. Every row of the sign-off simulates the extracted core, with the buffer and the bias as schematics.
+The core is drawn by layout/patra_core.tcl in Magic and measures 79.9 x 89.0 um, with the low range's capacitors CLA and CLB side by side in the band at the top, each over its switch, and the two halves of the bypass of RS under the facing halves of the plates. The hold switches, the footers and the range devices are drawn as mirror images like the rest. Its two sides are drawn as electrical mirror images: every matched track pair lies between VSS tracks with equal lengths and neighbours, the resistor joints of both halves are equally long, no VDD lies under a CC unit, the booster gates are joined by mirrored metal4 runs, and CD sits between the halves of CS at the photodiode's 0.24 pF. The two RGCs, the pair, its tails and the resistors are in common-centroid rows with dummies, CS is split into two halves mirrored about the axis, and CC is four units with A and B on the diagonals. At tt without mismatch the extracted core's supply gain is -52.2 dB (the spec run of commit c3e19b2), against -74.1 dB on the schematic, held by the project's row supply_gain_matched at -50 dB or less. Every row of the sign-off simulates the extracted core, with the buffer and the bias as schematics.
 
 .. image:: patra_core_layout.png
    :width: 60%

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan, and who worked concrete cases through it. A second reading added findings 10 to 12, a review of the built circuit findings 13 to 17 and a note on the output common mode, and a review of the modes findings 18 to 22. Findings 19 and 20 concern the low bandwidth range, which is not built yet, so they are not in the table. The table keeps each finding, its failing case, severity and fix, and what covers it now. Rows named there are rows of signoff/patra.toml, or of signoff/crossings.toml or signoff/modes.toml where that file is named, and CI runs both whole on every landing. Since the core was drawn, both simulate its extracted netlist. Figures are on the extracted core, from the runs that the README's results name, and the crossing figures from doc/crossings.rst.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan, and who worked concrete cases through it. A second reading added findings 10 to 12, a review of the built circuit findings 13 to 17 and a note on the output common mode, and a review of the modes findings 18 to 22. The table keeps each finding, its failing case, severity and fix, and what covers it now. Rows named there are rows of signoff/patra.toml, or of signoff/crossings.toml or signoff/modes.toml where that file is named, and CI runs both whole on every landing. Since the core was drawn, both simulate its extracted netlist. Figures are on the extracted core, from the runs that the README's results name, and the crossing figures from doc/crossings.rst.
 
 .. list-table::
    :header-rows: 1
@@ -102,6 +102,16 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - serious
      - A matched switch across each RB (MHA, MHB in patra_core, 1/0.13 um, about 4 kohm at slow_cold) is on while PD is high and for about 1 us after it falls, from a timer in patra_bias that starts once the bias is live and is held cleared while the supply still rises, so it also runs after a supply ramp.
      - Row wake of signoff/modes.toml, 2 us or less (0.51 us worst, slow_cold), row ocl_recover (4.39 us worst, slow_cold), and the project row ready of signoff/patra.toml, 2000 ns or less on both ramps (391 ns worst, slow_cold, against 5.2 us before the switches).
+   * - 19
+     - The low range's noise row could not be met with a capacitor on the RGC outputs, because the capacitor band-limits the input sinks' and R1's noise but not the pair's and the followers'. A stand-in gave 0.36 to 0.46 uA against the first target of 0.40 uA, while the full range gives 0.46 to 0.53 uA in the same terms.
+     - serious
+     - noise_low is held at 0.47 uA, under the full range's worst, as the output noise from 1 MHz to 1 GHz over the transimpedance at 10 MHz, the rms input noise current as receiver datasheets quote it. The plan no longer claims that the pair's noise is narrowed.
+     - Row noise_low of signoff/modes.toml, 0.47 uA or less (0.352 to 0.431 uA, worst at fast_cold, in ``signoff run signoff/modes.toml`` at commit 1b95419). The full range gives 0.482 to 0.533 uA in the same terms in the spec run of signoff/patra.toml at the same commit.
+   * - 20
+     - The low range's eye failed at fast_cold, because at 57.1 dBOhm a 20 uA swing is 14.3 mV before any intersymbol interference, and the plan's own 56 dBOhm would allow 12.6 mV.
+     - serious
+     - With BWLO high a bypass of RS (MRSA and MRSB, 16/1.0 um each) gives about 2.2 dB more pair gain, and zt_low is held at 59 dBOhm or more. The bypass is long, so its resistance rises at the slow, hot end, where the transimpedance has margin, which also narrows the bandwidth's spread over the corners.
+     - Rows zt_low and eye_low of signoff/modes.toml (60.2 dBOhm and 20.3 mV, both worst at fast_cold, in the same run). At the crossing slow_cold_lowres, whose low rsil gives the lowest transimpedance, the low range gives 59.4 dBOhm (doc/crossings.rst). The low range's bandwidth leaves its window at two crossings, which signoff/pending lists.
    * - 21
      - In power-down with light on the photodiode, M2 is off, R2 pulls M1A's gate to VDD and the photocurrent is drawn from VDD through R1A and M1A, up to 100 uA against a 10 uA row.
      - serious

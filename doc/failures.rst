@@ -159,8 +159,13 @@ The low range's bandwidth window, 0.45 to 0.8 GHz, is 1.78 times wide, and a ran
 
 1. An rsil bypass of RS in series with a 10/0.13 um switch (2 x 12 um of rsil) and 11 x 11 um capacitors: 0.470 to 0.839 GHz (1.79 times) with zt 58.45 dBOhm at fast_cold. With 2 x 6 um of rsil and a 20/0.13 um switch the zt rose to 59.14 dBOhm and the spread widened to 1.80 times (0.419 to 0.754 GHz), since each step of pair gain takes away some of the boost of CS's zero at every corner alike.
 2. A short MOS bypass alone (L = 0.13 um, 2 to 40 um wide): 1.75 to 1.82 times. The narrow ones spread least but gave only 0.4 dB of pair gain at fast_cold (57.5 dBOhm), and the wide ones gave the zt with the full spread.
-3. A long MOS bypass alone, whose resistance rises more than RS's at the slow, hot end because its overdrive is smallest there, so the step of pair gain is smaller at slow_hot and larger at fast_cold: 1.72 to 1.76 times at L = 0.5 to 2 um for 59.2 to 59.4 dBOhm at fast_cold, and with 9.6 x 9.6 um capacitors, where the fixed load on ro is a larger share, 1.72 times. This is the design (MRSA and MRSB, 16/1.0 um each, and CLA and CLB), at 0.469 to 0.807 GHz on the schematic (commit 4d4f8f6), so the extracted wiring must take 1 to 6 % off both ends.
+3. A long MOS bypass alone, whose resistance rises more than RS's at the slow, hot end because its overdrive is smallest there, so the step of pair gain is smaller at slow_hot and larger at fast_cold: 1.72 to 1.76 times at L = 0.5 to 2 um for 59.2 to 59.4 dBOhm at fast_cold, and with 9.6 x 9.6 um capacitors, where the fixed load on ro is a larger share, 1.72 times. This is the design (MRSA and MRSB, 16/1.0 um each, and CLA and CLB), at 0.469 to 0.807 GHz on the schematic (commit 4d4f8f6), so the extracted wiring had to take 1 to 6 % off both ends. It took 17 % (0.391 to 0.676 GHz with 9.6 x 9.6 um capacitors on the drawn core), because the wiring on ro and the pair's gate load make a larger share of the pole than the estimate held, and the capacitors were retuned on the extracted core, through 8.4 and 7.52 um, to 7.55 x 7.55 um, which gives 0.462 GHz at slow_hot and 0.779 GHz at fast_cold (``signoff run signoff/modes.toml`` at commits c3e19b2 and 1b95419).
 
 The switch at the capacitor's bottom plate made no difference to the spread (10/0.13 to 80/0.13 um), and a narrower one only lowered the band a little at every corner, so MLA and MLB are 10/0.13 um, whose off-state drain junctions take 2.8 % off the full range's bandwidth at slow_hot on the schematic, against 5.3 % for 20/0.13 um.
 
-The crossings of the passives against the transistors spread wider still, because the transistors then move against the passives that set the pole. On the same schematic, ``signoff sim signoff/crossings.toml low_ac`` gave 0.438 GHz at fast_hot_highres and 0.872 GHz with 58.6 dBOhm at slow_cold_lowres, 1.99 times, so the window cannot hold at every crossing with any one capacitor (signoff/pending).
+The crossings of the passives against the transistors spread wider still, because the transistors then move against the passives that set the pole. On the same schematic, ``signoff sim signoff/crossings.toml low_ac`` gave 0.438 GHz at fast_hot_highres and 0.872 GHz with 58.6 dBOhm at slow_cold_lowres, 1.99 times. On the extracted core, with the capacitors at 7.55 x 7.55 um, which put slow_hot at 0.462 GHz and fast_cold at 0.779 GHz, ``make -j2 crossings`` at commit bd8532d gave 0.429 GHz at fast_hot_highres and 0.852 GHz with 59.4 dBOhm at slow_cold_lowres, 1.98 times. No one capacitor holds the window at every crossing, so the case stays in signoff/pending.
+
+Model of the low range
+----------------------
+
+The first fit of the low range held model_bw_low on the schematic core (4.6 to 8.1 %), but on the extracted core ``signoff run signoff/modes.toml`` at commit c3e19b2 gave 11.3 to 13.3 % at the five corners, the model's band wider every time (0.698 against 0.619 GHz at tt). Replacing one fitted section at a time with the transistors' own response showed that the range section alone was off, 0.5 dB high near 0.6 GHz, while the input impedance moved the bandwidth by under 1 %. In the full range RS bootstraps part of the pair's gate capacitance, so ro does not see it below the degeneration pole. With RS bypassed that part loads R1 too, as a capacitance in series with a resistance whose corner lies at the full range's degeneration pole, and a fixed capacitor behind a switch can't follow it. The model now switches that load onto the RGC output beside the range capacitor, with its corner tied to the degeneration pole, and the error is 0.3 to 1.8 % at the five corners in ``signoff run signoff/modes.toml`` at commit 1b95419 (doc/model.rst).

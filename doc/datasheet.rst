@@ -481,7 +481,7 @@ Typical curves
 .. figure:: figures/supply_gain.png
    :width: 80%
 
-   Supply gain of PATRA beside that of a single-ended RGC built from the same signal-side devices (benches/rgc_single.sp), simulated in the same run at tt (benches/supply_compare.sp). Referred to the input, PATRA's supply gain is 63.2 dB under the single RGC's at 100 MHz and at least 53.9 dB under it from 1 MHz to 1 GHz.
+   Supply gain of PATRA beside that of a single-ended RGC built from the same signal-side devices (benches/rgc_single.sp), simulated in the same run at tt (benches/supply_compare.sp). Referred to the input, PATRA's supply gain is 63.3 dB under the single RGC's at 100 MHz and at least 54.3 dB under it from 1 MHz to 1 GHz.
 
 .. figure:: figures/noise_density.png
    :width: 80%

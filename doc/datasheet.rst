@@ -498,19 +498,19 @@ Behavioural model
 
 model/patra.va carries the transimpedance with its poles and the degeneration zero, the input impedance, the supply coupling, the input-referred noise and the output common mode, and the two signal modes as instance parameters: bwlo=1 switches the range capacitor and the bypassed pair onto the RGC output, and ocen=1 closes the offset loop's high-pass. It is fitted at each corner from block responses of the transistor circuit with the core extracted, in each mode for what that mode changes. Its bandwidth agrees with the transistors' within 0.95 to 3.8 % in the full range (the spec run of commit c3e19b2) and 0.3 to 1.8 % in the low range, and its high-pass corner with the loop on within 0.15 to 0.90 % (the modes run of commit 1b95419). doc/model.rst gives its equations, parameters and fit.
 
-Long PRBS7 records run on the model fitted at each corner, for 2,000 periods (254,000 bits), once on a quiet supply and once with the eye bench's ripple on the model's supply, with the input noise added as a seeded random current whose density is an estimate from .noise (``make long-prbs`` on the circuit and model of commit b0a4e44, before the core was redrawn, doc/long_prbs.rst). These figures come from the model, not from the transistors. A run on the redrawn core failed at two corners, where the ripple record stopped with a timestep too small, and is described in doc/long_prbs.rst.
+Long PRBS7 records run on the model fitted at each corner, for 2,000 periods, in the full range once on a quiet supply and once with the eye bench's ripple on the model's supply, and in the low range (625 Mb/s, 10 to 30 uA) and with the loop on (80 to 120 uA, zero threshold) with the ripple, each with the input noise added as a seeded random current whose density is an estimate from .noise in that mode (``make long-prbs`` at commit b0e6643, doc/long_prbs.rst). These figures come from the model, not from the transistors. Four records in the modes stopped with a timestep too small, which doc/long_prbs.rst describes and signoff/pending lists.
 
-=========== ============ ======= ============ ================ ======= ============
-Corner      Eye, quiet   Q       BER estimate Eye, ripple      Q       BER estimate
-=========== ============ ======= ============ ================ ======= ============
-tt          34.3 mV      17.2    3e-66        34.3 mV          17.9    8e-72
-slow_cold   35.7 mV      13.6    2e-42        35.3 mV          11.4    3e-30
-slow_hot    45.7 mV      13.6    1e-42        45.8 mV          12.4    1e-35
-fast_cold   26.8 mV      23.5    7e-123       26.6 mV          13.2    3e-40
-fast_hot    34.7 mV      21.8    3e-105       34.1 mV          17.4    9e-68
-=========== ============ ======= ============ ================ ======= ============
+=========== ============ ======= ================ ======= ================ ================
+Corner      Eye, quiet   Q       Eye, ripple      Q       Low range        Loop on
+=========== ============ ======= ================ ======= ================ ================
+tt          34.3 mV      15.0    34.3 mV          15.7    20.7 mV, Q 21.1  33.8 mV, Q 14.3
+slow_cold   35.6 mV      12.2    35.6 mV          11.7    failed           failed
+slow_hot    45.6 mV      12.7    45.5 mV          12.7    26.6 mV, Q 20.1  45.2 mV, Q 12.6
+fast_cold   26.9 mV      22.4    26.6 mV          13.6    15.9 mV, Q 19.0  failed
+fast_hot    34.6 mV      19.9    34.2 mV          21.5    failed           33.9 mV, Q 21.1
+=========== ============ ======= ================ ======= ================ ================
 
-The Q-factor estimates are far beyond what 254,000 bits can show, and below about 1e-12 they say only that the eye has margin, because neither the Gaussian tails nor the white estimate of the noise is known that far out.
+The Q-factor estimates are far beyond what the 254,000 bits of a record can show, and below about 1e-12 they say only that the eye has margin, because neither the Gaussian tails nor the white estimate of the noise is known that far out.
 
 Layout
 ------

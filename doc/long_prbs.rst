@@ -64,7 +64,7 @@ low      20.45 mV      0.891 UI  20.50    1.1e-93             16.00 pA/sqrt(Hz) 
 ocl      32.68 mV      0.531 UI  26.60    2.7e-156            16.23 pA/sqrt(Hz)   19 s
 ======== ============= ========= ======== =================== =================== =========
 
-The rail's ripple was 64.18 mV and the noise check 1.0009 in every run. The records at 2,000 periods in the modes have not been run.
+The rail's ripple was 64.18 mV and the noise check 1.0009 in every run.
 
 Report
 ------
@@ -85,78 +85,36 @@ The rail's ripple was 64.18 mV peak to peak, the noise density 16.07 pA/sqrt(Hz)
 Results
 -------
 
-The figures below were made by ``make long-prbs`` on the circuit and model of commit b0a4e44 (the tree differed from it only in documents), and come from the behavioural model with the input noise estimated from .noise. Each corner has a quiet record and a record with the eye bench's ripple on the model's supply, both 2,000 periods. The specification's 15 mV eye limit binds the transistor circuit, not these records.
+The figures below were made by ``make long-prbs`` on the circuit and model of commit b0e6643, with the core drawn with the range switches, and come from the behavioural model with the input noise estimated from .noise in each mode. Every record is 2,000 periods. The specification's 15 mV eye limit binds the transistor circuit, not these records. Four of the ten records in the modes stopped with a timestep too small (Failed runs, below), so their corners have no figures.
 
-.. list-table::
-   :header-rows: 1
+=========== ============ ======= ============ ============ ============ ======= ============
+Full range  Eye, quiet   Q       BER estimate Ripple       Eye, ripple  Q       BER estimate
+=========== ============ ======= ============ ============ ============ ======= ============
+tt          34.29 mV     15.03   2e-51        64.2 mV      34.28 mV     15.71   6e-56
+slow_cold   35.63 mV     12.20   2e-34        56.3 mV      35.59 mV     11.73   5e-32
+slow_hot    45.61 mV     12.66   5e-37        55.4 mV      45.48 mV     12.69   3e-37
+fast_cold   26.91 mV     22.41   2e-111       72.8 mV      26.64 mV     13.62   1e-42
+fast_hot    34.64 mV     19.85   5e-88        71.7 mV      34.20 mV     21.53   4e-103
+=========== ============ ======= ============ ============ ============ ======= ============
 
-   * - Corner
-     - Eye, quiet
-     - Q, quiet
-     - BER estimate, quiet
-     - Ripple
-     - Eye, ripple
-     - Q, ripple
-     - BER estimate, ripple
-     - Noise density
-     - CPU time
-   * - tt
-     - 34.26 mV
-     - 17.16
-     - 2.7e-66
-     - 64.2 mV
-     - 34.29 mV
-     - 17.88
-     - 7.9e-72
-     - 16.07 pA/sqrt(Hz)
-     - 947 s
-   * - slow_cold
-     - 35.66 mV
-     - 13.60
-     - 2.1e-42
-     - 56.3 mV
-     - 35.27 mV
-     - 11.36
-     - 3.3e-30
-     - 14.99 pA/sqrt(Hz)
-     - 951 s
-   * - slow_hot
-     - 45.70 mV
-     - 13.63
-     - 1.3e-42
-     - 55.4 mV
-     - 45.77 mV
-     - 12.42
-     - 1.1e-35
-     - 16.09 pA/sqrt(Hz)
-     - 937 s
-   * - fast_cold
-     - 26.81 mV
-     - 23.55
-     - 7.1e-123
-     - 72.8 mV
-     - 26.56 mV
-     - 13.24
-     - 2.5e-40
-     - 16.83 pA/sqrt(Hz)
-     - 978 s
-   * - fast_hot
-     - 34.67 mV
-     - 21.76
-     - 2.7e-105
-     - 71.7 mV
-     - 34.11 mV
-     - 17.36
-     - 9.0e-68
-     - 17.58 pA/sqrt(Hz)
-     - 977 s
+=========== =============================== ===============================================
+Corner      Low range, 625 Mb/s, ripple     Offset loop on, 80 to 120 uA, zero threshold
+=========== =============================== ===============================================
+tt          20.71 mV, Q 21.09, 5e-99        33.75 mV, Q 14.29, 7e-47
+slow_cold   failed at 31.6 us               failed at 32.8 us
+slow_hot    26.60 mV, Q 20.07, 7e-90        45.17 mV, Q 12.57, 8e-37
+fast_cold   15.94 mV, Q 19.02, 6e-81        failed at 49.4 us
+fast_hot    failed at 32.5 us               33.94 mV, Q 21.11, 2e-99
+=========== =============================== ===============================================
 
-The noise check gave 1.0009 times the target at every corner. The records run three at a time, and the whole target took about 40 minutes. The ripple moves the eye by 0.6 mV or less. Each record is sampled at the phase where its eye is widest, not where its Q is best, so the Q of the quiet and the ripple records are taken at different phases and are not a measure of the ripple (at fast_cold, 23.5 quiet against 13.2 with ripple for eyes within 0.3 mV). The BER estimates say only that the eye has margin.
+The full range's records took about 1,000 s of CPU time each, the low range's about 1,300 s and the loop's about 620 s, three at a time. The low range's eye on the model is smaller than the transistors' two-period eye at the same corner (20.7 against 25.3 mV at tt), because the records carry the input noise estimate and the transistor run does not.
 
 Failed runs
 -----------
 
-A run on the mirror-image core (``make long-prbs`` at commit 003b442, whose model was fitted anew at each corner) completed three corners and failed, as the flow must when a record does not finish. The ripple records at tt and slow_hot stopped with a timestep too small at 31.6 and 31.9 us of about 255 us, at the model's output branches (node ndut#flow(outp,vss) and ndut#flow(outn,vss)), and their quiet records had finished. The corners that finished gave, quiet and with ripple: slow_cold 35.76 and 35.69 mV (Q 11.95 and 11.45), fast_cold 27.00 and 26.75 mV (Q 23.09 and 12.63), fast_hot 34.80 and 34.35 mV (Q 19.49 and 18.85). The cause has not been traced, and the table above stays that of commit b0a4e44.
+The run of commit b0e6643 above finished every full-range record, but four records in the modes stopped with a timestep too small on the model's output branches (ndut#flow(outp,vss) or ndut#flow(outn,vss)): the low range at slow_cold at 31.6 us and at fast_hot at 32.5 us, and the loop's at slow_cold at 32.8 us and at fast_cold at 49.4 us, of 406 and 203 us. The flow failed on each, as it must, and ``make long-prbs`` ended with an error. The stops fall at about the same time as those of commit 003b442, which suggests the breakpoints of the repeated sources (the photocurrent, the ripple and the noise steps) drifting together over the record rather than the model itself. It has not been mended, and signoff/pending lists it.
+
+A run on the mirror-image core (``make long-prbs`` at commit 003b442, whose model was fitted anew at each corner) completed three corners and failed, as the flow must when a record does not finish. The ripple records at tt and slow_hot stopped with a timestep too small at 31.6 and 31.9 us of about 255 us, at the model's output branches (node ndut#flow(outp,vss) and ndut#flow(outn,vss)), and their quiet records had finished. The corners that finished gave, quiet and with ripple: slow_cold 35.76 and 35.69 mV (Q 11.95 and 11.45), fast_cold 27.00 and 26.75 mV (Q 23.09 and 12.63), fast_hot 34.80 and 34.35 mV (Q 19.49 and 18.85). The cause has not been traced.
 
 
 The first run, with the noise as an undelayed trrandom current source, stopped at every corner between 15.4 and 22.4 us with a timestep too small. The noise breakpoints fell on the PWL's edges, and over the run the two drifted apart by rounding. The second run delayed the current source by half a step and reached the end, but that source never stepped, so its records carried no noise (Q of 40 to 138, and at tt the eye of the noise-free model, 38.20 mV). The noise tests caught it, and the source was moved to a voltage source driving a transconductance, with the noise check added before each record. Both runs were made by ``make long-prbs`` on commit 8db860b, with the flow's first files added.

@@ -105,12 +105,12 @@ T {integrator} -420 840 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 1000 0 0 {name=M1A l=2u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {pmos for the 0.44 to 0.68 v common mode, 40 um2 for offset} -360 1045 0 0 0.15 0.15 {}
 C {lab_pin.sym} -280 970 0 0 {name=l61 lab=tail}
-C {lab_pin.sym} -320 1000 0 0 {name=l62 lab=sense_p}
+C {lab_pin.sym} -320 1000 0 0 {name=l62 lab=sense_n}
 C {lab_pin.sym} -280 1030 0 0 {name=l63 lab=ld}
 C {lab_pin.sym} -280 1000 0 0 {name=l64 lab=tail}
 C {sg13g2_pr/sg13_lv_pmos.sym} -40 1000 0 0 {name=M1B l=2u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 970 0 0 {name=l65 lab=tail}
-C {lab_pin.sym} -60 1000 0 0 {name=l66 lab=sense_n}
+C {lab_pin.sym} -60 1000 0 0 {name=l66 lab=sense_p}
 C {lab_pin.sym} -20 1030 0 0 {name=l67 lab=int_x}
 C {lab_pin.sym} -20 1000 0 0 {name=l68 lab=tail}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 1000 0 0 {name=M2A l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -136,20 +136,20 @@ C {lab_pin.sym} 1020 970 0 0 {name=l81 lab=VDD}
 C {lab_pin.sym} 980 1000 0 0 {name=l82 lab=pb}
 C {lab_pin.sym} 1020 1030 0 0 {name=l83 lab=int_y}
 C {lab_pin.sym} 1020 1000 0 0 {name=l84 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1000 0 0 {name=MYU l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {parks int_y at vdd, so mv is off} 1200 1045 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1000 0 0 {name=MYD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {parks int_y at vss, so mv is off} 1200 1045 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1200 0 0 {name=MXD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {holds int_x low while parked, or ci couples the park onto m3's gate and m3 fights myu} 1200 1245 0 0 0.15 0.15 {}
+T {holds int_x low while parked, so m3 is off and ci starts from a known charge} 1200 1245 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1280 1170 0 0 {name=l137 lab=int_x}
 C {lab_pin.sym} 1240 1200 0 0 {name=l138 lab=en_b}
 C {lab_pin.sym} 1280 1230 0 0 {name=l139 lab=VSS}
 C {lab_pin.sym} 1280 1200 0 0 {name=l140 lab=VSS}
-C {lab_pin.sym} 1280 970 0 0 {name=l85 lab=VDD}
-C {lab_pin.sym} 1240 1000 0 0 {name=l86 lab=en}
-C {lab_pin.sym} 1280 1030 0 0 {name=l87 lab=int_y}
-C {lab_pin.sym} 1280 1000 0 0 {name=l88 lab=VDD}
+C {lab_pin.sym} 1280 970 0 0 {name=l85 lab=int_y}
+C {lab_pin.sym} 1240 1000 0 0 {name=l86 lab=en_b}
+C {lab_pin.sym} 1280 1030 0 0 {name=l87 lab=VSS}
+C {lab_pin.sym} 1280 1000 0 0 {name=l88 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1520 1000 0 0 {name=CI model=cap_cmim w=22e-6 l=22e-6 m=1 spiceprefix=X}
-T {0.73 pf miller, loop corner 185 to 525 khz over the corners} 1460 1045 0 0 0.15 0.15 {}
+T {0.73 pf miller, loop corner 196 to 582 khz over the corners} 1460 1045 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1520 970 0 0 {name=l89 lab=int_y}
 C {lab_pin.sym} 1520 1030 0 0 {name=l90 lab=int_z}
 C {sg13g2_pr/rhigh.sym} 1780 1000 0 0 {name=RZ w=0.5e-6 l=30e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
@@ -163,14 +163,32 @@ C {lab_pin.sym} -300 1370 0 0 {name=l93 lab=int_y}
 C {lab_pin.sym} -300 1430 0 0 {name=l94 lab=mv_g}
 C {sg13g2_pr/rhigh.sym} -40 1400 0 0 {name=RV w=1e-6 l=6e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 T {about 8 kohm, linearises mv} -100 1445 0 0 0.15 0.15 {}
-C {lab_pin.sym} -40 1370 0 0 {name=l95 lab=VDD}
-C {lab_pin.sym} -40 1430 0 0 {name=l96 lab=mv_s}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 1400 0 0 {name=MV l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {4 to 21 ua into mdb} 160 1445 0 0 0.15 0.15 {}
-C {lab_pin.sym} 240 1370 0 0 {name=l97 lab=mv_s}
+C {lab_pin.sym} -40 1370 0 0 {name=l95 lab=mv_s}
+C {lab_pin.sym} -40 1430 0 0 {name=l96 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 1400 0 0 {name=MV l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {nmos on vss, because int_y is held against vss and a source on vdd turned its ripple into correction current} 160 1445 0 0 0.15 0.15 {}
+C {lab_pin.sym} 240 1370 0 0 {name=l97 lab=mv_d}
 C {lab_pin.sym} 200 1400 0 0 {name=l98 lab=mv_g}
-C {lab_pin.sym} 240 1430 0 0 {name=l99 lab=dg_b}
-C {lab_pin.sym} 240 1400 0 0 {name=l100 lab=VDD}
+C {lab_pin.sym} 240 1430 0 0 {name=l99 lab=mv_s}
+C {lab_pin.sym} 240 1400 0 0 {name=l100 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 1400 0 0 {name=MPD l=2u w=16u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {diode at mpb's density, 4 to 25 ua} 680 1445 0 0 0.15 0.15 {}
+C {lab_pin.sym} 760 1370 0 0 {name=l141 lab=VDD}
+C {lab_pin.sym} 720 1400 0 0 {name=l142 lab=mv_d}
+C {lab_pin.sym} 760 1430 0 0 {name=l143 lab=mv_d}
+C {lab_pin.sym} 760 1400 0 0 {name=l144 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1400 0 0 {name=MPC l=2u w=16u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {feeds mdb from vdd as mpa feeds mda, so ripple reaches both sinks alike} 940 1445 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1020 1370 0 0 {name=l145 lab=VDD}
+C {lab_pin.sym} 980 1400 0 0 {name=l146 lab=mv_d}
+C {lab_pin.sym} 1020 1430 0 0 {name=l147 lab=dg_b}
+C {lab_pin.sym} 1020 1400 0 0 {name=l148 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1400 0 0 {name=MPW l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {holds the converter's mirror off} 1200 1445 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1280 1370 0 0 {name=l149 lab=VDD}
+C {lab_pin.sym} 1240 1400 0 0 {name=l150 lab=en}
+C {lab_pin.sym} 1280 1430 0 0 {name=l151 lab=mv_d}
+C {lab_pin.sym} 1280 1400 0 0 {name=l152 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 480 1400 0 0 {name=MPA l=2u w=3u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {fixed 4.3 ua into mda, 38 ua in mca} 420 1445 0 0 0.15 0.15 {}
 C {lab_pin.sym} 500 1370 0 0 {name=l101 lab=VDD}

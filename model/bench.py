@@ -136,7 +136,28 @@ def mode_responses(folder, frequency):
     loop = read(folder / "ocl.raw")
     responses["loop_frequency"] = np.real(loop.vector("frequency"))
     responses["loop"] = differential(loop, "v(outp)", "v(outn)")
+    supply = read(folder / "ocl_supply.raw")
+    responses["supply_ocl_frequency"] = np.real(supply.vector("frequency"))
+    responses["supply_ocl"] = differential(supply, "v(outp)", "v(outn)")
     return responses
+
+
+def model_transimpedance(frequency, parameters, photodiode):
+    """The full range's fitted sections chained, with the photodiode sharing the photocurrent out of IN."""
+    network = [parameters[name] for name in fit.INPUT_NAMES]
+    impedance = fit.input_impedance(frequency, *network[:fit.INPUT_NETWORK])
+    diode = 1 / (2j * np.pi * frequency * photodiode)
+    into_core = -diode / (diode + impedance)
+    return (into_core * fit.rgc_response(frequency, *network)
+            * fit.pair_response(frequency, *[parameters[name] for name in fit.PAIR_NAMES])
+            * fit.buffer_response(frequency, *[parameters[name] for name in fit.BUFFER_NAMES]))
+
+
+def model_highpass(frequency, parameters, photodiode):
+    """The model's closed-loop high-pass on what is added at its output with the loop on."""
+    reference = parameters["rgc_transresistance"] * parameters["pair_gain"] * parameters["buffer_gain"]
+    return fit.loop_highpass(frequency, model_transimpedance(frequency, parameters, photodiode), reference,
+                             parameters["loop_unity_hz"], parameters["loop_sense_pole_hz"])
 
 
 def fit_modes(blocks, modes, parameters):
@@ -147,6 +168,11 @@ def fit_modes(blocks, modes, parameters):
     fitted.update(fit.fit_pair_low(frequency, modes["low_pair"], parameters["pair_pole_hz"],
                                    parameters["pair_high_pole_hz"]))
     fitted.update(fit.fit_loop(modes["loop_frequency"], modes["loop"]))
+
+    # the loop's supply coupling sits inside the loop, so it is fitted through the model's own high-pass
+    photodiode = photodiode_capacitance(frequency, blocks["photodiode"])
+    highpass = model_highpass(modes["supply_ocl_frequency"], dict(parameters, **fitted), photodiode)
+    fitted.update(fit.fit_supply_ocl(modes["supply_ocl_frequency"], modes["supply_ocl"], highpass))
     return fitted
 
 
@@ -213,6 +239,14 @@ def supply_error_db(transistor_frequency, transistor, model_frequency, model):
     return fit.section_error_db("supply", model_frequency, np.abs(model), np.abs(transistor))
 
 
+def check_supply(name, error_db, mode=""):
+    """Fails when the simulated model's supply gain is further off the transistors' than the supply's bound."""
+    bound = fit.BOUNDS["supply"][0]
+    if not error_db <= bound:
+        raise BenchError(f"{name}: the simulated model{mode} is {error_db:.2f} dB off the transistors' supply gain, "
+                         f"over its bound of {bound:g} dB")
+
+
 def figures(transistor_frequency, transistor, model_frequency, model, in_rms_ua, model_in_rms_ua, zero_hz):
     """Figures of the model against the transistor circuit, from both transimpedances and both noise totals."""
     zt_dbohm, bw_hz, peaking_db = fit.bandwidth(model_frequency, model)
@@ -268,10 +302,7 @@ def main():
         results["supply_error_db"] = supply_error_db(blocks["supply_frequency"], blocks["supply"],
                                                      np.real(supply.vector("frequency")),
                                                      differential(supply, "v(outp)", "v(outn)"))
-        bound = fit.BOUNDS["supply"][0]
-        if not results["supply_error_db"] <= bound:
-            raise BenchError(f"supply: the simulated model is {results['supply_error_db']:.2f} dB off the "
-                             f"transistors' supply gain, over its bound of {bound:g} dB")
+        check_supply("supply", results["supply_error_db"])
 
         simulate(folder, "behaviour_modes.sp")
         low = read(folder / "behaviour_low.raw")
@@ -279,6 +310,11 @@ def main():
         results.update(mode_figures(blocks, modes, np.real(low.vector("frequency")),
                                     differential(low, "v(low_outp)", "v(low_outn)"),
                                     np.real(loop.vector("frequency")), differential(loop, "v(ocl_outp)", "v(ocl_outn)")))
+        supply = read(folder / "behaviour_ocl_supply.raw")
+        results["supply_ocl_error_db"] = supply_error_db(modes["supply_ocl_frequency"], modes["supply_ocl"],
+                                                         np.real(supply.vector("frequency")),
+                                                         differential(supply, "v(ocl_outp)", "v(ocl_outn)"))
+        check_supply("supply_ocl", results["supply_ocl_error_db"], " with the loop on")
         results["low_in_rms_ua"] = operating["low_in_rms_ua"]
         results["ocl_in_rms_ua"] = operating["ocl_in_rms_ua"]
     except (BenchError, RawError, fit.FitError, ngspice.RunError, OSError) as error:

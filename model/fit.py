@@ -24,6 +24,9 @@ BOUNDS = {
     "loop": (1.0, 10e3, 10e6),
 }
 
+# the supply coupling with the loop on is held to the full range's bound, in the same band
+BOUNDS["supply_ocl"] = BOUNDS["supply"]
+
 
 class FitError(Exception):
     """A response that can't be fitted, or a fit too poor to use."""
@@ -425,6 +428,56 @@ def fit_loop(frequency, transimpedance, low=LOOP_LOW, high=LOOP_HIGH):
     values = _solve(residual, np.array([abs(h[-1]), corner, 10 * corner]), "loop")
     parameters = dict(zip(LOOP_NAMES, map(float, values[1:])))
     parameters["loop_fit_error_db"] = section_error_db("loop", f, loop_response(f, *values), h)
+    return parameters
+
+
+def loop_highpass(frequency, transimpedance, reference, unity_hz, sense_pole_hz):
+    """Share of a signal added at the output that the loop leaves, 1 / (1 + wu Zt(s) / (Zt0 s (1 + s/ws)))."""
+    s = _s(frequency)
+    loop = 2 * np.pi * unity_hz / (s * (1 + s / (2 * np.pi * sense_pole_hz)))
+    return 1 / (1 + loop * np.asarray(transimpedance) / reference)
+
+
+SUPPLY_OCL_NAMES = [name.replace("supply_", "supply_ocl_", 1) for name in SUPPLY_NAMES]
+
+
+def fit_supply_ocl(frequency, response, highpass, high=FIT_HIGH):
+    """Supply coupling with the loop on, placed inside the loop, from the closed-loop differential supply gain.
+
+    The coupling takes the form of the full range's and is fitted to the magnitude of the measured gain
+    divided by the model's own closed-loop high-pass, so the model's closed loop is what is matched.
+    With the loop on the gain is flat under the loop's corner and steps down near it, so the low resonance
+    starts as two real poles about the corner, with its zero under them.
+    """
+    frequency, (response, highpass) = _checked(frequency, response, highpass, name="supply_ocl")
+    if frequency[0] > SUPPLY_SWEEP_LOW * (1 + 1e-9):
+        raise FitError(f"supply_ocl: the sweep starts at {frequency[0]:.3g} Hz, above {SUPPLY_SWEEP_LOW:.3g} Hz")
+    mask = _band(frequency, frequency[0], high, name="supply_ocl")
+    f, measured, share = frequency[mask], np.abs(response[mask]), np.abs(highpass[mask])
+    if share[0] >= 0.5:
+        raise FitError("supply_ocl: the loop's high-pass does not reach under its corner within the sweep")
+    h = measured / share
+
+    # starts from the loop's corner, the upper peak and the dip above it
+    corner_hz = f[np.argmax(share >= 1 / np.sqrt(2))]
+    upper = (f >= 100e6) & (f <= 3e9)
+    peak_hz = f[np.argmax(np.where(upper, h, 0))]
+    dip_hz = f[np.argmin(np.where(f >= peak_hz, h, np.inf))]
+
+    def residual(x):
+        return np.log(np.abs(supply_response(f, *np.exp(x))) / h)
+
+    starts = []
+    for low_q in (0.15, 0.4):
+        for zero_q in (0.3, 2.0):
+            start = np.array([1.0, 2 * corner_hz, low_q, 50e6, 0.2, dip_hz, zero_q, peak_hz, 1.0, 2 * dip_hz, 0.7,
+                              3 * dip_hz, corner_hz])
+            start[0] = h[0] / abs(supply_response(f[:1], *start)[0])
+            starts.append(start)
+    values = _in_rising_order(_best_of(residual, starts, "supply_ocl"))
+    parameters = dict(zip(SUPPLY_OCL_NAMES, map(float, values)))
+    model = np.abs(supply_response(f, *values)) * share
+    parameters["supply_ocl_fit_error_db"] = section_error_db("supply_ocl", f, model, measured)
     return parameters
 
 

@@ -47,7 +47,7 @@ module patra(in, outp, outn, vdd, vss);
     parameter real loop_unity_hz = 300k from (0:inf);
     parameter real loop_sense_pole_hz = 2.5M from (0:inf);
 
-    // supply coupling and output common mode
+    // supply coupling
     parameter real supply_nominal = 1.2 from (0:inf);
     parameter real supply_gain = 1u;
     parameter real supply_low_hz = 100k from (0:inf);
@@ -62,6 +62,23 @@ module patra(in, outp, outn, vdd, vss);
     parameter real supply_high_pole_hz = 2G from (0:inf);
     parameter real supply_high_pole_q = 1 from (0:inf);
     parameter real supply_top_pole_hz = 3G from (0:inf);
+
+    // supply coupling inside the loop while it is on
+    parameter real supply_ocl_gain = 1u;
+    parameter real supply_ocl_low_hz = 1M from (0:inf);
+    parameter real supply_ocl_low_q = 0.15 from (0:inf);
+    parameter real supply_ocl_zero_hz = 300k from (0:inf);
+    parameter real supply_ocl_notch_hz = 50M from (0:inf);
+    parameter real supply_ocl_notch_q = 0.3 from (0:inf);
+    parameter real supply_ocl_upper_notch_hz = 2.5G from (0:inf);
+    parameter real supply_ocl_upper_notch_q = 0.5 from (0:inf);
+    parameter real supply_ocl_pole_hz = 1G from (0:inf);
+    parameter real supply_ocl_pole_q = 1 from (0:inf);
+    parameter real supply_ocl_high_pole_hz = 3G from (0:inf);
+    parameter real supply_ocl_high_pole_q = 1 from (0:inf);
+    parameter real supply_ocl_top_pole_hz = 7G from (0:inf);
+
+    // output common mode
     parameter real common_mode = 0.45 from [0:inf);
     parameter real common_mode_supply_gain = 0.8;
 
@@ -71,6 +88,8 @@ module patra(in, outp, outn, vdd, vss);
 
     real loop_voltage, signal_current, ripple, low_omega, upper_omega, high_omega, low_band, notched, upper_notched;
     real differential, gain, zero_hz, pole_hz, transimpedance;
+    real coupling, low_hz, low_q, low_zero_hz, notch_hz, notch_q, upper_notch_hz, upper_notch_q;
+    real upper_hz, upper_q, high_hz, high_q, top_hz;
 
     analog begin
         // input: the common gate sees its source less the booster's output on its gate
@@ -129,39 +148,64 @@ module patra(in, outp, outn, vdd, vss);
         I(buffer, vss) <+ V(buffer, vss) + ddt(V(buffer, vss)) / (`M_TWO_PI * buffer_pole_hz)
             - buffer_gain * (V(pair_high, vss) + ddt(V(pair_high, vss)) / (`M_TWO_PI * buffer_zero_hz));
 
-        // supply to differential output
+        // supply to differential output, with its own coupling inside the loop while the loop is on
+        if (ocen) begin
+            coupling = supply_ocl_gain;
+            low_hz = supply_ocl_low_hz;
+            low_q = supply_ocl_low_q;
+            low_zero_hz = supply_ocl_zero_hz;
+            notch_hz = supply_ocl_notch_hz;
+            notch_q = supply_ocl_notch_q;
+            upper_notch_hz = supply_ocl_upper_notch_hz;
+            upper_notch_q = supply_ocl_upper_notch_q;
+            upper_hz = supply_ocl_pole_hz;
+            upper_q = supply_ocl_pole_q;
+            high_hz = supply_ocl_high_pole_hz;
+            high_q = supply_ocl_high_pole_q;
+            top_hz = supply_ocl_top_pole_hz;
+        end else begin
+            coupling = supply_gain;
+            low_hz = supply_low_hz;
+            low_q = supply_low_q;
+            low_zero_hz = supply_zero_hz;
+            notch_hz = supply_notch_hz;
+            notch_q = supply_notch_q;
+            upper_notch_hz = supply_upper_notch_hz;
+            upper_notch_q = supply_upper_notch_q;
+            upper_hz = supply_pole_hz;
+            upper_q = supply_pole_q;
+            high_hz = supply_high_pole_hz;
+            high_q = supply_high_pole_q;
+            top_hz = supply_top_pole_hz;
+        end
+
         // Each resonance is a pair of states with y' = w z and z' = w (u - y - z/Q), so z is the band-pass
         // output and the notch's s and s^2 terms are taken from the states without a second derivative.
         ripple = V(vdd, vss) - supply_nominal;
-        low_omega = `M_TWO_PI * supply_low_hz;
-        upper_omega = `M_TWO_PI * supply_pole_hz;
+        low_omega = `M_TWO_PI * low_hz;
+        upper_omega = `M_TWO_PI * upper_hz;
 
-        // low resonance, band-pass with its zero at DC
+        // low resonance, band-pass with its real zero
         I(low_y, vss) <+ ddt(V(low_y, vss)) / low_omega - V(low_z, vss);
-        I(low_z, vss) <+ ddt(V(low_z, vss)) / low_omega - ripple + V(low_y, vss) + V(low_z, vss) / supply_low_q;
-        low_band = V(low_z, vss) + V(low_y, vss) * supply_zero_hz / supply_low_hz;
+        I(low_z, vss) <+ ddt(V(low_z, vss)) / low_omega - ripple + V(low_y, vss) + V(low_z, vss) / low_q;
+        low_band = V(low_z, vss) + V(low_y, vss) * low_zero_hz / low_hz;
 
         // notch over the upper resonance
         I(upper_y, vss) <+ ddt(V(upper_y, vss)) / upper_omega - V(upper_z, vss);
-        I(upper_z, vss) <+ ddt(V(upper_z, vss)) / upper_omega - low_band + V(upper_y, vss)
-            + V(upper_z, vss) / supply_pole_q;
-        notched = V(upper_y, vss) + V(upper_z, vss) * supply_pole_hz / (supply_notch_q * supply_notch_hz)
-            + (low_band - V(upper_y, vss) - V(upper_z, vss) / supply_pole_q)
-            * (supply_pole_hz / supply_notch_hz) * (supply_pole_hz / supply_notch_hz);
+        I(upper_z, vss) <+ ddt(V(upper_z, vss)) / upper_omega - low_band + V(upper_y, vss) + V(upper_z, vss) / upper_q;
+        notched = V(upper_y, vss) + V(upper_z, vss) * upper_hz / (notch_q * notch_hz)
+            + (low_band - V(upper_y, vss) - V(upper_z, vss) / upper_q) * (upper_hz / notch_hz) * (upper_hz / notch_hz);
 
         // upper notch over the high resonance
-        high_omega = `M_TWO_PI * supply_high_pole_hz;
+        high_omega = `M_TWO_PI * high_hz;
         I(high_y, vss) <+ ddt(V(high_y, vss)) / high_omega - V(high_z, vss);
-        I(high_z, vss) <+ ddt(V(high_z, vss)) / high_omega - notched + V(high_y, vss)
-            + V(high_z, vss) / supply_high_pole_q;
-        upper_notched = V(high_y, vss)
-            + V(high_z, vss) * supply_high_pole_hz / (supply_upper_notch_q * supply_upper_notch_hz)
-            + (notched - V(high_y, vss) - V(high_z, vss) / supply_high_pole_q)
-            * (supply_high_pole_hz / supply_upper_notch_hz) * (supply_high_pole_hz / supply_upper_notch_hz);
+        I(high_z, vss) <+ ddt(V(high_z, vss)) / high_omega - notched + V(high_y, vss) + V(high_z, vss) / high_q;
+        upper_notched = V(high_y, vss) + V(high_z, vss) * high_hz / (upper_notch_q * upper_notch_hz)
+            + (notched - V(high_y, vss) - V(high_z, vss) / high_q)
+            * (high_hz / upper_notch_hz) * (high_hz / upper_notch_hz);
 
         // real pole
-        I(supply, vss) <+ V(supply, vss) + ddt(V(supply, vss)) / (`M_TWO_PI * supply_top_pole_hz)
-            - supply_gain * upper_notched;
+        I(supply, vss) <+ V(supply, vss) + ddt(V(supply, vss)) / (`M_TWO_PI * top_hz) - coupling * upper_notched;
 
         // offset loop: the sense low-pass of the output referred to the input, integrated into a correction
         // current that IN sinks beside the photocurrent, so the transimpedance gains a high-pass

@@ -453,3 +453,80 @@ def test_supply_with_a_floor_at_dc_is_recovered():
     found = fit.fit_supply(SUPPLY_FREQUENCY, response)
     assert found["supply_fit_error_db"] < 0.3
     assert relative(found["supply_zero_hz"], 200e3) < 0.2
+
+
+# supply coupling with the loop on
+
+SUPPLY_OCL = dict(gain=0.285, low_hz=1.03e6, low_q=0.063, notch_hz=94e6, notch_q=0.31, upper_notch_hz=2.56e9,
+                  upper_notch_q=3.7, pole_hz=0.61e9, pole_q=0.6, high_pole_hz=3.06e9, high_pole_q=0.96,
+                  top_pole_hz=7.0e9, zero_hz=104e3)
+
+
+def flat_loop(frequency, unity_hz=300e3, sense_pole_hz=2.5e6):
+    return fit.loop_highpass(frequency, np.full(frequency.shape, 900.0), 900.0, unity_hz, sense_pole_hz)
+
+
+def test_loop_highpass_of_known_loops():
+    # without the sense pole the share is s / (s + wu), 3 dB down at wu and 0.1 a decade under it
+    frequency = np.array([30e3, 300e3, 3e9])
+    share = fit.loop_highpass(frequency, np.full(3, 500.0), 500.0, 300e3, 1e18)
+    assert share == pytest.approx([0.1j / (1 + 0.1j), 1j / (1 + 1j), 1e4j / (1 + 1e4j)], rel=1e-9)
+
+    # half the in-band transimpedance halves the loop gain
+    halved = fit.loop_highpass(np.array([300e3]), np.array([250.0]), 500.0, 300e3, 1e18)[0]
+    assert halved == pytest.approx(1 / (1 + 0.5 / 1j), rel=1e-9)
+
+
+def test_supply_with_the_loop_on_is_recovered():
+    share = flat_loop(SUPPLY_FREQUENCY)
+    response = fit.supply_response(SUPPLY_FREQUENCY, **SUPPLY_OCL) * share
+    found = fit.fit_supply_ocl(SUPPLY_FREQUENCY, response, share)
+    assert found["supply_ocl_fit_error_db"] < 0.05
+    for key in ["low_hz", "zero_hz", "pole_hz", "upper_notch_hz"]:
+        assert relative(found[f"supply_ocl_{key}"], SUPPLY_OCL[key]) < 0.05, key
+    model = fit.supply_response(SUPPLY_FREQUENCY, *[found[name] for name in fit.SUPPLY_OCL_NAMES])
+    assert fit.worst_error_db(model, response / share) < 0.05
+
+
+def test_supply_with_the_loop_on_is_read_through_the_loop():
+    # the same closed-loop gain read through a loop of twice the corner needs twice the coupling under the corner
+    share = flat_loop(SUPPLY_FREQUENCY)
+    faster = flat_loop(SUPPLY_FREQUENCY, unity_hz=600e3)
+    response = fit.supply_response(SUPPLY_FREQUENCY, **SUPPLY_OCL) * share
+    found = fit.fit_supply_ocl(SUPPLY_FREQUENCY, response, faster)
+    coupling = fit.supply_response(SUPPLY_FREQUENCY, *[found[name] for name in fit.SUPPLY_OCL_NAMES])
+    assert fit.worst_error_db(coupling * faster, response) < 1
+    low = SUPPLY_FREQUENCY < 10e3
+    ratio = coupling[low] / fit.supply_response(SUPPLY_FREQUENCY[low], **SUPPLY_OCL)
+    assert 20 * np.log10(np.abs(ratio)) == pytest.approx(np.full(low.sum(), 6.02), abs=0.5)
+
+
+def test_supply_with_the_loop_on_and_a_narrow_miss_fails_its_bound():
+    # one point at twice the gain at 100 MHz can't be followed, so the section misses by about 6 dB
+    share = flat_loop(SUPPLY_FREQUENCY)
+    response = fit.supply_response(SUPPLY_FREQUENCY, **SUPPLY_OCL) * share
+    response[np.argmin(np.abs(SUPPLY_FREQUENCY - 100e6))] *= 2
+    found = fit.fit_supply_ocl(SUPPLY_FREQUENCY, response, share)
+    assert found["supply_ocl_fit_error_db"] > 5
+    with pytest.raises(fit.FitError, match="^supply_ocl: worst error .* bound of 3 dB$"):
+        fit.judge(dict(errors(), **found))
+
+
+@pytest.mark.parametrize("garble", ["from 1 MHz", "nan", "short", "no corner"])
+def test_supply_with_the_loop_on_from_a_garbled_response_fails(garble):
+    frequency = SUPPLY_FREQUENCY.copy()
+    share = flat_loop(frequency)
+    response = fit.supply_response(frequency, **SUPPLY_OCL) * share
+    message = "supply_ocl"
+    if garble == "from 1 MHz":
+        frequency, share, response = frequency[120:], share[120:], response[120:]
+        message = "supply_ocl: the sweep starts at"
+    elif garble == "nan":
+        response[100] = np.nan
+    elif garble == "short":
+        share = share[:-3]
+    else:
+        share = flat_loop(frequency, unity_hz=1.0)
+        message = "does not reach under its corner"
+    with pytest.raises(fit.FitError, match=message):
+        fit.fit_supply_ocl(frequency, response, share)

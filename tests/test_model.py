@@ -12,6 +12,7 @@ ROOT = bench.ROOT
 
 PARAMETERS = model_card.CARD
 SUPPLY = [PARAMETERS[name] for name in fit.SUPPLY_NAMES]
+SUPPLY_OCL = [PARAMETERS[name] for name in fit.SUPPLY_OCL_NAMES]
 NETWORK = [PARAMETERS[name] for name in fit.INPUT_NAMES]
 PAIR = [PARAMETERS[name] for name in fit.PAIR_NAMES]
 BUFFER = [PARAMETERS[name] for name in fit.BUFFER_NAMES]
@@ -310,6 +311,14 @@ def write_blocks(folder, photodiode=PHOTODIODE):
     loop = fit.loop_response(LOOP_FREQUENCY, 900.0, *LOOP)
     rawfiles.write_raw(folder / "ocl.raw", {"frequency": LOOP_FREQUENCY + 0j, "v(outp)": loop / 2, "v(outn)": -loop / 2},
                        plotname="AC Analysis")
+
+    # the loop's own supply coupling inside the loop of the same sections
+    looped = dict(p, loop_unity_hz=LOOP[0], loop_sense_pole_hz=LOOP[1])
+    supply_ocl = (fit.supply_response(supply_frequency, *SUPPLY_OCL)
+                  * bench.model_highpass(supply_frequency, looped, photodiode))
+    rawfiles.write_raw(folder / "ocl_supply.raw", {
+        "frequency": supply_frequency + 0j, "v(outp)": 0.79 + supply_ocl / 2, "v(outn)": 0.79 - supply_ocl / 2},
+        plotname="AC Analysis")
     return folder
 
 
@@ -327,6 +336,9 @@ def test_fit_of_known_blocks(tmp_path):
                  "supply_low_hz", "supply_notch_hz", "supply_upper_notch_hz"]:
         assert parameters[name] == pytest.approx(PARAMETERS[name], rel=0.02), name
     assert parameters["common_mode_supply_gain"] == pytest.approx(0.79)
+    for name in ["supply_ocl_low_hz", "supply_ocl_zero_hz", "supply_ocl_pole_hz", "supply_ocl_upper_notch_hz"]:
+        assert parameters[name] == pytest.approx(PARAMETERS[name], rel=0.05), name
+    assert parameters["supply_ocl_fit_error_db"] < 0.05
     assert parameters["supply_nominal"] == 1.2
 
     # the series voltage noise is read against the photodiode and input capacitances together
@@ -364,6 +376,11 @@ let offset = v(ocl_outp) - v(ocl_outn)
 echo "ocl_offset = $&offset"
 ac dec 40 1k 10g
 write modes.raw frequency v(low_outp) v(low_outn) v(ocl_outp) v(ocl_outn)
+alter iph_low acmag=0
+alter iph_ocl acmag=0
+alter vsupply acmag=1
+ac dec 40 1k 10g
+write modes_supply.raw frequency v(low_outp) v(low_outn) v(ocl_outp) v(ocl_outn)
 .endc
 .end
 """
@@ -415,6 +432,19 @@ def test_model_loop_follows_its_equations(modes_run):
     assert abs(figures["ocl_offset"]) < 1e-9
 
 
+def test_model_supply_coupling_with_the_loop_on_follows_its_equations(model_run, modes_run):
+    # the loop's own coupling, closed by the loop, while the low range keeps the full range's
+    folder, _ = model_run
+    plot = read(folder / "modes_supply.raw")
+    frequency = np.real(plot.vector("frequency"))
+    simulated = plot.vector("v(ocl_outp)") - plot.vector("v(ocl_outn)")
+    expected = fit.supply_response(frequency, *SUPPLY_OCL) * bench.model_highpass(frequency, PARAMETERS, PHOTODIODE)
+    assert np.max(np.abs(20 * np.log10(np.abs(simulated / expected)))) < 0.01
+    assert np.max(np.abs(np.angle(simulated / expected, deg=True))) < 0.1
+    low = plot.vector("v(low_outp)") - plot.vector("v(low_outn)")
+    assert np.max(np.abs(np.abs(low / fit.supply_response(frequency, *SUPPLY)) - 1)) < 1e-3
+
+
 @pytest.mark.parametrize("model_hz, model_corner", [(0.66e9, 330e3), (0.54e9, 270e3)])
 def test_mode_figures_of_a_known_model(model_hz, model_corner):
     frequency = np.logspace(6, np.log10(20e9), 174)
@@ -444,3 +474,56 @@ def test_missing_mode_raw_fails(tmp_path):
     blocks = bench.block_responses(tmp_path)
     with pytest.raises((RawError, OSError)):
         bench.mode_responses(tmp_path, blocks["frequency"])
+
+
+@pytest.mark.parametrize("garble", ["missing", "truncated", "no outn"])
+def test_missing_or_garbled_supply_raw_with_the_loop_on_fails(tmp_path, garble):
+    write_blocks(tmp_path)
+    raw = tmp_path / "ocl_supply.raw"
+    if garble == "missing":
+        raw.unlink()
+    elif garble == "truncated":
+        rawfiles.truncate(raw, keep=0.01)
+    else:
+        rawfiles.replace(raw, b"v(outn)", b"v(outx)")
+    blocks = bench.block_responses(tmp_path)
+    with pytest.raises(RawError, match="ocl_supply.raw"):
+        bench.mode_responses(tmp_path, blocks["frequency"])
+
+
+SUPPLY_FREQUENCY = np.logspace(3, np.log10(20e9), 294)
+
+
+def test_supply_error_with_the_loop_on_catches_twice_the_gain():
+    transistor = fit.supply_response(SUPPLY_FREQUENCY, *SUPPLY_OCL)
+    error_db = bench.supply_error_db(SUPPLY_FREQUENCY, transistor, SUPPLY_FREQUENCY, 2 * transistor)
+    assert error_db == pytest.approx(6.02, abs=0.01)
+    with pytest.raises(bench.BenchError, match="^supply_ocl: the simulated model with the loop on is 6.02 dB off"):
+        bench.check_supply("supply_ocl", error_db, " with the loop on")
+    bench.check_supply("supply_ocl", bench.supply_error_db(SUPPLY_FREQUENCY, transistor, SUPPLY_FREQUENCY,
+                                                           transistor * np.exp(1j)), " with the loop on")
+
+
+@pytest.mark.parametrize("first, second", [(4.0, -2.0), (-2.0, 4.0), (2.0, -4.0), (-4.0, 2.0)])
+def test_supply_error_with_the_loop_on_takes_the_worst_of_two_misses(first, second):
+    # misses at 10 MHz and 500 MHz, and one at 3 GHz outside the band that must not count
+    transistor = fit.supply_response(SUPPLY_FREQUENCY, *SUPPLY_OCL)
+    gain_db = np.where(SUPPLY_FREQUENCY > 2e9, 12.0, 0.0)
+    gain_db[np.argmin(np.abs(SUPPLY_FREQUENCY - 10e6))] = first
+    gain_db[np.argmin(np.abs(SUPPLY_FREQUENCY - 500e6))] = second
+    model = transistor * 10 ** (gain_db / 20)
+    assert bench.supply_error_db(SUPPLY_FREQUENCY, transistor, SUPPLY_FREQUENCY, model) == pytest.approx(4.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("sweep", ["short", "shifted", "from 1 MHz"])
+def test_supply_error_with_the_loop_on_on_a_wrong_sweep_fails(sweep):
+    transistor = fit.supply_response(SUPPLY_FREQUENCY, *SUPPLY_OCL)
+    if sweep == "short":
+        frequency = SUPPLY_FREQUENCY[:-40]
+    elif sweep == "shifted":
+        frequency = SUPPLY_FREQUENCY * 1.05
+    else:
+        frequency = np.logspace(6, np.log10(20e9), 294)
+    model = fit.supply_response(frequency, *SUPPLY_OCL)
+    with pytest.raises(bench.BenchError, match="same frequencies"):
+        bench.supply_error_db(SUPPLY_FREQUENCY, transistor, frequency, model)

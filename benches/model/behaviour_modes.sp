@@ -1,4 +1,4 @@
-PATRA behavioural model in the low range and with the offset loop on
+PATRA behavioural model in the low range and with the offset loop on, with its supply gain
 .include model.inc
 
 vsupply vdd 0 dc {vdd} ac 0
@@ -19,5 +19,10 @@ ac dec 40 1meg 20g
 write behaviour_low.raw frequency v(low_outp) v(low_outn)
 ac dec 40 1k 100meg
 write behaviour_ocl.raw frequency v(ocl_outp) v(ocl_outn)
+alter iph_low acmag=0
+alter iph_ocl acmag=0
+alter vsupply acmag=1
+ac dec 40 1k 20g
+write behaviour_ocl_supply.raw frequency v(ocl_outp) v(ocl_outn)
 .endc
 .end

@@ -1,7 +1,7 @@
 PATRA block responses for the behavioural model with the offset loop on
 .include design.inc
 
-vsupply vdd 0 {vdd}
+vsupply vdd 0 dc {vdd} ac 0
 iph in 0 dc 0 ac 1
 xphotodiode in 0 photodiode
 xdut in outp outn ocen bwlo powerdown vdd 0 patra
@@ -29,5 +29,12 @@ echo "ocl_in_rms_ua = $&ocl_in_rms_ua"
 * closed-loop transimpedance around the high-pass corner
 ac dec 40 1k 100meg
 write ocl.raw frequency v(outp) v(outn)
+
+* supply path at 100 uA of mean photocurrent, from 1 kHz to take in the loop's corner
+alter iph dc=100e-6
+alter iph acmag=0
+alter vsupply acmag=1
+ac dec 40 1k 20g
+write ocl_supply.raw frequency v(outp) v(outn)
 .endc
 .end

@@ -71,6 +71,12 @@ With the loop on, the differential output, referred to the input by the transimp
 
 The closed-loop transimpedance is then Zt(s) / (1 + w_u Zt(s) / (Zt0 s (1 + s/w_s))), a high-pass near w_u inside the band where Zt(s) is flat. The loop holds the mean output at zero, so a transient can start from an operating point at any mean photocurrent. The correction stands for the difference of the two sinks on IN and IND, and the model's input voltage carries no common-mode shift from it.
 
+With the loop on, the converter and the sinks couple the supply into the loop as well, so the model takes its own supply coupling H_ocl(s) in place of H(s). H_ocl(s) has the form of H(s) with the parameters supply_ocl_gain to supply_ocl_zero_hz, and it is added at the output inside the loop, so the differential supply gain with the loop on is
+
+    H_ocl(s) / (1 + w_u Zt(s) / (Zt0 s (1 + s/w_s)))
+
+and it rises at 20 dB per decade under the loop's corner. The transistor circuit's gain at tt rises to -33.5 dB near 1.4 MHz, falls to -40.5 dB near 60 MHz and rises to a second peak near 0.5 GHz, and at the other corners the peak near 0.95 GHz is the highest, at -30 to -26 dB. The fitted coupling inside the loop is flat at low frequency and steps down under the loop's corner. Its Q_l of 0.05 to 0.08 at the five corners splits the low resonance into a real pole at 37 to 88 kHz and one at 7 to 34 MHz, with w_0 at 52 to 147 kHz just above the lower pole, and its lower pair of zeros is real (Q_n of 0.29 to 0.43). These figures are from the runs of commit ed31c38 in Results in the modes. The coupling also takes up any difference between the transistors' loop at 100 uA of mean photocurrent and the model's loop, which is fitted at zero mean photocurrent.
+
 Parameters
 ----------
 
@@ -129,6 +135,26 @@ The last nine rows were added with the modes. range_pole_hz, range_zero_hz and b
 
 Over the five corners the booster gain is 3.86 to 4.83, the cascode pole 4.9 to 8.5 GHz, Cgs 43 to 50 fF and Cf 33 to 40 fF. Fitted to the block responses of the circuit without M8 (commit 5892ffb), the same form puts the cascode pole above 100 GHz, out of the way. Q_un is 0.14 to 0.22 at the four other corners, where the upper zeros are real.
 
+The loop's supply coupling below was fitted at tt by ``signoff sim signoff/modes.toml model --corner tt --samples 0 -j 1`` at commit ed31c38, on the extracted core.
+
+=========================== ======================================================== ==========
+Parameter                   Meaning                                                  tt
+=========================== ======================================================== ==========
+supply_ocl_gain             coupling k inside the loop                               0.285
+supply_ocl_low_hz           low resonance w_l                                        1.03 MHz
+supply_ocl_low_q            its Q_l                                                  0.0628
+supply_ocl_zero_hz          real zero w_0 of the low resonance                       104 kHz
+supply_ocl_notch_hz         lower pair of zeros w_n                                  94.0 MHz
+supply_ocl_notch_q          its Q_n                                                  0.309
+supply_ocl_upper_notch_hz   upper pair of zeros w_un                                 2.56 GHz
+supply_ocl_upper_notch_q    its Q_un                                                 3.68
+supply_ocl_pole_hz          first upper resonance w_u                                0.611 GHz
+supply_ocl_pole_q           its Q_u                                                  0.599
+supply_ocl_high_pole_hz     second upper resonance w_h                               3.06 GHz
+supply_ocl_high_pole_q      its Q_h                                                  0.964
+supply_ocl_top_pole_hz      real pole w_t                                            6.97 GHz
+=========================== ======================================================== ==========
+
 The card sets every parameter that model/patra.va declares and no other. The bench fails before the model runs if a name is missing or unknown, and fails on any ngspice log line with "unrecognized parameter" or "Model issue", because ngspice only warns of an unknown card parameter and runs on with the default.
 
 Fit
@@ -145,9 +171,11 @@ The model bench is the command bench ``model`` of signoff/patra.toml (model/benc
 Two short decks then run the same circuit in each mode, with the mode pin set through ``xmodes ... mode_pins``:
 
 - benches/model/blocks_low.sp (``bwlo_level=1``): .noise, the AC current into IN for the RGC output and the whole transimpedance, and the pair driven at its gates;
-- benches/model/blocks_ocl.sp (``ocen_level=1``): .noise, and the closed-loop transimpedance from 1 kHz to 100 MHz.
+- benches/model/blocks_ocl.sp (``ocen_level=1``): .noise, the closed-loop transimpedance from 1 kHz to 100 MHz, and AC on VDD from 1 kHz to 20 GHz with 100 uA of DC current on the photodiode source, the mean photocurrent of the long record with the loop on.
 
 Only what a mode changes is fitted in it. The range network is fitted to the low range's RGC output with the full range's input network, R1 and degeneration pole kept (the capacitor's pole starts at 1 and 0.3 GHz with its switch's zero a decade above, and w_b at 3 and 10 GHz, the best of the four kept), the pair's low-range gain, zero and pole with its two upper poles kept, and the loop's w_u and w_s, with a free in-band gain, to the closed-loop transimpedance from 10 kHz to 10 MHz, above the floor that the loop's finite gain at DC leaves and below the transimpedance's own fall. Each of these fits takes a few hundredths of a second.
+
+The loop's supply coupling is fitted to the magnitude of the closed-loop supply gain divided by the model's own closed-loop high-pass, from 1 kHz to 6 GHz. That high-pass is computed from the full range's fitted sections, the photodiode's capacitance and the fitted w_u and w_s, so the fit matches the closed loop of the compiled model. It starts with the low resonance at twice the high-pass's 3 dB corner with a Q_l of 0.15 and 0.4, w_0 at the corner, the lower zeros at 50 MHz with a Q of 0.2, the first upper resonance at the gain's peak between 100 MHz and 3 GHz, and the upper zeros at the dip above that peak, once as real zeros (Q of 0.3) and once as a notch (Q of 2), and keeps the best of the four results. It takes under a second of CPU time.
 
 model/fit.py fits each section with scipy's least squares on the logarithms of the parameters, matching the logarithm of the magnitude and the phase from 10 MHz to 6 GHz. The input network and the RGC output are fitted together, because they share the input, from three starts of the cascode pole (2, 5 and 10 GHz), keeping the best. The photodiode's capacitance is read back from the current that bypasses the core. The supply coupling is fitted to the magnitude alone from 1 kHz to 6 GHz, because without mismatch the differential supply gain is the small residue of two nearly equal paths whose phase turns over within a decade. Its fit starts from the low peak, the notch and the upper peak of the measured gain, with the upper zeros at 0.2, 0.5 and 1 times the upper peak, each once as real zeros (Q of 0.3) and once as a notch (Q of 2), and keeps the best of the six results. The noise is fitted to the input-referred density from 1 MHz to 1 GHz.
 
@@ -167,7 +195,10 @@ noise       1 MHz to 1 GHz   3 dB
 range       10 MHz to 3 GHz  1 dB
 pair_low    10 MHz to 3 GHz  1 dB
 loop        10 kHz to 10 MHz 1 dB
+supply_ocl  1 MHz to 1 GHz   3 dB
 =========== ================ ======
+
+The loop's supply coupling is judged on the closed-loop gain, with the supply's bound and band.
 
 The signal sections are judged up to 3 GHz, 2.4 times the bit rate, although they are fitted up to 6 GHz.
 
@@ -189,11 +220,12 @@ hp_corner_error_pct   model's high-pass corner with the loop on against the tran
 hp_corner_khz         model's high-pass corner with the loop on
 low_in_rms_ua         transistor circuit's integrated input noise in the low range
 ocl_in_rms_ua         transistor circuit's integrated input noise with the loop on
+supply_ocl_error_db   worst error of the simulated model's differential supply gain with the loop on, 1 MHz to 1 GHz
 ===================== ================================================================================
 
-The model in each mode runs in benches/model/behaviour_modes.sp. The high-pass corner is taken as ocl_ac takes it, at the first rise through 3 dB under the gain at 10 MHz, at zero mean photocurrent, where the model's corner does not depend on the photocurrent.
+The model in each mode runs in benches/model/behaviour_modes.sp, which also sweeps the supply of the instance with ocen=1 over the transistors' points. The model is linear, so its supply gain is taken at zero mean photocurrent. The high-pass corner is taken as ocl_ac takes it, at the first rise through 3 dB under the gain at 10 MHz, at zero mean photocurrent, where the model's corner does not depend on the photocurrent.
 
-The row model_bw holds bw_error_pct to 10 %, the project's row model_bandwidth holds bw_ghz to the specification's 0.9 GHz, and the project's row noise_error holds noise_error_pct to 10 %. The bench itself fails when supply_error_db is over the supply's bound of 3 dB, so that the compiled model, and not only the fitted equations, follows the transistors. signoff/modes.toml runs the same command as its bench ``model``, with its own cells, and its project row model_bw_low holds bw_low_error_pct to 10 % at every corner.
+The row model_bw holds bw_error_pct to 10 %, the project's row model_bandwidth holds bw_ghz to the specification's 0.9 GHz, and the project's row noise_error holds noise_error_pct to 10 %. The bench itself fails when supply_error_db or supply_ocl_error_db is over the supply's bound of 3 dB, so that the compiled model, and not only the fitted equations, follows the transistors. signoff/modes.toml runs the same command as its bench ``model``, with its own cells, and its project row model_bw_low holds bw_low_error_pct to 10 % at every corner.
 
 Results
 -------
@@ -257,9 +289,23 @@ fast_cold   0.807 GHz      0.843 GHz 4.6 %       407.9 kHz      411.5 kHz 0.9 %
 
 The range fit's worst error was 0.38 dB at tt, 0.84 dB at slow_hot and 0.29 dB at fast_cold, the low-range pair's 0.09 to 0.15 dB and the loop's 0.07 to 0.10 dB. The full range on the same schematic gave bw_error_pct of 7.4 % at tt (1.794 against 1.670 GHz), noise_error_pct of 1.7 % and supply_error_db of 2.32 dB. The other corners have not been run.
 
+The figures below come from ``signoff sim signoff/modes.toml model --corner CORNER --samples 0 -j 1`` at commit ed31c38 with a clean working tree, on the extracted core with the buffer, the bias and the offset loop as schematics.
+
+=========== =============== =================== ============ ================ =================== ===============
+Corner      supply_error_db supply_ocl_error_db bw_error_pct bw_low_error_pct hp_corner_error_pct noise_error_pct
+=========== =============== =================== ============ ================ =================== ===============
+tt          0.50            0.61                1.8          0.8              1.3                 1.3
+slow_cold   0.25            0.99                1.0          1.8              0.9                 1.2
+slow_hot    0.24            0.70                3.0          1.2              0.6                 0.7
+fast_cold   0.89            0.58                1.3          0.3              1.7                 1.7
+fast_hot    0.95            0.96                3.8          0.8              1.2                 1.2
+=========== =============== =================== ============ ================ =================== ===============
+
+``signoff sim signoff/patra.toml model --corner tt --samples 0 -j 1`` at the same commit gave the same six figures at tt. The transistors' largest supply gain with the loop on from 1 MHz to 1 GHz was -33.5 dB at tt and -30 to -26 dB at the other corners, and the model's largest was within 0.6 dB of it at every corner. The worst error of supply_ocl_error_db lies between 1.2 and 4.3 MHz at four corners and near 71 MHz at fast_cold, and it equals the fit's own error to 0.001 dB, so the compiled model follows its equations.
+
 Limits of the model
 -------------------
 
-The range capacitor also loads the input through M1, which on the extracted core at tt (the run of commit c3e19b2) lowers the transistors' input impedance from 128 to 120 ohm at 1 GHz in the low range. The model keeps the full range's input network. Composed offline from that run's fitted sections, with the transistors' own low-range input impedance in place of the model's, the low-range bandwidth at tt was 0.8 % lower. The model's noise sources are those of the full range in every mode, and the long records in a mode take their noise from .noise in that mode instead. The loop's finite gain at DC, which leaves a floor about 50 dB under the band at 1 kHz, is not modelled.
+The range capacitor also loads the input through M1, which on the extracted core at tt (the run of commit c3e19b2) lowers the transistors' input impedance from 128 to 120 ohm at 1 GHz in the low range. The model keeps the full range's input network. Composed offline from that run's fitted sections, with the transistors' own low-range input impedance in place of the model's, the low-range bandwidth at tt was 0.8 % lower. The model's noise sources are those of the full range in every mode, and the long records in a mode take their noise from .noise in that mode instead. The loop's finite gain at DC, which leaves a floor about 50 dB under the band at 1 kHz, is not modelled. The loop's supply coupling is fitted at 100 uA of mean photocurrent alone, and the transistors' supply gain with the loop on depends on the photocurrent, so at any other photocurrent the model gives that of 100 uA.
 
 The model's peaking is 0.24 to 0.67 dB against 0.32 to 0.80 dB on the transistors, and its bandwidth is 2 to 6 % high at every corner. Its transimpedance is within 0.6 dB of the transistors' up to 3 GHz, but 1.6 to 3.5 dB low at 6 GHz, where the pair's response falls faster than the fitted poles. The supply coupling matches the magnitude alone and is taken without mismatch, so its phase against the signal is not that of the transistors, and it is no substitute for the psrr bench. Since it is the small difference of the two halves, a change of the core's wiring symmetry moves its notches, or removes them, although the form covers both cases. The noise has no flicker term, and the model has no large-signal behaviour, so it does not clip or slew. Like every device in ngspice, it is silent in a transient, so long records add the input noise as a seeded random current (doc/long_prbs.rst).

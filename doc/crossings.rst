@@ -200,7 +200,7 @@ limit              0.45 to 0.8  59 or more     1.5 or less
 
 fast_hot_highres falls 4.6 % under the window's lower end and slow_cold_lowres lies 6.5 % over its upper end. The two are 1.98 times apart, against the window's 1.78, so no one capacitor holds both, and the five locked corners already fill the window to within 2.6 % at each end. signoff/pending lists the case, and doc/failures.rst records the sizing trials. A trimmed capacitor would be the repair. The transimpedance holds at every crossing, with 0.4 dB to spare at slow_cold_lowres.
 
-The modes' benches ocl_dc and pd run at every crossing too, in the same run. ocl_dc has the loop on at 0, 50 and 100 uA of mean photocurrent, and pd powers down at zero photocurrent, wakes, and powers down again with OCEN high and 50 uA.
+The modes' benches ocl_dc and pd run at every crossing too. ocl_dc has the loop on at 0, 50 and 100 uA of mean photocurrent, and pd powers down at zero photocurrent, wakes, and powers down again with OCEN high and 50 uA. Their figures below are from the make targets build/crossings/CROSSING/ocl_dc.log and pd.log at commit e584bc2, run again after the offset loop's converter was moved onto VSS.
 
 .. list-table::
    :header-rows: 1
@@ -214,45 +214,45 @@ The modes' benches ocl_dc and pd run at every crossing too, in the same run. ocl
      - wake (us)
      - ocl_recover (us)
    * - slow_cold_lowres
-     - 0.26
-     - 130.0
+     - 0.23
+     - 129.6
      - 2.74
      - 0.013
      - 0.033
      - 0.41
-     - 2.93
+     - 1.15
    * - slow_hot_lowres
-     - 0.16
-     - 57.7
-     - 2.79
-     - 0.239
-     - 0.248
+     - 0.18
+     - 57.6
+     - 2.80
+     - 0.222
+     - 0.231
      - 0.36
-     - 2.78
+     - 1.31
    * - fast_hot_lowsupply
-     - 0.38
-     - 134.1
+     - 0.22
+     - 134.4
      - 3.04
-     - 2.799
-     - 2.792
+     - 2.652
+     - 2.645
      - 0.25
-     - 1.97
+     - 1.07
    * - fast_cold_highres
-     - 0.13
-     - 224.8
-     - 2.27
-     - 0.096
-     - 0.114
+     - 0.11
+     - 224.9
+     - 2.28
+     - 0.091
+     - 0.109
      - 0.30
-     - 3.12
+     - 1.50
    * - fast_hot_highres
-     - 0.43
-     - 159.0
+     - 0.29
+     - 159.3
      - 2.30
-     - 2.799
-     - 2.795
+     - 2.651
+     - 2.647
      - 0.31
-     - 2.96
+     - 1.71
    * - limit at the locked corners
      - 5 or less
      - 50 or more
@@ -262,5 +262,5 @@ The modes' benches ocl_dc and pd run at every crossing too, in the same run. ocl
      - 2 or less
      - 10 or less
 
-No mismatch is drawn at the crossings, and the rows of signoff/modes.toml hold these figures at the five locked corners only. The sinks' margin of 57.7 mV at slow_hot_lowres is the least of any run without mismatch. On the locked corners the least sample is 70.7 mV at slow_hot, and 10 mismatch samples there spread the margin by about 11 mV sigma, so a mismatch draw at slow_hot_lowres could fall under 50 mV. No row holds it there.
+No mismatch is drawn at the crossings, and the rows of signoff/modes.toml hold these figures at the five locked corners only. The sinks' margin of 57.6 mV at slow_hot_lowres is the least of any run without mismatch. On the locked corners the least sample is 68.4 mV at slow_hot, and 10 mismatch samples there spread the margin by about 11 mV sigma, so a mismatch draw at slow_hot_lowres could fall under 50 mV. No row holds it there.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan, and who worked concrete cases through it. A second reading added findings 10 to 12, a review of the built circuit findings 13 to 17 and a note on the output common mode, and a review of the modes findings 18 to 22. The table keeps each finding, its failing case, severity and fix, and what covers it now. Rows named there are rows of signoff/patra.toml, or of signoff/crossings.toml or signoff/modes.toml where that file is named, and CI runs both whole on every landing. Since the core was drawn, both simulate its extracted netlist. Figures are on the extracted core, from the runs that the README's results name, and the crossing figures from doc/crossings.rst.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan, and who worked concrete cases through it. A second reading added findings 10 to 12, a review of the built circuit findings 13 to 17 and a note on the output common mode, a review of the modes findings 18 to 22, and runs of the built modes findings 23 and 24. The table keeps each finding, its failing case, severity and fix, and what covers it now. Rows named there are rows of signoff/patra.toml, or of signoff/crossings.toml or signoff/modes.toml where that file is named, and CI runs both whole on every landing. Since the core was drawn, both simulate its extracted netlist. Figures are on the extracted core, from the runs that the README's results name, and the crossing figures from doc/crossings.rst.
 
 .. list-table::
    :header-rows: 1
@@ -101,7 +101,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Wake took 5 to 7 us against its budget, because the booster loop multiplies RB CC by 1 + T, so the booster gates released from VSS recharge slowly after the bias is back.
      - serious
      - A matched switch across each RB (MHA, MHB in patra_core, 1/0.13 um, about 4 kohm at slow_cold) is on while PD is high and for about 1 us after it falls, from a timer in patra_bias that starts once the bias is live and is held cleared while the supply still rises, so it also runs after a supply ramp.
-     - Row wake of signoff/modes.toml, 2 us or less (0.51 us worst, slow_cold), row ocl_recover (4.39 us worst, slow_cold), and the project row ready of signoff/patra.toml, 2000 ns or less on both ramps (391 ns worst, slow_cold, against 5.2 us before the switches).
+     - Row wake of signoff/modes.toml, 2 us or less (0.51 us worst, slow_cold), row ocl_recover (2.07 us worst, slow_hot), and the project row ready of signoff/patra.toml, 2000 ns or less on both ramps (391 ns worst, slow_cold, against 5.2 us before the switches).
    * - 19
      - The low range's noise row could not be met with a capacitor on the RGC outputs, because the capacitor band-limits the input sinks' and R1's noise but not the pair's and the followers'. A stand-in gave 0.36 to 0.46 uA against the first target of 0.40 uA, while the full range gives 0.46 to 0.53 uA in the same terms.
      - serious
@@ -116,12 +116,22 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - In power-down with light on the photodiode, M2 is off, R2 pulls M1A's gate to VDD and the photocurrent is drawn from VDD through R1A and M1A, up to 100 uA against a 10 uA row.
      - serious
      - idd_pd is stated at zero photocurrent and the pd bench starts from an operating point with PD low, so the bias check holds. The datasheet states that the photocurrent flows in power-down. At fast_hot the input sinks and tails also leaked 13.8 uA with their gates at VSS, so each side's M5 and M4 now sit on a footer switch (MFA, MFB) that PD turns off, with a footer of the same density under the bias diodes M7 and M18.
-     - Rows idd_pd and idd_pd_ocen of signoff/modes.toml, 10 uA or less at zero photocurrent and after a run with OCEN high less the photocurrent (2.93 and 2.92 uA worst, fast_hot), and fault startup_ungated, which row idd_pd catches.
+     - Rows idd_pd and idd_pd_ocen of signoff/modes.toml, 10 uA or less at zero photocurrent and after a run with OCEN high less the photocurrent (2.78 and 2.78 uA worst, fast_hot), and fault startup_ungated, which row idd_pd catches.
    * - 22
      - The offset loop settled too slowly at the low end of its corner budget, because a 100 uA step is 112 mV at slow_hot, which a first-order loop needs 3.1 time constants to bring within 5 mV.
      - serious
      - The loop's closed-loop high-pass corner is held between 100 kHz and 1 MHz at every corner at 0 and 100 uA, with a converter whose gain stays nearly linear from 0 to 125 uA of correction, so the corner moves only about 1.4 times between 0 and 100 uA.
-     - Rows ocl_corner_min and ocl_corner_max of signoff/modes.toml (194 kHz at slow_hot to 542 kHz at fast_cold) and row ocl_settle (5.50 us worst, slow_cold).
+     - Rows ocl_corner_min and ocl_corner_max of signoff/modes.toml (196 kHz at slow_hot to 582 kHz at fast_cold) and row ocl_settle (1.86 us worst, slow_hot).
+   * - 23
+     - With OCEN high, ripple across the converter MV, degenerated to VDD, reached MCB alone, and the supply gain rose to -6 dB near 1 MHz.
+     - serious
+     - MV is an NMOS on VSS, mirrored into MDB as MPA feeds MDA.
+     - Row psrr_ocl of signoff/modes.toml.
+   * - 24
+     - With OCEN low the supply gain rises with the mean photocurrent, as the RGCs' currents part, and fails -20 dB at 100 uA on mismatch samples.
+     - minor
+     - The documents state it at zero photocurrent, with this limit.
+     - No row.
    * - minor
      - The outputs sit at 0.49 to 0.64 V, which leaves an NMOS-input limiting stage about 0.1 V for its tail at the slow corners.
      - minor

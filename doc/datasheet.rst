@@ -506,16 +506,16 @@ Behavioural model
 
 model/patra.va carries the transimpedance with its poles and the degeneration zero, the input impedance, the supply coupling, the input-referred noise and the output common mode, and the two signal modes as instance parameters: bwlo=1 switches the range capacitor and the bypassed pair onto the RGC output, and ocen=1 closes the offset loop's high-pass. It is fitted at each corner from block responses of the transistor circuit with the core extracted, in each mode for what that mode changes. Its bandwidth agrees with the transistors' within 0.95 to 3.8 % in the full range (the spec run of commit c3e19b2) and 0.3 to 1.8 % in the low range, and its high-pass corner with the loop on within 0.6 to 1.7 % (the model runs of commit ed31c38). With the loop on it carries a supply coupling of its own, fitted at 100 uA of mean photocurrent, which follows the transistors' within 0.58 to 0.99 dB from 1 MHz to 1 GHz in the same runs. doc/model.rst gives its equations, parameters and fit.
 
-Long PRBS7 records run on the model fitted at each corner, for 2,000 periods, in the full range once on a quiet supply and once with the eye bench's ripple on the model's supply, and in the low range (625 Mb/s, 10 to 30 uA) and with the loop on (80 to 120 uA, zero threshold) with the ripple, each with the input noise added as a seeded random current whose density is an estimate from .noise in that mode (``make long-prbs`` at commit b0e6643, doc/long_prbs.rst). These figures come from the model, not from the transistors. Four records in the modes stopped with a timestep too small, which doc/long_prbs.rst describes and signoff/pending lists.
+Long PRBS7 records run on the model fitted at each corner, for 2,000 periods, in the full range once on a quiet supply and once with the eye bench's ripple on the model's supply, and in the low range (625 Mb/s, 10 to 30 uA) and with the loop on (80 to 120 uA, zero threshold) with the ripple, each with the input noise added as a seeded random current whose density is an estimate from .noise in that mode (``make long-prbs`` at commit b0e6643, and the loop-on records by its make targets at commit 4b69155, after the offset loop's repair, doc/long_prbs.rst). These figures come from the model, not from the transistors. Five records in the modes stopped with a timestep too small, which doc/long_prbs.rst describes and signoff/pending lists.
 
 =========== ============ ======= ================ ======= ================ ================
 Corner      Eye, quiet   Q       Eye, ripple      Q       Low range        Loop on
 =========== ============ ======= ================ ======= ================ ================
-tt          34.3 mV      15.0    34.3 mV          15.7    20.7 mV, Q 21.1  33.8 mV, Q 14.3
-slow_cold   35.6 mV      12.2    35.6 mV          11.7    failed           failed
-slow_hot    45.6 mV      12.7    45.5 mV          12.7    26.6 mV, Q 20.1  45.2 mV, Q 12.6
-fast_cold   26.9 mV      22.4    26.6 mV          13.6    15.9 mV, Q 19.0  failed
-fast_hot    34.6 mV      19.9    34.2 mV          21.5    failed           33.9 mV, Q 21.1
+tt          34.3 mV      15.0    34.3 mV          15.7    20.7 mV, Q 21.1  failed
+slow_cold   35.6 mV      12.2    35.6 mV          11.7    failed           35.3 mV, Q 13.2
+slow_hot    45.6 mV      12.7    45.5 mV          12.7    26.6 mV, Q 20.1  failed
+fast_cold   26.9 mV      22.4    26.6 mV          13.6    15.9 mV, Q 19.0  26.4 mV, Q 13.4
+fast_hot    34.6 mV      19.9    34.2 mV          21.5    failed           failed
 =========== ============ ======= ================ ======= ================ ================
 
 The Q-factor estimates are far beyond what the 254,000 bits of a record can show, and below about 1e-12 they say only that the eye has margin, because neither the Gaussian tails nor the white estimate of the noise is known that far out.

@@ -85,7 +85,7 @@ The rail's ripple was 64.18 mV peak to peak, the noise density 16.07 pA/sqrt(Hz)
 Results
 -------
 
-The figures below were made by ``make long-prbs`` on the circuit and model of commit b0e6643, with the core drawn with the range switches, and come from the behavioural model with the input noise estimated from .noise in each mode. Every record is 2,000 periods. The specification's 15 mV eye limit binds the transistor circuit, not these records. Four of the ten records in the modes stopped with a timestep too small (Failed runs, below), so their corners have no figures.
+The figures below were made by ``make long-prbs`` on the circuit and model of commit b0e6643, with the core drawn with the range switches, and come from the behavioural model with the input noise estimated from .noise in each mode. Every record is 2,000 periods. The loop-on records were made again at commit 4b69155, after the offset loop's converter was moved onto VSS and the model took a supply coupling of its own with the loop on, by the make targets build/long_prbs/CORNER/fit.log and build/long_prbs/CORNER/ocl/report.txt, which ``make long-prbs`` runs. The full-range and low-range records were not run again, because neither the circuit nor the model changed for them. The specification's 15 mV eye limit binds the transistor circuit, not these records. Five of the ten records in the modes stopped with a timestep too small (Failed runs, below), so their corners have no figures.
 
 =========== ============ ======= ============ ============ ============ ======= ============
 Full range  Eye, quiet   Q       BER estimate Ripple       Eye, ripple  Q       BER estimate
@@ -100,19 +100,21 @@ fast_hot    34.64 mV     19.85   5e-88        71.7 mV      34.20 mV     21.53   
 =========== =============================== ===============================================
 Corner      Low range, 625 Mb/s, ripple     Offset loop on, 80 to 120 uA, zero threshold
 =========== =============================== ===============================================
-tt          20.71 mV, Q 21.09, 5e-99        33.75 mV, Q 14.29, 7e-47
-slow_cold   failed at 31.6 us               failed at 32.8 us
-slow_hot    26.60 mV, Q 20.07, 7e-90        45.17 mV, Q 12.57, 8e-37
-fast_cold   15.94 mV, Q 19.02, 6e-81        failed at 49.4 us
-fast_hot    failed at 32.5 us               33.94 mV, Q 21.11, 2e-99
+tt          20.71 mV, Q 21.09, 5e-99        failed at 31.5 us
+slow_cold   failed at 31.6 us               35.27 mV, Q 13.24, 2e-40
+slow_hot    26.60 mV, Q 20.07, 7e-90        failed at 31.3 us
+fast_cold   15.94 mV, Q 19.02, 6e-81        26.35 mV, Q 13.36, 3e-41
+fast_hot    failed at 32.5 us               failed at 32.5 us
 =========== =============================== ===============================================
 
-The full range's records took about 1,000 s of CPU time each, the low range's about 1,300 s and the loop's about 620 s, three at a time. The low range's eye on the model is smaller than the transistors' two-period eye at the same corner (20.7 against 25.3 mV at tt), because the records carry the input noise estimate and the transistor run does not.
+The full range's records took about 1,000 s of CPU time each and the low range's about 1,300 s, three at a time, and the loop's about 1,030 s, two at a time. The low range's eye on the model is smaller than the transistors' two-period eye at the same corner (20.7 against 25.3 mV at tt), because the records carry the input noise estimate and the transistor run does not.
 
 Failed runs
 -----------
 
 The run of commit b0e6643 above finished every full-range record, but four records in the modes stopped with a timestep too small on the model's output branches (ndut#flow(outp,vss) or ndut#flow(outn,vss)): the low range at slow_cold at 31.6 us and at fast_hot at 32.5 us, and the loop's at slow_cold at 32.8 us and at fast_cold at 49.4 us, of 406 and 203 us. The flow failed on each, as it must, and ``make long-prbs`` ended with an error. The stops fall at about the same time as those of commit 003b442, which suggests the breakpoints of the repeated sources (the photocurrent, the ripple and the noise steps) drifting together over the record rather than the model itself. It has not been mended, and signoff/pending lists it.
+
+The loop-on records of commit 4b69155 stopped the same way at tt at 31.5 us, at slow_hot at 31.3 us and at fast_hot at 32.5 us, while slow_cold and fast_cold, which had stopped at commit b0e6643, finished. Every stop of commits 003b442, b0e6643 and 4b69155 lies between 30.5 and 61 us, the range in which the spacing of double-precision times is 6.8e-21 s, far above the least step of 3.1e-23 s that ngspice reports, so a step that rounding can't represent is a likely cause. This has not been shown. A copy of the tt deck with ``minbreak=1e-15`` added to its options stopped at the same time.
 
 A run on the mirror-image core (``make long-prbs`` at commit 003b442, whose model was fitted anew at each corner) completed three corners and failed, as the flow must when a record does not finish. The ripple records at tt and slow_hot stopped with a timestep too small at 31.6 and 31.9 us of about 255 us, at the model's output branches (node ndut#flow(outp,vss) and ndut#flow(outn,vss)), and their quiet records had finished. The corners that finished gave, quiet and with ripple: slow_cold 35.76 and 35.69 mV (Q 11.95 and 11.45), fast_cold 27.00 and 26.75 mV (Q 23.09 and 12.63), fast_hot 34.80 and 34.35 mV (Q 19.49 and 18.85). The cause has not been traced.
 
